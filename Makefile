@@ -1,0 +1,25 @@
+# ---------------------------------------------------------------------------
+# Makefile    build, main job and checks of brusram
+# ---------------------------------------------------------------------------
+
+PYTHON  := .venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all venv check test signoff
+
+all: venv
+	signoff sim signoff/brusram.toml trim --corner tt
+
+venv: .venv/.done
+
+.venv/.done: requirements.txt
+	/usr/bin/python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
