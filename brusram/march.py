@@ -1,0 +1,70 @@
+# ---------------------------------------------------------------------------
+# march.py    March C- on the whole macro, one segment
+# ---------------------------------------------------------------------------
+"""March C- in four segments: M0 and M1, then M2, then M3, then M4 and M5.
+
+Each later segment first writes the background that the element before it
+left, in that element's address order. Zero is the solid word 0x0000.
+"""
+
+import os
+
+from brusram import stimulus
+from brusram.stimulus import read, write
+from brusram.trim import PRODUCTION_CODE as TRIM_CODE
+
+UP = list(range(stimulus.WORDS))
+DOWN = UP[::-1]
+ZERO, ONE = 0x0000, 0xFFFF
+
+
+
+def write_all(order, value):
+    return [write(address, value) for address in order]
+
+
+def read_write(order, value):
+    """Read each word against the memory, then write value into it."""
+    ops = []
+    for address in order:
+        ops += [read(address), write(address, value)]
+    return ops
+
+
+def read_all(order):
+    return [read(address) for address in order]
+
+
+def segment_parts(segment):
+    """Vectors of one segment, as independent parts that can run side by side.
+
+    Segment 4 is cut after M4. Its second part writes the zero background that
+    M4 leaves, in M4's order, before M5 reads it.
+    """
+    if segment == 1:
+        return [write_all(UP, ZERO) + read_write(UP, ONE)]
+    if segment == 2:
+        return [write_all(UP, ONE) + read_write(UP, ZERO)]
+    if segment == 3:
+        return [write_all(UP, ZERO) + read_write(DOWN, ONE)]
+    if segment == 4:
+        return [write_all(DOWN, ONE) + read_write(DOWN, ZERO), write_all(DOWN, ZERO) + read_all(UP)]
+    raise ValueError(f"March C- has segments 1 to 4, not {segment}")
+
+
+def main():
+    try:
+        segment = int(float(os.environ["SIGNOFF_SEGMENT"]))
+        env = stimulus.environment()
+        timing = stimulus.Timing(vdd=env["vdd"])
+        parts = [stimulus.Part(ops, timing, TRIM_CODE, f"segment{segment}_{index}")
+                 for index, ops in enumerate(segment_parts(segment))]
+        results = stimulus.run_parts(parts)
+    except (KeyError, ValueError, stimulus.MeasureError) as error:
+        stimulus.fail(str(error))
+    stimulus.figure("reads", sum(result.reads for result in results))
+    stimulus.figure("errors", sum(result.errors for result in results))
+
+
+if __name__ == "__main__":
+    main()

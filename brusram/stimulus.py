@@ -1,0 +1,483 @@
+# ---------------------------------------------------------------------------
+# stimulus.py    macro vectors, ngspice run and dout checking
+# ---------------------------------------------------------------------------
+"""Drive the whole macro in ngspice and count wrong bits on dout."""
+
+import os
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+WORDS = 16
+BITS = 16
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["levels/column.sp", "levels/array.sp", "levels/brusram.sp"]
+
+# ---------------------------------------------------------------------------
+# Vectors
+# ---------------------------------------------------------------------------
+
+
+@dataclass
+class Op:
+    kind: str            # "write", "read" or "idle"
+    address: int = 0
+    data: int = 0
+
+
+def write(address, data):
+    return Op("write", address, data)
+
+
+def read(address):
+    return Op("read", address)
+
+
+def idle():
+    return Op("idle")
+
+
+def checkerboard(inverse=False):
+    """Word i holds 0x5555 or 0xAAAA, alternating by row, so neighbours differ in both directions."""
+    words = [0x5555 if i % 2 == 0 else 0xAAAA for i in range(WORDS)]
+    if inverse:
+        words = [w ^ 0xFFFF for w in words]
+    return words
+
+
+def expected_reads(ops):
+    """Expected word of every read, from a behavioural memory; reading an unwritten word is an error."""
+    memory = {}
+    expected = []
+    for op in ops:
+        if op.kind == "write":
+            memory[op.address] = op.data & 0xFFFF
+        elif op.kind == "read":
+            if op.address not in memory:
+                raise ValueError(f"read of word {op.address} before any write")
+            expected.append(memory[op.address])
+    return expected
+
+
+# ---------------------------------------------------------------------------
+# Timing of the run
+# ---------------------------------------------------------------------------
+
+
+@dataclass
+class Timing:
+    vdd: float
+    period: float = 10e-9
+    duty: float = 0.5           # clock high share
+    ramp: float = 2e-9          # supply ramp from 0 V
+    settle: float = 3e-9        # idle with clk low after the ramp
+    edge: float = 50e-12        # source edges ahead of the kit buffers
+
+    @property
+    def first_edge(self):
+        return self.ramp + self.settle
+
+    def rise(self, cycle):
+        return self.first_edge + cycle * self.period
+
+    def sample(self, cycle):
+        """dout of a read is sampled once, just before the next rising edge."""
+        return self.rise(cycle) + self.period - 0.2e-9
+
+    def input_change(self, cycle):
+        """Inputs for a cycle change 1 ns after the previous falling edge."""
+        if cycle == 0:
+            return 0.0
+        return self.rise(cycle - 1) + self.duty * self.period + 1e-9
+
+    def stop(self, cycles):
+        return self.rise(cycles) + 0.1e-9
+
+
+def pwl(points, edge):
+    """PWL text from (time, value) steps, each step taking one edge time."""
+    text = [f"0 {points[0][1]:.4g}"]
+    level = points[0][1]
+    for time, value in points[1:]:
+        if value == level:
+            continue
+        text.append(f"{time:.5e} {level:.4g} {time + edge:.5e} {value:.4g}")
+        level = value
+    return "PWL(" + " ".join(text) + ")"
+
+
+def pin_waves(ops, timing, trim):
+    """Logic level of every macro input pin, cycle by cycle."""
+    vdd = timing.vdd
+    waves = {name: [] for name in ["en", "we"] + [f"addr{i}" for i in range(4)]
+             + [f"din{i}" for i in range(BITS)] + [f"trim{i}" for i in range(3)]}
+    last_din = 0
+    for cycle, op in enumerate(ops):
+        t = timing.input_change(cycle)
+        enable = op.kind != "idle"
+        waves["en"].append((t, vdd if enable else 0.0))
+        waves["we"].append((t, vdd if op.kind == "write" else 0.0))
+        for i in range(4):
+            waves[f"addr{i}"].append((t, vdd if (op.address >> i) & 1 else 0.0))
+        if op.kind == "write":
+            last_din = op.data
+        for i in range(BITS):
+            waves[f"din{i}"].append((t, vdd if (last_din >> i) & 1 else 0.0))
+        for i in range(3):
+            waves[f"trim{i}"].append((t, vdd if (trim >> i) & 1 else 0.0))
+    return waves
+
+
+def clock_wave(cycles, timing):
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        points.append((timing.rise(cycle), timing.vdd))
+        points.append((timing.rise(cycle) + timing.duty * timing.period, 0.0))
+    return points
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+MACRO = "xm"
+
+
+def probe_names():
+    """Nodes saved for the figures, as ngspice vectors."""
+    names = ["v(clk_pin)"] + [f"v(dout{i})" for i in range(BITS)]
+    names += [f"v({MACRO}.wl{i})" for i in range(WORDS)]
+    names += [f"v({MACRO}.{n})" for n in ("pre_n", "sae", "wen", "wle")]
+    for bit in (0, BITS - 1):
+        names += [f"v({MACRO}.xarray.bl{bit})", f"v({MACRO}.xarray.blb{bit})"]
+        names += [f"v({MACRO}.xarray.xcol{bit}.xsense.{n})" for n in ("sense", "senseb")]
+    names += ["i(vreg)", "i(vper)", "i(varr)"]
+    return names
+
+
+def deck(ops, timing, trim, header, netlist, extra=""):
+    cycles = len(ops)
+    vdd = timing.vdd
+    ramp = f"PWL(0 0 {timing.ramp:.4e} {vdd})"
+    lines = ["* brusram macro run", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / level}" for level in LEVELS]
+    lines.append(".options method=gear reltol=1e-3 klu")
+
+    lines.append("\n* supplies: macro branches and bench")
+    lines.append(f"Vreg vdd_reg 0 {ramp}")
+    lines.append(f"Vper vdd_per 0 {ramp}")
+    lines.append(f"Varr vdd_arr 0 {ramp}")
+    lines.append(f"Vbench vbench 0 {ramp}")
+
+    lines.append("\n* inputs through kit buffers")
+    lines.append(f"Vclk clk_src 0 {pwl(clock_wave(cycles, timing), timing.edge)}")
+    lines.append("Xbuf_clk clk_pin clk_src vbench 0 sg13g2_buf_1")
+    for name, points in pin_waves(ops, timing, trim).items():
+        lines.append(f"V{name} {name}_src 0 {pwl(points, timing.edge)}")
+        lines.append(f"Xbuf_{name} {name}_pin {name}_src vbench 0 sg13g2_buf_1")
+
+    lines.append("\n* macro")
+    pins = ("clk_pin en_pin we_pin " + " ".join(f"addr{i}_pin" for i in range(4)) + " "
+            + " ".join(f"din{i}_pin" for i in range(BITS)) + " "
+            + " ".join(f"trim{i}_pin" for i in range(3)) + " "
+            + " ".join(f"dout{i}" for i in range(BITS)))
+    lines.append(f"X{MACRO[1:]} {pins} vdd_reg vdd_per vdd_arr 0 brusram_core")
+
+    lines.append("\n* dout loads: one kit flip-flop and 20 fF of wire each")
+    for i in range(BITS):
+        lines.append(f"Xload{i} load_q{i} 0 dout{i} vbench vbench 0 sg13g2_dfrbpq_1")
+        lines.append(f"Cload{i} dout{i} 0 20f")
+
+    if extra:
+        lines.append(extra)
+
+    lines.append("\n.control")
+    lines.append("save " + " ".join(probe_names()))
+    lines.append(f"tran 100p {timing.stop(cycles):.5e}")
+    lines.append("set wr_singlescale")
+    lines.append("set wr_vecnames")
+    lines.append("wrdata waves.txt " + " ".join(probe_names()))
+    lines.append("quit 0")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Waveforms and measurements
+# ---------------------------------------------------------------------------
+
+
+class MeasureError(RuntimeError):
+    """A figure could not be measured."""
+
+
+def read_waves(path):
+    """Columns of a wrdata file with one time scale and a header line."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"garbled waveform file {path}: {error}") from error
+    if len(header) < 2 or data.size == 0 or data.shape[1] != len(header):
+        raise MeasureError(f"waveform file {path} has no usable data")
+    waves = {name.lower(): data[:, i] for i, name in enumerate(header)}
+    if "time" not in waves:
+        raise MeasureError(f"waveform file {path} has no time column")
+    return waves
+
+
+def value_at(time, signal, at):
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"sample at {at:.4e} s lies outside the run ({time[0]:.3e} to {time[-1]:.3e} s)")
+    return float(np.interp(at, time, signal))
+
+
+def crossings(time, signal, level, start, stop, direction=0):
+    """Times where the signal crosses level within [start, stop); direction +1 rising, -1 falling."""
+    mask = (time >= start) & (time < stop)
+    index = np.nonzero(mask)[0]
+    if len(index) < 2:
+        return []
+    t = time[index]
+    s = signal[index] - level
+    found = []
+    for k in range(len(t) - 1):
+        a, b = s[k], s[k + 1]
+        if (a >= 0) == (b >= 0):
+            continue
+        rising = b > a
+        if direction > 0 and not rising or direction < 0 and rising:
+            continue
+        found.append(t[k] + (t[k + 1] - t[k]) * (-a) / (b - a))
+    return found
+
+
+def sample_word(waves, at, vdd):
+    """dout word at one time; a bit between 30% and 70% of vdd is undecided and counts as wrong."""
+    word = 0
+    undecided = 0
+    for bit in range(BITS):
+        value = value_at(waves["time"], waves[f"v(dout{bit})"], at)
+        if value > 0.7 * vdd:
+            word |= 1 << bit
+        elif value >= 0.3 * vdd:
+            undecided |= 1 << bit
+    return word, undecided
+
+
+def count_errors(words, undecided, expected):
+    if len(words) != len(expected):
+        raise MeasureError(f"{len(words)} samples for {len(expected)} reads")
+    errors = 0
+    for word, unknown, want in zip(words, undecided, expected):
+        errors += bin((word ^ want) & ~unknown & 0xFFFF).count("1") + bin(unknown).count("1")
+    return errors
+
+
+def read_cycles(ops):
+    return [cycle for cycle, op in enumerate(ops) if op.kind == "read"]
+
+
+def access_times(waves, ops, timing):
+    """Clock pin 50% to the last 50% crossing of any dout bit, for each read whose word changed."""
+    time = waves["time"]
+    half = timing.vdd / 2
+    result = []
+    for cycle in read_cycles(ops):
+        start = timing.rise(cycle) - timing.period * 0.2
+        edges = crossings(time, waves["v(clk_pin)"], half, start, timing.rise(cycle) + timing.period * 0.5, +1)
+        if not edges:
+            raise MeasureError(f"no clock edge at cycle {cycle}")
+        clock = edges[0]
+        last = None
+        for bit in range(BITS):
+            found = crossings(time, waves[f"v(dout{bit})"], half, clock, timing.rise(cycle) + timing.period)
+            if found:
+                last = found[-1] if last is None else max(last, found[-1])
+        if last is not None:
+            result.append(last - clock)
+    return result
+
+
+def sense_splits(waves, ops, timing, expected, pair):
+    """Signed split on a node pair of columns 0 and 15 at the 50% point of sae, for each read.
+
+    pair is ("bl", "blb") names as formatted by probe_names; a positive split points the
+    amplifier to the stored value.
+    """
+    time = waves["time"]
+    half = timing.vdd / 2
+    splits = []
+    for cycle, want in zip(read_cycles(ops), expected):
+        start = timing.rise(cycle)
+        edges = crossings(time, waves[f"v({MACRO}.sae)"], half, start, start + timing.period, +1)
+        if not edges:
+            raise MeasureError(f"sae never rose in read cycle {cycle}")
+        at = edges[0]
+        for bit in (0, BITS - 1):
+            true_node, comp_node = (name.format(bit=bit) for name in pair)
+            difference = value_at(time, waves[true_node], at) - value_at(time, waves[comp_node], at)
+            stored = (want >> bit) & 1
+            splits.append(difference if stored else -difference)
+    if not splits:
+        raise MeasureError("no read to measure a split on")
+    return splits
+
+
+BITLINE_PAIR = (f"v({MACRO}.xarray.bl{{bit}})", f"v({MACRO}.xarray.blb{{bit}})")
+LATCH_PAIR = (f"v({MACRO}.xarray.xcol{{bit}}.xsense.sense)", f"v({MACRO}.xarray.xcol{{bit}}.xsense.senseb)")
+
+
+def cycle_energy(waves, timing, cycle, source):
+    """Energy drawn from one supply branch over one clock cycle."""
+    time = waves["time"]
+    current = waves[f"i({source})"]
+    start, stop = timing.rise(cycle), timing.rise(cycle) + timing.period
+    if start < time[0] or stop > time[-1] + 1e-12:
+        raise MeasureError(f"cycle {cycle} lies outside the run")
+    grid = np.linspace(start, min(stop, time[-1]), 2001)
+    # a supply that delivers current shows a negative source current
+    return -timing.vdd * np.trapezoid(np.interp(grid, time, current), grid)
+
+
+BRANCHES = {"reg": "vreg", "per": "vper", "arr": "varr"}
+
+
+def energies(waves, ops, timing):
+    """Mean energy per read and per write, total and by branch, in joules."""
+    result = {}
+    for kind in ("read", "write"):
+        cycles = [c for c, op in enumerate(ops) if op.kind == kind]
+        if not cycles:
+            continue
+        for branch, source in BRANCHES.items():
+            result[f"{kind}_{branch}"] = float(np.mean([cycle_energy(waves, timing, c, source) for c in cycles]))
+        result[kind] = sum(result[f"{kind}_{branch}"] for branch in BRANCHES)
+    if not result:
+        raise MeasureError("no read or write to take energy from")
+    return result
+
+
+def startup_faults(waves, timing):
+    """Wordlines, sae or wen high, or precharge off, once the ramp has settled with clk low."""
+    at = timing.first_edge - 0.2e-9
+    time = waves["time"]
+    vdd = timing.vdd
+    faults = 0
+    for word in range(WORDS):
+        faults += value_at(time, waves[f"v({MACRO}.wl{word})"], at) > 0.1 * vdd
+    for net in ("sae", "wen", "wle"):
+        faults += value_at(time, waves[f"v({MACRO}.{net})"], at) > 0.1 * vdd
+    faults += value_at(time, waves[f"v({MACRO}.pre_n)"], at) > 0.5 * vdd
+    return int(faults)
+
+
+def precharge_overlap(waves, timing):
+    """Time during which precharge is on (pre_n below 70% of vdd) while any wordline is above 10% of vdd."""
+    time = waves["time"]
+    vdd = timing.vdd
+    grid = np.arange(timing.first_edge, time[-1], 2e-12)
+    precharge = np.interp(grid, time, waves[f"v({MACRO}.pre_n)"]) < 0.7 * vdd
+    open_row = np.zeros_like(grid, dtype=bool)
+    for word in range(WORDS):
+        open_row |= np.interp(grid, time, waves[f"v({MACRO}.wl{word})"]) > 0.1 * vdd
+    return float(np.count_nonzero(precharge & open_row) * 2e-12)
+
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+
+
+@dataclass
+class Result:
+    errors: int
+    reads: int
+    words: list = field(default_factory=list)
+    expected: list = field(default_factory=list)
+    waves: dict = field(default_factory=dict)
+
+
+def environment():
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+        }
+    except KeyError as missing:
+        raise MeasureError(f"signoff environment variable {missing} is not set") from None
+
+
+@dataclass
+class Part:
+    """One ngspice run of the macro: its vectors, clock, trim code and folder name."""
+    ops: list
+    timing: Timing
+    trim: int
+    name: str
+    extra: str = ""
+
+
+def run_parts(parts):
+    """Run every part as its own ngspice process side by side, then check each read.
+
+    A long pattern is cut into parts that each write every word they later read,
+    so the parts are independent and the wall time is that of the longest.
+    """
+    env = environment()
+    jobs = []
+    for part in parts:
+        expected = expected_reads(part.ops)
+        folder = env["folder"] / part.name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(deck(part.ops, part.timing, part.trim, env["header"], env["netlist"], part.extra))
+        wave_file = folder / "waves.txt"
+        if wave_file.exists():
+            wave_file.unlink()
+        log = open(folder / "run.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        jobs.append((part, expected, folder, log, process))
+
+    results = []
+    failures = []
+    for part, expected, folder, log, process in jobs:
+        status = process.wait()
+        log.close()
+        if status != 0:
+            failures.append(f"ngspice failed in {folder} (exit {status})")
+            continue
+        waves = read_waves(folder / "waves.txt")
+        words, undecided = [], []
+        for cycle in read_cycles(part.ops):
+            word, unknown = sample_word(waves, part.timing.sample(cycle), part.timing.vdd)
+            words.append(word)
+            undecided.append(unknown)
+        errors = count_errors(words, undecided, expected)
+        results.append(Result(errors, len(expected), words, expected, waves))
+    if failures:
+        raise MeasureError("; ".join(failures))
+    return results
+
+
+def run(ops, timing, trim, name, extra=""):
+    """Write the deck, run ngspice and check every read against the behavioural memory."""
+    return run_parts([Part(ops, timing, trim, name, extra)])[0]
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)

@@ -1,0 +1,66 @@
+# ---------------------------------------------------------------------------
+# trim.py    checkerboard run of the macro at the production code
+# ---------------------------------------------------------------------------
+"""Checkerboard and inverse checkerboard on the whole macro.
+
+The trim search is not built yet, so the run uses the fixed production code
+below and says so in its output.
+"""
+
+from brusram import stimulus
+from brusram.stimulus import read, write
+
+PRODUCTION_CODE = 3
+
+
+def checkerboard_ops(inverse=False):
+    """Write the whole pattern, then read it back in address order."""
+    words = stimulus.checkerboard(inverse)
+    ops = [write(address, word) for address, word in enumerate(words)]
+    return ops + [read(address) for address in range(stimulus.WORDS)]
+
+
+def main():
+    try:
+        env = stimulus.environment()
+        timing = stimulus.Timing(vdd=env["vdd"])
+        parts = [stimulus.Part(checkerboard_ops(inverse), timing, PRODUCTION_CODE, name)
+                 for inverse, name in ((False, "checkerboard"), (True, "inverse"))]
+        results = stimulus.run_parts(parts)
+
+        access, split, latch_split, overlap = [], [], [], 0.0
+        energy_runs, startup = [], 0
+        for part, result in zip(parts, results):
+            waves = result.waves
+            access += stimulus.access_times(waves, part.ops, timing)
+            split += stimulus.sense_splits(waves, part.ops, timing, result.expected, stimulus.BITLINE_PAIR)
+            latch_split += stimulus.sense_splits(waves, part.ops, timing, result.expected, stimulus.LATCH_PAIR)
+            energy_runs.append(stimulus.energies(waves, part.ops, timing))
+            startup += stimulus.startup_faults(waves, timing)
+            overlap += stimulus.precharge_overlap(waves, timing)
+        if not access:
+            raise stimulus.MeasureError("no read changed dout, so no access time")
+    except stimulus.MeasureError as error:
+        stimulus.fail(str(error))
+
+    # both parts hold 16 reads and 16 writes, so the plain mean weighs every access alike
+    energy = {key: sum(run[key] for run in energy_runs) / len(energy_runs) for key in energy_runs[0]}
+
+    print(f"fixed production code {PRODUCTION_CODE}, because the trim search is not built yet")
+    stimulus.figure("code", PRODUCTION_CODE)
+    stimulus.figure("reads", sum(result.reads for result in results))
+    stimulus.figure("errors", sum(result.errors for result in results))
+    stimulus.figure("access_ns", max(access) * 1e9)
+    stimulus.figure("split_mv", min(split) * 1e3)
+    stimulus.figure("latch_split_mv", min(latch_split) * 1e3)
+    stimulus.figure("energy_pj", max(energy["read"], energy["write"]) * 1e12)
+    for kind in ("read", "write"):
+        stimulus.figure(f"energy_{kind}_pj", energy[kind] * 1e12)
+        for branch in stimulus.BRANCHES:
+            stimulus.figure(f"energy_{kind}_{branch}_pj", energy[f"{kind}_{branch}"] * 1e12)
+    stimulus.figure("startup_faults", startup)
+    stimulus.figure("overlap_ps", overlap * 1e12)
+
+
+if __name__ == "__main__":
+    main()
