@@ -20,7 +20,8 @@ Xbsae  sae    sae_in vdd vss sg13g2_buf_8
 
 * The low side is pulled down by the split through 2 kohm after precharge
 * is released, and the high side stays at vdd. The 0.6 ns before sae is
-* about eight time constants of the bitline, so the split has settled.
+* about seven time constants of 2 kohm on the 45 fF bitline, so the split
+* has settled to 0.1 %.
 Vbl    bl_in  0  pwl(0 {vdd}  0.5n {vdd}  0.6n {vdd - max(0, -split)})
 Vblb   blb_in 0  pwl(0 {vdd}  0.5n {vdd}  0.6n {vdd - max(0, split)})
 Rbl    bl_in  bl   2k
@@ -44,13 +45,15 @@ Xreset  qb    outb q  vdd vss sg13g2_nor2_1
 let low  = -0.1 + 0.2 / 16384
 let high =  0.1 + 0.2 / 16384
 
-* The outputs are read on the last time point, 0.8 ns after sae. A run that
-* leaves both outputs between the rails is an error, never a decision.
+* The outputs are read on the last time point, 3 ns after sae. A probe that
+* lands within microvolts of the offset can hang the latch for most of a
+* nanosecond, so the window is long. Outputs still not at the rails are an
+* error, never a decision.
 
 * bracket, the top must read 1 and the bottom 0
 alterparam split = $&high
 reset
-tran 5p 2n
+tran 5p 4.2n
 let last = length(time) - 1
 let rail = v(vdd)[last]
 let one  = (v(out)[last] gt 0.8 * rail) and (v(outb)[last] lt 0.2 * rail)
@@ -60,7 +63,7 @@ destroy all
 
 alterparam split = $&low
 reset
-tran 5p 2n
+tran 5p 4.2n
 let last = length(time) - 1
 let rail = v(vdd)[last]
 let zero = (v(outb)[last] gt 0.8 * rail) and (v(out)[last] lt 0.2 * rail)
@@ -83,7 +86,7 @@ while step < 12
   let middle = (low + high) / 2
   alterparam split = $&middle
   reset
-  tran 5p 2n
+  tran 5p 4.2n
   let last = length(time) - 1
   let rail = v(vdd)[last]
   let one  = (v(out)[last] gt 0.8 * rail) and (v(outb)[last] lt 0.2 * rail)

@@ -4,19 +4,30 @@
 .subckt sense_amp bl blb sae out outb vdd vss
 
 * isolation
-Xia  sense  sae    bl   vdd sg13_lv_pmos w=4.00u l=0.13u   $ 10 ps into the latch node at ss
-Xib  senseb sae    blb  vdd sg13_lv_pmos w=4.00u l=0.13u   $ 10 ps into the latch node at ss
+Xia  sense   sae    bl      vdd sg13_lv_pmos w=6.00u l=0.13u   $ 10 ps into the latch node at ss
+Xib  senseb  sae    blb     vdd sg13_lv_pmos w=6.00u l=0.13u   $ 10 ps into the latch node at ss
 
 * latch
-Xna  sense  senseb tail vss sg13_lv_nmos w=3.00u l=0.20u   $ 0.6 um2 for about 7 mV of pair offset
-Xnb  senseb sense  tail vss sg13_lv_nmos w=3.00u l=0.20u   $ 0.6 um2 for about 7 mV of pair offset
-Xpa  sense  senseb vdd  vdd sg13_lv_pmos w=1.00u l=0.13u   $ off at the start, short for regeneration
-Xpb  senseb sense  vdd  vdd sg13_lv_pmos w=1.00u l=0.13u   $ off at the start, short for regeneration
-Xnt  tail   sae    vss  vss sg13_lv_nmos w=2.00u l=0.13u   $ resolves 100 mV in under 0.2 ns at ss
+Xna  sense   senseb tail    vss sg13_lv_nmos w=3.00u l=0.20u   $ 0.6 um2 for about 7 mV of pair offset
+Xnb  senseb  sense  tail    vss sg13_lv_nmos w=3.00u l=0.20u   $ 0.6 um2 for about 7 mV of pair offset
+Xpa  sense   senseb vdd     vdd sg13_lv_pmos w=2.00u l=0.13u   $ off at the start, restores the high node for the output
+Xpb  senseb  sense  vdd     vdd sg13_lv_pmos w=2.00u l=0.13u   $ off at the start, restores the high node for the output
+Xnt  tail    sae    vss     vss sg13_lv_nmos w=3.00u l=0.13u   $ resolves 100 mV in 0.25 ns at ss
 
-* outputs, low until the latch resolves
-Xon  out    senseb vss  vss sg13_lv_nmos w=0.60u l=0.13u   $ trip near 0.45 V, below the dip of the high node
-Xop  out    senseb vdd  vdd sg13_lv_pmos w=0.30u l=0.13u   $ trip near 0.45 V, below the dip of the high node
-Xobn outb   sense  vss  vss sg13_lv_nmos w=0.60u l=0.13u   $ trip near 0.45 V, below the dip of the high node
-Xobp outb   sense  vdd  vdd sg13_lv_pmos w=0.30u l=0.13u   $ trip near 0.45 V, below the dip of the high node
+* outputs
+* The outputs are gated by sae because the latch nodes follow the bitlines
+* while sae is low, and a write would otherwise reach the output latch.
+* Each pull-up is fed from the opposite latch node rather than vdd, so an
+* output rises only once the nodes have split by a threshold. Both outputs
+* then stay low while the latch hangs near its metastable level (0.5 V).
+Xsn  saeb    sae    vss     vss sg13_lv_nmos w=0.30u l=0.13u   $ local sae inverter
+Xsp  saeb    sae    vdd     vdd sg13_lv_pmos w=0.50u l=0.13u   $ local sae inverter
+Xona out     senseb vss     vss sg13_lv_nmos w=0.60u l=0.13u   $ pulls out low until senseb falls
+Xonb out     saeb   vss     vss sg13_lv_nmos w=0.30u l=0.13u   $ holds out low while sae is low
+Xopa pullup  senseb sense   vdd sg13_lv_pmos w=1.60u l=0.13u   $ on only when sense is a threshold above senseb
+Xopb out     saeb   pullup  vdd sg13_lv_pmos w=1.60u l=0.13u   $ series gate on sae
+Xoba outb    sense  vss     vss sg13_lv_nmos w=0.60u l=0.13u   $ same as out
+Xobb outb    saeb   vss     vss sg13_lv_nmos w=0.30u l=0.13u   $ same as out
+Xobc pullupb sense  senseb  vdd sg13_lv_pmos w=1.60u l=0.13u   $ same as out
+Xobd outb    saeb   pullupb vdd sg13_lv_pmos w=1.60u l=0.13u   $ same as out
 .ends
