@@ -8,78 +8,78 @@
 * ---------------------------------------------------------------------------
 
 * settle delay
-* The chain must outlast the clock-to-output of the address, en and we
-* registers at ss, so the decoder and write drivers only see settled inputs.
-Xns0     settle1   clk       vss       vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
-Xps0     settle1   clk       vdd       vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
-Xns1     settle2   settle1   vss       vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
-Xps1     settle2   settle1   vdd       vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
-Xns2     settle3   settle2   vss       vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
-Xps2     settle3   settle2   vdd       vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
-Xns3     settle4   settle3   vss       vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
-Xps3     settle4   settle3   vdd       vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
-Xns4     settle5   settle4   vss       vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
-Xps4     settle5   settle4   vdd       vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
-Xns5     clk_late  settle5   vss       vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
-Xps5     clk_late  settle5   vdd       vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
+* wle must rise after the address, en and we registers have settled at ss.
+* The decoder and the write drivers then never see a moving input.
+Xns0     settle1      clk          vss          vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
+Xps0     settle1      clk          vdd          vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
+Xns1     settle2      settle1      vss          vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
+Xps1     settle2      settle1      vdd          vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
+Xns2     settle3      settle2      vss          vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
+Xps2     settle3      settle2      vdd          vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
+Xns3     settle4      settle3      vss          vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
+Xps3     settle4      settle3      vdd          vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
+Xns4     settle5      settle4      vss          vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
+Xps4     settle5      settle4      vdd          vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
+Xns5     clk_late     settle5      vss          vss  sg13_lv_nmos w=0.60u l=0.13u   $ sharp edge into NAND4
+Xps5     clk_late     settle5      vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ sharp edge into NAND4
 
 * wle = clk and clk_late and en and not done
 * clk as a level ends every access while clk is low, whatever state the
 * done latch or the en and we registers power up in.
-Xnw1     wle_n     clk_late  wle_m1    vss  sg13_lv_nmos w=1.20u l=0.13u   $ last arrival at the top
-Xnw2     wle_m1    done_n    wle_m2    vss  sg13_lv_nmos w=1.20u l=0.13u   $ four-stack
-Xnw3     wle_m2    en        wle_m3    vss  sg13_lv_nmos w=1.20u l=0.13u   $ four-stack
-Xnw4     wle_m3    clk       vss       vss  sg13_lv_nmos w=1.20u l=0.13u   $ four-stack
-Xpw1     wle_n     clk_late  vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u   $ NAND4 pull-up
-Xpw2     wle_n     done_n    vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u   $ NAND4 pull-up
-Xpw3     wle_n     en        vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u   $ NAND4 pull-up
-Xpw4     wle_n     clk       vdd       vdd  sg13_lv_pmos w=0.80u l=0.13u   $ fast close on clk fall
-Xnwle    wle       wle_n     vss       vss  sg13_lv_nmos w=1.50u l=0.13u   $ drives five NAND3 and logic
-Xpwle    wle       wle_n     vdd       vdd  sg13_lv_pmos w=3.00u l=0.13u   $ drives five NAND3 and logic
+Xnw1     wle_n        clk_late     wle_m1       vss  sg13_lv_nmos w=2.00u l=0.13u   $ last arrival at the top
+Xnw2     wle_m1       done_n       wle_m2       vss  sg13_lv_nmos w=2.00u l=0.13u   $ four-stack
+Xnw3     wle_m2       en           wle_m3       vss  sg13_lv_nmos w=2.00u l=0.13u   $ four-stack
+Xnw4     wle_m3       clk          vss          vss  sg13_lv_nmos w=2.00u l=0.13u   $ four-stack
+Xpw1     wle_n        clk_late     vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ NAND4 pull-up
+Xpw2     wle_n        done_n       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ NAND4 pull-up
+Xpw3     wle_n        en           vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ NAND4 pull-up
+Xpw4     wle_n        clk          vdd          vdd  sg13_lv_pmos w=0.80u l=0.13u   $ fast close on clk fall
+Xnwle    wle          wle_n        vss          vss  sg13_lv_nmos w=1.50u l=0.13u   $ drives five NAND3 and logic
+Xpwle    wle          wle_n        vdd          vdd  sg13_lv_pmos w=3.00u l=0.13u   $ drives five NAND3 and logic
 
 * write enable
-Xnwe1    wen_n     wle       wen_m     vss  sg13_lv_nmos w=1.00u l=0.13u   $ two-stack
-Xnwe2    wen_m     we        vss       vss  sg13_lv_nmos w=1.00u l=0.13u   $ two-stack
-Xpwe1    wen_n     wle       vdd       vdd  sg13_lv_pmos w=0.80u l=0.13u   $ NAND2 pull-up
-Xpwe2    wen_n     we        vdd       vdd  sg13_lv_pmos w=0.80u l=0.13u   $ NAND2 pull-up
-Xnwen    wen       wen_n     vss       vss  sg13_lv_nmos w=2.00u l=0.13u   $ 16 write drivers
-Xpwen    wen       wen_n     vdd       vdd  sg13_lv_pmos w=4.00u l=0.13u   $ 16 write drivers
+Xnwe1    wen_n        wle          wen_m        vss  sg13_lv_nmos w=1.00u l=0.13u   $ two-stack
+Xnwe2    wen_m        we           vss          vss  sg13_lv_nmos w=1.00u l=0.13u   $ two-stack
+Xpwe1    wen_n        wle          vdd          vdd  sg13_lv_pmos w=0.80u l=0.13u   $ NAND2 pull-up
+Xpwe2    wen_n        we           vdd          vdd  sg13_lv_pmos w=0.80u l=0.13u   $ NAND2 pull-up
+Xnwen    wen          wen_n        vss          vss  sg13_lv_nmos w=2.00u l=0.13u   $ 16 write drivers
+Xpwen    wen          wen_n        vdd          vdd  sg13_lv_pmos w=4.00u l=0.13u   $ 16 write drivers
 
 * ---------------------------------------------------------------------------
 * dummy decode path and dummy wordline
 * ---------------------------------------------------------------------------
 
 * NAND3 with the address inputs tied active
-Xndn1    dummy_n   wle       dummy_m1  vss  sg13_lv_nmos w=1.20u l=0.13u   $ copy of decoder NAND3
-Xndn2    dummy_m1  vdd       dummy_m2  vss  sg13_lv_nmos w=1.20u l=0.13u   $ copy of decoder NAND3
-Xndn3    dummy_m2  vdd       vss       vss  sg13_lv_nmos w=1.20u l=0.13u   $ copy of decoder NAND3
-Xpdn1    dummy_n   wle       vdd       vdd  sg13_lv_pmos w=0.60u l=0.13u   $ copy of decoder NAND3
-Xpdn2    dummy_n   vdd       vdd       vdd  sg13_lv_pmos w=0.40u l=0.13u   $ copy, held off
-Xpdn3    dummy_n   vdd       vdd       vdd  sg13_lv_pmos w=0.40u l=0.13u   $ copy, held off
+Xndn1    dummy_n      wle          dummy_m1     vss  sg13_lv_nmos w=1.20u l=0.13u   $ copy of decoder NAND3
+Xndn2    dummy_m1     vdd          dummy_m2     vss  sg13_lv_nmos w=1.20u l=0.13u   $ copy of decoder NAND3
+Xndn3    dummy_m2     vdd          vss          vss  sg13_lv_nmos w=1.20u l=0.13u   $ copy of decoder NAND3
+Xpdn1    dummy_n      wle          vdd          vdd  sg13_lv_pmos w=0.60u l=0.13u   $ copy of decoder NAND3
+Xpdn2    dummy_n      vdd          vdd          vdd  sg13_lv_pmos w=0.40u l=0.13u   $ copy, held off
+Xpdn3    dummy_n      vdd          vdd          vdd  sg13_lv_pmos w=0.40u l=0.13u   $ copy, held off
 
 * three idle NOR2 rows on the predecode line
-Xpdl1a   idle1_m   vdd       vdd       vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
-Xpdl1b   idle1     dummy_n   idle1_m   vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
-Xndl1a   idle1     dummy_n   vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy of row NOR2
-Xndl1b   idle1     vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy, unselected row
-Xpdl2a   idle2_m   vdd       vdd       vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
-Xpdl2b   idle2     dummy_n   idle2_m   vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
-Xndl2a   idle2     dummy_n   vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy of row NOR2
-Xndl2b   idle2     vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy, unselected row
-Xpdl3a   idle3_m   vdd       vdd       vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
-Xpdl3b   idle3     dummy_n   idle3_m   vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
-Xndl3a   idle3     dummy_n   vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy of row NOR2
-Xndl3b   idle3     vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy, unselected row
+Xpdl1a   idle1_m      vdd          vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
+Xpdl1b   idle1        dummy_n      idle1_m      vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
+Xndl1a   idle1        dummy_n      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy of row NOR2
+Xndl1b   idle1        vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy, unselected row
+Xpdl2a   idle2_m      vdd          vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
+Xpdl2b   idle2        dummy_n      idle2_m      vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
+Xndl2a   idle2        dummy_n      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy of row NOR2
+Xndl2b   idle2        vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy, unselected row
+Xpdl3a   idle3_m      vdd          vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
+Xpdl3b   idle3        dummy_n      idle3_m      vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
+Xndl3a   idle3        dummy_n      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy of row NOR2
+Xndl3b   idle3        vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy, unselected row
 
 * NOR2 and two-inverter driver
-Xpdr1    dummy_row_m vss       vdd       vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy, tied active
-Xpdr2    dummy_row dummy_n   dummy_row_m vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
-Xndr1    dummy_row dummy_n   vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy of row NOR2
-Xndr2    dummy_row vss       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy, held off
-Xnddi    dwl_n     dummy_row vss       vss  sg13_lv_nmos w=0.80u l=0.13u   $ copy of row predriver
-Xpddi    dwl_n     dummy_row vdd       vdd  sg13_lv_pmos w=0.60u l=0.13u   $ copy of row predriver
-Xnddd    dwl       dwl_n     vss       vss  sg13_lv_nmos w=1.50u l=0.13u   $ copy of wordline driver
-Xpddd    dwl       dwl_n     vdd       vdd  sg13_lv_pmos w=3.00u l=0.13u   $ copy of wordline driver
+Xpdr1    dummy_row_m  vss          vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy, tied active
+Xpdr2    dummy_row    dummy_n      dummy_row_m  vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
+Xndr1    dummy_row    dummy_n      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy of row NOR2
+Xndr2    dummy_row    vss          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy, held off
+Xnddi    dwl_n        dummy_row    vss          vss  sg13_lv_nmos w=0.80u l=0.13u   $ copy of row predriver
+Xpddi    dwl_n        dummy_row    vdd          vdd  sg13_lv_pmos w=0.60u l=0.13u   $ copy of row predriver
+Xnddd    dwl          dwl_n        vss          vss  sg13_lv_nmos w=1.50u l=0.13u   $ copy of wordline driver
+Xpddd    dwl          dwl_n        vdd          vdd  sg13_lv_pmos w=3.00u l=0.13u   $ copy of wordline driver
 
 * row of cells with bitlines held high
 Xload0   vdd vdd dwl vdd vss as8_cell
@@ -101,139 +101,150 @@ Xload15  vdd vdd dwl vdd vss as8_cell
 
 * wordline wire stand-in
 * Split between NMOS and PMOS so that it loads dwl at both ends of its swing.
-Xwwn     vss       dwl       vss       vss  sg13_lv_nmos w=1.00u l=0.60u   $ half of 8 fF wire
-Xwwp     vdd       dwl       vdd       vdd  sg13_lv_pmos w=1.00u l=0.60u   $ half of 8 fF wire
+Xwwn     vss          dwl          vss          vss  sg13_lv_nmos w=1.00u l=0.60u   $ half of 8 fF wire
+Xwwp     vdd          dwl          vdd          vdd  sg13_lv_pmos w=1.00u l=0.60u   $ half of 8 fF wire
 
 * ---------------------------------------------------------------------------
 * replica column
 * ---------------------------------------------------------------------------
 
-* 8 active replica cells storing 0
-Xral0    rbl       dwl       rq0       vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
-Xrnl0    rq0       vdd       vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
-Xrhn0    rq0       vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral1    rbl       dwl       rq1       vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
-Xrnl1    rq1       vdd       vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
-Xrhn1    rq1       vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral2    rbl       dwl       rq2       vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
-Xrnl2    rq2       vdd       vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
-Xrhn2    rq2       vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral3    rbl       dwl       rq3       vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
-Xrnl3    rq3       vdd       vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
-Xrhn3    rq3       vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral4    rbl       dwl       rq4       vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
-Xrnl4    rq4       vdd       vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
-Xrhn4    rq4       vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral5    rbl       dwl       rq5       vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
-Xrnl5    rq5       vdd       vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
-Xrhn5    rq5       vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral6    rbl       dwl       rq6       vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
-Xrnl6    rq6       vdd       vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
-Xrhn6    rq6       vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral7    rbl       dwl       rq7       vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
-Xrnl7    rq7       vdd       vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
-Xrhn7    rq7       vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
+* 12 active replica cells storing 0
+* Their access gates load dwl on top of a full row, so dwl trails a data
+* wordline by a few picoseconds and errs towards a larger split.
+Xral0    rbl          dwl          rq0          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xrnl0    rq0          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
+Xrhn0    rq0          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
+Xral1    rbl          dwl          rq1          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xrnl1    rq1          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
+Xrhn1    rq1          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
+Xral2    rbl          dwl          rq2          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xrnl2    rq2          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
+Xrhn2    rq2          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
+Xral3    rbl          dwl          rq3          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xrnl3    rq3          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
+Xrhn3    rq3          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
+Xral4    rbl          dwl          rq4          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xrnl4    rq4          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
+Xrhn4    rq4          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
+Xral5    rbl          dwl          rq5          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xrnl5    rq5          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
+Xrhn5    rq5          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
+Xral6    rbl          dwl          rq6          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xrnl6    rq6          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
+Xrhn6    rq6          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
+Xral7    rbl          dwl          rq7          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xrnl7    rq7          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
+Xrhn7    rq7          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
+Xral8    rbl          dwl          rq8          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xrnl8    rq8          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
+Xrhn8    rq8          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
+Xral9    rbl          dwl          rq9          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xrnl9    rq9          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
+Xrhn9    rq9          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
+Xral10   rbl          dwl          rq10         vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xrnl10   rq10         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
+Xrhn10   rq10         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
+Xral11   rbl          dwl          rq11         vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xrnl11   rq11         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
+Xrhn11   rq11         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
 
-* 8 idle replica cells
-Xral8    rbl       vss       rq8       vss  sg13_lv_nmos w=0.35u l=0.13u   $ access held off
-Xrnl8    rq8       vdd       vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
-Xrhn8    rq8       vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
-Xral9    rbl       vss       rq9       vss  sg13_lv_nmos w=0.35u l=0.13u   $ access held off
-Xrnl9    rq9       vdd       vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
-Xrhn9    rq9       vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
-Xral10   rbl       vss       rq10      vss  sg13_lv_nmos w=0.35u l=0.13u   $ access held off
-Xrnl10   rq10      vdd       vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
-Xrhn10   rq10      vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
-Xral11   rbl       vss       rq11      vss  sg13_lv_nmos w=0.35u l=0.13u   $ access held off
-Xrnl11   rq11      vdd       vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
-Xrhn11   rq11      vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
-Xral12   rbl       vss       rq12      vss  sg13_lv_nmos w=0.35u l=0.13u   $ access held off
-Xrnl12   rq12      vdd       vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
-Xrhn12   rq12      vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
-Xral13   rbl       vss       rq13      vss  sg13_lv_nmos w=0.35u l=0.13u   $ access held off
-Xrnl13   rq13      vdd       vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
-Xrhn13   rq13      vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
-Xral14   rbl       vss       rq14      vss  sg13_lv_nmos w=0.35u l=0.13u   $ access held off
-Xrnl14   rq14      vdd       vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
-Xrhn14   rq14      vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
-Xral15   rbl       vss       rq15      vss  sg13_lv_nmos w=0.35u l=0.13u   $ access held off
-Xrnl15   rq15      vdd       vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
-Xrhn15   rq15      vdd       vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
+* 4 idle replica cells
+Xral12   rbl          vss          rq12         vss  sg13_lv_nmos w=0.35u l=0.13u   $ access held off
+Xrnl12   rq12         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
+Xrhn12   rq12         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
+Xral13   rbl          vss          rq13         vss  sg13_lv_nmos w=0.35u l=0.13u   $ access held off
+Xrnl13   rq13         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
+Xrhn13   rq13         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
+Xral14   rbl          vss          rq14         vss  sg13_lv_nmos w=0.35u l=0.13u   $ access held off
+Xrnl14   rq14         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
+Xrhn14   rq14         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
+Xral15   rbl          vss          rq15         vss  sg13_lv_nmos w=0.35u l=0.13u   $ access held off
+Xrnl15   rq15         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
+Xrhn15   rq15         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
 
 * precharge and wire stand-in
-Xrpre    rbl       pre_n     vdd       vdd  sg13_lv_pmos w=1.00u l=0.13u   $ as column precharge
-Xrwire   vss       rbl       vss       vss  sg13_lv_nmos w=0.80u l=0.80u   $ 8 fF bitline wire
+Xrpre    rbl          pre_n        vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ as column precharge
+Xrwire   vss          rbl          vss          vss  sg13_lv_nmos w=0.80u l=0.80u   $ 8 fF bitline wire
 
 * trim load
 * Each unit is a PMOS switch into an NMOS gate load. A PMOS switch passes
 * the full bitline swing near vdd, where the detector trips.
-Xnt0     trim0_n   trim0     vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ static
-Xpt0     trim0_n   trim0     vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u   $ static
-Xnt1     trim1_n   trim1     vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ static
-Xpt1     trim1_n   trim1     vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u   $ static
-Xnt2     trim2_n   trim2     vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ static
-Xpt2     trim2_n   trim2     vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u   $ static
-Xts0     trim_cap0 trim0_n   rbl       vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim0
-Xtc0     vss       trim_cap0 vss       vss  sg13_lv_nmos w=2.00u l=1.00u   $ unit load
-Xts1     trim_cap1 trim1_n   rbl       vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim1
-Xtc1     vss       trim_cap1 vss       vss  sg13_lv_nmos w=2.00u l=1.00u   $ unit load
-Xts2     trim_cap2 trim1_n   rbl       vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim1
-Xtc2     vss       trim_cap2 vss       vss  sg13_lv_nmos w=2.00u l=1.00u   $ unit load
-Xts3     trim_cap3 trim2_n   rbl       vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
-Xtc3     vss       trim_cap3 vss       vss  sg13_lv_nmos w=2.00u l=1.00u   $ unit load
-Xts4     trim_cap4 trim2_n   rbl       vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
-Xtc4     vss       trim_cap4 vss       vss  sg13_lv_nmos w=2.00u l=1.00u   $ unit load
-Xts5     trim_cap5 trim2_n   rbl       vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
-Xtc5     vss       trim_cap5 vss       vss  sg13_lv_nmos w=2.00u l=1.00u   $ unit load
-Xts6     trim_cap6 trim2_n   rbl       vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
-Xtc6     vss       trim_cap6 vss       vss  sg13_lv_nmos w=2.00u l=1.00u   $ unit load
+Xnt0     trim0_n      trim0        vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ static
+Xpt0     trim0_n      trim0        vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ static
+Xnt1     trim1_n      trim1        vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ static
+Xpt1     trim1_n      trim1        vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ static
+Xnt2     trim2_n      trim2        vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ static
+Xpt2     trim2_n      trim2        vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ static
+Xts0     trim_cap0    trim0_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim0
+Xtc0     vss          trim_cap0    vss          vss  sg13_lv_nmos w=2.25u l=1.00u   $ unit load
+Xts1     trim_cap1    trim1_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim1
+Xtc1     vss          trim_cap1    vss          vss  sg13_lv_nmos w=2.25u l=1.00u   $ unit load
+Xts2     trim_cap2    trim1_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim1
+Xtc2     vss          trim_cap2    vss          vss  sg13_lv_nmos w=2.25u l=1.00u   $ unit load
+Xts3     trim_cap3    trim2_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
+Xtc3     vss          trim_cap3    vss          vss  sg13_lv_nmos w=2.25u l=1.00u   $ unit load
+Xts4     trim_cap4    trim2_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
+Xtc4     vss          trim_cap4    vss          vss  sg13_lv_nmos w=2.25u l=1.00u   $ unit load
+Xts5     trim_cap5    trim2_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
+Xtc5     vss          trim_cap5    vss          vss  sg13_lv_nmos w=2.25u l=1.00u   $ unit load
+Xts6     trim_cap6    trim2_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
+Xtc6     vss          trim_cap6    vss          vss  sg13_lv_nmos w=2.25u l=1.00u   $ unit load
 
 * ---------------------------------------------------------------------------
 * detector, done latch and sense enable
 * ---------------------------------------------------------------------------
 
-* detector, reads only
-* Skewed NOR2 with a strong pull-up trips high on a small drop of rbl.
-Xpdt1    set_m     we        vdd       vdd  sg13_lv_pmos w=1.50u l=0.13u   $ read qualifier
-Xpdt2    set       rbl       set_m     vdd  sg13_lv_pmos w=1.50u l=0.13u   $ high trip point
-Xndt1    set       rbl       vss       vss  sg13_lv_nmos w=0.15u l=0.13u   $ weak, high trip point
-Xndt2    set       we        vss       vss  sg13_lv_nmos w=0.50u l=0.13u   $ holds set low on writes
+* read phase
+Xnclk    clk_n        clk          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ local complement
+Xpclk    clk_n        clk          vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ local complement
+Xprd1    read_m       we           vdd          vdd  sg13_lv_pmos w=0.80u l=0.13u   $ NOR2 series pull-up
+Xprd2    read         clk_n        read_m       vdd  sg13_lv_pmos w=0.80u l=0.13u   $ NOR2 series pull-up
+Xnrd1    read         clk_n        vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ clears on clk low
+Xnrd2    read         we           vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ held low on writes
 
-* done latch, cleared while clk is low
-Xnlt1    done_n    set       done_m    vss  sg13_lv_nmos w=0.50u l=0.13u   $ OAI21 set
-Xnlt2    done_n    done      done_m    vss  sg13_lv_nmos w=0.50u l=0.13u   $ OAI21 hold
-Xnlt3    done_m    clk       vss       vss  sg13_lv_nmos w=0.50u l=0.13u   $ OAI21 clear
-Xplt1    done_p    set       vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u   $ OAI21 series
-Xplt2    done_n    done      done_p    vdd  sg13_lv_pmos w=0.50u l=0.13u   $ OAI21 series
-Xplt3    done_n    clk       vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u   $ OAI21 clear
-Xndone   done      done_n    vss       vss  sg13_lv_nmos w=0.40u l=0.13u   $ latch feedback
-Xpdone   done      done_n    vdd       vdd  sg13_lv_pmos w=0.60u l=0.13u   $ latch feedback
+* detector
+Xndet    det          rbl          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ weak, high trip point
+Xpdet    det          rbl          vdd          vdd  sg13_lv_pmos w=3.00u l=0.13u   $ strong, trips on a small drop
+
+* done latch, cleared while clk is low or we is high
+Xnlt1    done_n       det          done_m       vss  sg13_lv_nmos w=0.50u l=0.13u   $ OAI21 set
+Xnlt2    done_n       done         done_m       vss  sg13_lv_nmos w=0.50u l=0.13u   $ OAI21 hold
+Xnlt3    done_m       read         vss          vss  sg13_lv_nmos w=0.50u l=0.13u   $ OAI21 clear
+Xplt1    done_p       det          vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ OAI21 series
+Xplt2    done_n       done         done_p       vdd  sg13_lv_pmos w=0.50u l=0.13u   $ OAI21 series
+Xplt3    done_n       read         vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ OAI21 clear
+Xndone   done         done_n       vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ latch feedback
+Xpdone   done         done_n       vdd          vdd  sg13_lv_pmos w=0.60u l=0.13u   $ latch feedback
 
 * pulse width delay
-Xnpw0    window1   done      vss       vss  sg13_lv_nmos w=0.30u l=0.30u   $ long channel for width
-Xppw0    window1   done      vdd       vdd  sg13_lv_pmos w=0.50u l=0.30u   $ long channel for width
-Xnpw1    window2   window1   vss       vss  sg13_lv_nmos w=0.30u l=0.30u   $ long channel for width
-Xppw1    window2   window1   vdd       vdd  sg13_lv_pmos w=0.50u l=0.30u   $ long channel for width
-Xnpw2    window3   window2   vss       vss  sg13_lv_nmos w=0.30u l=0.30u   $ long channel for width
-Xppw2    window3   window2   vdd       vdd  sg13_lv_pmos w=0.50u l=0.30u   $ long channel for width
-Xnpw3    window4   window3   vss       vss  sg13_lv_nmos w=0.30u l=0.30u   $ long channel for width
-Xppw3    window4   window3   vdd       vdd  sg13_lv_pmos w=0.50u l=0.30u   $ long channel for width
-Xnpw4    window    window4   vss       vss  sg13_lv_nmos w=0.30u l=0.30u   $ long channel for width
-Xppw4    window    window4   vdd       vdd  sg13_lv_pmos w=0.50u l=0.30u   $ long channel for width
+Xnpw0    width1       done         vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
+Xppw0    width1       done         vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
+Xnpw1    width2       width1       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
+Xppw1    width2       width1       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
+Xnpw2    width3       width2       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
+Xppw2    width3       width2       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
+Xnpw3    done_late    width3       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
+Xppw3    done_late    width3       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
 
-* sae = (set or done) and window and clk
-* set drives the pulse directly to keep the detector-to-sae path at three
-* stages. done holds the pulse after rbl recovers.
-Xnsa1    sae_n     set       sae_m1    vss  sg13_lv_nmos w=2.00u l=0.13u   $ fast path at the top
-Xnsa2    sae_n     done      sae_m1    vss  sg13_lv_nmos w=1.00u l=0.13u   $ holds the pulse
-Xnsa3    sae_m1    window    sae_m2    vss  sg13_lv_nmos w=2.00u l=0.13u   $ three-stack
-Xnsa4    sae_m2    clk       vss       vss  sg13_lv_nmos w=2.00u l=0.13u   $ three-stack
-Xpsa1    sae_p     done      vdd       vdd  sg13_lv_pmos w=1.00u l=0.13u   $ series pull-up
-Xpsa2    sae_n     set       sae_p     vdd  sg13_lv_pmos w=1.00u l=0.13u   $ series pull-up
-Xpsa3    sae_n     window    vdd       vdd  sg13_lv_pmos w=1.00u l=0.13u   $ ends the pulse
-Xpsa4    sae_n     clk       vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u   $ clear on clk low
-Xnsae    sae       sae_n     vss       vss  sg13_lv_nmos w=3.00u l=0.13u   $ 16 sense amplifiers
-Xpsae    sae       sae_n     vdd       vdd  sg13_lv_pmos w=6.00u l=0.13u   $ 16 sense amplifiers
+* sense window, read phase until done_late
+Xpsw1    window_m1    we           vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ NOR3 series pull-up
+Xpsw2    window_m2    clk_n        window_m1    vdd  sg13_lv_pmos w=1.00u l=0.13u   $ NOR3 series pull-up
+Xpsw3    window       done_late    window_m2    vdd  sg13_lv_pmos w=1.00u l=0.13u   $ NOR3 series pull-up
+Xnsw1    window       we           vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ NOR3
+Xnsw2    window       clk_n        vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ NOR3
+Xnsw3    window       done_late    vss          vss  sg13_lv_nmos w=1.00u l=0.13u   $ ends the pulse
+
+* sae = (det or done) and window
+* det drives the pulse directly, which keeps rbl to sae at three stages.
+* done holds the pulse after rbl recovers.
+Xnsa1    sae_n        det          sae_m        vss  sg13_lv_nmos w=6.00u l=0.13u   $ fast path at the top
+Xnsa2    sae_n        done         sae_m        vss  sg13_lv_nmos w=1.00u l=0.13u   $ holds the pulse
+Xnsa3    sae_m        window       vss          vss  sg13_lv_nmos w=6.00u l=0.13u   $ two-stack
+Xpsa1    sae_p        done         vdd          vdd  sg13_lv_pmos w=3.00u l=0.13u   $ series pull-up
+Xpsa2    sae_n        det          sae_p        vdd  sg13_lv_pmos w=3.00u l=0.13u   $ series pull-up
+Xpsa3    sae_n        window       vdd          vdd  sg13_lv_pmos w=3.00u l=0.13u   $ ends the pulse
+Xnsae    sae          sae_n        vss          vss  sg13_lv_nmos w=10.00u l=0.13u   $ 16 sense amplifiers
+Xpsae    sae          sae_n        vdd          vdd  sg13_lv_pmos w=20.00u l=0.13u   $ 16 sense amplifiers
 
 * ---------------------------------------------------------------------------
 * precharge control
@@ -242,22 +253,22 @@ Xpsae    sae       sae_n     vdd       vdd  sg13_lv_pmos w=6.00u l=0.13u   $ 16 
 * dummy wordline sense
 * The low trip point and two more stages hold precharge off until the
 * wordlines have fallen to about 10% of vdd.
-Xndws    dwl_off   dwl       vss       vss  sg13_lv_nmos w=1.00u l=0.13u   $ low trip point
-Xpdws    dwl_off   dwl       vdd       vdd  sg13_lv_pmos w=0.20u l=0.13u   $ weak, low trip point
-Xndwo    dwl_on    dwl_off   vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ restores polarity
-Xpdwo    dwl_on    dwl_off   vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u   $ restores polarity
-Xndwl1   dwl_late_n dwl_on    vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ hold-off delay
-Xpdwl1   dwl_late_n dwl_on    vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u   $ hold-off delay
-Xndwl2   dwl_late  dwl_late_n vss       vss  sg13_lv_nmos w=0.30u l=0.13u   $ hold-off delay
-Xpdwl2   dwl_late  dwl_late_n vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u   $ hold-off delay
+Xndws    dwl_off      dwl          vss          vss  sg13_lv_nmos w=1.00u l=0.13u   $ low trip point
+Xpdws    dwl_off      dwl          vdd          vdd  sg13_lv_pmos w=0.20u l=0.13u   $ weak, low trip point
+Xndwo    dwl_on       dwl_off      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ restores polarity
+Xpdwo    dwl_on       dwl_off      vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ restores polarity
+Xndwl1   dwl_late_n   dwl_on       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ hold-off delay
+Xpdwl1   dwl_late_n   dwl_on       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ hold-off delay
+Xndwl2   dwl_late     dwl_late_n   vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ hold-off delay
+Xpdwl2   dwl_late     dwl_late_n   vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ hold-off delay
 
 * pre_n = wle or dwl_on or dwl_late
-Xppr1    pre_m1    dwl_late  vdd       vdd  sg13_lv_pmos w=2.00u l=0.13u   $ NOR3 series pull-up
-Xppr2    pre_m2    dwl_on    pre_m1    vdd  sg13_lv_pmos w=2.00u l=0.13u   $ NOR3 series pull-up
-Xppr3    pre       wle       pre_m2    vdd  sg13_lv_pmos w=2.00u l=0.13u   $ NOR3 series pull-up
-Xnpr1    pre       wle       vss       vss  sg13_lv_nmos w=0.80u l=0.13u   $ fast precharge release
-Xnpr2    pre       dwl_on    vss       vss  sg13_lv_nmos w=0.50u l=0.13u   $ NOR3
-Xnpr3    pre       dwl_late  vss       vss  sg13_lv_nmos w=0.50u l=0.13u   $ NOR3
-Xnpre    pre_n     pre       vss       vss  sg13_lv_nmos w=2.00u l=0.13u   $ 16 columns and replica
-Xppre    pre_n     pre       vdd       vdd  sg13_lv_pmos w=4.00u l=0.13u   $ 16 columns and replica
+Xppr1    pre_m1       dwl_late     vdd          vdd  sg13_lv_pmos w=2.00u l=0.13u   $ NOR3 series pull-up
+Xppr2    pre_m2       dwl_on       pre_m1       vdd  sg13_lv_pmos w=2.00u l=0.13u   $ NOR3 series pull-up
+Xppr3    pre          wle          pre_m2       vdd  sg13_lv_pmos w=2.00u l=0.13u   $ NOR3 series pull-up
+Xnpr1    pre          wle          vss          vss  sg13_lv_nmos w=2.00u l=0.13u   $ fast precharge release
+Xnpr2    pre          dwl_on       vss          vss  sg13_lv_nmos w=0.50u l=0.13u   $ NOR3
+Xnpr3    pre          dwl_late     vss          vss  sg13_lv_nmos w=0.50u l=0.13u   $ NOR3
+Xnpre    pre_n        pre          vss          vss  sg13_lv_nmos w=3.00u l=0.13u   $ 16 columns and replica
+Xppre    pre_n        pre          vdd          vdd  sg13_lv_pmos w=8.00u l=0.13u   $ 16 columns and replica
 .ends
