@@ -5,7 +5,7 @@
 PYTHON  := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv check test signoff
+.PHONY: all venv check test levels
 
 all: venv
 	signoff sim signoff/brusram.toml trim --corner tt
@@ -23,3 +23,8 @@ test: venv
 check: test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+levels: levels/array.sp levels/brusram.sp
+
+levels/array.sp levels/brusram.sp: levels/make_levels.py
+	$(PYTHON) levels/make_levels.py

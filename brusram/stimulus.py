@@ -96,6 +96,11 @@ class Timing:
     def stop(self, cycles):
         return self.rise(cycles) + 0.1e-9
 
+    def supply(self):
+        if self.ramp <= 0:
+            return f"DC {self.vdd}"
+        return f"PWL(0 0 {self.ramp:.4e} {self.vdd})"
+
 
 def pwl(points, edge):
     """PWL text from (time, value) steps, each step taking one edge time."""
@@ -150,7 +155,7 @@ def probe_names():
     """Nodes saved for the figures, as ngspice vectors."""
     names = ["v(clk_pin)"] + [f"v(dout{i})" for i in range(BITS)]
     names += [f"v({MACRO}.wl{i})" for i in range(WORDS)]
-    names += [f"v({MACRO}.{n})" for n in ("pre_n", "sae", "wen", "wle")]
+    names += [f"v({MACRO}.{n})" for n in ("pre_n", "sae", "wen", "wle", "en_q", "we_q", "xtiming.done")]
     for bit in (0, BITS - 1):
         names += [f"v({MACRO}.xarray.bl{bit})", f"v({MACRO}.xarray.blb{bit})"]
         names += [f"v({MACRO}.xarray.xcol{bit}.xsense.{n})" for n in ("sense", "senseb")]
@@ -160,8 +165,7 @@ def probe_names():
 
 def deck(ops, timing, trim, header, netlist, extra=""):
     cycles = len(ops)
-    vdd = timing.vdd
-    ramp = f"PWL(0 0 {timing.ramp:.4e} {vdd})"
+    ramp = timing.supply()
     lines = ["* brusram macro run", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
     lines.append(".options method=gear reltol=1e-3 klu")
@@ -174,8 +178,9 @@ def deck(ops, timing, trim, header, netlist, extra=""):
 
     lines.append("\n* inputs through kit buffers")
     lines.append(f"Vclk clk_src 0 {pwl(clock_wave(cycles, timing), timing.edge)}")
+
     lines.append("Xbuf_clk clk_pin clk_src vbench 0 sg13g2_buf_1")
-    for name, points in pin_waves(ops, timing, trim).items():
+    for name, points in pin_waves(ops or [idle()], timing, trim).items():
         lines.append(f"V{name} {name}_src 0 {pwl(points, timing.edge)}")
         lines.append(f"Xbuf_{name} {name}_pin {name}_src vbench 0 sg13g2_buf_1")
 
@@ -428,6 +433,17 @@ class Part:
     extra: str = ""
 
 
+def forced_start(timing, trim, name, nodes):
+    """A run with the supply already up and the given nodes held at a level in the
+    initial operating point, then released with clk low.
+
+    It stands for a power-up into that state, which a noiseless ramp never picks.
+    """
+    forced = " ".join(f"v({MACRO}.{node})={level:.4g}" for node, level in nodes.items())
+    start = Timing(vdd=timing.vdd, period=timing.period, duty=timing.duty, ramp=0.0, settle=timing.settle)
+    return Part([], start, trim, name, f".ic {forced}")
+
+
 def run_parts(parts):
     """Run every part as its own ngspice process side by side, then check each read.
 
@@ -457,6 +473,9 @@ def run_parts(parts):
             failures.append(f"ngspice failed in {folder} (exit {status})")
             continue
         waves = read_waves(folder / "waves.txt")
+        if waves["time"][-1] < part.timing.stop(len(part.ops)) - 1e-12:
+            failures.append(f"ngspice stopped early in {folder}")
+            continue
         words, undecided = [], []
         for cycle in read_cycles(part.ops):
             word, unknown = sample_word(waves, part.timing.sample(cycle), part.timing.vdd)

@@ -26,7 +26,12 @@ def main():
         timing = stimulus.Timing(vdd=env["vdd"])
         parts = [stimulus.Part(checkerboard_ops(inverse), timing, PRODUCTION_CODE, name)
                  for inverse, name in ((False, "checkerboard"), (True, "inverse"))]
-        results = stimulus.run_parts(parts)
+        starts = [stimulus.forced_start(timing, PRODUCTION_CODE, f"start_en{enable}_we{write_flag}",
+                                        {"xtiming.done": timing.vdd, "xtiming.done_n": 0.0,
+                                         "en_q": enable * timing.vdd, "we_q": write_flag * timing.vdd})
+                  for enable in (0, 1) for write_flag in (0, 1)]
+        results = stimulus.run_parts(parts + starts)
+        start_results, results = results[len(parts):], results[:len(parts)]
 
         access, split, latch_split, overlap = [], [], [], 0.0
         energy_runs, startup = [], 0
@@ -40,6 +45,11 @@ def main():
             overlap += stimulus.precharge_overlap(waves, timing)
         if not access:
             raise stimulus.MeasureError("no read changed dout, so no access time")
+
+        # power-up with the done latch set, for each state of the en and we registers
+        forced_faults = 0
+        for part, result in zip(starts, start_results):
+            forced_faults += stimulus.startup_faults(result.waves, part.timing)
     except stimulus.MeasureError as error:
         stimulus.fail(str(error))
 
@@ -58,7 +68,9 @@ def main():
         stimulus.figure(f"energy_{kind}_pj", energy[kind] * 1e12)
         for branch in stimulus.BRANCHES:
             stimulus.figure(f"energy_{kind}_{branch}_pj", energy[f"{kind}_{branch}"] * 1e12)
-    stimulus.figure("startup_faults", startup)
+    stimulus.figure("startup_faults", startup + forced_faults)
+    stimulus.figure("startup_ramp_faults", startup)
+    stimulus.figure("startup_forced_faults", forced_faults)
     stimulus.figure("overlap_ps", overlap * 1e12)
 
 

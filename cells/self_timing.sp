@@ -111,54 +111,54 @@ Xwwp     vdd          dwl          vdd          vdd  sg13_lv_pmos w=1.00u l=0.60
 * 12 active replica cells storing 0
 * Their access gates load dwl on top of a full row, so dwl trails a data
 * wordline by a few picoseconds and errs towards a larger split.
-Xral0    rbl          dwl          rq0          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xral0    rbl          dwl          rq0          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
 Xrnl0    rq0          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn0    rq0          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral1    rbl          dwl          rq1          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xral1    rbl          dwl          rq1          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
 Xrnl1    rq1          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn1    rq1          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral2    rbl          dwl          rq2          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xral2    rbl          dwl          rq2          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
 Xrnl2    rq2          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn2    rq2          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral3    rbl          dwl          rq3          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xral3    rbl          dwl          rq3          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
 Xrnl3    rq3          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn3    rq3          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral4    rbl          dwl          rq4          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xral4    rbl          dwl          rq4          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
 Xrnl4    rq4          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn4    rq4          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral5    rbl          dwl          rq5          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xral5    rbl          dwl          rq5          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
 Xrnl5    rq5          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn5    rq5          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral6    rbl          dwl          rq6          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xral6    rbl          dwl          rq6          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
 Xrnl6    rq6          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn6    rq6          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral7    rbl          dwl          rq7          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xral7    rbl          dwl          rq7          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
 Xrnl7    rq7          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn7    rq7          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral8    rbl          dwl          rq8          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xral8    rbl          dwl          rq8          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
 Xrnl8    rq8          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn8    rq8          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral9    rbl          dwl          rq9          vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xral9    rbl          dwl          rq9          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
 Xrnl9    rq9          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn9    rq9          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral10   rbl          dwl          rq10         vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xral10   rbl          dwl          rq10         vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
 Xrnl10   rq10         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn10   rq10         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral11   rbl          dwl          rq11         vss  sg13_lv_nmos w=0.35u l=0.13u   $ as cell access al
+Xral11   rbl          dwl          rq11         vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
 Xrnl11   rq11         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn11   rq11         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
 
 * 4 idle replica cells
-Xral12   rbl          vss          rq12         vss  sg13_lv_nmos w=0.35u l=0.13u   $ access held off
+Xral12   rbl          vss          rq12         vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
 Xrnl12   rq12         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
 Xrhn12   rq12         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
-Xral13   rbl          vss          rq13         vss  sg13_lv_nmos w=0.35u l=0.13u   $ access held off
+Xral13   rbl          vss          rq13         vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
 Xrnl13   rq13         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
 Xrhn13   rq13         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
-Xral14   rbl          vss          rq14         vss  sg13_lv_nmos w=0.35u l=0.13u   $ access held off
+Xral14   rbl          vss          rq14         vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
 Xrnl14   rq14         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
 Xrhn14   rq14         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
-Xral15   rbl          vss          rq15         vss  sg13_lv_nmos w=0.35u l=0.13u   $ access held off
+Xral15   rbl          vss          rq15         vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
 Xrnl15   rq15         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
 Xrhn15   rq15         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
 

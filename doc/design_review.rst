@@ -1,0 +1,87 @@
+==============================
+brusram design review findings
+==============================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed by working concrete cases through it before design
+work. Each finding below gives the failing case, its severity, the fix, and the
+test or run that covers it. A finding whose part is not built yet names that
+part, and the part stands in ``signoff/pending`` until it lands.
+
+The table below lists the findings in the order they were raised.
+
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| Item  | Failing case                               | Severity | Fix                                        | Covered by                                   |
++=======+============================================+==========+============================================+==============================================+
+| DR-1  | The model counted the sense delay from the | blocks   | The sense delay is counted once, from the  | The model and its unit test, not built yet   |
+|       | wordline in the access time and from the   | model    | 50% far-end wordline, and the split comes  | (pending ``model``).                         |
+|       | clock in the split, so at ss the split     |          | from block runs.                           |                                              |
+|       | came out negative.                         |          |                                            |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| DR-2  | The replica wordline rose 0.1 ns after     | blocks   | A dummy decode path of the same NAND3,     | ``code`` bench at codes 0 and 7 at tt, rows  |
+|       | wle while data wordlines took 0.45 ns, so  | function | NOR2 and driver, and a dummy wordline      | ``replica_split`` and ``replica_read``.      |
+|       | sae fired before the bitlines moved.       |          | loaded like a data row.                    |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| DR-3  | A split counted from the 50% wordline with | blocks   | The model takes the split per code from a  | ``trim`` prints ``split_mv`` and             |
+|       | a constant cell current ignores the        | split    | block run at the latch inputs. The         | ``latch_split_mv``. The model half is not    |
+|       | wordline edge and the isolation filter.    |          | isolation time constant is held short.     | built yet.                                   |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| DR-4  | A write to word 15 followed by a read of   | blocks   | wle rises after a settle delay longer than | ``duty`` bench at 40% and 60% clock high     |
+|       | word 0 drove the bitlines with the old     | function | the registers' clock-to-output, and wen    | time at tt, row ``write_then_read``.         |
+|       | data while the registered we settled.      |          | starts from wle.                           |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| DR-5  | A transparent output latch passed the      | blocks   | A set-reset latch of two kit NOR2 gates on | ``trim`` checkerboard, in which every bit    |
+|       | unresolved amplifier to dout and closed    | reads    | out and outb, and an sae of least width.   | toggles both ways between reads, access on   |
+|       | inside its own hold window.                |          |                                            | the settled word.                            |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| DR-6  | With hp equal to pl the write trip at sf   | blocks   | Weak long pull-ups, a long hp and access   | ``wtp`` and ``qc`` at sf and tt, figures in  |
+|       | came to 80 mV to 150 mV, and a narrow hn   | write    | devices set against both rows.             | section 2.                                   |
+|       | capped the Qc gain near 1.33.              | trip     |                                            |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| DR-7  | A 230-cycle march on about 4,300 devices   | blocks   | March C- in four segments side by side,    | The timed pilot and the CI wall time in      |
+|       | overran the 30-minute run limit.           | CI       | long patterns cut into independent parts   | section 2.                                   |
+|       |                                            |          | that run side by side.                     |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| DR-8  | With no passing code the controller        | false    | The trim bench gives no figure when the    | The trim search, not built yet (pending      |
+|       | returns code 7 and fail, and the macro at  | pass     | search fails or does not finish.           | ``trim_search``).                            |
+|       | code 7 meets every row.                    |          |                                            |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| DR-9  | A Qc bracket whose top does not flip left  | false    | Both bracket ends are simulated first, and | Unit tests in ``tests/test_qc.py`` (top that |
+|       | the crossing measure with an old value.    | pass     | a missing crossing is an error.            | never flips, bottom that already flips).     |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| DR-10 | A planted trim-load fault moves the model  | blocks   | The fault that must move a model figure    | The planted faults, not built yet (pending   |
+|       | and the transistors together.              | fault    | lies in a level file outside the model's   | ``fault_model_circuit``).                    |
+|       |                                            | check    | blocks.                                    |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| DR-11 | Clocking every register each cycle costs   | costs    | din registers are clocked on writes only,  | ``trim`` energy by supply branch (registers, |
+|       | about 1.2 pJ of the 3 pJ budget.           | margin   | and the output latches are NOR2 pairs.     | periphery, array).                           |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| DR-12 | Precharge followed wle while the wordline  | costs    | pre_n stays high until the dummy wordline  | ``trim`` prints ``overlap_ps``.              |
+|       | fell up to 0.45 ns later.                  | energy   | has fallen.                                |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+
+2. Second review of the plan
+============================
+
+Two more cases were raised on the plan and the specification. Both held.
+
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| Item  | Failing case                               | Severity | Fix                                        | Covered by                                   |
++=======+============================================+==========+============================================+==============================================+
+| SR-1  | A search repeated at every supply and      | false    | split_ok comes from one shipped table of   | The trim search, not built yet (pending      |
+|       | corner picks a higher code at low supply,  | pass     | each code's lowest predicted split over    | ``trim_search``).                            |
+|       | while a shipped part keeps the one code    |          | all corners. The search runs once with it, |                                              |
+|       | found at test.                             |          | and the macro runs at that code everywhere.|                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| SR-2  | A latch that powers up set with we high    | blocks   | Every access ends while clk is low as a    | ``trim`` start-up check, repeated with the   |
+|       | holds a wordline open when access ends     | start-up | level. The done latch is cleared while clk | done latch forced set for each state of the  |
+|       | only on a clock edge, and clk stays low.   |          | is low, and wle needs clk high.            | en and we registers.                         |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+
+3. Runs
+=======
+
+The figures of the runs that cover these findings are kept in the results
+table of the README, each with the run that made it.
