@@ -81,23 +81,26 @@ Xpddi    dwl_n        dummy_row    vdd          vdd  sg13_lv_pmos w=0.60u l=0.13
 Xnddd    dwl          dwl_n        vss          vss  sg13_lv_nmos w=1.50u l=0.13u   $ copy of wordline driver
 Xpddd    dwl          dwl_n        vdd          vdd  sg13_lv_pmos w=3.00u l=0.13u   $ copy of wordline driver
 
-* row of cells with bitlines held high
-Xload0   vdd vdd dwl vdd vss as8_cell
-Xload1   vdd vdd dwl vdd vss as8_cell
-Xload2   vdd vdd dwl vdd vss as8_cell
-Xload3   vdd vdd dwl vdd vss as8_cell
-Xload4   vdd vdd dwl vdd vss as8_cell
-Xload5   vdd vdd dwl vdd vss as8_cell
-Xload6   vdd vdd dwl vdd vss as8_cell
-Xload7   vdd vdd dwl vdd vss as8_cell
-Xload8   vdd vdd dwl vdd vss as8_cell
-Xload9   vdd vdd dwl vdd vss as8_cell
-Xload10  vdd vdd dwl vdd vss as8_cell
-Xload11  vdd vdd dwl vdd vss as8_cell
-Xload12  vdd vdd dwl vdd vss as8_cell
-Xload13  vdd vdd dwl vdd vss as8_cell
-Xload14  vdd vdd dwl vdd vss as8_cell
-Xload15  vdd vdd dwl vdd vss as8_cell
+* row of load cells on a floating bitline pair
+* Bitlines tied to vdd drew 16 read currents (about 1 mA at tt) for as long
+* as dwl was high. The shared pair discharges within picoseconds and then
+* carries no current, while the wordline still sees the full gate load.
+Xload0   load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
+Xload1   load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
+Xload2   load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
+Xload3   load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
+Xload4   load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
+Xload5   load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
+Xload6   load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
+Xload7   load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
+Xload8   load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
+Xload9   load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
+Xload10  load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
+Xload11  load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
+Xload12  load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
+Xload13  load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
+Xload14  load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
+Xload15  load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
 
 * wordline wire stand-in
 * Split between NMOS and PMOS so that it loads dwl at both ends of its swing.

@@ -74,10 +74,58 @@ grown. 6 um meets 10 ps but raises the bitline to about 42.5 fF, twice the
 20 fF of the first budget, so the replica column and the split targets were
 set against the heavier bitline.
 
-3. Macro
+3. Decoder and self-timing
+==========================
+
+3.1 Split far above target
+--------------------------
+
+The first sae path went through a three-stack OAI211 into the sae driver, so
+sae took 200 ps to rise and the split passed 1 V at code 0. A two-stack OAI21
+fed straight from the detector, with the read and window qualifiers made
+beforehand, brought it to about 360 mV. The rest of the split comes from the
+detector-to-sae delay into about 200 fF of sae load (16 sense amplifiers), so
+code 0 still splits about 290 mV at tt and the trim steps are about 20 mV.
+The split targets of the plan (90 mV at code 0, 30 mV steps) are not met.
+
+3.2 Precharge on as the wordline rose
+-------------------------------------
+
+The pre_n driver (4 um PMOS) was too weak for 16 precharges, and precharge
+was still on 35 ps to 45 ps after a wordline started to rise. An 8 um driver
+and a 2 um NMOS on wle in the NOR3 gave 39 ps of margin at tt and 74 ps at ss.
+
+3.3 Clock to wle over budget at ss
+----------------------------------
+
+The settle chain first ended in a slow long-channel edge, for 0.49 ns at tt
+and 0.74 ns at ss. A sharp last inverter and a 2 um NAND4 stack brought it to
+0.42 ns and 0.64 ns. The clock-gated registers have a clock-to-output of
+0.53 ns at ss, not the 0.35 ns of the first budget, so the 0.40 ns budget of
+clk to wle cannot hold together with the settle rule of the second design
+review finding. The settle rule was kept. Clocking the address and we
+registers straight from the clock with a hold multiplexer would recover
+about 0.2 ns.
+
+3.4 sae width at ss
+-------------------
+
+Five long-channel inverters set the sae width to 0.61 ns at tt and 0.93 ns at
+ss. Four minimum-length inverters gave 0.44 ns at tt and 0.70 ns at ss, above
+the intended 0.3 ns to 0.5 ns at ss.
+
+3.5 Replica cells copied the first-cut cell
+-------------------------------------------
+
+The replica access devices were first drawn at the first-cut access size
+(0.35/0.13), while the cell had moved to 0.20/0.22, so the replica ran about
+twice the data cell current and would not track it over corners. The replica
+access devices now copy the cell.
+
+4. Macro
 ========
 
-3.1 Macro transient time
+4.1 Macro transient time
 ------------------------
 
 A first pilot with a 5 ps time step ran 45 ns of a 2,100-device array in
