@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all venv check test levels
 
 all: venv
-	signoff sim signoff/brusram.toml trim --corner tt
+	signoff sim signoff/brusram.toml trim --corner tt --at temp=27
 
 venv: .venv/.done
 
@@ -24,7 +24,10 @@ check: test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-levels: levels/array.sp levels/brusram.sp
+levels: levels/array.sp levels/brusram.sp cells/row_decoder.sp
 
 levels/array.sp levels/brusram.sp: levels/make_levels.py
 	$(PYTHON) levels/make_levels.py
+
+cells/row_decoder.sp: cells/make_row_decoder.py
+	$(PYTHON) cells/make_row_decoder.py

@@ -1,6 +1,8 @@
 * ---------------------------------------------------------------------------
 * self_timing.sp    replica-bitline self-timing with trimmed load
 * ---------------------------------------------------------------------------
+* First typed out by a script that was not kept, and edited by hand since,
+* so this file is the source.
 .subckt self_timing clk en we trim0 trim1 trim2 wle pre_n sae wen vdd vss
 
 * ---------------------------------------------------------------------------

@@ -37,11 +37,11 @@ The table below lists the findings in the order they were raised.
 |       | inside its own hold window.                |          |                                            | the settled word.                            |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | DR-6  | With hp equal to pl the write trip at sf   | blocks   | Weak long pull-ups, a long hp and access   | ``wtp`` and ``qc`` at sf and tt, figures in  |
-|       | came to 80 mV to 150 mV, and a narrow hn   | write    | devices set against both rows.             | section 2.                                   |
+|       | came to 80 mV to 150 mV, and a narrow hn   | write    | devices set against both rows.             | the results table of the README.             |
 |       | capped the Qc gain near 1.33.              | trip     |                                            |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| DR-7  | A 230-cycle march on about 4,300 devices   | blocks   | March C- in four segments side by side,    | The timed pilot and the CI wall time in      |
-|       | overran the 30-minute run limit.           | CI       | long patterns cut into independent parts   | section 2.                                   |
+| DR-7  | A 230-cycle march on about 4,300 devices   | blocks   | March C- in four segments side by side,    | The timed pilot and the CI wall time in the  |
+|       | overran the 30-minute run limit.           | CI       | long patterns cut into independent parts   | results section of the README.               |
 |       |                                            |          | that run side by side.                     |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | DR-8  | With no passing code the controller        | false    | The trim bench gives no figure when the    | The trim search, not built yet (pending      |
@@ -77,7 +77,7 @@ Two more cases were raised on the plan and the specification. Both held.
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | SR-2  | A latch that powers up set with we high    | blocks   | Every access ends while clk is low as a    | ``trim`` start-up check, repeated with the   |
 |       | holds a wordline open when access ends     | start-up | level. The done latch is cleared while clk | done latch forced set for each state of the  |
-|       | only on a clock edge, and clk stays low.   |          | is low, and wle needs clk high.            | en and we registers.                         |
+|       | only on a clock edge, and clk stays low.   |          | is low, and wle needs clk high.            | en and we registers, row ``startup_forced``. |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 
 3. Runs

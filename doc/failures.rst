@@ -122,6 +122,16 @@ The replica access devices were first drawn at the first-cut access size
 twice the data cell current and would not track it over corners. The replica
 access devices now copy the cell.
 
+3.6 Dummy row drew read current for the whole access
+----------------------------------------------------
+
+The 16 load cells on the dummy wordline had their bitlines tied to vdd, so
+each cell drew its read current for as long as the dummy wordline was high,
+about 0.86 mA at tt and the whole clock-high time of a write. The energy per
+write came to 8 pJ at tt. The load cells now share one floating bitline pair,
+which discharges at once and then carries no current, and the write energy
+fell to 3.1 pJ.
+
 4. Macro
 ========
 
@@ -133,3 +143,25 @@ A first pilot with a 5 ps time step ran 45 ns of a 2,100-device array in
 100 ps step, KLU and a relative tolerance of 1e-3 the whole macro runs at
 about 2.4 s per simulated ns at tt, nearly all of it in device evaluation.
 Long patterns are therefore cut into independent parts that run side by side.
+
+4.2 Energy per read over the limit
+----------------------------------
+
+After the dummy row fix a read still takes 3.9 pJ at tt. The wordline stays
+open about 0.6 ns after sae, so every column discharges one bitline fully
+before precharge (1.6 pJ in the array branch), and the self-timing drivers,
+the 200 fF sae line and the 16 dout loads take 2.0 pJ of the periphery branch.
+The read energy row stays unmet until the wordline closes from the detector
+and the sae load shrinks.
+
+4.3 Output latch metastable after power-up
+------------------------------------------
+
+The standby bench at ff, 1.32 V, 70 C read 1161 uA. Both amplifier outputs are
+low after the supply ramp, so each NOR2 set-reset output latch holds whatever
+state it powers up in, and the noiseless ramp leaves its two symmetric halves
+at the metastable point (dout and its complement both at 0.64 V), where both
+gates conduct. On silicon noise resolves the latch, but the macro must not
+rely on it. The fix that comes next is a deliberate imbalance between the two
+halves (a stronger gate on one side), so that every output latch powers up to
+a known value, followed by a new standby run. The figure at tt, 70 C is 0.32 uA.
