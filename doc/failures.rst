@@ -2,7 +2,9 @@
 brusram design failures
 =======================
 
-Each design failure met on the way is kept here with its cause and fix.
+Each design failure met on the way is kept here with its cause and fix. The
+figures come from design runs of the named block or bench at the named corner,
+outside CI, unless they name the sign-off run.
 
 1. Cell
 =======
@@ -84,8 +86,9 @@ The first sae path went through a three-stack OAI211 into the sae driver, so
 sae took 200 ps to rise and the split passed 1 V at code 0. A two-stack OAI21
 fed straight from the detector, with the read and window qualifiers made
 beforehand, brought it to about 360 mV. The rest of the split comes from the
-detector-to-sae delay into about 200 fF of sae load (16 sense amplifiers), so
-code 0 still splits about 290 mV at tt and the trim steps are about 20 mV.
+detector-to-sae delay into about 200 fF of sae load (16 sense amplifiers).
+Code 0 still splits 292 mV at tt and code 7 splits 493 mV (sign-off run), so
+the trim steps are about 29 mV.
 The split targets of the plan (90 mV at code 0, 30 mV steps) are not met.
 
 3.2 Precharge on as the wordline rose
@@ -141,7 +144,7 @@ fell to 3.1 pJ.
 A first pilot with a 5 ps time step ran 45 ns of a 2,100-device array in
 500 s, because the step sets the largest internal step in ngspice. With a
 100 ps step, KLU and a relative tolerance of 1e-3 the whole macro runs at
-about 2.4 s per simulated ns at tt, nearly all of it in device evaluation.
+about 2.6 s per simulated ns at tt (the 10-cycle pilot), nearly all of it in device evaluation.
 Long patterns are therefore cut into independent parts that run side by side.
 
 4.2 Energy per read over the limit
