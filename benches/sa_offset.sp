@@ -2,7 +2,6 @@ sa_offset
 * ---------------------------------------------------------------------------
 * sa_offset.sp    sense-amplifier input offset in the column
 * ---------------------------------------------------------------------------
-.include levels/column.sp
 
 .param split = 0
 
@@ -34,18 +33,20 @@ Xcolumn bl blb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 +       pre_n sae out outb vdd vss column
 Xwrite  bl blb vss vss vdd vss write_driver
 Xset    q     out  qb vdd vss sg13g2_nor2_1
-Xreset  qb    outb q  vdd vss sg13g2_nor2_1
+Xreset  qb    outb q  vdd vss sg13g2_nor2_2
 
 * ---------------------------------------------------------------------------
 * Bisection on the split
 * ---------------------------------------------------------------------------
 .control
-* The bracket is shifted by a quarter of the last step so that no probe
-* falls on a zero split, where a matched latch can stay metastable.
-let low  = -0.1 + 0.2 / 16384
-let high =  0.1 + 0.2 / 16384
+* The bracket of 64 mV is about six sigma of the offset. Eight halvings give
+* 0.5 mV, which is all that a 15 mV limit needs. The bracket is shifted by a
+* quarter of the last step so that no probe falls on a zero split, where a
+* matched latch can stay metastable.
+let low  = -0.064 + 0.128 / 1024
+let high =  0.064 + 0.128 / 1024
 
-* The outputs are read on the last time point, 3 ns after sae. A probe that
+* The outputs are read on the last time point, 2 ns after sae. A probe that
 * lands within microvolts of the offset can hang the latch for most of a
 * nanosecond, so the window is long. Outputs still not at the rails are an
 * error, never a decision.
@@ -53,7 +54,7 @@ let high =  0.1 + 0.2 / 16384
 * bracket, the top must read 1 and the bottom 0
 alterparam split = $&high
 reset
-tran 5p 4.2n
+tran 10p 3.2n
 let last = length(time) - 1
 let rail = v(vdd)[last]
 let one  = (v(out)[last] gt 0.8 * rail) and (v(outb)[last] lt 0.2 * rail)
@@ -63,7 +64,7 @@ destroy all
 
 alterparam split = $&low
 reset
-tran 5p 4.2n
+tran 10p 3.2n
 let last = length(time) - 1
 let rail = v(vdd)[last]
 let zero = (v(outb)[last] gt 0.8 * rail) and (v(out)[last] lt 0.2 * rail)
@@ -80,13 +81,13 @@ if $bottom = 0
   quit 1
 end
 
-* bisection, 12 steps
+* bisection, 8 steps
 let step = 0
-while step < 12
+while step < 8
   let middle = (low + high) / 2
   alterparam split = $&middle
   reset
-  tran 5p 4.2n
+  tran 10p 3.2n
   let last = length(time) - 1
   let rail = v(vdd)[last]
   let one  = (v(out)[last] gt 0.8 * rail) and (v(outb)[last] lt 0.2 * rail)

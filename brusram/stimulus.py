@@ -13,8 +13,10 @@ import numpy as np
 
 WORDS = 16
 BITS = 16
+CODES = 8
+MEASURED_BITS = (0, BITS - 1)
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["levels/column.sp", "levels/array.sp", "levels/brusram.sp"]
+LEVELS = ["levels/array.sp", "levels/brusram.sp"]
 
 # ---------------------------------------------------------------------------
 # Vectors
@@ -26,18 +28,19 @@ class Op:
     kind: str            # "write", "read" or "idle"
     address: int = 0
     data: int = 0
+    trim: int | None = None   # None keeps the part's code
 
 
-def write(address, data):
-    return Op("write", address, data)
+def write(address, data, trim=None):
+    return Op("write", address, data, trim)
 
 
-def read(address):
-    return Op("read", address)
+def read(address, trim=None):
+    return Op("read", address, trim=trim)
 
 
-def idle():
-    return Op("idle")
+def idle(trim=None):
+    return Op("idle", trim=trim)
 
 
 def checkerboard(inverse=False):
@@ -114,6 +117,14 @@ def pwl(points, edge):
     return "PWL(" + " ".join(text) + ")"
 
 
+def cycle_code(op, trim):
+    """Trim code of one cycle: the op's own, else the part's."""
+    code = trim if op.trim is None else op.trim
+    if not isinstance(code, int) or not 0 <= code < CODES:
+        raise ValueError(f"trim code {code!r} is not one of 0 to {CODES - 1}")
+    return code
+
+
 def pin_waves(ops, timing, trim):
     """Logic level of every macro input pin, cycle by cycle."""
     vdd = timing.vdd
@@ -131,8 +142,9 @@ def pin_waves(ops, timing, trim):
             last_din = op.data
         for i in range(BITS):
             waves[f"din{i}"].append((t, vdd if (last_din >> i) & 1 else 0.0))
+        code = cycle_code(op, trim)
         for i in range(3):
-            waves[f"trim{i}"].append((t, vdd if (trim >> i) & 1 else 0.0))
+            waves[f"trim{i}"].append((t, vdd if (code >> i) & 1 else 0.0))
     return waves
 
 
@@ -156,7 +168,7 @@ def probe_names():
     names = ["v(clk_pin)"] + [f"v(dout{i})" for i in range(BITS)]
     names += [f"v({MACRO}.wl{i})" for i in range(WORDS)]
     names += [f"v({MACRO}.{n})" for n in ("pre_n", "sae", "wen", "wle", "en_q", "we_q", "xtiming.done")]
-    for bit in (0, BITS - 1):
+    for bit in MEASURED_BITS:
         names += [f"v({MACRO}.xarray.bl{bit})", f"v({MACRO}.xarray.blb{bit})"]
         names += [f"v({MACRO}.xarray.xcol{bit}.xsense.{n})" for n in ("sense", "senseb")]
     names += ["i(vreg)", "i(vper)", "i(varr)"]
@@ -237,6 +249,12 @@ def read_waves(path):
     if "time" not in waves:
         raise MeasureError(f"waveform file {path} has no time column")
     return waves
+
+
+def node(waves, name):
+    if name not in waves:
+        raise MeasureError(f"node {name} is not in the waveforms")
+    return waves[name]
 
 
 def value_at(time, signal, at):
@@ -323,13 +341,13 @@ def sense_splits(waves, ops, timing, expected, pair):
     splits = []
     for cycle, want in zip(read_cycles(ops), expected):
         start = timing.rise(cycle)
-        edges = crossings(time, waves[f"v({MACRO}.sae)"], half, start, start + timing.period, +1)
+        edges = crossings(time, node(waves, f"v({MACRO}.sae)"), half, start, start + timing.period, +1)
         if not edges:
             raise MeasureError(f"sae never rose in read cycle {cycle}")
         at = edges[0]
-        for bit in (0, BITS - 1):
+        for bit in MEASURED_BITS:
             true_node, comp_node = (name.format(bit=bit) for name in pair)
-            difference = value_at(time, waves[true_node], at) - value_at(time, waves[comp_node], at)
+            difference = value_at(time, node(waves, true_node), at) - value_at(time, node(waves, comp_node), at)
             stored = (want >> bit) & 1
             splits.append(difference if stored else -difference)
     if not splits:
@@ -339,6 +357,51 @@ def sense_splits(waves, ops, timing, expected, pair):
 
 BITLINE_PAIR = (f"v({MACRO}.xarray.bl{{bit}})", f"v({MACRO}.xarray.blb{{bit}})")
 LATCH_PAIR = (f"v({MACRO}.xarray.xcol{{bit}}.xsense.sense)", f"v({MACRO}.xarray.xcol{{bit}}.xsense.senseb)")
+
+
+def wordline_close(waves, address, cycle, timing):
+    """Time at which the addressed wordline falls below 10% of vdd after it rose through 50% in the cycle."""
+    time = waves["time"]
+    wordline = node(waves, f"v({MACRO}.wl{address})")
+    start, stop = timing.rise(cycle), timing.rise(cycle) + timing.period
+    opened = crossings(time, wordline, timing.vdd / 2, start, stop, +1)
+    if not opened:
+        raise MeasureError(f"wordline {address} never opened in read cycle {cycle}")
+    closed = crossings(time, wordline, 0.1 * timing.vdd, opened[0], stop, -1)
+    if not closed:
+        raise MeasureError(f"wordline {address} never closed in read cycle {cycle}")
+    return closed[0]
+
+
+def bitline_swings(waves, ops, timing):
+    """vdd less the lower bitline of columns 0 and 15 as the wordline closes, for each read.
+
+    The order is that of sense_splits, so the two lists pair up read by read and bit by bit.
+    """
+    time = waves["time"]
+    swings = []
+    for cycle in read_cycles(ops):
+        at = wordline_close(waves, ops[cycle].address, cycle, timing)
+        for bit in MEASURED_BITS:
+            lowest = min(value_at(time, node(waves, name.format(bit=bit)), at) for name in BITLINE_PAIR)
+            swings.append(timing.vdd - lowest)
+    if not swings:
+        raise MeasureError("no read to measure a bitline swing on")
+    return swings
+
+
+def swing_ratios(swings, splits):
+    """Swing over the split at sae of the same read and bit."""
+    if len(swings) != len(splits) or not swings:
+        raise MeasureError(f"{len(swings)} swings for {len(splits)} splits")
+    ratios = []
+    for index, (swing, split) in enumerate(zip(swings, splits)):
+        # a wrong-way or zero split has no meaningful ratio, and must not pass as a small one
+        if split <= 0:
+            raise MeasureError(f"split {split * 1e3:.1f} mV of read {index // len(MEASURED_BITS)} "
+                               f"bit {MEASURED_BITS[index % len(MEASURED_BITS)]} gives no swing ratio")
+        ratios.append(swing / split)
+    return ratios
 
 
 def cycle_energy(waves, timing, cycle, source):

@@ -34,11 +34,16 @@ def main():
         start_results, results = results[len(parts):], results[:len(parts)]
 
         access, split, latch_split, overlap = [], [], [], 0.0
+        swing, swing_ratio = [], []
         energy_runs, startup = [], 0
         for part, result in zip(parts, results):
             waves = result.waves
             access += stimulus.access_times(waves, part.ops, timing)
-            split += stimulus.sense_splits(waves, part.ops, timing, result.expected, stimulus.BITLINE_PAIR)
+            part_split = stimulus.sense_splits(waves, part.ops, timing, result.expected, stimulus.BITLINE_PAIR)
+            part_swing = stimulus.bitline_swings(waves, part.ops, timing)
+            split += part_split
+            swing += part_swing
+            swing_ratio += stimulus.swing_ratios(part_swing, part_split)
             latch_split += stimulus.sense_splits(waves, part.ops, timing, result.expected, stimulus.LATCH_PAIR)
             energy_runs.append(stimulus.energies(waves, part.ops, timing))
             startup += stimulus.startup_faults(waves, timing)
@@ -63,6 +68,8 @@ def main():
     stimulus.figure("access_ns", max(access) * 1e9)
     stimulus.figure("split_mv", min(split) * 1e3)
     stimulus.figure("latch_split_mv", min(latch_split) * 1e3)
+    stimulus.figure("swing_mv", max(swing) * 1e3)
+    stimulus.figure("swing_ratio", max(swing_ratio))
     stimulus.figure("energy_pj", max(energy["read"], energy["write"]) * 1e12)
     for kind in ("read", "write"):
         stimulus.figure(f"energy_{kind}_pj", energy[kind] * 1e12)

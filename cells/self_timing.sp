@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 * First typed out by a script that was not kept, and edited by hand since,
 * so this file is the source.
-.subckt self_timing clk en we trim0 trim1 trim2 wle pre_n sae wen vdd vss
+.subckt self_timing clk en we trim0 trim1 trim2 wle rowen pre_n sae wen vdd vss
 
 * ---------------------------------------------------------------------------
 * wordline enable
@@ -59,29 +59,14 @@ Xpdn1    dummy_n      wle          vdd          vdd  sg13_lv_pmos w=0.60u l=0.13
 Xpdn2    dummy_n      vdd          vdd          vdd  sg13_lv_pmos w=0.40u l=0.13u   $ copy, held off
 Xpdn3    dummy_n      vdd          vdd          vdd  sg13_lv_pmos w=0.40u l=0.13u   $ copy, held off
 
-* three idle NOR2 rows on the predecode line
-Xpdl1a   idle1_m      vdd          vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
-Xpdl1b   idle1        dummy_n      idle1_m      vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
-Xndl1a   idle1        dummy_n      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy of row NOR2
-Xndl1b   idle1        vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy, unselected row
-Xpdl2a   idle2_m      vdd          vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
-Xpdl2b   idle2        dummy_n      idle2_m      vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
-Xndl2a   idle2        dummy_n      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy of row NOR2
-Xndl2b   idle2        vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy, unselected row
-Xpdl3a   idle3_m      vdd          vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
-Xpdl3b   idle3        dummy_n      idle3_m      vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
-Xndl3a   idle3        dummy_n      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy of row NOR2
-Xndl3b   idle3        vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy, unselected row
-
-* NOR2 and two-inverter driver
-Xpdr1    dummy_row_m  vss          vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy, tied active
-Xpdr2    dummy_row    dummy_n      dummy_row_m  vdd  sg13_lv_pmos w=1.00u l=0.13u   $ copy of row NOR2
-Xndr1    dummy_row    dummy_n      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy of row NOR2
-Xndr2    dummy_row    vss          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ copy, held off
-Xnddi    dwl_n        dummy_row    vss          vss  sg13_lv_nmos w=0.80u l=0.13u   $ copy of row predriver
-Xpddi    dwl_n        dummy_row    vdd          vdd  sg13_lv_pmos w=0.60u l=0.13u   $ copy of row predriver
-Xnddd    dwl          dwl_n        vss          vss  sg13_lv_nmos w=1.50u l=0.13u   $ copy of wordline driver
-Xpddd    dwl          dwl_n        vdd          vdd  sg13_lv_pmos w=3.00u l=0.13u   $ copy of wordline driver
+* wordline driver
+* The dummy wordline driver takes dummy_n straight from the NAND3, with no
+* NOR2 or NAND2 predriver and no predecode fan-out, so dwl leads the data
+* rows by about two stages. The lead lets sae fire at code 0 below the split
+* target, and the trim load adds delay in steps from there. dwl falls with
+* wle, after every data row has closed.
+Xnddd    dwl          dummy_n      vss          vss  sg13_lv_nmos w=2.00u l=0.13u   $ as the row driver
+Xpddd    dwl          dummy_n      vdd          vdd  sg13_lv_pmos w=3.00u l=0.13u   $ as the row driver
 
 * row of load cells on a floating bitline pair
 * Bitlines tied to vdd drew 16 read currents (about 1 mA at tt) for as long
@@ -113,7 +98,7 @@ Xwwp     vdd          dwl          vdd          vdd  sg13_lv_pmos w=1.00u l=0.60
 * replica column
 * ---------------------------------------------------------------------------
 
-* 12 active replica cells storing 0
+* 16 active replica cells storing 0
 * Their access gates load dwl on top of a full row, so dwl trails a data
 * wordline by a few picoseconds and errs towards a larger split.
 Xral0    rbl          dwl          rq0          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
@@ -153,19 +138,18 @@ Xral11   rbl          dwl          rq11         vss  sg13_lv_nmos w=0.20u l=0.22
 Xrnl11   rq11         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn11   rq11         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
 
-* 4 idle replica cells
-Xral12   rbl          vss          rq12         vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
-Xrnl12   rq12         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
-Xrhn12   rq12         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
-Xral13   rbl          vss          rq13         vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
-Xrnl13   rq13         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
-Xrhn13   rq13         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
-Xral14   rbl          vss          rq14         vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
-Xrnl14   rq14         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
-Xrhn14   rq14         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
-Xral15   rbl          vss          rq15         vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
-Xrnl15   rq15         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl
-Xrhn15   rq15         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn
+Xral12   rbl          dwl          rq12         vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
+Xrnl12   rq12         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
+Xrhn12   rq12         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
+Xral13   rbl          dwl          rq13         vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
+Xrnl13   rq13         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
+Xrhn13   rq13         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
+Xral14   rbl          dwl          rq14         vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
+Xrnl14   rq14         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
+Xrhn14   rq14         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
+Xral15   rbl          dwl          rq15         vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
+Xrnl15   rq15         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
+Xrhn15   rq15         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
 
 * precharge and wire stand-in
 Xrpre    rbl          pre_n        vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ as column precharge
@@ -181,19 +165,19 @@ Xpt1     trim1_n      trim1        vdd          vdd  sg13_lv_pmos w=0.50u l=0.13
 Xnt2     trim2_n      trim2        vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ static
 Xpt2     trim2_n      trim2        vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ static
 Xts0     trim_cap0    trim0_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim0
-Xtc0     vss          trim_cap0    vss          vss  sg13_lv_nmos w=2.25u l=1.00u   $ unit load
+Xtc0     vss          trim_cap0    vss          vss  sg13_lv_nmos w=3.00u l=1.00u   $ unit load
 Xts1     trim_cap1    trim1_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim1
-Xtc1     vss          trim_cap1    vss          vss  sg13_lv_nmos w=2.25u l=1.00u   $ unit load
+Xtc1     vss          trim_cap1    vss          vss  sg13_lv_nmos w=3.00u l=1.00u   $ unit load
 Xts2     trim_cap2    trim1_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim1
-Xtc2     vss          trim_cap2    vss          vss  sg13_lv_nmos w=2.25u l=1.00u   $ unit load
+Xtc2     vss          trim_cap2    vss          vss  sg13_lv_nmos w=3.00u l=1.00u   $ unit load
 Xts3     trim_cap3    trim2_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
-Xtc3     vss          trim_cap3    vss          vss  sg13_lv_nmos w=2.25u l=1.00u   $ unit load
+Xtc3     vss          trim_cap3    vss          vss  sg13_lv_nmos w=3.00u l=1.00u   $ unit load
 Xts4     trim_cap4    trim2_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
-Xtc4     vss          trim_cap4    vss          vss  sg13_lv_nmos w=2.25u l=1.00u   $ unit load
+Xtc4     vss          trim_cap4    vss          vss  sg13_lv_nmos w=3.00u l=1.00u   $ unit load
 Xts5     trim_cap5    trim2_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
-Xtc5     vss          trim_cap5    vss          vss  sg13_lv_nmos w=2.25u l=1.00u   $ unit load
+Xtc5     vss          trim_cap5    vss          vss  sg13_lv_nmos w=3.00u l=1.00u   $ unit load
 Xts6     trim_cap6    trim2_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
-Xtc6     vss          trim_cap6    vss          vss  sg13_lv_nmos w=2.25u l=1.00u   $ unit load
+Xtc6     vss          trim_cap6    vss          vss  sg13_lv_nmos w=3.00u l=1.00u   $ unit load
 
 * ---------------------------------------------------------------------------
 * detector, done latch and sense enable
@@ -209,7 +193,7 @@ Xnrd2    read         we           vss          vss  sg13_lv_nmos w=0.30u l=0.13
 
 * detector
 Xndet    det          rbl          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ weak, high trip point
-Xpdet    det          rbl          vdd          vdd  sg13_lv_pmos w=3.00u l=0.13u   $ strong, trips on a small drop
+Xpdet    det          rbl          vdd          vdd  sg13_lv_pmos w=5.00u l=0.13u   $ strong, trips on a small drop
 
 * done latch, cleared while clk is low or we is high
 Xnlt1    done_n       det          done_m       vss  sg13_lv_nmos w=0.50u l=0.13u   $ OAI21 set
@@ -220,6 +204,17 @@ Xplt2    done_n       done         done_p       vdd  sg13_lv_pmos w=0.50u l=0.13
 Xplt3    done_n       read         vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ OAI21 clear
 Xndone   done         done_n       vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ latch feedback
 Xpdone   done         done_n       vdd          vdd  sg13_lv_pmos w=0.60u l=0.13u   $ latch feedback
+
+* row enable, a strong copy of the done latch's OAI21
+* rowen falls one stage after the detector, as done_n does, and closes every
+* data row two stages later, so the bitlines stop near the
+* split that sae sees. It is high whenever read is low, so writes never see it.
+Xnrw1    rowen        det          rowen_m      vss  sg13_lv_nmos w=5.00u l=0.13u   $ 16 NAND2 predrivers, falls fast
+Xnrw2    rowen        done         rowen_m      vss  sg13_lv_nmos w=1.00u l=0.13u   $ holds the row closed
+Xnrw3    rowen_m      read         vss          vss  sg13_lv_nmos w=5.00u l=0.13u   $ two-stack
+Xprw1    rowen_p      det          vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ series pull-up
+Xprw2    rowen        done         rowen_p      vdd  sg13_lv_pmos w=1.00u l=0.13u   $ series pull-up
+Xprw3    rowen        read         vdd          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ reopens while clk is low
 
 * pulse width delay
 Xnpw0    width1       done         vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
@@ -243,13 +238,13 @@ Xnsw3    window       done_late    vss          vss  sg13_lv_nmos w=1.00u l=0.13
 * det drives the pulse directly, which keeps rbl to sae at three stages.
 * done holds the pulse after rbl recovers.
 Xnsa1    sae_n        det          sae_m        vss  sg13_lv_nmos w=6.00u l=0.13u   $ fast path at the top
-Xnsa2    sae_n        done         sae_m        vss  sg13_lv_nmos w=1.00u l=0.13u   $ holds the pulse
+Xnsa2    sae_n        done         sae_m        vss  sg13_lv_nmos w=0.50u l=0.13u   $ holds the pulse
 Xnsa3    sae_m        window       vss          vss  sg13_lv_nmos w=6.00u l=0.13u   $ two-stack
-Xpsa1    sae_p        done         vdd          vdd  sg13_lv_pmos w=3.00u l=0.13u   $ series pull-up
-Xpsa2    sae_n        det          sae_p        vdd  sg13_lv_pmos w=3.00u l=0.13u   $ series pull-up
-Xpsa3    sae_n        window       vdd          vdd  sg13_lv_pmos w=3.00u l=0.13u   $ ends the pulse
-Xnsae    sae          sae_n        vss          vss  sg13_lv_nmos w=10.00u l=0.13u   $ 16 sense amplifiers
-Xpsae    sae          sae_n        vdd          vdd  sg13_lv_pmos w=20.00u l=0.13u   $ 16 sense amplifiers
+Xpsa1    sae_p        done         vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ series pull-up
+Xpsa2    sae_n        det          sae_p        vdd  sg13_lv_pmos w=1.00u l=0.13u   $ series pull-up
+Xpsa3    sae_n        window       vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ ends the pulse
+Xnsae    sae          sae_n        vss          vss  sg13_lv_nmos w=4.00u l=0.13u   $ 16 sense amplifiers, about 70 fF
+Xpsae    sae          sae_n        vdd          vdd  sg13_lv_pmos w=12.00u l=0.13u   $ 16 sense amplifiers, about 70 fF
 
 * ---------------------------------------------------------------------------
 * precharge control
@@ -274,6 +269,6 @@ Xppr3    pre          wle          pre_m2       vdd  sg13_lv_pmos w=2.00u l=0.13
 Xnpr1    pre          wle          vss          vss  sg13_lv_nmos w=2.00u l=0.13u   $ fast precharge release
 Xnpr2    pre          dwl_on       vss          vss  sg13_lv_nmos w=0.50u l=0.13u   $ NOR3
 Xnpr3    pre          dwl_late     vss          vss  sg13_lv_nmos w=0.50u l=0.13u   $ NOR3
-Xnpre    pre_n        pre          vss          vss  sg13_lv_nmos w=3.00u l=0.13u   $ 16 columns and replica
-Xppre    pre_n        pre          vdd          vdd  sg13_lv_pmos w=8.00u l=0.13u   $ 16 columns and replica
+Xnpre    pre_n        pre          vss          vss  sg13_lv_nmos w=2.00u l=0.13u   $ 16 columns and replica
+Xppre    pre_n        pre          vdd          vdd  sg13_lv_pmos w=4.00u l=0.13u   $ 16 columns and replica, off before the row opens
 .ends

@@ -13,7 +13,8 @@ BITS = 16
 LEVELS = Path(__file__).resolve().parent
 
 # estimated wire loads
-WORDLINE_WIRE = "8f"      # 16 columns at 2.4 um pitch, Metal1
+BITLINE_WIRE = "8f"       # 46 um of Metal2, only while the column is schematic
+WORDLINE_WIRE = "8f"      # 16 columns at 4.65 um pitch, Metal3, only while the column is schematic
 CONTROL_WIRE = "8f"       # pre_n, sae and wen across 16 columns
 DATA_WIRE = "4f"          # din register to write driver, 20 um
 OUTPUT_WIRE = "4f"        # amplifier outputs to the output latch
@@ -37,6 +38,13 @@ def array_netlist():
     lines.append("\n* columns")
     for bit in range(BITS):
         lines.append(f"Xcol{bit} bl{bit} blb{bit} {bus('wl', WORDS)} pre_n sae out{bit} outb{bit} vdd vss column")
+
+    lines.append("\n* bitline wires")
+    lines.append("* Estimates for the schematic column. The drawn column's extraction")
+    lines.append("* carries its own, so these go once the column's layout is signed off.")
+    for bit in range(BITS):
+        lines.append(f"Cbl{bit} bl{bit} vss {BITLINE_WIRE}")
+        lines.append(f"Cblb{bit} blb{bit} vss {BITLINE_WIRE}")
 
     lines.append("\n* write drivers")
     for bit in range(BITS):
@@ -83,8 +91,8 @@ def macro_netlist():
         lines.append(f"Xdin_reg{bit} d_q{bit} gclk_din din{bit} vdd_reg vdd_reg vss sg13g2_dfrbpq_1")
 
     lines.append("\n* timing and decode")
-    lines.append(f"Xtiming clk_i en_q we_q {bus('trim', 3)} wle pre_n sae wen vdd_per vss self_timing")
-    lines.append(f"Xdecoder {bus('a_q', 4)} wle {bus('wl', WORDS)} vdd_per vss row_decoder")
+    lines.append(f"Xtiming clk_i en_q we_q {bus('trim', 3)} wle rowen pre_n sae wen vdd_per vss self_timing")
+    lines.append(f"Xdecoder {bus('a_q', 4)} wle rowen {bus('wl', WORDS)} vdd_per vss row_decoder")
 
     lines.append("\n* array")
     lines.append(f"Xarray {bus('wl', WORDS)} pre_n sae wen {bus('d_q', BITS)} {bus('out', BITS)} "
@@ -92,9 +100,11 @@ def macro_netlist():
 
     lines.append("\n* set-reset output latches")
     lines.append("* Both amplifier outputs are low until the latch resolves, so the NOR pair holds.")
+    lines.append("* The doutb side is the stronger gate with the lighter load, so every latch")
+    lines.append("* powers up with dout low instead of hanging at its metastable point.")
     for bit in range(BITS):
         lines.append(f"Xset{bit} dout{bit} outb{bit} doutb{bit} vdd_per vss sg13g2_nor2_1")
-        lines.append(f"Xreset{bit} doutb{bit} out{bit} dout{bit} vdd_per vss sg13g2_nor2_1")
+        lines.append(f"Xreset{bit} doutb{bit} out{bit} dout{bit} vdd_per vss sg13g2_nor2_2")
 
     lines.append("\n* amplifier output wires")
     for bit in range(BITS):

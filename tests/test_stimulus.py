@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from brusram import march, stimulus, trim
-from brusram.stimulus import MACRO, MeasureError, Op, Timing
+from brusram import march, splits, stimulus, trim
+from brusram.stimulus import MACRO, MeasureError, Op, Timing, read, write
 
 VDD = 1.2
 
@@ -224,3 +224,265 @@ def test_pwl_steps_take_one_edge():
     text = stimulus.pwl([(0, 0), (1e-9, 1.2), (2e-9, 1.2), (3e-9, 0)], 50e-12)
     assert text.startswith("PWL(0 0 ") and "1.00000e-09 0 1.05000e-09 1.2" in text
     assert "3.00000e-09 1.2 3.05000e-09 0" in text
+
+
+# ---------------------------------------------------------------------------
+# Trim code per cycle
+# ---------------------------------------------------------------------------
+
+def pin_levels(waves, pin):
+    return [round(level / VDD) for _, level in waves[pin]]
+
+
+def test_trim_pins_carry_each_cycles_code():
+    t = timing()
+    ops = [write(0, 1), read(0, trim=5), read(0), read(0, trim=2), Op("idle", trim=4)]
+    waves = stimulus.pin_waves(ops, t, 3)
+    # part code 3 = 011, then 5 = 101, 3, 2 = 010 and 4 = 100
+    assert pin_levels(waves, "trim0") == [1, 1, 1, 0, 0]
+    assert pin_levels(waves, "trim1") == [1, 0, 1, 1, 0]
+    assert pin_levels(waves, "trim2") == [0, 1, 0, 0, 1]
+    for pin in ("trim0", "trim1", "trim2"):
+        assert [at for at, _ in waves[pin]] == pytest.approx([t.input_change(c) for c in range(len(ops))])
+
+
+def test_trim_change_reaches_the_deck_in_its_cycle():
+    t = timing()
+    ops = [write(0, 1), read(0), read(0, trim=4), read(0)]
+    text = stimulus.deck(ops, t, 0, "header.spice", "netlist.spice")
+    trim2, = [line for line in text.splitlines() if line.startswith("Vtrim2 ")]
+    rise, fall = t.input_change(2), t.input_change(3)
+    assert f"{rise:.5e} 0 {rise + t.edge:.5e} 1.2" in trim2
+    assert f"{fall:.5e} 1.2 {fall + t.edge:.5e} 0" in trim2
+    trim0, = [line for line in text.splitlines() if line.startswith("Vtrim0 ")]
+    assert trim0.endswith("PWL(0 0)")
+
+
+def test_ops_without_a_code_keep_the_parts_code():
+    assert read(3).trim is None and Op("read", 3).trim is None and write(2, 7).data == 7
+    waves = stimulus.pin_waves([write(0, 1), read(0)], timing(), 6)
+    assert pin_levels(waves, "trim0") == [0, 0]
+    assert pin_levels(waves, "trim1") == [1, 1]
+    assert pin_levels(waves, "trim2") == [1, 1]
+
+
+@pytest.mark.parametrize("code", [-1, 8, 2.0])
+def test_trim_code_out_of_range_fails(code):
+    with pytest.raises(ValueError):
+        stimulus.pin_waves([write(0, 1), read(0, trim=code)], timing(), 3)
+
+
+# ---------------------------------------------------------------------------
+# Bitline swing
+# ---------------------------------------------------------------------------
+
+OPEN = 1.0e-9       # wordline open, after the read's rising edge
+SENSE = 1.5e-9      # sae at 50%
+CLOSE = 2.0e-9      # wordline starts to fall, over 1 ns to 0 V
+CLOSE_AT_10 = 2.9e-9
+
+
+def falling_line(time, start, slope):
+    return VDD - slope * np.clip(time - start, 0, None)
+
+
+def swing_waves(t, address, slopes, delays=(0.0, 0.0), falling=("blb", "bl")):
+    """One read in cycle 1: a wordline pulse with a slow fall, and one bitline of each column falling."""
+    waves = flat_waves(t.stop(2), step=2e-12)
+    time = waves["time"]
+    edge = t.rise(1)
+    wordline = step(time, edge + OPEN) - step(time, edge + CLOSE, edge=1e-9)
+    waves[f"v({MACRO}.wl{address})"] = wordline
+    waves[f"v({MACRO}.sae)"] = step(time, edge + SENSE - 10e-12)
+    for bit, slope, delay, node in zip(stimulus.MEASURED_BITS, slopes, delays, falling):
+        other = "bl" if node == "blb" else "blb"
+        waves[f"v({MACRO}.xarray.{node}{bit})"] = falling_line(time, edge + OPEN + delay, slope)
+        waves[f"v({MACRO}.xarray.{other}{bit})"] = np.full_like(time, VDD)
+    return waves
+
+
+def test_swing_is_taken_as_the_addressed_wordline_falls_below_10_percent():
+    t = timing()
+    ops = [write(1, 0x0001), read(1)]
+    waves = swing_waves(t, 1, slopes=(0.1e9, 0.2e9))
+    # a decoy on another row that closes 1 ns earlier
+    time = waves["time"]
+    waves[f"v({MACRO}.wl0)"] = step(time, t.rise(1) + 0.5e-9) - step(time, t.rise(1) + 0.9e-9)
+    assert stimulus.wordline_close(waves, 1, 1, t) == pytest.approx(t.rise(1) + CLOSE_AT_10, abs=3e-12)
+    # bit 0 falls 0.1 V/ns on blb and bit 15 0.2 V/ns on bl, both for 1.9 ns
+    assert stimulus.bitline_swings(waves, ops, t) == pytest.approx([0.19, 0.38], abs=1e-3)
+
+
+def test_largest_swing_does_not_depend_on_column_or_bitline():
+    t = timing()
+    ops = [write(0, 0x8000), read(0)]
+    for slopes, falling in (((0.1e9, 0.2e9), ("blb", "bl")), ((0.2e9, 0.1e9), ("bl", "blb"))):
+        swings = stimulus.bitline_swings(swing_waves(t, 0, slopes, falling=falling), ops, t)
+        assert sorted(swings) == pytest.approx([0.19, 0.38], abs=1e-3)
+        assert max(swings) == pytest.approx(0.38, abs=1e-3)
+
+
+def test_swing_ratio_pairs_each_swing_with_its_own_split():
+    t = timing()
+    ops = [write(0, 0x0001), read(0)]
+    # column 15 starts to fall 0.25 ns late: split 50 mV at sae for both, swings 190 and 330 mV
+    waves = swing_waves(t, 0, slopes=(0.1e9, 0.2e9), delays=(0.0, 0.25e-9))
+    splits_at_sae = stimulus.sense_splits(waves, ops, t, [0x0001], stimulus.BITLINE_PAIR)
+    assert splits_at_sae == pytest.approx([0.05, 0.05], abs=1e-3)
+    ratios = stimulus.swing_ratios(stimulus.bitline_swings(waves, ops, t), splits_at_sae)
+    assert ratios == pytest.approx([3.8, 6.6], rel=0.02)
+
+
+def test_largest_swing_ratio_in_either_order():
+    for swings, splits_at_sae in (([0.30, 0.20], [0.15, 0.20]), ([0.20, 0.30], [0.20, 0.15])):
+        ratios = stimulus.swing_ratios(swings, splits_at_sae)
+        assert max(ratios) == pytest.approx(2.0)
+        assert min(ratios) == pytest.approx(1.0)
+
+
+def test_swing_ratio_needs_a_positive_split_for_every_swing():
+    with pytest.raises(MeasureError):
+        stimulus.swing_ratios([0.3, 0.2], [0.15, -0.01])
+    with pytest.raises(MeasureError):
+        stimulus.swing_ratios([0.3, 0.2], [0.15, 0.0])
+    with pytest.raises(MeasureError):
+        stimulus.swing_ratios([0.3, 0.2], [0.15])
+    with pytest.raises(MeasureError):
+        stimulus.swing_ratios([], [])
+
+
+def test_wordline_that_never_falls_fails():
+    t = timing()
+    ops = [write(0, 1), read(0)]
+    waves = swing_waves(t, 0, slopes=(0.1e9, 0.2e9))
+    waves[f"v({MACRO}.wl0)"] = step(waves["time"], t.rise(1) + OPEN)
+    with pytest.raises(MeasureError, match="never closed"):
+        stimulus.bitline_swings(waves, ops, t)
+
+
+def test_wordline_that_never_opens_fails():
+    t = timing()
+    ops = [write(0, 1), read(0)]
+    waves = swing_waves(t, 0, slopes=(0.1e9, 0.2e9))
+    waves[f"v({MACRO}.wl0)"][:] = 0.0
+    with pytest.raises(MeasureError, match="never opened"):
+        stimulus.bitline_swings(waves, ops, t)
+    # high from the cycle before, falling in this one: no opening either
+    waves[f"v({MACRO}.wl0)"] = VDD - step(waves["time"], t.rise(1) + CLOSE)
+    with pytest.raises(MeasureError, match="never opened"):
+        stimulus.bitline_swings(waves, ops, t)
+
+
+@pytest.mark.parametrize("missing", [f"v({MACRO}.xarray.blb15)", f"v({MACRO}.wl0)"])
+def test_swing_with_a_missing_node_fails(missing):
+    t = timing()
+    waves = swing_waves(t, 0, slopes=(0.1e9, 0.2e9))
+    del waves[missing]
+    with pytest.raises(MeasureError):
+        stimulus.bitline_swings(waves, [write(0, 1), read(0)], t)
+
+
+def test_split_with_a_missing_node_fails():
+    t = timing()
+    waves = swing_waves(t, 0, slopes=(0.1e9, 0.2e9))
+    del waves[f"v({MACRO}.xarray.bl0)"]
+    with pytest.raises(MeasureError):
+        stimulus.sense_splits(waves, [write(0, 1), read(0)], t, [1], stimulus.BITLINE_PAIR)
+
+
+# ---------------------------------------------------------------------------
+# Split table
+# ---------------------------------------------------------------------------
+
+def test_split_run_reads_both_words_twice_at_each_code():
+    ops = splits.split_ops()
+    assert [(op.kind, op.address, op.data) for op in ops[:2]] == [("write", 0, 0x5555), ("write", 1, 0xAAAA)]
+    reads = ops[2:]
+    assert [op.address for op in reads] == [0, 1] * 8
+    assert [op.trim for op in reads] == [code for code in range(8) for _ in range(2)]
+    assert stimulus.expected_reads(ops) == [0x5555, 0xAAAA] * 8
+
+
+def test_worst_split_by_code_in_either_order():
+    ops = splits.split_ops()
+    values = [0.30 + 0.01 * index for index in range(32)]
+    values[4], values[7] = 0.11, 0.12       # code 1: word 0 bit 0 is worst
+    values[9], values[10] = 0.13, 0.14      # code 2: word 0 bit 15 is worst
+    worst = splits.worst_by_code(ops, values, 0)
+    assert worst[1] == pytest.approx(0.11) and worst[2] == pytest.approx(0.13)
+    values[4], values[7] = values[7], values[4]
+    values[9], values[10] = values[10], values[9]
+    worst = splits.worst_by_code(ops, values, 0)
+    assert worst[1] == pytest.approx(0.11) and worst[2] == pytest.approx(0.13)
+    assert worst[0] == pytest.approx(0.30) and worst[7] == pytest.approx(0.58)
+    with pytest.raises(MeasureError):
+        splits.worst_by_code(ops, values[:-1], 0)
+
+
+@pytest.mark.parametrize("worst, code", [
+    ([90, 100, 119.9, 120, 150, 180, 210, 240], 4),
+    ([130, 100, 110, 120, 150, 180, 210, 240], 1),
+    ([90, 100, 100, 100, 100, 100, 130, 240], 7),
+    ([90, 100, 100, 100, 100, 100, 100, 121], 7),
+    ([90, 100, 100, 100, 100, 100, 100, 110], None),
+])
+def test_production_code_rule(worst, code):
+    assert splits.production_code(worst) == code
+
+
+def rules(table):
+    return {rule.split(" at ")[0]: (holds, failing) for rule, holds, failing in splits.range_rules(table)}
+
+
+def test_range_rules_hold_on_a_good_table():
+    table = {"a": [100, 130, 160, 190, 220, 250, 280, 310], "b": [110, 140, 170, 200, 230, 260, 290, 320]}
+    assert all(holds for holds, _ in rules(table).values())
+
+
+def test_range_rules_name_the_failing_point_in_either_order():
+    good = [100, 130, 160, 190, 220, 250, 280, 310]
+    bad = [125, 118, 119, 120, 121, 122, 119, 200]   # code 0 high, code 6 low, not twice, falls at 1 and 6
+    for table in ({"a": good, "b": bad}, {"b": bad, "a": good}):
+        found = rules(table)
+        assert found["code 0 below 120 mV"] == (True, [])
+        assert found["code 6"] == (False, ["b"])
+        assert found["code 7"] == (False, ["b"])
+        assert found["split rising with the code"] == (False, ["b"])
+    found = rules({"b": bad})
+    assert found["code 0 below 120 mV"] == (False, ["b"])
+
+
+def test_flat_step_is_not_rising():
+    flat = [100, 130, 160, 160, 220, 250, 280, 310]
+    assert rules({"a": flat})["split rising with the code"] == (False, ["a"])
+
+
+def test_figures_parse_and_garbled_lines_fail():
+    assert splits.parse_figures("errors = 0\nsplit_code0_mv = 292.5\nnoise\n") == {
+        "errors": 0.0, "split_code0_mv": 292.5}
+    with pytest.raises(MeasureError):
+        splits.parse_figures("split_code0_mv = 29x\n")
+
+
+def point_figures(base):
+    figures = {"errors": 0.0}
+    for code in range(8):
+        figures[f"split_code{code}_mv"] = base + 30 * code
+        figures[f"latch_split_code{code}_mv"] = base / 2 + 25 * code
+    return figures
+
+
+def test_table_document_gives_the_code_or_says_why_not():
+    points = splits.points()
+    assert len(points) == 20 and len(set(points)) == 20
+    results = {point: (point_figures(100 + index), "") for index, point in enumerate(points)}
+    text = splits.document(results, "2000-01-01", "0000000")
+    assert "make split-table" in text.splitlines()[0]
+    assert "written by ``make split-table`` on 2000-01-01 from commit 0000000" in text
+    assert "Code 1 is the lowest code with a worst split of at least 120 mV (130 mV), so the rule gives code 2." in text
+    assert "not judged" not in text
+
+    results[("sf", 1.32, 70)] = (None, "signoff sim exit 1")
+    text = splits.document(results, "2000-01-01", "0000000")
+    assert "rule gives" not in text and text.count("not judged") == 4
+    assert "sf 1.32 V 70 C: signoff sim exit 1" in text

@@ -1,6 +1,10 @@
 * ---------------------------------------------------------------------------
-* column.sp    one bit column with precharge and sense amplifier
+* column.sp    one bit column, leaf schematic of the drawn column
 * ---------------------------------------------------------------------------
+.include "precharge.sp"
+.include "as8_cell.sp"
+.include "sense_amp.sp"
+
 .subckt column bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sae out outb vdd vss
 
 * precharge and equalizer
@@ -26,10 +30,4 @@ X15  bl blb wl15 vdd vss as8_cell
 
 * sense amplifier
 Xsense bl blb sae out outb vdd vss sense_amp
-
-* wire loads
-* About 40 um of Metal2 on each bitline, estimated at 8 fF. The extraction
-* replaces these once the column is drawn.
-Cbl  bl  vss 8f
-Cblb blb vss 8f
 .ends
