@@ -3,6 +3,10 @@ sa_offset
 * sa_offset.sp    sense-amplifier input offset in the column
 * ---------------------------------------------------------------------------
 
+* The write driver is part of the bitline load. Configurations that list it
+* as a cell drop this copy.
+.include cells/write_driver.sp
+
 .param split = 0
 
 * ---------------------------------------------------------------------------
