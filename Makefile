@@ -5,7 +5,7 @@
 PYTHON  := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv check test levels
+.PHONY: all venv check test levels layout
 
 all: venv
 	signoff sim signoff/brusram.toml trim --corner tt --at temp=27
@@ -20,9 +20,12 @@ venv: .venv/.done
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+layout: venv
+	$(PYTHON) layout/column.py build/layout
 
 levels: levels/array.sp levels/brusram.sp cells/row_decoder.sp
 
@@ -31,3 +34,22 @@ levels/array.sp levels/brusram.sp: levels/make_levels.py
 
 cells/row_decoder.sp: cells/make_row_decoder.py
 	$(PYTHON) cells/make_row_decoder.py
+
+# split table over the corners, a design run outside make check
+.PHONY: split-table
+split-table: venv
+	$(PYTHON) -m brusram.splits table
+
+# crossings of the specification's ranges, a design run outside make check
+CROSSINGS := "--corner ss --at temp=0" "--corner ff --at vdd=1.08 --at temp=70"
+CROSSING_BENCHES := qc wtp rsnm sa_offset code standby
+
+.PHONY: crossings
+crossings: venv layout
+	mkdir -p build/crossings
+	index=0; for crossing in $(CROSSINGS); do index=$$((index + 1)); \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim signoff/brusram.toml $$bench $$crossing -j 2 --out build/crossings/$$bench.$$index \
+	      > build/crossings/$$bench.$$index.log 2>&1 || echo "$$bench at $$crossing: failed, see build/crossings/$$bench.$$index.log"; \
+	  done; done
+	grep -h "^row\|^[a-z_]* [a-z]" build/crossings/*.log

@@ -37,10 +37,15 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def split_ops():
-    """Write words 0 and 1, then read each of them once at every code."""
+    """Write words 0 and 1, then read one word at each code, alternating.
+
+    Columns 0 and 15 store opposite values in both words, so every read
+    measures a split of each sign, and dout toggles on every read.
+    """
     ops = [write(address, word) for address, word in WORDS.items()]
+    addresses = list(WORDS)
     for code in range(stimulus.CODES):
-        ops += [read(address, trim=code) for address in WORDS]
+        ops.append(read(addresses[code % len(addresses)], trim=code))
     return ops
 
 

@@ -170,7 +170,7 @@ def probe_names():
     names += [f"v({MACRO}.{n})" for n in ("pre_n", "sae", "wen", "wle", "en_q", "we_q", "xtiming.done")]
     for bit in MEASURED_BITS:
         names += [f"v({MACRO}.xarray.bl{bit})", f"v({MACRO}.xarray.blb{bit})"]
-        names += [f"v({MACRO}.xarray.xcol{bit}.xsense.{n})" for n in ("sense", "senseb")]
+        names += [f"v({MACRO}.xarray.xcol{bit}.xsense_{n})" for n in ("sense", "senseb")]
     names += ["i(vreg)", "i(vper)", "i(varr)"]
     return names
 
@@ -356,7 +356,8 @@ def sense_splits(waves, ops, timing, expected, pair):
 
 
 BITLINE_PAIR = (f"v({MACRO}.xarray.bl{{bit}})", f"v({MACRO}.xarray.blb{{bit}})")
-LATCH_PAIR = (f"v({MACRO}.xarray.xcol{{bit}}.xsense.sense)", f"v({MACRO}.xarray.xcol{{bit}}.xsense.senseb)")
+# latch nodes by their names in the extracted column
+LATCH_PAIR = (f"v({MACRO}.xarray.xcol{{bit}}.xsense_sense)", f"v({MACRO}.xarray.xcol{{bit}}.xsense_senseb)")
 
 
 def wordline_close(waves, address, cycle, timing):

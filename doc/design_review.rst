@@ -80,7 +80,61 @@ Two more cases were raised on the plan and the specification. Both held.
 |       | only on a clock edge, and clk stays low.   |          | is low, and wle needs clk high.            | en and we registers, row ``startup_forced``. |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 
-3. Runs
+3. Review of the first landing
+==============================
+
+The landed macro was read at a design review from its netlists, its read
+waveform, its sign-off figures and a clean CI run. Ten cases held and one was
+wrong (RV-10, of which one point held).
+
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| Item  | Failing case                               | Severity | Fix                                        | Covered by                                   |
++=======+============================================+==========+============================================+==============================================+
+| RV-1  | The wordline stayed open about 0.6 ns past | blocks   | rowen, a strong copy of the done latch's   | ``trim`` energy at tt (row ``energy``) and   |
+|       | sae, so every read ran one bitline of each | energy   | OAI21, falls one stage after the replica   | the swing at wordline close over the split   |
+|       | column to ground (3.91 pJ per read).       |          | detector and closes every row through a    | at sae (row ``bitline_swing``, at most 2).   |
+|       |                                            |          | NAND2 predriver two stages later. The      |                                              |
+|       |                                            |          | sense amplifier and the sae and precharge  |                                              |
+|       |                                            |          | drivers were shrunk to their loads.        |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-2  | Every code split above 120 mV at every     | blocks   | The dummy wordline leads the data rows by  | The split table of every code at every       |
+|       | corner, so the trim did nothing.           | trim     | two stages and all 16 replica cells are    | corner, supply end and temperature end       |
+|       |                                            |          | active, so code 0 falls below 120 mV at    | (``make split-table``), and the ``code``     |
+|       |                                            |          | the weak end and the trim load adds delay  | bench at codes 0 and 7 in CI.                |
+|       |                                            |          | in steps.                                  |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-3  | The symmetric NOR2 output latches powered  | blocks   | The doutb gate is the stronger kit NOR2    | ``standby`` at ff, 70 C from a supply ramp,  |
+|       | up metastable and drew 1161 uA in standby. | standby  | with the lighter load, so every latch      | and the start-up rows.                       |
+|       |                                            |          | powers up with dout low.                   |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-4  | CI took 68 minutes before the drawn        | blocks   | The offset bisection resolves 0.5 mV in    | CI wall time and the CPU time of every bench |
+|       | column, model, flow and faults existed.    | landing  | ten transients, and the macro runs only    | in the README.                               |
+|       |                                            |          | what its rows need.                        |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-5  | The trim search took split_ok from the     | false    | split_ok comes from one shipped table of   | The trim search, not built yet (pending      |
+|       | corner under test.                         | pass     | each code's lowest predicted split.        | ``trim_search``).                            |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-6  | The level column held wire loads and could | blocks   | The column is a leaf (``cells/column.sp``) | LVS of the column in ``column.toml`` and the |
+|       | not be the LVS source.                     | layout   | without wire loads.                        | macro benches on the extracted column.       |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-7  | Ending wle from the detector still closed  | costs    | As RV-1: the rows close from rowen, not    | Row ``bitline_swing``.                       |
+|       | the row after the whole decode path.       | energy   | through wle and the decoder.               |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-8  | A worst-case table gives every good die    | accepted | The search raises the code only on a die   | The trim search and the datasheet, not built |
+|       | the same code.                             |          | that misreads. Code 6 must reach 120 mV    | yet (pending ``trim_search``,                |
+|       |                                            |          | everywhere.                                | ``datasheet``), and the split table.         |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-9  | The split was not judged at ss, 0 C, and   | false    | Rows ``bitline_split_cold`` and            | Those rows, from the trim run at ss, 0 C.    |
+|       | the slow 70 C case ran twice.              | pass     | ``read_access_cold`` at ss, 0 C.           | The table's own check comes with the model.  |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-10 | Kind analog needs tt and two extremes.     | wrong in | ``column.toml`` declares tt, ss and ff and | ``signoff run signoff/column.toml`` in CI.   |
+|       |                                            | part     | has its own limits.                        |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-11 | The locked rows alone fix about 300 CPU    | blocks   | A 60-minute budget on 8 cores, measured on | CI wall time, CPU time by bench and the      |
+|       | minutes of macro transients.               | landing  | a clean clone.                             | extracted-column pilot in the README.        |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+
+4. Runs
 =======
 
 The figures of the runs that cover these findings are kept in the results

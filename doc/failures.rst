@@ -75,6 +75,11 @@ bracket is shifted by a quarter of the last step.
 grown. 6 um meets 10 ps but raises the bitline to about 42.5 fF, twice the
 20 fF of the first budget, so the replica column and the split targets were
 set against the heavier bitline.
+The energy row later forced the sense amplifier back to its offset size
+(section 4.2). With 1.0 um isolation the latch nodes lag the bitlines, and
+the latch split at sae is about half the bitline split (131 mV against
+244 mV at tt, code 3, design run of the ``trim`` bench), which the offset of
+about 9 mV sigma leaves ample.
 
 3. Decoder and self-timing
 ==========================
@@ -87,9 +92,9 @@ sae took 200 ps to rise and the split passed 1 V at code 0. A two-stack OAI21
 fed straight from the detector, with the read and window qualifiers made
 beforehand, brought it to about 360 mV. The rest of the split comes from the
 detector-to-sae delay into about 200 fF of sae load (16 sense amplifiers).
-Code 0 still splits 292 mV at tt and code 7 splits 493 mV (sign-off run), so
-the trim steps are about 29 mV.
-The split targets of the plan (90 mV at code 0, 30 mV steps) are not met.
+Code 0 still split 292 mV at tt and code 7 493 mV in the first sign-off run,
+so every code passed 120 mV at every corner and the trim did nothing. Section
+3.7 gives the fix.
 
 3.2 Precharge on as the wordline rose
 -------------------------------------
@@ -97,6 +102,9 @@ The split targets of the plan (90 mV at code 0, 30 mV steps) are not met.
 The pre_n driver (4 um PMOS) was too weak for 16 precharges, and precharge
 was still on 35 ps to 45 ps after a wordline started to rise. An 8 um driver
 and a 2 um NMOS on wle in the NOR3 gave 39 ps of margin at tt and 74 ps at ss.
+With the smaller precharge load of the resized sense amplifier a 4 um
+driver keeps the overlap of precharge and an open row at 0 ps at tt (design
+run of the ``trim`` bench).
 
 3.3 Clock to wle over budget at ss
 ----------------------------------
@@ -135,6 +143,24 @@ write came to 8 pJ at tt. The load cells now share one floating bitline pair,
 which discharges at once and then carries no current, and the write energy
 fell to 3.1 pJ.
 
+3.7 Trim range above the split target
+-------------------------------------
+
+With the smaller sense amplifier the bitline fell to about 22 fF and slewed
+twice as fast, so code 0 split 474 mV at tt (design run of the ``code``
+bench). Three steps brought it down, each measured with the ``code`` bench at
+code 0 and tt:
+
+- closing the rows from rowen and a faster sae path (two-stack of 6 um into a
+  12 um PMOS driver): 289 mV, with sae 133 ps after the 50% wordline;
+- the dummy wordline driven straight from the dummy NAND3, two stages ahead of
+  the data rows: 196 mV;
+- all 16 replica cells active and a larger trim unit (3.0/1.0 NMOS gate):
+  155 mV at tt and 107 mV at sf, with code 7 at 446 mV at tt.
+
+Code 0 then falls below 120 mV at the weak end, and the split table sets the
+production code.
+
 4. Macro
 ========
 
@@ -154,8 +180,12 @@ After the dummy row fix a read still takes 3.9 pJ at tt. The wordline stays
 open about 0.6 ns after sae, so every column discharges one bitline fully
 before precharge (1.6 pJ in the array branch), and the self-timing drivers,
 the 200 fF sae line and the 16 dout loads take 2.0 pJ of the periphery branch.
-The read energy row stays unmet until the wordline closes from the detector
-and the sae load shrinks.
+Closing the rows from rowen one stage after the replica detector (section
+3.7), a sense amplifier sized for its offset (1.6/0.25 latch devices and
+1.0 um isolation instead of 3.0/0.2 and 6.0 um) and sae and precharge drivers
+sized to the smaller loads brought a read to 2.70 pJ at tt (0.30 pJ
+registers, 1.64 pJ periphery, 0.76 pJ array) and a write to 2.60 pJ, in a
+design run of the ``trim`` bench on the schematic column at code 3.
 
 4.3 Output latch metastable after power-up
 ------------------------------------------
@@ -168,3 +198,14 @@ gates conduct. On silicon noise resolves the latch, but the macro must not
 rely on it. The fix that comes next is a deliberate imbalance between the two
 halves (a stronger gate on one side), so that every output latch powers up to
 a known value, followed by a new standby run. The figure at tt, 70 C is 0.32 uA.
+
+The fix is in section 4.4.
+
+4.4 Output latch powers up low
+------------------------------
+
+The doutb gate of every output latch is now the kit's double-strength NOR2,
+which also carries the lighter load, so the ramp resolves every latch with dout
+low. The standby bench at ff, 1.32 V, 70 C read 1.44 uA (0.59 uA array,
+0.86 uA periphery and registers) in a design run on the schematic, against
+1161 uA before.

@@ -13,9 +13,7 @@ BITS = 16
 LEVELS = Path(__file__).resolve().parent
 
 # estimated wire loads
-BITLINE_WIRE = "8f"       # 46 um of Metal2, only while the column is schematic
-WORDLINE_WIRE = "8f"      # 16 columns at 4.65 um pitch, Metal3, only while the column is schematic
-CONTROL_WIRE = "8f"       # pre_n, sae and wen across 16 columns
+CONTROL_WIRE = "8f"       # pre_n, sae and wen from the self-timing to the array
 DATA_WIRE = "4f"          # din register to write driver, 20 um
 OUTPUT_WIRE = "4f"        # amplifier outputs to the output latch
 
@@ -39,20 +37,9 @@ def array_netlist():
     for bit in range(BITS):
         lines.append(f"Xcol{bit} bl{bit} blb{bit} {bus('wl', WORDS)} pre_n sae out{bit} outb{bit} vdd vss column")
 
-    lines.append("\n* bitline wires")
-    lines.append("* Estimates for the schematic column. The drawn column's extraction")
-    lines.append("* carries its own, so these go once the column's layout is signed off.")
-    for bit in range(BITS):
-        lines.append(f"Cbl{bit} bl{bit} vss {BITLINE_WIRE}")
-        lines.append(f"Cblb{bit} blb{bit} vss {BITLINE_WIRE}")
-
     lines.append("\n* write drivers")
     for bit in range(BITS):
         lines.append(f"Xwd{bit} bl{bit} blb{bit} d{bit} wen vdd vss write_driver")
-
-    lines.append("\n* wordline wires")
-    for word in range(WORDS):
-        lines.append(f"Cwl{word} wl{word} vss {WORDLINE_WIRE}")
 
     lines.append("\n* control and data wires")
     for net in ("pre_n", "sae", "wen"):

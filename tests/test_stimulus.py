@@ -394,27 +394,27 @@ def test_split_with_a_missing_node_fails():
 # Split table
 # ---------------------------------------------------------------------------
 
-def test_split_run_reads_both_words_twice_at_each_code():
+def test_split_run_reads_one_word_at_each_code():
     ops = splits.split_ops()
     assert [(op.kind, op.address, op.data) for op in ops[:2]] == [("write", 0, 0x5555), ("write", 1, 0xAAAA)]
     reads = ops[2:]
-    assert [op.address for op in reads] == [0, 1] * 8
-    assert [op.trim for op in reads] == [code for code in range(8) for _ in range(2)]
-    assert stimulus.expected_reads(ops) == [0x5555, 0xAAAA] * 8
+    assert [op.address for op in reads] == [0, 1] * 4
+    assert [op.trim for op in reads] == list(range(8))
+    assert stimulus.expected_reads(ops) == [0x5555, 0xAAAA] * 4
 
 
 def test_worst_split_by_code_in_either_order():
     ops = splits.split_ops()
-    values = [0.30 + 0.01 * index for index in range(32)]
-    values[4], values[7] = 0.11, 0.12       # code 1: word 0 bit 0 is worst
-    values[9], values[10] = 0.13, 0.14      # code 2: word 0 bit 15 is worst
+    values = [0.30 + 0.01 * index for index in range(16)]
+    values[2], values[3] = 0.11, 0.12       # code 1: bit 0 is worst
+    values[4], values[5] = 0.14, 0.13       # code 2: bit 15 is worst
     worst = splits.worst_by_code(ops, values, 0)
     assert worst[1] == pytest.approx(0.11) and worst[2] == pytest.approx(0.13)
-    values[4], values[7] = values[7], values[4]
-    values[9], values[10] = values[10], values[9]
+    values[2], values[3] = values[3], values[2]
+    values[4], values[5] = values[5], values[4]
     worst = splits.worst_by_code(ops, values, 0)
     assert worst[1] == pytest.approx(0.11) and worst[2] == pytest.approx(0.13)
-    assert worst[0] == pytest.approx(0.30) and worst[7] == pytest.approx(0.58)
+    assert worst[0] == pytest.approx(0.30) and worst[7] == pytest.approx(0.44)
     with pytest.raises(MeasureError):
         splits.worst_by_code(ops, values[:-1], 0)
 
