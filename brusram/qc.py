@@ -22,7 +22,7 @@ STOP_TIME = 1.2e-9          # s
 MAX_STEP = 1e-12            # s, keeps the trapezoid error near 0.1 % of Qc
 
 BRACKET_FC = (0.2, 60.0)    # whole-pulse charge at the bracket ends, fC
-STEPS = 14                  # bisections, so resolution = bracket width / 2**14
+STEPS = 11                  # bisections, so resolution = bracket width / 2**11, 0.03 fC
 
 CELL = "as8_cell"
 REFERENCE = "as8_ref6t"
@@ -60,6 +60,7 @@ CASES = tuple(Case(cell, node, state) for cell in CELLS for node in NODES for st
 class Outcome:
     flipped: bool
     charge: float | None    # C, injected up to the crossing; None when not flipped
+    unresolved: bool = False
 
 
 def pulse_charge(amplitude):
@@ -111,8 +112,9 @@ def charge_to(time, current, until):
 def outcome(time, q, qb, current, state, supply):
     """Flip and injected charge of one run of one case.
 
-    The final state must be settled, more than half the supply apart, and a
-    flipped run must cross after the pulse starts.
+    A flipped run must cross after the pulse starts. A run whose nodes are
+    still less than half the supply apart at the end has not flipped within
+    the run, and is marked unresolved.
     """
     difference = np.asarray(q, dtype=float) - np.asarray(qb, dtype=float)
     if len(difference) < 2:
@@ -121,7 +123,7 @@ def outcome(time, q, qb, current, state, supply):
     if difference[0] * held < 0.5 * supply:
         raise QcError("cell did not start in its stored state")
     if abs(difference[-1]) < 0.5 * supply:
-        raise QcError("cell still unresolved at the end of the run")
+        return Outcome(False, None, unresolved=True)
     if difference[-1] * held > 0:
         return Outcome(False, None)
     crossing = first_crossing(time, difference, after=PULSE_START)
@@ -147,7 +149,7 @@ def bisect(simulate, names, low, high, steps):
     for name in names:
         if not top[name].flipped:
             raise QcError(f"{name}: bracket top {high:g} does not flip the cell")
-        if bottom[name].flipped:
+        if bottom[name].flipped or bottom[name].unresolved:
             raise QcError(f"{name}: bracket bottom {low:g} already flips the cell")
 
     lows = {name: low for name in names}
@@ -157,6 +159,9 @@ def bisect(simulate, names, low, high, steps):
         middle = {name: 0.5 * (lows[name] + highs[name]) for name in names}
         result = simulate(middle)
         for name in names:
+            # A probe that leaves the cell hanging on its separatrix at the
+            # end of the run lies within one step of Qc, and counts as held.
+            # The search goes on above it, and Qc comes from a run that flipped.
             if result[name].flipped:
                 highs[name] = middle[name]
                 best[name] = result[name]

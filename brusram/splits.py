@@ -37,15 +37,15 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def split_ops():
-    """Write words 0 and 1, then read one word at each code, alternating.
+    """Write words 0 and 1, then read word 0 once at each code.
 
-    Columns 0 and 15 store opposite values in both words, so every read
-    measures a split of each sign, and dout toggles on every read.
+    Columns 0 and 15 store opposite values, so every read measures a split of
+    each sign. One row serves every code, because rows differ by about 15 mV
+    and alternating them would bias the odd codes.
     """
     ops = [write(address, word) for address, word in WORDS.items()]
-    addresses = list(WORDS)
     for code in range(stimulus.CODES):
-        ops.append(read(addresses[code % len(addresses)], trim=code))
+        ops.append(read(0, trim=code))
     return ops
 
 
@@ -225,12 +225,13 @@ def document(results, date, commit):
     out.append(f"This file was written by ``make split-table`` on {date} from commit {commit}.\n")
 
     out.append(heading("1 Runs", "-"))
-    out.append("Every point is one transient of the whole macro on the schematic netlists with the kit models "
-               "of its corner. Word 0 is written with 0x5555 and word 1 with 0xAAAA, and the two words are then "
-               "read in turn, twice at each code from 0 to 7, with the trim pins changed between cycles. "
-               "The split is taken on columns 0 and 15 at the 50% point of the rising sae, and each figure is the "
-               "smallest over both columns and both words. A point is named by its corner, supply and "
-               "temperature.\n")
+    out.append("Every point is one transient of the whole macro, with the extracted cell and column and the "
+               "schematic decoder, write drivers and self-timing, on the kit models of its corner. Word 0 is "
+               "written with 0x5555 and word 1 with 0xAAAA, and word 0 is then read once at each code from 0 "
+               "to 7, with the trim pins changed between cycles. The split is taken on columns 0 and 15, which "
+               "hold opposite values, at the 50% point of the rising sae, and each figure is the smaller of the "
+               "two. A point is named by its corner, supply and temperature. The split of one row differs from "
+               "the next by about 15 mV, and the sign-off rows judge the production code over all 16 rows.\n")
 
     out.append(heading("2 Bitline split at sae", "-"))
     out.append("The table below gives the bitline split in mV for every code and point, and the worst over "

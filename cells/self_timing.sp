@@ -99,8 +99,6 @@ Xwwp     vdd          dwl          vdd          vdd  sg13_lv_pmos w=1.00u l=0.60
 * ---------------------------------------------------------------------------
 
 * 16 active replica cells storing 0
-* Their access gates load dwl on top of a full row, so dwl trails a data
-* wordline by a few picoseconds and errs towards a larger split.
 Xral0    rbl          dwl          rq0          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
 Xrnl0    rq0          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn0    rq0          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
@@ -165,19 +163,19 @@ Xpt1     trim1_n      trim1        vdd          vdd  sg13_lv_pmos w=0.50u l=0.13
 Xnt2     trim2_n      trim2        vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ static
 Xpt2     trim2_n      trim2        vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ static
 Xts0     trim_cap0    trim0_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim0
-Xtc0     vss          trim_cap0    vss          vss  sg13_lv_nmos w=3.00u l=1.00u   $ unit load
+Xtc0     vss          trim_cap0    vss          vss  sg13_lv_nmos w=3.50u l=1.00u   $ unit load
 Xts1     trim_cap1    trim1_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim1
-Xtc1     vss          trim_cap1    vss          vss  sg13_lv_nmos w=3.00u l=1.00u   $ unit load
+Xtc1     vss          trim_cap1    vss          vss  sg13_lv_nmos w=3.50u l=1.00u   $ unit load
 Xts2     trim_cap2    trim1_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim1
-Xtc2     vss          trim_cap2    vss          vss  sg13_lv_nmos w=3.00u l=1.00u   $ unit load
+Xtc2     vss          trim_cap2    vss          vss  sg13_lv_nmos w=3.50u l=1.00u   $ unit load
 Xts3     trim_cap3    trim2_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
-Xtc3     vss          trim_cap3    vss          vss  sg13_lv_nmos w=3.00u l=1.00u   $ unit load
+Xtc3     vss          trim_cap3    vss          vss  sg13_lv_nmos w=3.50u l=1.00u   $ unit load
 Xts4     trim_cap4    trim2_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
-Xtc4     vss          trim_cap4    vss          vss  sg13_lv_nmos w=3.00u l=1.00u   $ unit load
+Xtc4     vss          trim_cap4    vss          vss  sg13_lv_nmos w=3.50u l=1.00u   $ unit load
 Xts5     trim_cap5    trim2_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
-Xtc5     vss          trim_cap5    vss          vss  sg13_lv_nmos w=3.00u l=1.00u   $ unit load
+Xtc5     vss          trim_cap5    vss          vss  sg13_lv_nmos w=3.50u l=1.00u   $ unit load
 Xts6     trim_cap6    trim2_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
-Xtc6     vss          trim_cap6    vss          vss  sg13_lv_nmos w=3.00u l=1.00u   $ unit load
+Xtc6     vss          trim_cap6    vss          vss  sg13_lv_nmos w=3.50u l=1.00u   $ unit load
 
 * ---------------------------------------------------------------------------
 * detector, done latch and sense enable

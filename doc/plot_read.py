@@ -39,8 +39,8 @@ def main(wave_file, cycle, output):
 
     middle.plot(t_ns, waves["v(xm.xarray.bl0)"][window], label="bl0")
     middle.plot(t_ns, waves["v(xm.xarray.blb0)"][window], label="blb0")
-    middle.plot(t_ns, waves["v(xm.xarray.xcol0.xsense.sense)"][window], "--", label="latch")
-    middle.plot(t_ns, waves["v(xm.xarray.xcol0.xsense.senseb)"][window], "--", label="latch b")
+    middle.plot(t_ns, waves["v(xm.xarray.xcol0.xsense_sense)"][window], "--", label="latch")
+    middle.plot(t_ns, waves["v(xm.xarray.xcol0.xsense_senseb)"][window], "--", label="latch b")
     middle.set_ylabel("V")
     middle.legend(loc="lower right", fontsize=7, ncol=2)
 

@@ -85,12 +85,34 @@ def test_flip_without_crossing_after_pulse_fails():
         qc.outcome(time, q, qb, pulse(time), state=1, supply=SUPPLY)
 
 
-def test_unresolved_end_fails():
+def test_unresolved_end_is_no_flip_and_marked():
     time = np.linspace(0, 1e-9, 1001)
     q = np.where(time < 100e-12, SUPPLY, 0.62)
     qb = np.where(time < 100e-12, 0.0, 0.58)
-    with pytest.raises(qc.QcError, match="unresolved"):
-        qc.outcome(time, q, qb, pulse(time), state=1, supply=SUPPLY)
+    result = qc.outcome(time, q, qb, pulse(time), state=1, supply=SUPPLY)
+    assert not result.flipped and result.unresolved and result.charge is None
+
+
+def test_unresolved_probe_counts_as_held():
+    thresholds = {"a": 3.3e-4}
+
+    def simulate(amplitudes):
+        a = amplitudes["a"]
+        if a == pytest.approx(2.5e-4, rel=1e-3) or a == pytest.approx(3.75e-4, rel=1e-3):
+            return {"a": qc.Outcome(False, None, unresolved=True)}
+        return {"a": qc.Outcome(a >= thresholds["a"], a * 1e-11 if a >= thresholds["a"] else None)}
+
+    low, high, best = qc.bisect(simulate, ["a"], 0.0, 1e-3, 8)["a"]
+    assert low == pytest.approx(3.75e-4) and best.flipped
+    assert best.charge == pytest.approx(high * 1e-11)
+
+
+def test_unresolved_bracket_bottom_fails():
+    def simulate(amplitudes):
+        return {name: qc.Outcome(a > 0, a * 1e-11, unresolved=False) if a > 5e-4 else qc.Outcome(False, None, True)
+                for name, a in amplitudes.items()}
+    with pytest.raises(qc.QcError, match="bracket bottom"):
+        qc.bisect(simulate, ["a"], 1e-5, 1e-3, 8)
 
 
 def test_wrong_start_state_fails():

@@ -394,13 +394,13 @@ def test_split_with_a_missing_node_fails():
 # Split table
 # ---------------------------------------------------------------------------
 
-def test_split_run_reads_one_word_at_each_code():
+def test_split_run_reads_word_0_at_each_code():
     ops = splits.split_ops()
     assert [(op.kind, op.address, op.data) for op in ops[:2]] == [("write", 0, 0x5555), ("write", 1, 0xAAAA)]
     reads = ops[2:]
-    assert [op.address for op in reads] == [0, 1] * 4
+    assert [op.address for op in reads] == [0] * 8
     assert [op.trim for op in reads] == list(range(8))
-    assert stimulus.expected_reads(ops) == [0x5555, 0xAAAA] * 4
+    assert stimulus.expected_reads(ops) == [0x5555] * 8
 
 
 def test_worst_split_by_code_in_either_order():
