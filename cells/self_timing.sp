@@ -51,20 +51,22 @@ Xpwen    wen          wen_n        vdd          vdd  sg13_lv_pmos w=4.00u l=0.13
 * dummy decode path and dummy wordline
 * ---------------------------------------------------------------------------
 
-* NAND3 with the address inputs tied active
-Xndn1    dummy_n      wle          dummy_m1     vss  sg13_lv_nmos w=1.20u l=0.13u   $ copy of decoder NAND3
-Xndn2    dummy_m1     vdd          dummy_m2     vss  sg13_lv_nmos w=1.20u l=0.13u   $ copy of decoder NAND3
-Xndn3    dummy_m2     vdd          vss          vss  sg13_lv_nmos w=1.20u l=0.13u   $ copy of decoder NAND3
-Xpdn1    dummy_n      wle          vdd          vdd  sg13_lv_pmos w=0.60u l=0.13u   $ copy of decoder NAND3
-Xpdn2    dummy_n      vdd          vdd          vdd  sg13_lv_pmos w=0.40u l=0.13u   $ copy, held off
+* NAND3 on clk_late and en
+* The dummy path starts from clk_late and en, ahead of the wle NAND4 and its
+* inverter, so the dummy wordline leads the data rows by four stages.
+Xndn1    dummy_n      clk_late     dummy_m1     vss  sg13_lv_nmos w=1.20u l=0.13u   $ decoder NAND3 stack
+Xndn2    dummy_m1     en           dummy_m2     vss  sg13_lv_nmos w=1.20u l=0.13u   $ decoder NAND3 stack
+Xndn3    dummy_m2     vdd          vss          vss  sg13_lv_nmos w=1.20u l=0.13u   $ decoder NAND3 stack
+Xpdn1    dummy_n      clk_late     vdd          vdd  sg13_lv_pmos w=0.60u l=0.13u   $ as decoder NAND3
+Xpdn2    dummy_n      en           vdd          vdd  sg13_lv_pmos w=0.60u l=0.13u   $ as decoder NAND3
 Xpdn3    dummy_n      vdd          vdd          vdd  sg13_lv_pmos w=0.40u l=0.13u   $ copy, held off
 
 * wordline driver
 * The dummy wordline driver takes dummy_n straight from the NAND3, with no
-* NOR2 or NAND2 predriver and no predecode fan-out, so dwl leads the data
-* rows by about two stages. The lead lets sae fire at code 0 below the split
-* target, and the trim load adds delay in steps from there. dwl falls with
-* wle, after every data row has closed.
+* NOR2 or NAND2 predriver and no predecode fan-out. The lead makes up for the
+* two stages of the done latch in the sae path, so sae fires as the data rows
+* close and the bitlines stop near the split that sae sees. dwl falls with
+* clk_late, after every data row has closed.
 Xnddd    dwl          dummy_n      vss          vss  sg13_lv_nmos w=2.00u l=0.13u   $ as the row driver
 Xpddd    dwl          dummy_n      vdd          vdd  sg13_lv_pmos w=3.00u l=0.13u   $ as the row driver
 
@@ -98,7 +100,7 @@ Xwwp     vdd          dwl          vdd          vdd  sg13_lv_pmos w=1.00u l=0.60
 * replica column
 * ---------------------------------------------------------------------------
 
-* 16 active replica cells storing 0
+* 5 active replica cells storing 0
 Xral0    rbl          dwl          rq0          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
 Xrnl0    rq0          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn0    rq0          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
@@ -114,38 +116,39 @@ Xrhn3    rq3          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13
 Xral4    rbl          dwl          rq4          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
 Xrnl4    rq4          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn4    rq4          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral5    rbl          dwl          rq5          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
+* 11 idle replica cells, the rest of the column height
+Xral5    rbl          vss          rq5          vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
 Xrnl5    rq5          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn5    rq5          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral6    rbl          dwl          rq6          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
+Xral6    rbl          vss          rq6          vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
 Xrnl6    rq6          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn6    rq6          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral7    rbl          dwl          rq7          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
+Xral7    rbl          vss          rq7          vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
 Xrnl7    rq7          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn7    rq7          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral8    rbl          dwl          rq8          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
+Xral8    rbl          vss          rq8          vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
 Xrnl8    rq8          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn8    rq8          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral9    rbl          dwl          rq9          vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
+Xral9    rbl          vss          rq9          vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
 Xrnl9    rq9          vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn9    rq9          vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral10   rbl          dwl          rq10         vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
+Xral10   rbl          vss          rq10         vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
 Xrnl10   rq10         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn10   rq10         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral11   rbl          dwl          rq11         vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
+Xral11   rbl          vss          rq11         vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
 Xrnl11   rq11         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn11   rq11         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
 
-Xral12   rbl          dwl          rq12         vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
+Xral12   rbl          vss          rq12         vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
 Xrnl12   rq12         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn12   rq12         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral13   rbl          dwl          rq13         vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
+Xral13   rbl          vss          rq13         vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
 Xrnl13   rq13         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn13   rq13         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral14   rbl          dwl          rq14         vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
+Xral14   rbl          vss          rq14         vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
 Xrnl14   rq14         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn14   rq14         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
-Xral15   rbl          dwl          rq15         vss  sg13_lv_nmos w=0.20u l=0.22u   $ as cell access al
+Xral15   rbl          vss          rq15         vss  sg13_lv_nmos w=0.20u l=0.22u   $ access held off
 Xrnl15   rq15         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ as cell nl, gate tied
 Xrhn15   rq15         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
 
@@ -163,19 +166,19 @@ Xpt1     trim1_n      trim1        vdd          vdd  sg13_lv_pmos w=0.50u l=0.13
 Xnt2     trim2_n      trim2        vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ static
 Xpt2     trim2_n      trim2        vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ static
 Xts0     trim_cap0    trim0_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim0
-Xtc0     vss          trim_cap0    vss          vss  sg13_lv_nmos w=3.50u l=1.00u   $ unit load
+Xtc0     vss          trim_cap0    vss          vss  sg13_lv_nmos w=1.20u l=1.00u   $ unit load
 Xts1     trim_cap1    trim1_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim1
-Xtc1     vss          trim_cap1    vss          vss  sg13_lv_nmos w=3.50u l=1.00u   $ unit load
+Xtc1     vss          trim_cap1    vss          vss  sg13_lv_nmos w=1.20u l=1.00u   $ unit load
 Xts2     trim_cap2    trim1_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim1
-Xtc2     vss          trim_cap2    vss          vss  sg13_lv_nmos w=3.50u l=1.00u   $ unit load
+Xtc2     vss          trim_cap2    vss          vss  sg13_lv_nmos w=1.20u l=1.00u   $ unit load
 Xts3     trim_cap3    trim2_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
-Xtc3     vss          trim_cap3    vss          vss  sg13_lv_nmos w=3.50u l=1.00u   $ unit load
+Xtc3     vss          trim_cap3    vss          vss  sg13_lv_nmos w=1.20u l=1.00u   $ unit load
 Xts4     trim_cap4    trim2_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
-Xtc4     vss          trim_cap4    vss          vss  sg13_lv_nmos w=3.50u l=1.00u   $ unit load
+Xtc4     vss          trim_cap4    vss          vss  sg13_lv_nmos w=1.20u l=1.00u   $ unit load
 Xts5     trim_cap5    trim2_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
-Xtc5     vss          trim_cap5    vss          vss  sg13_lv_nmos w=3.50u l=1.00u   $ unit load
+Xtc5     vss          trim_cap5    vss          vss  sg13_lv_nmos w=1.20u l=1.00u   $ unit load
 Xts6     trim_cap6    trim2_n      rbl          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ switch, trim2
-Xtc6     vss          trim_cap6    vss          vss  sg13_lv_nmos w=3.50u l=1.00u   $ unit load
+Xtc6     vss          trim_cap6    vss          vss  sg13_lv_nmos w=1.20u l=1.00u   $ unit load
 
 * ---------------------------------------------------------------------------
 * detector, done latch and sense enable
@@ -194,14 +197,14 @@ Xndet    det          rbl          vss          vss  sg13_lv_nmos w=0.30u l=0.13
 Xpdet    det          rbl          vdd          vdd  sg13_lv_pmos w=5.00u l=0.13u   $ strong, trips on a small drop
 
 * done latch, cleared while clk is low or we is high
-Xnlt1    done_n       det          done_m       vss  sg13_lv_nmos w=0.50u l=0.13u   $ OAI21 set
+Xnlt1    done_n       det          done_m       vss  sg13_lv_nmos w=1.00u l=0.13u   $ OAI21 set, into the sae path
 Xnlt2    done_n       done         done_m       vss  sg13_lv_nmos w=0.50u l=0.13u   $ OAI21 hold
-Xnlt3    done_m       read         vss          vss  sg13_lv_nmos w=0.50u l=0.13u   $ OAI21 clear
+Xnlt3    done_m       read         vss          vss  sg13_lv_nmos w=1.00u l=0.13u   $ OAI21 clear
 Xplt1    done_p       det          vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ OAI21 series
 Xplt2    done_n       done         done_p       vdd  sg13_lv_pmos w=0.50u l=0.13u   $ OAI21 series
 Xplt3    done_n       read         vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ OAI21 clear
-Xndone   done         done_n       vss          vss  sg13_lv_nmos w=0.40u l=0.13u   $ latch feedback
-Xpdone   done         done_n       vdd          vdd  sg13_lv_pmos w=0.60u l=0.13u   $ latch feedback
+Xndone   done         done_n       vss          vss  sg13_lv_nmos w=0.60u l=0.13u   $ latch feedback
+Xpdone   done         done_n       vdd          vdd  sg13_lv_pmos w=2.00u l=0.13u   $ fast rise into the sae NAND2
 
 * row enable, a strong copy of the done latch's OAI21
 * rowen falls one stage after the detector, as done_n does, and closes every
@@ -215,14 +218,24 @@ Xprw2    rowen        done         rowen_p      vdd  sg13_lv_pmos w=1.00u l=0.13
 Xprw3    rowen        read         vdd          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ reopens while clk is low
 
 * pulse width delay
+* Eight stages, because sae starts two stages after done and the output
+* latch must be set through its weaker side before sae ends.
 Xnpw0    width1       done         vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
 Xppw0    width1       done         vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
 Xnpw1    width2       width1       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
 Xppw1    width2       width1       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
 Xnpw2    width3       width2       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
 Xppw2    width3       width2       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
-Xnpw3    done_late    width3       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
-Xppw3    done_late    width3       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
+Xnpw3    width4       width3       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
+Xppw3    width4       width3       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
+Xnpw4    width5       width4       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
+Xppw4    width5       width4       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
+Xnpw5    width6       width5       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
+Xppw5    width6       width5       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
+Xnpw6    width7       width6       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
+Xppw6    width7       width6       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
+Xnpw7    done_late    width7       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
+Xppw7    done_late    width7       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
 
 * sense window, read phase until done_late
 Xpsw1    window_m1    we           vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ NOR3 series pull-up
@@ -232,14 +245,12 @@ Xnsw1    window       we           vss          vss  sg13_lv_nmos w=0.30u l=0.13
 Xnsw2    window       clk_n        vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ NOR3
 Xnsw3    window       done_late    vss          vss  sg13_lv_nmos w=1.00u l=0.13u   $ ends the pulse
 
-* sae = (det or done) and window
-* det drives the pulse directly, which keeps rbl to sae at three stages.
-* done holds the pulse after rbl recovers.
-Xnsa1    sae_n        det          sae_m        vss  sg13_lv_nmos w=6.00u l=0.13u   $ fast path at the top
-Xnsa2    sae_n        done         sae_m        vss  sg13_lv_nmos w=0.50u l=0.13u   $ holds the pulse
+* sae = done and window
+* sae follows the done latch, two stages behind rowen, so the data rows are
+* closing as the amplifiers fire.
+Xnsa1    sae_n        done         sae_m        vss  sg13_lv_nmos w=6.00u l=0.13u   $ fast path at the top
 Xnsa3    sae_m        window       vss          vss  sg13_lv_nmos w=6.00u l=0.13u   $ two-stack
-Xpsa1    sae_p        done         vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ series pull-up
-Xpsa2    sae_n        det          sae_p        vdd  sg13_lv_pmos w=1.00u l=0.13u   $ series pull-up
+Xpsa1    sae_n        done         vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ NAND2 pull-up
 Xpsa3    sae_n        window       vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ ends the pulse
 Xnsae    sae          sae_n        vss          vss  sg13_lv_nmos w=4.00u l=0.13u   $ 16 sense amplifiers, about 70 fF
 Xpsae    sae          sae_n        vdd          vdd  sg13_lv_pmos w=12.00u l=0.13u   $ 16 sense amplifiers, about 70 fF
