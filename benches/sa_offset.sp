@@ -23,8 +23,8 @@ Xbsae  sae    sae_in vdd vss sg13g2_buf_8
 
 * The low side is pulled down by the split through 2 kohm after precharge
 * is released, and the high side stays at vdd. The 0.6 ns before sae is
-* about seven time constants of 2 kohm on the 45 fF bitline, so the split
-* has settled to 0.1 %.
+* about twelve time constants of 2 kohm on the bitline of about 25 fF, so the
+* split has settled far below the 0.5 mV resolution.
 Vbl    bl_in  0  pwl(0 {vdd}  0.5n {vdd}  0.6n {vdd - max(0, -split)})
 Vblb   blb_in 0  pwl(0 {vdd}  0.5n {vdd}  0.6n {vdd - max(0, split)})
 Rbl    bl_in  bl   2k

@@ -10,7 +10,10 @@ below and says so in its output.
 from brusram import stimulus
 from brusram.stimulus import read, write
 
-PRODUCTION_CODE = 3
+# The lowest code whose worst split over every corner, supply end and
+# temperature end reaches 120 mV is code 1, plus one code of margin, from the
+# split table (brusram bitline split by trim code, section 3).
+PRODUCTION_CODE = 2
 
 
 def checkerboard_ops(inverse=False):

@@ -93,15 +93,17 @@ wrong (RV-10, of which one point held).
 | RV-1  | The wordline stayed open about 0.6 ns past | blocks   | rowen, a strong copy of the done latch's   | ``trim`` energy at tt (row ``energy``) and   |
 |       | sae, so every read ran one bitline of each | energy   | OAI21, falls one stage after the replica   | the swing at wordline close over the split   |
 |       | column to ground (3.91 pJ per read).       |          | detector and closes every row through a    | at sae (row ``bitline_swing``, at most 2).   |
-|       |                                            |          | NAND2 predriver two stages later. The      |                                              |
-|       |                                            |          | sense amplifier and the sae and precharge  |                                              |
-|       |                                            |          | drivers were shrunk to their loads.        |                                              |
+|       |                                            |          | NAND2 predriver two stages later. sae      |                                              |
+|       |                                            |          | follows the done latch, so the rows are    |                                              |
+|       |                                            |          | closing as it fires. The sense amplifier   |                                              |
+|       |                                            |          | and the sae and precharge drivers were     |                                              |
+|       |                                            |          | sized to their loads.                      |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| RV-2  | Every code split above 120 mV at every     | blocks   | The dummy wordline leads the data rows by  | The split table of every code at every       |
-|       | corner, so the trim did nothing.           | trim     | two stages and all 16 replica cells are    | corner, supply end and temperature end       |
-|       |                                            |          | active, so code 0 falls below 120 mV at    | (``make split-table``), and the ``code``     |
-|       |                                            |          | the weak end and the trim load adds delay  | bench at codes 0 and 7 in CI.                |
-|       |                                            |          | in steps.                                  |                                              |
+| RV-2  | Every code split above 120 mV at every     | blocks   | The dummy path starts from clk_late and    | The split table of every code at every       |
+|       | corner, so the trim did nothing.           | trim     | en, ahead of the wle NAND4, with five      | corner, supply end and temperature end       |
+|       |                                            |          | replica cells, so code 0 falls below       | (``make split-table``), and the ``code``     |
+|       |                                            |          | 120 mV at the weak end and the trim load   | bench at codes 0 and 7 in CI.                |
+|       |                                            |          | adds delay in steps.                       |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | RV-3  | The symmetric NOR2 output latches powered  | blocks   | The doutb gate is the stronger kit NOR2    | ``standby`` at ff, 70 C from a supply ramp,  |
 |       | up metastable and drew 1161 uA in standby. | standby  | with the lighter load, so every latch      | and the start-up rows.                       |

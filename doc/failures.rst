@@ -158,8 +158,33 @@ code 0 and tt:
 - all 16 replica cells active and a larger trim unit (3.0/1.0 NMOS gate):
   155 mV at tt and 107 mV at sf, with code 7 at 446 mV at tt.
 
-Code 0 then falls below 120 mV at the weak end, and the split table sets the
-production code.
+Code 0 then fell below 120 mV at the weak end. The swing row of section 3.8
+changed the timing again.
+
+3.8 Bitline swing past twice the split at ss
+--------------------------------------------
+
+With sae two stages after the detector and the rows closing three stages
+after it, the bitlines ran on for about 150 ps past sae at ss, 1.08 V, 0 C.
+At code 2 the split was 130 mV and the swing at wordline close 504 mV, a ratio
+of 2.67 (design run of the ``trim`` bench on the extracted column). The swing
+after sae does not shrink with the code, so no production code could meet a
+ratio of 2 there. sae now follows the done latch, two stages behind rowen,
+so the rows are closing as the amplifiers fire, and the dummy path starts
+from clk_late and en, ahead of the wle NAND4 and its inverter, to make up the
+two stages. The earlier replica then fired too soon (code 2 split 38 mV at
+tt), so only 5 of the 16 replica cells are active and the trim unit is a
+1.2/1.0 NMOS gate. The ``code`` bench then gave 104 mV, 233 mV and 519 mV at
+codes 0, 2 and 7 at tt, with the swing within a few mV of the split.
+
+3.9 Output latch not set within the sae pulse
+---------------------------------------------
+
+With sae starting from done, the pulse lost two stages of width and ended
+after about 0.4 ns at tt. At code 0 the bits going from 0 to 1 rose to about
+half the supply and fell back, because the doutb gate is the stronger side of
+the output latch (section 4.4), and a read returned 8 wrong bits. Four more
+inverters in the width chain fixed it.
 
 4. Macro
 ========
@@ -209,3 +234,55 @@ which also carries the lighter load, so the ramp resolves every latch with dout
 low. The standby bench at ff, 1.32 V, 70 C read 1.44 uA (0.59 uA array,
 0.86 uA periphery and registers) in a design run on the schematic, against
 1161 uA before.
+
+5. Layout
+=========
+
+5.1 Bitline coupling in the first cell
+--------------------------------------
+
+The first drawn cell ran bl and blb on Metal2 at the 0.21 um least spacing,
+which coupled 0.73 fF per cell, about 12 fF over the column, as much as the
+whole wire estimate of a bitline. The two lines now run 1.03 um apart, and the
+extracted column carries 8.0 fF of wiring on bl and 10.2 fF on blb, of which
+2.3 fF is coupling between them. blb runs over the NWell and carries 2.2 fF
+more than bl, which is not balanced yet.
+
+5.2 Vias merged by the extractor
+--------------------------------
+
+Two Via1 cuts of different nets at the 0.22 um least spacing in the
+precharge were merged into one cut by Magic, which shorted bl to blb in the
+extraction while KLayout showed none. The two vias are staggered.
+
+5.3 Dummy devices not dropped by LVS
+------------------------------------
+
+Latch dummies with drain and source on the latch node and the gate on the
+rail were reported by LVS as extra devices. Every dummy now has all four
+terminals on its rail.
+
+6. Testbenches
+==============
+
+6.1 Qc probe hanging at the end of its run
+------------------------------------------
+
+On the extracted cell at ss, 1.08 V, 0 C (crossing run) one bisection probe
+of the hardened node landed so close to its critical charge that q and qb
+were still less than half the supply apart at the end of the 1.2 ns run, and
+the bench stopped without a figure. Such a probe has not flipped the cell
+within the run, so it now counts as held, and Qc comes from a run that
+flipped. Only the bracket ends must resolve. Eleven halvings (0.03 fC) replace
+fourteen (0.004 fC), which no limit needed.
+
+6.2 Split table biased by the row
+---------------------------------
+
+The first split table on the extracted column read words 0 and 1 in turn, one
+at each code, and code 1 came out only about 5 mV above code 0 while code 2
+was about 40 mV above code 1. Row 1 splits about 15 mV less than row 0, so
+the odd codes were read on the weaker row. At fs, 1.08 V code 1 even fell
+below code 0, and code 7 reached only 1.97 times code 0. The table now reads
+word 0 at every code, and the trim unit grew from a 3.0/1.0 to a 3.5/1.0 NMOS
+gate to hold code 7 at twice code 0 with room.
