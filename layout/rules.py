@@ -264,12 +264,59 @@ def show(figures):
         print(f"{name} = {text}")
 
 
+def subckt_ports(path, name):
+    """Ports of one subcircuit of a SPICE netlist, with continuation lines joined."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RuleError(f"{path}: {error.strerror}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise RuleError(f"{path}: no subcircuit {name}")
+
+
+def labels(layout, cell):
+    """Text labels of the top cell itself, lower case."""
+    found = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found.add(shape.text_string.lower())
+    return found
+
+
+def check_netlist(layout, cell, netlist):
+    """The measured layout must be the one that the netlist was extracted from."""
+    missing = [port for port in subckt_ports(netlist, cell.name) if port not in labels(layout, cell)]
+    if missing:
+        raise RuleError(f"{netlist}: ports {', '.join(missing)} of {cell.name} have no label in the layout")
+
+
 def main(argv):
-    if len(argv) not in (2, 3):
-        print("usage: rules.py GDS [TOPCELL]", file=sys.stderr)
+    arguments = list(argv[1:])
+    netlist = None
+    if "--netlist" in arguments:
+        index = arguments.index("--netlist")
+        if index + 1 >= len(arguments):
+            print("rules.py: error: --netlist needs a file", file=sys.stderr)
+            return 2
+        netlist = arguments[index + 1]
+        del arguments[index:index + 2]
+    if len(arguments) not in (1, 2):
+        print("usage: rules.py GDS [TOPCELL] [--netlist SPICE]", file=sys.stderr)
         return 2
     try:
-        layout, cell = open_cell(argv[1], argv[2] if len(argv) == 3 else None)
+        layout, cell = open_cell(arguments[0], arguments[1] if len(arguments) == 2 else None)
+        if netlist is not None:
+            check_netlist(layout, cell, netlist)
     except RuleError as error:
         print(f"rules.py: error: {error}", file=sys.stderr)
         return 1

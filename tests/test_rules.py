@@ -429,3 +429,46 @@ def test_script_without_nplus_fails(tmp_path):
     assert result.returncode != 0
     assert "no N+ active" in result.stderr
     assert "lub_" not in result.stdout
+
+
+# ---------------------------------------------------------------------------
+# Netlist of the measured layout
+# ---------------------------------------------------------------------------
+
+def labelled(folder):
+    drawing = Drawing()
+    drawing.tie(0, 0, 1, 1).box(ACTIV, 5, 0, 6, 1)
+    for name, x in (("bl", 0.0), ("blb", 2.0)):
+        drawing.box(METAL1, x, 3, x + 0.2, 3.2)
+        drawing.top.shapes(drawing.layout.layer(8, 25)).insert(db.DText(name, db.DTrans(x + 0.1, 3.1)))
+    return drawing.save(folder)
+
+
+def netlist(folder, text):
+    path = folder / "column.spice"
+    path.write_text(text)
+    return path
+
+
+def test_netlist_ports_all_labelled_pass(tmp_path):
+    spice = netlist(tmp_path, "* extracted\n.subckt column bl\n+ blb\nX0 bl blb vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    result = run_script(labelled(tmp_path), "column", "--netlist", spice)
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["lub_violations"] == 0
+
+
+def test_netlist_port_without_label_fails(tmp_path):
+    spice = netlist(tmp_path, ".subckt column bl blb sae\n.ends\n")
+    result = run_script(labelled(tmp_path), "column", "--netlist", spice)
+    assert result.returncode != 0 and "sae" in result.stderr and result.stdout == ""
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    spice = netlist(tmp_path, ".subckt as8_cell bl blb wl vdd vss\n.ends\n")
+    result = run_script(labelled(tmp_path), "column", "--netlist", spice)
+    assert result.returncode != 0 and "no subcircuit column" in result.stderr
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = run_script(labelled(tmp_path), "column", "--netlist", tmp_path / "none.spice")
+    assert result.returncode != 0 and result.stdout == ""
