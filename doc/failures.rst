@@ -186,6 +186,11 @@ half the supply and fell back, because the doutb gate is the stronger side of
 the output latch (section 4.4), and a read returned 8 wrong bits. Four more
 inverters in the width chain fixed it.
 
+After sae ends, the isolation devices reconnect the low latch node to its
+bitline, which then shares its charge down to about 0.5 V until precharge
+(the read plot of the README, CI run at tt). The energy figures include this,
+and the read stays at 2.70 pJ at tt. It is left as it is.
+
 4. Macro
 ========
 
