@@ -155,13 +155,19 @@ def bisect(simulate, names, low, high, steps):
     lows = {name: low for name in names}
     highs = {name: high for name in names}
     best = dict(top)
+    hung = {name: 0 for name in names}
     for _ in range(steps):
         middle = {name: 0.5 * (lows[name] + highs[name]) for name in names}
         result = simulate(middle)
         for name in names:
             # A probe that leaves the cell hanging on its separatrix at the
-            # end of the run lies within one step of Qc, and counts as held.
-            # The search goes on above it, and Qc comes from a run that flipped.
+            # end of the run lies close to Qc, and counts as held once. The
+            # search goes on above it, and Qc comes from a run that flipped.
+            # A second hang means a cell that does not settle, never a figure.
+            if result[name].unresolved:
+                hung[name] += 1
+                if hung[name] > 1:
+                    raise QcError(f"{name}: a second probe left the cell unresolved at {middle[name]:g}")
             if result[name].flipped:
                 highs[name] = middle[name]
                 best[name] = result[name]

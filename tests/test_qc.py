@@ -98,13 +98,22 @@ def test_unresolved_probe_counts_as_held():
 
     def simulate(amplitudes):
         a = amplitudes["a"]
-        if a == pytest.approx(2.5e-4, rel=1e-3) or a == pytest.approx(3.75e-4, rel=1e-3):
+        if a == pytest.approx(2.5e-4, rel=1e-3):
             return {"a": qc.Outcome(False, None, unresolved=True)}
         return {"a": qc.Outcome(a >= thresholds["a"], a * 1e-11 if a >= thresholds["a"] else None)}
 
     low, high, best = qc.bisect(simulate, ["a"], 0.0, 1e-3, 8)["a"]
-    assert low == pytest.approx(3.75e-4) and best.flipped
+    assert 2.5e-4 < low < thresholds["a"] <= high and best.flipped
     assert best.charge == pytest.approx(high * 1e-11)
+
+
+def test_second_unresolved_probe_fails():
+    def simulate(amplitudes):
+        return {name: qc.Outcome(True, a * 1e-11) if a > 9e-4 else
+                (qc.Outcome(False, None) if a < 1e-4 else qc.Outcome(False, None, unresolved=True))
+                for name, a in amplitudes.items()}
+    with pytest.raises(qc.QcError, match="second probe"):
+        qc.bisect(simulate, ["a"], 1e-5, 1e-3, 8)
 
 
 def test_unresolved_bracket_bottom_fails():
