@@ -35,9 +35,15 @@ levels/array.sp levels/brusram.sp: levels/make_levels.py
 cells/row_decoder.sp: cells/make_row_decoder.py
 	$(PYTHON) cells/make_row_decoder.py
 
-# split table over the corners, a design run outside make check
+# shipped split table from the model's block runs at every corner, supply
+# end and temperature end, a design run outside make check
 .PHONY: split-table
-split-table: venv
+split-table: venv layout
+	$(PYTHON) -m brusram.table write
+
+# split of every code on the whole macro at the same points, a design run
+.PHONY: split-range
+split-range: venv layout
 	$(PYTHON) -m brusram.splits table
 
 # crossings of the specification's ranges, a design run outside make check

@@ -4,8 +4,8 @@
 """Split at sense enable for every trim code, over the corners of the limits.
 
 `bench` is one macro run at one point, started by signoff sim. `table` runs
-every point through signoff/brusram.toml and writes doc/split_table.rst and
-build/split_table/split_table.csv (make split-table).
+every point through signoff/brusram.toml and writes doc/split_range.rst and
+build/split_range/split_range.csv (make split-range).
 """
 
 import csv
@@ -26,8 +26,8 @@ TEMPERATURES = (0, 70)
 FLOOR_MV = 120
 RUNS_AT_ONCE = 4
 
-OUT = stimulus.ROOT / "build" / "split_table"
-TABLE = stimulus.ROOT / "doc" / "split_table.rst"
+OUT = stimulus.ROOT / "build" / "split_range"
+TABLE = stimulus.ROOT / "doc" / "split_range.rst"
 WORDS = {0: 0x5555, 1: 0xAAAA}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -213,16 +213,16 @@ def heading(text, mark):
 
 
 def document(results, date, commit):
-    """Text of doc/split_table.rst from the results of every point, in point order."""
+    """Text of doc/split_range.rst from the results of every point, in point order."""
     done = {point_name(point): figures for point, (figures, _) in results.items() if figures}
     failed = {point_name(point): reason for point, (figures, reason) in results.items() if not figures}
     table = {name: [figures[f"split_code{code}_mv"] for code in range(stimulus.CODES)]
              for name, figures in done.items()}
     complete = not failed
 
-    out = [".. Generated file: change brusram/splits.py and run make split-table again.", ""]
+    out = [".. Generated file: change brusram/splits.py and run make split-range again.", ""]
     out.append(heading("brusram bitline split by trim code", "="))
-    out.append(f"This file was written by ``make split-table`` on {date} from commit {commit}.\n")
+    out.append(f"This file was written by ``make split-range`` on {date} from commit {commit}.\n")
 
     out.append(heading("1 Runs", "-"))
     out.append("Every point is one transient of the whole macro, with the extracted cell and column and the "
@@ -311,10 +311,10 @@ def make_table():
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         results = dict(zip(every, pool.map(run_point, every)))
 
-    write_csv(results, OUT / "split_table.csv")
+    write_csv(results, OUT / "split_range.csv")
     TABLE.write_text(document(results, date, commit))
     failed = [point_name(point) for point, (figures, _) in results.items() if not figures]
-    print(f"wrote {TABLE.relative_to(stimulus.ROOT)} and {(OUT / 'split_table.csv').relative_to(stimulus.ROOT)}")
+    print(f"wrote {TABLE.relative_to(stimulus.ROOT)} and {(OUT / 'split_range.csv').relative_to(stimulus.ROOT)}")
     if failed:
         stimulus.fail(f"no figures at {', '.join(failed)}")
 

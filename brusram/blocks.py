@@ -1,0 +1,287 @@
+# ---------------------------------------------------------------------------
+# blocks.py    block runs that parameterise the model
+# ---------------------------------------------------------------------------
+"""The read path built from the leaf blocks alone: the self-timing, the row
+decoder, two columns with their write drivers and output latches, with the
+other fourteen columns standing in as their gate and wire loads.
+
+The level files are never included, so a slip in them moves the macro and
+not the model.
+"""
+
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from brusram import stimulus
+from brusram.stimulus import MeasureError, Timing, crossings, node, value_at
+
+ROOT = stimulus.ROOT
+LOADS = ROOT / "benches" / "column_loads.sp"
+CODES = stimulus.CODES
+
+# Row 0 holds 1 in column 0 and 0 in column 1, row 1 the inverse. The rows are
+# read in turn, one code each, so every read times both amplifier sides and
+# dout toggles in both columns.
+COLUMNS = (0, 1)
+STORED = {0: (1, 0), 1: (0, 1)}
+
+PROBES = ["v(clk_pin)", "v(wle)", "v(wl0)", "v(wl1)", "v(sae)", "v(pre_n)"]
+for _column in COLUMNS:
+    PROBES += [f"v(out{_column})", f"v(outb{_column})", f"v(dout{_column})", f"v(bl{_column})",
+               f"v(blb{_column})", f"v(xcol{_column}.xsense_sense)", f"v(xcol{_column}.xsense_senseb)"]
+
+
+# ---------------------------------------------------------------------------
+# Conditions
+# ---------------------------------------------------------------------------
+
+
+def condition_header(header_text, vdd, temp):
+    """The sign-off header with its supply and temperature replaced."""
+    text, temps = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp:g}", header_text)
+    text, supplies = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}", text)
+    if temps != 1 or supplies != 1:
+        raise MeasureError(f"header has {temps} .temp and {supplies} vdd lines, expected one of each")
+    return text
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+
+def block_ops(codes):
+    """Write rows 0 and 1, then read them in turn, one code each.
+
+    The first read sets both output latches away from their power-up level, so
+    that every timed read toggles dout, and is not timed.
+    """
+    ops = [stimulus.write(row, values[0]) for row, values in STORED.items()]
+    ops.append(stimulus.read(1, CODES - 1))
+    for index, code in enumerate(codes):
+        ops.append(stimulus.read(index % 2, code))
+    return ops
+
+
+def pin_points(ops, timing):
+    """Levels of a0, we, d and the trim pins, cycle by cycle."""
+    vdd = timing.vdd
+    points = {name: [] for name in ("a0", "we", "d0", "d1", "trim0", "trim1", "trim2")}
+    data = 0
+    for cycle, op in enumerate(ops):
+        at = timing.input_change(cycle)
+        points["a0"].append((at, vdd if op.address & 1 else 0.0))
+        points["we"].append((at, vdd if op.kind == "write" else 0.0))
+        if op.kind == "write":
+            data = op.data
+        points["d0"].append((at, vdd if data else 0.0))
+        points["d1"].append((at, 0.0 if data else vdd))
+        code = stimulus.cycle_code(op, 0)
+        for bit in range(3):
+            points[f"trim{bit}"].append((at, vdd if (code >> bit) & 1 else 0.0))
+    return points
+
+
+def deck(ops, timing, header, netlist):
+    vdd = timing.vdd
+    lines = ["* brusram block run", f".include {header}", f".include {netlist}", f".include {LOADS}",
+             ".options method=gear reltol=1e-3 klu"]
+
+    lines.append("\n* supplies")
+    lines.append(f"Vdd vdd 0 {timing.supply()}")
+    lines.append(f"Vbench vbench 0 {timing.supply()}")
+
+    lines.append("\n* inputs through kit buffers")
+    lines.append(f"Vclk clk_src 0 {stimulus.pwl(stimulus.clock_wave(len(ops), timing), timing.edge)}")
+    lines.append("Xbuf_clk clk_pin clk_src vbench 0 sg13g2_buf_1")
+    for name, points in pin_points(ops, timing).items():
+        lines.append(f"V{name} {name}_src 0 {stimulus.pwl(points, timing.edge)}")
+        lines.append(f"Xbuf_{name} {name} {name}_src vbench 0 sg13g2_buf_1")
+
+    lines.append("\n* clock buffer and its register load, as in the macro")
+    lines.append("Xclkbuf clk_i clk_pin vdd 0 sg13g2_buf_2")
+    lines.append("Xclk_load clk_i vdd 0 clock_load")
+
+    lines.append("\n* blocks")
+    lines.append("Xtiming clk_i vdd we trim0 trim1 trim2 wle rowen pre_n sae wen vdd 0 self_timing")
+    rows = " ".join(f"wl{row}" for row in range(stimulus.WORDS))
+    lines.append(f"Xdecoder a0 0 0 0 wle rowen {rows} vdd 0 row_decoder")
+    for c in COLUMNS:
+        lines.append(f"Xcol{c} bl{c} blb{c} {rows} pre_n sae out{c} outb{c} vdd 0 column")
+        lines.append(f"Xdriver{c} bl{c} blb{c} d{c} wen vdd 0 write_driver")
+        lines.append(f"Xset{c} dout{c} outb{c} doutb{c} vdd 0 sg13g2_nor2_1")
+        lines.append(f"Xreset{c} doutb{c} out{c} dout{c} vdd 0 sg13g2_nor2_2")
+        lines.append(f"Cout{c} out{c} 0 4f")
+        lines.append(f"Coutb{c} outb{c} 0 4f")
+
+    lines.append("\n* the other fourteen columns")
+    lines.append("Xrow0 wl0 vdd 0 row_load")
+    lines.append("Xrow1 wl1 vdd 0 row_load")
+    lines.append("Xcontrol pre_n sae wen vdd 0 control_load")
+
+    lines.append("\n* dout loads: one kit flip-flop and 20 fF of wire each")
+    for c in COLUMNS:
+        lines.append(f"Xload{c} load_q{c} 0 dout{c} vbench vbench 0 sg13g2_dfrbpq_1")
+        lines.append(f"Cload{c} dout{c} 0 20f")
+
+    lines.append("\n.control")
+    lines.append("save " + " ".join(PROBES))
+    lines.append(f"tran 100p {timing.stop(len(ops)):.5e}")
+    lines.append("set wr_singlescale")
+    lines.append("set wr_vecnames")
+    lines.append("wrdata waves.txt " + " ".join(PROBES))
+    lines.append("quit 0")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Measurements
+# ---------------------------------------------------------------------------
+
+
+@dataclass
+class ReadTiming:
+    """Edges and split of one column in one read of the block run, times in seconds."""
+    code: int
+    column: int
+    stored: int
+    clock: float
+    wordline: float
+    sae: float
+    amplifier: float
+    dout: float
+    split: float            # latch inputs at sae, positive towards the stored value
+    bitline_split: float
+
+
+def first_crossing(time, signal, level, start, stop, direction, what):
+    found = crossings(time, signal, level, start, stop, direction)
+    if not found:
+        raise MeasureError(f"{what} has no {'rising' if direction > 0 else 'falling'} crossing "
+                           f"between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return found[0]
+
+
+def read_timings(waves, ops, timing):
+    """Every read of a block run in both columns, with its edges at 50% of vdd."""
+    time = waves["time"]
+    half = timing.vdd / 2
+    reads = []
+    timed = [cycle for cycle, op in enumerate(ops) if op.kind == "read"][1:]
+    for cycle in timed:
+        op = ops[cycle]
+        start, stop = timing.rise(cycle) - 0.2 * timing.period, timing.rise(cycle) + timing.period
+        clock = first_crossing(time, node(waves, "v(clk_pin)"), half, start, stop, +1, "clk_pin")
+        wordline = first_crossing(time, node(waves, f"v(wl{op.address})"), half, clock, stop, +1,
+                                  f"wl{op.address}")
+        sae = first_crossing(time, node(waves, "v(sae)"), half, wordline, stop, +1, "sae")
+        for column in COLUMNS:
+            stored = STORED[op.address][column]
+            output = f"v(out{column})" if stored else f"v(outb{column})"
+            amplifier = first_crossing(time, node(waves, output), half, sae, stop, +1, output)
+            dout = first_crossing(time, node(waves, f"v(dout{column})"), half, clock, stop,
+                                  +1 if stored else -1, f"dout{column}")
+            sign = 1 if stored else -1
+            split = sign * (value_at(time, node(waves, f"v(xcol{column}.xsense_sense)"), sae)
+                            - value_at(time, node(waves, f"v(xcol{column}.xsense_senseb)"), sae))
+            bitline_split = sign * (value_at(time, node(waves, f"v(bl{column})"), sae)
+                                    - value_at(time, node(waves, f"v(blb{column})"), sae))
+            reads.append(ReadTiming(stimulus.cycle_code(op, 0), column, stored, clock, wordline, sae,
+                                    amplifier, dout, split, bitline_split))
+    if not reads:
+        raise MeasureError("block run has no read")
+    return reads
+
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+
+
+@dataclass
+class BlockRun:
+    """One block run at one supply and temperature."""
+    vdd: float
+    temp: float
+    name: str
+    codes: tuple = tuple(range(CODES))
+    reads: list = field(default_factory=list)
+
+    @property
+    def ops(self):
+        return block_ops(self.codes)
+
+    @property
+    def timing(self):
+        return Timing(vdd=self.vdd)
+
+
+def start(run, header_text, netlist, folder):
+    """Write the deck of one block run and start ngspice on it."""
+    folder = Path(folder) / run.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(condition_header(header_text, run.vdd, run.temp))
+    (folder / "run.sp").write_text(deck(run.ops, run.timing, folder / "header.spice", netlist))
+    waves = folder / "waves.txt"
+    if waves.exists():
+        waves.unlink()
+    log = open(folder / "run.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return folder, log, process
+
+
+def finish(run, folder, log, process):
+    status = process.wait()
+    log.close()
+    if status != 0:
+        raise MeasureError(f"ngspice failed in {folder} (exit {status})")
+    waves = stimulus.read_waves(folder / "waves.txt")
+    if waves["time"][-1] < run.timing.stop(len(run.ops)) - 1e-12:
+        raise MeasureError(f"ngspice stopped early in {folder}")
+    run.reads = read_timings(waves, run.ops, run.timing)
+    return run
+
+
+def run_all(runs, header_text, netlist, folder):
+    """Run every block run side by side, one ngspice process each."""
+    jobs = [(run, *start(run, header_text, netlist, folder)) for run in runs]
+    failures = []
+    for run, path, log, process in jobs:
+        try:
+            finish(run, path, log, process)
+        except MeasureError as error:
+            failures.append(str(error))
+    if failures:
+        raise MeasureError("; ".join(failures))
+    return runs
+
+
+def by_code(reads):
+    """Reads grouped by trim code, as arrays in code order."""
+    codes = sorted({read.code for read in reads})
+    return codes, {code: [read for read in reads if read.code == code] for code in codes}
+
+
+def summary(reads):
+    """Per-code figures of one block run, worst over both stored values."""
+    codes, groups = by_code(reads)
+    rows = []
+    for code in codes:
+        group = groups[code]
+        rows.append({
+            "code": code,
+            "t_wl": max(r.wordline - r.clock for r in group),
+            "t_sae": max(r.sae - r.wordline for r in group),
+            "t_sense": max(r.amplifier - r.sae for r in group),
+            "t_out": max(r.dout - r.amplifier for r in group),
+            "access": max(r.dout - r.clock for r in group),
+            "split": min(r.split for r in group),
+            "bitline_split": min(r.bitline_split for r in group),
+        })
+    return {key: np.array([row[key] for row in rows]) for key in rows[0]}
