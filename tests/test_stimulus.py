@@ -478,7 +478,7 @@ def test_table_document_gives_the_code_or_says_why_not():
     results = {point: (point_figures(100 + index), "") for index, point in enumerate(points)}
     text = splits.document(results, "2000-01-01", "0000000")
     assert "make split-range" in text.splitlines()[0]
-    assert "written by ``make split-table`` on 2000-01-01 from commit 0000000" in text
+    assert "written by ``make split-range`` on 2000-01-01 from commit 0000000" in text
     assert "Code 1 is the lowest code with a worst split of at least 120 mV (130 mV), so the rule gives code 2." in text
     assert "not judged" not in text
 
