@@ -13,7 +13,7 @@ import sys
 
 from brusram import stimulus
 from brusram.stimulus import read, write
-from brusram.trim import PRODUCTION_CODE
+from brusram.trim import production_code
 
 
 def duty_ops():
@@ -29,7 +29,7 @@ def main(kind):
         env = stimulus.environment()
         if kind == "duty":
             duty = float(os.environ["SIGNOFF_DUTY"]) / 100
-            ops, code = duty_ops(), PRODUCTION_CODE
+            ops, code = duty_ops(), production_code()
             timing = stimulus.Timing(vdd=env["vdd"], duty=duty)
             name = f"duty{duty * 100:.0f}"
         elif kind == "code":

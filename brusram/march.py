@@ -11,7 +11,7 @@ import os
 
 from brusram import stimulus
 from brusram.stimulus import read, write
-from brusram.trim import PRODUCTION_CODE as TRIM_CODE
+from brusram.trim import production_code
 
 UP = list(range(stimulus.WORDS))
 DOWN = UP[::-1]
@@ -57,7 +57,7 @@ def main():
         segment = int(float(os.environ["SIGNOFF_SEGMENT"]))
         env = stimulus.environment()
         timing = stimulus.Timing(vdd=env["vdd"])
-        parts = [stimulus.Part(ops, timing, TRIM_CODE, f"segment{segment}_{index}")
+        parts = [stimulus.Part(ops, timing, production_code(), f"segment{segment}_{index}")
                  for index, ops in enumerate(segment_parts(segment))]
         results = stimulus.run_parts(parts)
     except (KeyError, ValueError, stimulus.MeasureError) as error:

@@ -110,15 +110,42 @@ def macro_ops():
     return ops + [read(index % 2, code) for index, code in enumerate(MACRO_CODES)]
 
 
+def toggle_times(waves, ops, expected, timing):
+    """Clock pin 50% to the last 50% crossing of the bits that each read must change.
+
+    Every read here changes every bit, so a bit that never crosses is a wrong
+    read and no access time, never a faster one.
+    """
+    time = waves["time"]
+    half = timing.vdd / 2
+    previous = 0        # the output latches power up low
+    result = []
+    for cycle, want in zip(stimulus.read_cycles(ops), expected):
+        start, stop = timing.rise(cycle) - 0.2 * timing.period, timing.rise(cycle) + timing.period
+        edges = stimulus.crossings(time, stimulus.node(waves, "v(clk_pin)"), half, start, stop, +1)
+        if not edges:
+            raise MeasureError(f"no clock edge at cycle {cycle}")
+        changed = [bit for bit in range(stimulus.BITS) if (want ^ previous) >> bit & 1]
+        if not changed:
+            raise MeasureError(f"read at cycle {cycle} changes no bit")
+        last = []
+        for bit in changed:
+            found = stimulus.crossings(time, stimulus.node(waves, f"v(dout{bit})"), half, edges[0], stop,
+                                       +1 if want >> bit & 1 else -1)
+            if not found:
+                raise MeasureError(f"dout{bit} never changed in the read at cycle {cycle}")
+            last.append(found[-1])
+        result.append(max(last) - edges[0])
+        previous = want
+    return np.array(result)
+
+
 def macro_figures(result, ops, timing):
     """Access time and worst latch split of each read of the macro run."""
-    access = stimulus.access_times(result.waves, ops, timing)
-    reads = len(stimulus.read_cycles(ops))
-    if len(access) != reads:
-        raise MeasureError(f"{len(access)} access times for {reads} reads")
+    access = toggle_times(result.waves, ops, result.expected, timing)
     splits = stimulus.sense_splits(result.waves, ops, timing, result.expected, stimulus.LATCH_PAIR)
     per_read = len(stimulus.MEASURED_BITS)
-    return np.array(access), np.array([min(splits[k:k + per_read]) for k in range(0, len(splits), per_read)])
+    return access, np.array([min(splits[k:k + per_read]) for k in range(0, len(splits), per_read)])
 
 
 # ---------------------------------------------------------------------------
@@ -144,6 +171,8 @@ def main():
             areas, reference_areas, cell_qc, reference_qc = soft_job.result()
 
         fitted = model.fit_access(access_parameters(run.reads))
+        if result.errors:
+            raise MeasureError(f"the macro misread {result.errors} bits, so its access time means nothing")
         macro_access, macro_split = macro_figures(result, ops, timing)
         codes = np.array(MACRO_CODES)
         predicted_access = fitted.t_access(codes)

@@ -1,19 +1,58 @@
 # ---------------------------------------------------------------------------
-# trim.py    checkerboard run of the macro at the production code
+# trim.py    trim search, then the checkerboard at the chosen code
 # ---------------------------------------------------------------------------
-"""Checkerboard and inverse checkerboard on the whole macro.
+"""The trim search in Icarus against the behavioural macro, with split_ok from
+the shipped split table, then checkerboard and inverse checkerboard on the
+whole macro at the code that the search chose."""
 
-The trim search is not built yet, so the run uses the fixed production code
-below and says so in its output.
-"""
+from brusram import logic, model, stimulus, table
+from brusram.stimulus import MeasureError, read, write
 
-from brusram import stimulus
-from brusram.stimulus import read, write
+# A code takes 64 accesses and a few cycles of pipeline, so eight codes end
+# well inside this count.
+CYCLE_LIMIT = 1000
 
-# The lowest code whose worst split over every corner, supply end and
-# temperature end reaches 120 mV is code 1, plus one code of margin, from the
-# split table (brusram bitline split by trim code, section 3).
-PRODUCTION_CODE = 2
+# bits read per code by the search: two patterns of 16 words of 16 bits
+SEARCH_BITS = 2 * stimulus.WORDS * stimulus.BITS
+
+
+def behavioural_misreads(entries_mv):
+    """Bits that the behavioural macro flips at each code, as the model predicts.
+
+    A code misreads bit 0 on every read when the model's read-failure
+    probability at the table's split gives half a wrong bit or more over the
+    search's reads at that code.
+    """
+    masks = []
+    for entry in entries_mv:
+        expected = SEARCH_BITS * 10 ** model.read_fail_log10(max(entry, 0.0) / 1e3)
+        masks.append(0x0001 if expected >= 0.5 else 0)
+    return masks
+
+
+def production_code():
+    """The code that the search gives a die that reads every code correctly."""
+    if table.ENTRIES_MV is None:
+        raise MeasureError(f"no readable split table {table.TABLE}")
+    code = model.search_code(table.ENTRIES_MV / 1e3)
+    if code is None:
+        raise MeasureError("no entry of the split table reaches the threshold")
+    return code
+
+
+def search(folder, entries_mv=None):
+    """Run the trim search once; the chosen code and its cycle count, or an error when it fails."""
+    if entries_mv is None:
+        if table.ENTRIES_MV is None:
+            raise MeasureError(f"no readable split table {table.TABLE}")
+        entries_mv = table.ENTRIES_MV
+    try:
+        result = logic.search(list(entries_mv), behavioural_misreads(entries_mv), folder, CYCLE_LIMIT)
+    except logic.LogicError as error:
+        raise MeasureError(f"trim search: {error}") from None
+    if result.fail:
+        raise MeasureError(f"trim search failed: no code passed (code {result.code}, fail high)")
+    return result.code, result.cycles
 
 
 def checkerboard_ops(inverse=False):
@@ -26,10 +65,11 @@ def checkerboard_ops(inverse=False):
 def main():
     try:
         env = stimulus.environment()
+        code, cycles = search(env["folder"] / "search")
         timing = stimulus.Timing(vdd=env["vdd"])
-        parts = [stimulus.Part(checkerboard_ops(inverse), timing, PRODUCTION_CODE, name)
+        parts = [stimulus.Part(checkerboard_ops(inverse), timing, code, name)
                  for inverse, name in ((False, "checkerboard"), (True, "inverse"))]
-        starts = [stimulus.forced_start(timing, PRODUCTION_CODE, f"start_en{enable}_we{write_flag}",
+        starts = [stimulus.forced_start(timing, code, f"start_en{enable}_we{write_flag}",
                                         {"xtiming.done": timing.vdd, "xtiming.done_n": 0.0,
                                          "en_q": enable * timing.vdd, "we_q": write_flag * timing.vdd})
                   for enable in (0, 1) for write_flag in (0, 1)]
@@ -64,8 +104,9 @@ def main():
     # both parts hold 16 reads and 16 writes, so the plain mean weighs every access alike
     energy = {key: sum(run[key] for run in energy_runs) / len(energy_runs) for key in energy_runs[0]}
 
-    print(f"fixed production code {PRODUCTION_CODE}, because the trim search is not built yet")
-    stimulus.figure("code", PRODUCTION_CODE)
+    print(f"trim search chose code {code} in {cycles} cycles")
+    stimulus.figure("code", code)
+    stimulus.figure("search_cycles", cycles)
     stimulus.figure("reads", sum(result.reads for result in results))
     stimulus.figure("errors", sum(result.errors for result in results))
     stimulus.figure("access_ns", max(access) * 1e9)

@@ -1,0 +1,52 @@
+# ---------------------------------------------------------------------------
+# constraint.sdc    trim search at 100 MHz beside the macro
+# ---------------------------------------------------------------------------
+
+current_design trim_search
+
+set clk_period 10.0
+
+# ---------------------------------------------------------------------------
+# Clock
+# ---------------------------------------------------------------------------
+
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty 0.1 [get_clocks clk]
+
+# Once the tree exists its latency is real, so the clock is propagated and
+# the port delays below count from the registers' mean clock arrival.
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [get_clocks clk]
+}
+
+# ---------------------------------------------------------------------------
+# Drivers, loads and derates
+# ---------------------------------------------------------------------------
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs -no_clocks]
+set_load 0.010 [all_outputs]
+
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late  1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late  1.05 -net_delay
+
+# ---------------------------------------------------------------------------
+# Port budgets
+# ---------------------------------------------------------------------------
+
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+
+# dout is valid 4 ns after the macro's clock edge, and holds until the
+# access of the next read has begun
+set_input_delay {*}$outside -max 4.0 [get_ports {dout[*]}]
+set_input_delay {*}$outside -min 0.5 [get_ports {dout[*]}]
+
+# tester inputs, and the reset released on the clock
+set_input_delay {*}$outside -max 2.0 [get_ports {start split_ok rst_n}]
+set_input_delay {*}$outside -min 0.0 [get_ports {start split_ok rst_n}]
+
+# macro input registers and tester capture
+set_output_delay {*}$outside -max 2.0 [all_outputs]
+set_output_delay {*}$outside -min 0.0 [all_outputs]
