@@ -23,6 +23,10 @@ ROOT = stimulus.ROOT
 LOADS = ROOT / "benches" / "column_loads.sp"
 CODES = stimulus.CODES
 
+# Codes read by the model's block runs. The model fits the rest, which keeps
+# each run to seven cycles.
+MODEL_CODES = (0, 2, 5, 7)
+
 # Row 0 holds 1 in column 0 and 0 in column 1, row 1 the inverse. The rows are
 # read in turn, one code each, so every read times both amplifier sides and
 # dout toggles in both columns.
@@ -210,7 +214,7 @@ class BlockRun:
     vdd: float
     temp: float
     name: str
-    codes: tuple = tuple(range(CODES))
+    codes: tuple = MODEL_CODES
     reads: list = field(default_factory=list)
 
     @property

@@ -20,7 +20,7 @@ def main():
         env = stimulus.environment()
         temp = float(os.environ["SIGNOFF_TEMP"])
         header_text = Path(env["header"]).read_text()
-        runs = [blocks.BlockRun(vdd, temp, f"v{vdd:.2f}") for vdd in SUPPLIES]
+        runs = [blocks.BlockRun(vdd, temp, f"v{vdd:.2f}", tuple(range(stimulus.CODES))) for vdd in SUPPLIES]
         blocks.run_all(runs, header_text, env["netlist"], env["folder"])
         fits = [model.fit_access(model_bench.access_parameters(run.reads)) for run in runs]
     except (KeyError, ValueError, MeasureError, model.ModelError) as error:

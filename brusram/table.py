@@ -156,9 +156,9 @@ def document(by_corner, entries, date, commit):
             splits.heading("1 Table", "-"),
             "The tester looks split_ok up in this table at each code of the trim search. Each entry is the "
             "lowest split at the latch inputs at sae that the model predicts for that code over the five "
-            "process corners, each at 1.08 V and 1.32 V and at 0 C and 70 C. The model fits the split over "
-            "the codes of one block run of the self-timing, the decoder and two extracted columns at each of "
-            "these 20 points. Entries are rounded down to 0.1 mV and held in brusram/split_table.txt, which "
+            "process corners, each at 1.08 V and 1.32 V and at 0 C and 70 C. At each of these 20 points "
+            "the model fits a quadratic in the code to the splits of codes 0, 2, 5 and 7 in one block run of "
+            "the self-timing, the decoder and two extracted columns. Entries are rounded down to 0.1 mV and held in brusram/split_table.txt, which "
             "the trim search and the table's own sign-off row read.", "",
             "The table below gives the lowest prediction at each corner over its four points, and the entry, "
             "in mV.", "",

@@ -15,18 +15,22 @@ The table below lists the findings in the order they were raised.
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | Item  | Failing case                               | Severity | Fix                                        | Covered by                                   |
 +=======+============================================+==========+============================================+==============================================+
-| DR-1  | The model counted the sense delay from the | blocks   | The sense delay is counted once, from the  | The model and its unit test, not built yet   |
-|       | wordline in the access time and from the   | model    | 50% far-end wordline, and the split comes  | (pending ``model``).                         |
-|       | clock in the split, so at ss the split     |          | from block runs.                           |                                              |
-|       | came out negative.                         |          |                                            |                                              |
+| DR-1  | The model counted the sense delay from the | blocks   | The sense delay is counted once, from the  | ``tests/test_model.py``: the slow-corner     |
+|       | wordline in the access time and from the   | model    | 50% far-end wordline, and the split comes  | case (wordline at 0.8 ns, sae 0.35 ns later) |
+|       | clock in the split, so at ss the split     |          | from block runs.                           | must give t_sae 0.35 ns and an access of 1.8 |
+|       | came out negative.                         |          |                                            | ns, so a double count (2.6 ns) or a sign     |
+|       |                                            |          |                                            | error fails. Row ``model_access`` at every   |
+|       |                                            |          |                                            | corner.                                      |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | DR-2  | The replica wordline rose 0.1 ns after     | blocks   | A dummy decode path of the same NAND3,     | ``code`` bench at codes 0 and 7 at tt, rows  |
 |       | wle while data wordlines took 0.45 ns, so  | function | NOR2 and driver, and a dummy wordline      | ``replica_split`` and ``replica_read``.      |
 |       | sae fired before the bitlines moved.       |          | loaded like a data row.                    |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | DR-3  | A split counted from the 50% wordline with | blocks   | The model takes the split per code from a  | ``trim`` prints ``split_mv`` and             |
-|       | a constant cell current ignores the        | split    | block run at the latch inputs. The         | ``latch_split_mv``. The model half is not    |
-|       | wordline edge and the isolation filter.    |          | isolation time constant is held short.     | built yet.                                   |
+|       | a constant cell current ignores the        | split    | block run at the latch inputs. The         | ``latch_split_mv``. The ``model`` bench      |
+|       | wordline edge and the isolation filter.    |          | isolation time constant is held short.     | prints ``split_error_mv``, the model's latch |
+|       |                                            |          |                                            | split against the macro's at codes 0, 3 and  |
+|       |                                            |          |                                            | 7.                                           |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | DR-4  | A write to word 15 followed by a read of   | blocks   | wle rises after a settle delay longer than | ``duty`` bench at 40% and 60% clock high     |
 |       | word 0 drove the bitlines with the old     | function | the registers' clock-to-output, and wen    | time at tt, row ``write_then_read``.         |
@@ -44,16 +48,21 @@ The table below lists the findings in the order they were raised.
 |       | overran the 30-minute run limit.           | CI       | long patterns cut into independent parts   | results section of the README.               |
 |       |                                            |          | that run side by side.                     |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| DR-8  | With no passing code the controller        | false    | The trim bench gives no figure when the    | The trim search, not built yet (pending      |
-|       | returns code 7 and fail, and the macro at  | pass     | search fails or does not finish.           | ``trim_search``).                            |
-|       | code 7 meets every row.                    |          |                                            |                                              |
+| DR-8  | With no passing code the controller        | false    | The trim bench gives no figure when the    | The ``trim`` bench runs the search in Icarus |
+|       | returns code 7 and fail, and the macro at  | pass     | search fails or does not finish.           | and gives no figure when fail rises or the   |
+|       | code 7 meets every row.                    |          |                                            | search passes its cycle limit.               |
+|       |                                            |          |                                            | ``tests/test_trim.py`` holds a table that    |
+|       |                                            |          |                                            | keeps split_ok low.                          |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | DR-9  | A Qc bracket whose top does not flip left  | false    | Both bracket ends are simulated first, and | Unit tests in ``tests/test_qc.py`` (top that |
 |       | the crossing measure with an old value.    | pass     | a missing crossing is an error.            | never flips, bottom that already flips).     |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| DR-10 | A planted trim-load fault moves the model  | blocks   | The fault that must move a model figure    | The planted faults, not built yet (pending   |
-|       | and the transistors together.              | fault    | lies in a level file outside the model's   | ``fault_model_circuit``).                    |
-|       |                                            | check    | blocks.                                    |                                              |
+| DR-10 | A planted trim-load fault moves the model  | blocks   | The fault that must move a model figure    | Fault                                        |
+|       | and the transistors together.              | fault    | lies in a level file outside the model's   | ``tests/cases/faults/clock_wire.patch``, a   |
+|       |                                            | check    | blocks.                                    | clock wire estimate ten times too large in   |
+|       |                                            |          |                                            | ``levels/brusram.sp``, shown on a copy to    |
+|       |                                            |          |                                            | give access_error_pct 22.4% at tt. Row       |
+|       |                                            |          |                                            | ``model_access`` catches it.                 |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | DR-11 | Clocking every register each cycle costs   | costs    | din registers are clocked on writes only,  | ``trim`` energy by supply branch (registers, |
 |       | about 1.2 pJ of the 3 pJ budget.           | margin   | and the output latches are NOR2 pairs.     | periphery, array).                           |
@@ -70,10 +79,10 @@ Two more cases were raised on the plan and the specification. Both held.
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | Item  | Failing case                               | Severity | Fix                                        | Covered by                                   |
 +=======+============================================+==========+============================================+==============================================+
-| SR-1  | A search repeated at every supply and      | false    | split_ok comes from one shipped table of   | The trim search, not built yet (pending      |
-|       | corner picks a higher code at low supply,  | pass     | each code's lowest predicted split over    | ``trim_search``).                            |
-|       | while a shipped part keeps the one code    |          | all corners. The search runs once with it, |                                              |
-|       | found at test.                             |          | and the macro runs at that code everywhere.|                                              |
+| SR-1  | A search repeated at every supply and      | false    | split_ok comes from one shipped table of   | The ``trim`` bench searches once with the    |
+|       | corner picks a higher code at low supply,  | pass     | each code's lowest predicted split over    | shipped table (``brusram/split_table.txt``)  |
+|       | while a shipped part keeps the one code    |          | all corners. The search runs once with it, | and runs the macro at that code at every     |
+|       | found at test.                             |          | and the macro runs at that code everywhere.| corner.                                      |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | SR-2  | A latch that powers up set with we high    | blocks   | Every access ends while clk is low as a    | ``trim`` start-up check, repeated with the   |
 |       | holds a wordline open when access ends     | start-up | level. The done latch is cleared while clk | done latch forced set for each state of the  |
@@ -113,8 +122,10 @@ wrong (RV-10, of which one point held).
 |       | column, model, flow and faults existed.    | landing  | ten transients, and the macro runs only    | in the README.                               |
 |       |                                            |          | what its rows need.                        |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| RV-5  | The trim search took split_ok from the     | false    | split_ok comes from one shipped table of   | The trim search, not built yet (pending      |
-|       | corner under test.                         | pass     | each code's lowest predicted split.        | ``trim_search``).                            |
+| RV-5  | The trim search took split_ok from the     | false    | split_ok comes from one shipped table of   | Row ``split_table`` at every corner, from    |
+|       | corner under test.                         | pass     | each code's lowest predicted split.        | block runs at both supply and temperature    |
+|       |                                            |          |                                            | ends, and the logic bench case with a table  |
+|       |                                            |          |                                            | entry below 120 mV.                          |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | RV-6  | The level column held wire loads and could | blocks   | The column is a leaf (``cells/column.sp``) | LVS of the column in ``column.toml`` and the |
 |       | not be the LVS source.                     | layout   | without wire loads.                        | macro benches on the extracted column.       |
@@ -122,12 +133,14 @@ wrong (RV-10, of which one point held).
 | RV-7  | Ending wle from the detector still closed  | costs    | As RV-1: the rows close from rowen, not    | Row ``bitline_swing``.                       |
 |       | the row after the whole decode path.       | energy   | through wle and the decoder.               |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| RV-8  | A worst-case table gives every good die    | accepted | The search raises the code only on a die   | The trim search and the datasheet, not built |
-|       | the same code.                             |          | that misreads. Code 6 must reach 120 mV    | yet (pending ``trim_search``,                |
-|       |                                            |          | everywhere.                                | ``datasheet``), and the split table.         |
+| RV-8  | A worst-case table gives every good die    | accepted | The search raises the code only on a die   | Logic bench cases with a table entry below   |
+|       | the same code.                             |          | that misreads. Code 6 must reach 120 mV    | 120 mV and with data errors at low codes.    |
+|       |                                            |          | everywhere.                                | The datasheet, section 7, states both.       |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| RV-9  | The split was not judged at ss, 0 C, and   | false    | Rows ``bitline_split_cold`` and            | Those rows, from the trim run at ss, 0 C.    |
-|       | the slow 70 C case ran twice.              | pass     | ``read_access_cold`` at ss, 0 C.           | The table's own check comes with the model.  |
+| RV-9  | The split was not judged at ss, 0 C, and   | false    | Rows ``bitline_split_cold`` and            | Rows ``bitline_split_cold`` and              |
+|       | the slow 70 C case ran twice.              | pass     | ``read_access_cold`` at ss, 0 C.           | ``read_access_cold``, and row                |
+|       |                                            |          |                                            | ``split_table`` at both supply and           |
+|       |                                            |          |                                            | temperature ends of every corner.            |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | RV-10 | Kind analog needs tt and two extremes.     | wrong in | ``column.toml`` declares tt, ss and ff and | ``signoff run signoff/column.toml`` in CI.   |
 |       |                                            | part     | has its own limits.                        |                                              |
