@@ -38,6 +38,7 @@ alter rfq  = 1e12
 alter rfqb = 1e-3
 dc vw -1.3 1.3 2m
 let qleft = v(xdut.q)
+wrdata butterfly.txt dc1.qright qleft
 
 * ---------------------------------------------------------------------------
 * Lobes

@@ -291,3 +291,48 @@ the odd codes were read on the weaker row. At fs, 1.08 V code 1 even fell
 below code 0, and code 7 reached only 1.97 times code 0. The table now reads
 word 0 at every code, and the trim unit grew from a 3.0/1.0 to a 3.5/1.0 NMOS
 gate to hold code 7 at twice code 0 with room.
+
+7. Model and its faults
+=======================
+
+7.1 Wordline load counted twice in the block runs
+-------------------------------------------------
+
+The first load of the fourteen absent columns on the read wordline was
+fourteen extracted cells plus 15 fF of wire, taken from the wiring of the
+extracted column. The extracted cell already carries its own 1.15 fF of
+wordline wiring, so the wire was counted twice. The wordline rose 14 ps late,
+and the block run's split at code 0 came out 78 mV against 131 mV in the
+macro at tt. Without the extra capacitor the split is 128 mV and the access
+time agrees within 0.3% (design runs of the ``model`` bench at tt).
+
+7.2 Access time that skipped a bit
+----------------------------------
+
+The macro's access measure took the last dout crossing of any bit that
+changed, so a bit that never changed was left out rather than counted. With
+40 fF on one amplifier output, dout0 never changed and the access time was
+exactly that of the clean macro. The model bench now requires every bit that
+a read must change to cross, and gives no figure when the macro misreads.
+
+7.3 Looser solver tolerance moved the split
+-------------------------------------------
+
+A relative tolerance of 3e-3 in place of 1e-3 would have cut the macro
+transients by about a third of their CPU time. On the trim bench at ss,
+1.08 V, 0 C it gave a bitline split of 111 mV at code 2, against 142 mV in the
+CI run at 1e-3, below the 120 mV limit. The macro and the block runs keep
+1e-3.
+
+7.4 Amplifier output load
+-------------------------
+
+While a level-file fault was sought, 20 fF on every amplifier output (out and
+outb, 4 fF estimated) made 24 of 48 bits misread at tt, and 1 pF on sae did
+the same. The amplifier's output pull-up runs only while sae is high, so its
+output must cross the NOR threshold within the sae pulse. The estimate of
+4 fF for the short wire to the output latch leaves a margin of less than five
+times, which the drawn periphery must hold. No row judges it yet. The fault
+that was kept is a clock wire estimate of 300 fF on clk_i, which shifts every
+access and breaks no read. A self-timing clocked from the gated address clock
+gave only 8.8% to 9.3% (tt, ss, ff, fs), and 400 fF on sae gave 7.1%.
