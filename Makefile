@@ -59,3 +59,11 @@ crossings: venv layout
 	      > build/crossings/$$bench.$$index.log 2>&1 || echo "$$bench at $$crossing: failed, see build/crossings/$$bench.$$index.log"; \
 	  done; done
 	grep -h "^row\|^[a-z_]* [a-z]" build/crossings/*.log
+
+# datasheet plots from design runs through signoff sim, outside make check
+.PHONY: plots
+plots: venv layout
+	$(PYTHON) doc/plot_butterfly.py
+	$(PYTHON) doc/plot_qc.py
+	$(PYTHON) doc/plot_model.py
+	$(PYTHON) doc/plot_column.py build/layout/column.gds doc/column.png
