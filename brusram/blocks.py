@@ -138,6 +138,7 @@ def deck(ops, timing, header, netlist):
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
     lines.append("wrdata waves.txt " + " ".join(PROBES))
+    lines.append("rusage time")
     lines.append("quit 0")
     lines.append(".endc")
     lines.append(".end")

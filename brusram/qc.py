@@ -381,7 +381,7 @@ def deck_text(amplitudes, header, netlist, reference_file, nodes, waves_file):
 
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {MAX_STEP:g} {STOP_TIME:g} 0 {MAX_STEP:g}",
-              f"wrdata {waves_file} " + " ".join(saved), "quit 0", ".endc", ".end", ""]
+              f"wrdata {waves_file} " + " ".join(saved), "rusage time", "quit 0", ".endc", ".end", ""]
     return "\n".join(lines), saved
 
 

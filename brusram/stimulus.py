@@ -217,6 +217,7 @@ def deck(ops, timing, trim, header, netlist, extra=""):
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
     lines.append("wrdata waves.txt " + " ".join(probe_names()))
+    lines.append("rusage time")
     lines.append("quit 0")
     lines.append(".endc")
     lines.append(".end")
