@@ -29,7 +29,7 @@ def main():
     for run, fitted in zip(runs, fits):
         measured = blocks.summary(run.reads)
         for code in codes:
-            tag = f"v{run.vdd:.2f}_c{code}"
+            tag = f"v{round(run.vdd * 100)}_c{code}"
             stimulus.figure(f"split_{tag}_mv", fitted.split(code) * 1e3)
             stimulus.figure(f"access_{tag}_ns", fitted.t_access(code) * 1e9)
             stimulus.figure(f"block_split_{tag}_mv", measured["split"][code] * 1e3)

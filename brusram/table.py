@@ -103,7 +103,7 @@ def bench():
         stimulus.fail(str(error))
     print("table: block runs at " + ", ".join(f"{run.vdd:g} V {run.temp:g} C" for run in runs))
     for run, row in zip(runs, predictions):
-        stimulus.figure(f"split_v{run.vdd:.2f}_t{run.temp}_worst_mv", row.min() * 1e3)
+        stimulus.figure(f"split_v{round(run.vdd * 100)}_t{run.temp:g}_worst_mv", row.min() * 1e3)
     for code, value in enumerate(predictions.min(axis=0)):
         stimulus.figure(f"split_c{code}_mv", value * 1e3)
 

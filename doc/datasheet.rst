@@ -1,0 +1,297 @@
+=================
+brusram datasheet
+=================
+
+1. Description
+==============
+
+brusram is a 256-bit single-port SRAM hard macro of 16 words by 16 bits on
+IHP SG13G2, hardened against soft errors and built from sg13_lv MOS only.
+Every bit is an asymmetric 8T (AS8) cell, a 6T cell with a small extra
+inverter in parallel with the inverter that drives node q, after section 3 of
+"AS8-static random access memory (SRAM): asymmetric SRAM architecture for soft
+error hardening enhancement". Node q is hardened in both stored states.
+
+The main figure of the macro is the critical charge (Qc) of node q. At tt,
+1.2 V and 27 C it is 8.1 fC with q storing 1 and 24.4 fC with q storing 0,
+against 5.2 fC and 15.3 fC in the 6T reference, a ratio of 1.57 in the worse
+state (design run of ``doc/plot_qc.py`` at tt). Over every corner and both
+temperature ends the worse-state ratio is at least 1.48 (section 5).
+
+The macro runs from 1.08 V to 1.32 V and from 0 C to 70 C with a 100 MHz
+clock. There is no column multiplexer, so every access reads or writes one
+whole row. Replica-bitline self-timing fires the sense amplifiers, and its
+delay is set by the trim pins (section 7). The cell (pitch 4.65 um by
+2.84 um) and the bit column (4.65 um by 59.54 um) are drawn, and every
+simulated figure in this datasheet uses their extracted netlists. The
+decoder, write drivers, self-timing, registers and output latches are
+schematic with estimated wire loads. A figure marked CI f89c9cb comes from the
+CI run of commit f89c9cb, and a figure from a design run names the script
+that made it.
+
+2. Pins
+=======
+
+The macro subcircuit ``brusram`` has the pins below.
+
+==========  =========  ======================================================
+Pin         Direction  Function
+==========  =========  ======================================================
+clk         input      clock, an access starts on the rising edge
+en          input      access enable, registered on every rising edge
+we          input      write when high, registered with addr while en is high
+addr[3:0]   input      word address
+din[15:0]   input      write data, registered only on writes
+trim[2:0]   input      replica load code from the trim search, 0 is fastest
+dout[15:0]  output     read data, held until the next read
+vdd         supply     1.08 V to 1.32 V
+vss         supply     ground
+==========  =========  ======================================================
+
+3. Timing
+=========
+
+Address, we and en are registered on the rising edge of clk while en is high,
+and din only while en and we are both high. Each access is self-timed from
+that edge and needs clk high as a level, so with clk low no wordline, write
+driver or sense enable can be active.
+
+A read opens the addressed row after a settle delay that outlasts the
+registers' clock-to-output. The replica bitline fires the sense amplifiers as
+the row closes, and the amplifiers set or reset the output latches. dout then
+holds the word until the next read and is not changed by writes.
+
+A write opens the row from the same settle delay, drives the bitlines, and
+ends when clk falls, so clk must stay high long enough for the hardened node
+to flip. No setup or hold time is characterised. In every testbench the
+inputs change 1 ns after the falling edge of clk and dout is sampled 0.2 ns
+before the next rising edge.
+
+The timing figures below were taken at the production trim code 2.
+
+=============================  ============  =======  ================  ============================
+Parameter                      Limit         Figure   Condition         Run
+=============================  ============  =======  ================  ============================
+read access, clk rise to dout  at most 4 ns  2.65 ns  ss, 1.08 V, 70 C  CI f89c9cb, read_access
+read access, clk rise to dout  at most 4 ns  2.62 ns  ss, 1.08 V, 0 C   CI f89c9cb, read_access_cold
+clk high time of a write       none          5 ns     every corner      CI f89c9cb, function_corners
+clk high time of a write       none          4 ns     tt                CI f89c9cb, write_then_read
+=============================  ============  =======  ================  ============================
+
+The least clock-high time of a write is 5 ns, the clock-high time of every
+corner run. A write with 4 ns of clock high has passed at tt only.
+
+The macro has no reset pin, and the clock must be held low while the supply
+ramps. The self-timing then settles idle with every wordline low, sense
+enable low and precharge on. The output latches power up with dout low,
+because the doutb gate is the stronger one. The testbenches ramp the supply
+from 0 V in 2 ns and keep clk low for 3 ns more before the first rising edge,
+and the rows startup and startup_forced found no fault at any corner
+(CI f89c9cb).
+
+4. Operating range
+==================
+
+The macro is specified over the range below.
+
+========================  ====  =======  ====  ====
+Parameter                 Min   Typical  Max   Unit
+========================  ====  =======  ====  ====
+supply vdd                1.08  1.20     1.32  V
+temperature               0     27       70    C
+clock frequency                 100      100   MHz
+clk high time of a write  5                    ns
+========================  ====  =======  ====  ====
+
+No clock frequency other than 100 MHz has been simulated. The results are
+judged at the five corners below. A row that names supply or temperature ends
+runs each of its corners at 1.08 V and 1.32 V, or at 0 C and 70 C, in place
+of the corner's own values.
+
+======  =======  ======  ===========
+Corner  Process  Supply  Temperature
+======  =======  ======  ===========
+tt      tt       1.20 V  27 C
+ss      ss       1.08 V  70 C
+ff      ff       1.32 V  0 C
+sf      sf       1.08 V  0 C
+fs      fs       1.08 V  70 C
+======  =======  ======  ===========
+
+5. Results
+==========
+
+The table below gives the sign-off rows with their current figures. The CI run
+of commit f89c9cb ran ``signoff run`` on ``signoff/brusram.toml``, and on
+``signoff/column.toml`` where the run says column. A figure is the worst over
+the corners of its row, and the point where it occurs is given. The macro rows
+simulate the extracted cell and column with the schematic periphery. Rows of
+the model and the trim-search controller have no run yet and are marked
+pending.
+
+===============================  ================  ===========================  ================  ==================  =====================
+Row                              Limit             Figure                       Worst at          Run                 Source
+===============================  ================  ===========================  ================  ==================  =====================
+qc_ratio, worse state            at least 1.25     1.48                         ss, 1.08 V, 0 C   CI f89c9cb          extracted cell
+qc_ratio_stretch                 at least 1.6      1.48, missed (stretch)       ss, 1.08 V, 0 C   CI f89c9cb          extracted cell
+qc_ratio_worst_node              reported          0.94 to 1.05                                   CI f89c9cb          extracted cell
+write_trip, 3 sigma, 30 samples  at least 120 mV   215 mV                       sf, 1.08 V, 0 C   CI f89c9cb          extracted cell
+read_snm, 3 sigma, 30 samples    at least 60 mV    147 mV                       ff, 1.08 V, 70 C  CI f89c9cb          extracted cell
+read_access, code 2              at most 4 ns      2.65 ns                      ss, 1.08 V, 70 C  CI f89c9cb          extracted column
+read_access_cold, code 2         at most 4 ns      2.62 ns                      ss, 1.08 V, 0 C   CI f89c9cb          extracted column
+bitline_split at sae, code 2     at least 120 mV   171 mV                       sf, 1.08 V, 0 C   CI f89c9cb          extracted column
+bitline_split_cold, code 2       at least 120 mV   142 mV                       ss, 1.08 V, 0 C   CI f89c9cb          extracted column
+sa_offset sigma, 30 samples      at most 15 mV     7.5 mV                       tt                CI f89c9cb          extracted column
+sa_offset sigma, 30 samples      at most 15 mV     10.4 mV                      tt                CI f89c9cb, column  extracted column
+energy per read or write         at most 3 pJ      2.70 pJ read, 2.60 pJ write  tt                CI f89c9cb          extracted column
+function_typical, March C-       0 bits            0                            tt                CI f89c9cb          extracted column
+function_corners, checkerboard   0 bits            0                            every corner      CI f89c9cb          extracted column
+startup                          0                 0                            every corner      CI f89c9cb          extracted column
+startup_forced                   0                 0                            every corner      CI f89c9cb          extracted column
+bitline_swing                    at most 2         1.09                         fs                CI f89c9cb          extracted column
+write_then_read, 40 % and 60 %   0 bits            0                            tt                CI f89c9cb          extracted column
+replica_split, codes 0 and 7     at least 0 mV     104 mV and 519 mV            tt                CI f89c9cb          extracted column
+replica_read, codes 0 and 7      0 bits            0                            tt                CI f89c9cb          extracted column
+standby current                  at most 1 uA      1.42 uA, missed (stretch)    ff, 1.32 V, 70 C  CI f89c9cb          extracted column
+latchup_tie_distance (LU.b)      at most 20 um     4.2 um                                         CI f89c9cb, column  drawn column
+latchup and wide-metal faults    0                 0 and 0                                        CI f89c9cb, column  drawn column
+DRC and LVS                      0 errors, match   0, match (148 devices)                         CI f89c9cb, column  drawn cell and column
+model_access                     at most 10 %      pending                                        none yet            model
+ser_relative (stretch)           reported          pending                                        none yet            model
+read_fail_log10 (stretch)        reported          pending                                        none yet            model
+logic_bench, logic_reset         0                 pending                                        none yet            controller RTL
+flow violations and slack        0, at least 0 ns  pending                                        none yet            controller flow
+===============================  ================  ===========================  ================  ==================  =====================
+
+Two stretch rows are missed. The hardened-node ratio reaches 1.48 to 1.58
+against the stretch of 1.6, and the standby current at ff, 1.32 V, 70 C is
+1.42 uA against 1 uA. The worst-node ratio falls below 1 at some corners,
+where node qb is slightly softer than in the 6T reference. The two offset
+rows run the same deck on the same extracted column at tt and differ by more
+than the sampling error of a 30-sample sigma, which is not understood yet.
+
+6. Plots
+========
+
+6.1 Drawn column
+----------------
+
+.. figure:: column.png
+
+   The drawn bit column, 16 AS8 cells with the precharge and equalizer above
+   and the sense amplifier below (picture made by ``doc/plot_column.py`` from
+   the layout of ``make layout``).
+
+6.2 Read SNM butterfly
+----------------------
+
+.. figure:: butterfly.png
+
+   Read SNM butterfly of the extracted AS8 cell at tt, 1.2 V and 27 C with no
+   mismatch (design run of ``doc/plot_butterfly.py`` at tt).
+
+The smaller lobe, with q high, gives 240 mV and the q-low lobe 297 mV. The
+row read_snm takes the mean minus 3 sigma of 30 mismatch samples over the
+corners and both ends of the ranges, so its figure (147 mV) is lower.
+
+6.3 Critical charge against supply
+----------------------------------
+
+.. figure:: qc_supply.png
+
+   Qc of node q in both stored states for the AS8 cell and the 6T reference,
+   with the worse-state ratio, at tt and 27 C on the extracted cell (design
+   run of ``doc/plot_qc.py`` at tt).
+
+The worse state is q storing 1 at every supply. The ratio rises from 1.53 at
+1.08 V to 1.59 at 1.32 V.
+
+6.4 Access time and split against trim code
+-------------------------------------------
+
+.. figure:: access_split.png
+
+   Access time from clk rise to dout and split at the latch inputs at sae
+   against trim code at tt, 1.2 V and 27 C on the extracted cell and column.
+   Lines are the model, open circles the block runs it is fitted to, and
+   filled squares the transistor macro (design run of ``doc/plot_model.py``
+   at tt).
+
+At the production code 2 the model gives an access time of 1.66 ns and a
+split of 226 mV. From code 0 to code 7 the access time grows from 1.62 ns to
+1.79 ns, about 25 ps for each code, and the split grows from 129 mV to
+403 mV. The transistor macro reads in 1.62 ns, 1.68 ns and 1.79 ns at codes
+0, 3 and 7, within 0.5 % of the model, and its split of 132 mV, 248 mV and
+397 mV falls 21 mV below the model at code 3.
+
+6.5 Read-failure probability against supply
+-------------------------------------------
+
+.. figure:: read_fail.png
+
+   log10 of the read-failure probability of one bit at the production code 2
+   against supply, each corner at its own temperature, taken from the
+   model's split with the sense offset sigma at its 15 mV bound (design run
+   of ``doc/plot_model.py`` at tt, ss, ff, sf and fs).
+
+At 1.08 V the figure is -39.7 at tt, -36.5 at ss, -43.0 at ff, -36.9 at sf
+and -42.7 at fs, and ss is the worst point with a split of 190 mV. At 1.32 V
+it is -67.9, -65.5, -70.5, -65.7 and -70.7 in the same order. The measured
+offset sigma is below the 15 mV bound (section 5), so these figures are upper
+bounds. The steps between supplies are uneven because a few millivolts of
+scatter in the fitted split move the tail by about one decade.
+
+7. Trim and tester procedure
+============================
+
+The tester searches the trim code once for each die with the trim_search
+controller, whose ports are listed below.
+
+==========  =========  =============================================================================
+Port        Direction  Function
+==========  =========  =============================================================================
+clk         input      clock, shared with the macro
+rst_n       input      reset, active low
+start       input      starts a search
+split_ok    input      from the tester, high when the table entry of the code on trim reaches 120 mV
+dout[15:0]  input      read data from the macro
+trim[2:0]   output     code under test, to the macro's trim pins
+en          output     macro access enable
+we          output     macro write enable
+addr[3:0]   output     macro word address
+din[15:0]   output     macro write data
+code[2:0]   output     chosen code, valid when done is high
+done        output     search finished
+fail        output     no code passed, the die is rejected
+==========  =========  =============================================================================
+
+The procedure is:
+
+1. Reset the controller with rst_n and raise start.
+2. From code 0 up, the controller writes the checkerboard (0x5555 in even
+   words, 0xAAAA in odd words) to all 16 words and reads them back, then does
+   the same with the inverse.
+3. For each code the tester looks up the entry of that code in the shipped
+   split table (``doc/split_table.rst``) and holds split_ok high when the
+   entry is at least 120 mV.
+4. A code passes when every bit read back is right and split_ok is high. The
+   chosen code is the first passing code plus one, saturating at 7.
+5. When done rises, code[2:0] holds the chosen code, which is applied to
+   trim[2:0] in all later operation of the die.
+
+When fail rises, no code passed and the die is rejected. Its code output
+must not be used.
+
+The split table holds the lowest split of each code over every corner,
+supply end and temperature end. Every good die therefore gets the same code,
+the first whose entry reaches 120 mV, plus one. With the current table
+(run of ``make split-table`` on commit 015631f) code 1 is the first entry to
+reach 120 mV (147 mV), so the code is 2. The search gives a higher code only
+on a die that misreads at that code, for example through a large sense
+offset. A fast die is trimmed as slowly as a slow one. This costs access time
+on fast dies and is accepted, because a tester cannot know the corner, supply
+or temperature that a die will see in the field.
+
+The controller and its bench are not signed off yet (the pending logic and
+flow rows in section 5). Every macro result in section 5 ran at the fixed
+code 2, apart from the replica rows at codes 0 and 7.
