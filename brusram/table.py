@@ -1,13 +1,7 @@
 # ---------------------------------------------------------------------------
 # table.py    shipped split table and its check
 # ---------------------------------------------------------------------------
-"""The split table that the tester looks split_ok up in.
-
-`bench` runs the model's block runs at both supply ends and both temperature
-ends of one process corner, prints the lowest predicted split of every code
-there, and the margin of the shipped table below it. `write` runs the bench
-at every corner through signoff sim and writes the table.
-"""
+"""The split table that the tester looks split_ok up in, and its check."""
 
 import subprocess
 import sys

@@ -25,8 +25,8 @@ delay is set by the trim pins (section 7). The cell (pitch 4.65 um by
 2.84 um) and the bit column (4.65 um by 59.54 um) are drawn, and every
 simulated figure in this datasheet uses their extracted netlists. The
 decoder, write drivers, self-timing, registers and output latches are
-schematic with estimated wire loads. A figure marked CI f89c9cb comes from the
-CI run of commit f89c9cb, and a figure from a design run names the script
+schematic with estimated wire loads. A figure marked CI e28ae61 comes from the
+CI run of commit e28ae61, and a figure from a design run names the script
 that made it.
 
 2. Pins
@@ -67,15 +67,15 @@ to flip. No setup or hold time is characterised. In every testbench the
 inputs change 1 ns after the falling edge of clk and dout is sampled 0.2 ns
 before the next rising edge.
 
-The timing figures below were taken at the production trim code 2.
+The timing figures below were taken at code 2, which the trim search chose.
 
 =============================  ============  =======  ================  ============================
 Parameter                      Limit         Figure   Condition         Run
 =============================  ============  =======  ================  ============================
-read access, clk rise to dout  at most 4 ns  2.65 ns  ss, 1.08 V, 70 C  CI f89c9cb, read_access
-read access, clk rise to dout  at most 4 ns  2.62 ns  ss, 1.08 V, 0 C   CI f89c9cb, read_access_cold
-clk high time of a write       none          5 ns     every corner      CI f89c9cb, function_corners
-clk high time of a write       none          4 ns     tt                CI f89c9cb, write_then_read
+read access, clk rise to dout  at most 4 ns  2.65 ns  ss, 1.08 V, 70 C  CI e28ae61, read_access
+read access, clk rise to dout  at most 4 ns  2.62 ns  ss, 1.08 V, 0 C   CI e28ae61, read_access_cold
+clk high time of a write       none          5 ns     every corner      CI e28ae61, function_corners
+clk high time of a write       none          4 ns     tt                CI e28ae61, write_then_read
 =============================  ============  =======  ================  ============================
 
 The least clock-high time of a write is 5 ns, the clock-high time of every
@@ -87,7 +87,7 @@ enable low and precharge on. The output latches power up with dout low,
 because the doutb gate is the stronger one. The testbenches ramp the supply
 from 0 V in 2 ns and keep clk low for 3 ns more before the first rising edge,
 and the rows startup and startup_forced found no fault at any corner
-(CI f89c9cb).
+(CI e28ae61).
 
 4. Operating range
 ==================
@@ -122,45 +122,46 @@ fs      fs       1.08 V  70 C
 ==========
 
 The table below gives the sign-off rows with their current figures. The CI run
-of commit f89c9cb ran ``signoff run`` on ``signoff/brusram.toml``, and on
+of commit e28ae61 ran ``signoff run`` on ``signoff/brusram.toml``, and on
 ``signoff/column.toml`` where the run says column. A figure is the worst over
 the corners of its row, and the point where it occurs is given. The macro rows
-simulate the extracted cell and column with the schematic periphery. Rows of
-the model and the trim-search controller have no run yet and are marked
-pending.
+simulate the extracted cell and column with the schematic periphery. The
+model rows compare the model, fitted to block runs of the same corner, with
+one transistor macro run that reads at codes 0, 3 and 7.
 
 ===============================  ================  ===========================  ================  ==================  =====================
 Row                              Limit             Figure                       Worst at          Run                 Source
 ===============================  ================  ===========================  ================  ==================  =====================
-qc_ratio, worse state            at least 1.25     1.48                         ss, 1.08 V, 0 C   CI f89c9cb          extracted cell
-qc_ratio_stretch                 at least 1.6      1.48, missed (stretch)       ss, 1.08 V, 0 C   CI f89c9cb          extracted cell
-qc_ratio_worst_node              reported          0.94 to 1.05                                   CI f89c9cb          extracted cell
-write_trip, 3 sigma, 30 samples  at least 120 mV   215 mV                       sf, 1.08 V, 0 C   CI f89c9cb          extracted cell
-read_snm, 3 sigma, 30 samples    at least 60 mV    147 mV                       ff, 1.08 V, 70 C  CI f89c9cb          extracted cell
-read_access, code 2              at most 4 ns      2.65 ns                      ss, 1.08 V, 70 C  CI f89c9cb          extracted column
-read_access_cold, code 2         at most 4 ns      2.62 ns                      ss, 1.08 V, 0 C   CI f89c9cb          extracted column
-bitline_split at sae, code 2     at least 120 mV   171 mV                       sf, 1.08 V, 0 C   CI f89c9cb          extracted column
-bitline_split_cold, code 2       at least 120 mV   142 mV                       ss, 1.08 V, 0 C   CI f89c9cb          extracted column
-sa_offset sigma, 30 samples      at most 15 mV     7.5 mV                       tt                CI f89c9cb          extracted column
-sa_offset sigma, 30 samples      at most 15 mV     10.4 mV                      tt                CI f89c9cb, column  extracted column
-energy per read or write         at most 3 pJ      2.70 pJ read, 2.60 pJ write  tt                CI f89c9cb          extracted column
-function_typical, March C-       0 bits            0                            tt                CI f89c9cb          extracted column
-function_corners, checkerboard   0 bits            0                            every corner      CI f89c9cb          extracted column
-startup                          0                 0                            every corner      CI f89c9cb          extracted column
-startup_forced                   0                 0                            every corner      CI f89c9cb          extracted column
-bitline_swing                    at most 2         1.09                         fs                CI f89c9cb          extracted column
-write_then_read, 40 % and 60 %   0 bits            0                            tt                CI f89c9cb          extracted column
-replica_split, codes 0 and 7     at least 0 mV     104 mV and 519 mV            tt                CI f89c9cb          extracted column
-replica_read, codes 0 and 7      0 bits            0                            tt                CI f89c9cb          extracted column
-standby current                  at most 1 uA      1.42 uA, missed (stretch)    ff, 1.32 V, 70 C  CI f89c9cb          extracted column
-latchup_tie_distance (LU.b)      at most 20 um     4.2 um                                         CI f89c9cb, column  drawn column
-latchup and wide-metal faults    0                 0 and 0                                        CI f89c9cb, column  drawn column
-DRC and LVS                      0 errors, match   0, match (148 devices)                         CI f89c9cb, column  drawn cell and column
-model_access                     at most 10 %      pending                                        none yet            model
-ser_relative (stretch)           reported          pending                                        none yet            model
-read_fail_log10 (stretch)        reported          pending                                        none yet            model
-logic_bench, logic_reset         0                 pending                                        none yet            controller RTL
-flow violations and slack        0, at least 0 ns  pending                                        none yet            controller flow
+qc_ratio, worse state            at least 1.25     1.48                         ss, 1.08 V, 0 C   CI e28ae61          extracted cell
+qc_ratio_stretch                 at least 1.6      1.48, missed (stretch)       ss, 1.08 V, 0 C   CI e28ae61          extracted cell
+qc_ratio_worst_node              reported          0.94 to 1.05                                   CI e28ae61          extracted cell
+write_trip, 3 sigma, 30 samples  at least 120 mV   215 mV                       sf, 1.08 V, 0 C   CI e28ae61          extracted cell
+read_snm, 3 sigma, 30 samples    at least 60 mV    147 mV                       ff, 1.08 V, 70 C  CI e28ae61          extracted cell
+read_access, code 2              at most 4 ns      2.65 ns                      ss, 1.08 V, 70 C  CI e28ae61          extracted column
+read_access_cold, code 2         at most 4 ns      2.62 ns                      ss, 1.08 V, 0 C   CI e28ae61          extracted column
+bitline_split at sae, code 2     at least 120 mV   171 mV                       sf, 1.08 V, 0 C   CI e28ae61          extracted column
+bitline_split_cold, code 2       at least 120 mV   142 mV                       ss, 1.08 V, 0 C   CI e28ae61          extracted column
+sa_offset sigma, 30 samples      at most 15 mV     7.5 mV                       tt                CI e28ae61          extracted column
+sa_offset sigma, 30 samples      at most 15 mV     10.4 mV                      tt                CI e28ae61, column  extracted column
+energy per read or write         at most 3 pJ      2.70 pJ read, 2.60 pJ write  tt                CI e28ae61          extracted column
+function_typical, March C-       0 bits            0                            tt                CI e28ae61          extracted column
+function_corners, checkerboard   0 bits            0                            every corner      CI e28ae61          extracted column
+startup                          0                 0                            every corner      CI e28ae61          extracted column
+startup_forced                   0                 0                            every corner      CI e28ae61          extracted column
+bitline_swing                    at most 2         1.09                         fs                CI e28ae61          extracted column
+split_table, margin              at least 0 mV     0.02 mV                      ss                CI e28ae61          model
+write_then_read, 40 % and 60 %   0 bits            0                            tt                CI e28ae61          extracted column
+replica_split, codes 0 and 7     at least 0 mV     104 mV and 519 mV            tt                CI e28ae61          extracted column
+replica_read, codes 0 and 7      0 bits            0                            tt                CI e28ae61          extracted column
+standby current                  at most 1 uA      1.42 uA, missed (stretch)    ff, 1.32 V, 70 C  CI e28ae61          extracted column
+latchup_tie_distance (LU.b)      at most 20 um     4.2 um                                         CI e28ae61, column  drawn column
+latchup and wide-metal faults    0                 0 and 0                                        CI e28ae61, column  drawn column
+DRC and LVS                      0 errors, match   0, match (148 devices)                         CI e28ae61, column  drawn cell and column
+model_access, codes 0, 3, 7      at most 10 %      0.71 %                       fs                CI e28ae61          model, extracted
+ser_relative (stretch)           reported          0.72 to 0.85                 0.85 at ss        CI e28ae61          model, extracted
+read_fail_log10 (stretch)        reported          -71.5 to -36.1               -36.1 at ss       CI e28ae61          model
+logic_bench, logic_reset         0                 0 and 0                                        CI e28ae61          controller RTL
+flow violations and slack        0, at least 0 ns  0, 3.96 ns, 0.098 ns         slow, fast        CI e28ae61          controller flow
 ===============================  ================  ===========================  ================  ==================  =====================
 
 Two stretch rows are missed. The hardened-node ratio reaches 1.48 to 1.58
@@ -169,6 +170,18 @@ against the stretch of 1.6, and the standby current at ff, 1.32 V, 70 C is
 where node qb is slightly softer than in the 6T reference. The two offset
 rows run the same deck on the same extracted column at tt and differ by more
 than the sampling error of a 30-sample sigma, which is not understood yet.
+
+The model's access time lies within 0.71 % of the transistors at every
+corner. Its split lies within 12 mV of the macro's at codes 0 and 7 and 18 mV
+to 29 mV above it at code 3, which the macro reads on word 1, where it splits
+less than on word 0 for a reason not found yet. The soft-error rate relative
+to the 6T reference weighs the collecting drain areas of the drawn cell, which
+the extra inverter enlarges on node q, against the gain in Qc, with a charge
+collection slope Qs of 5 fC. Qs is an assumption, because the AS8-SRAM paper
+(section 4, equation 1) gives the form of the rate but no value for this
+process. The read-failure figure uses the 15 mV bound of the offset sigma, so
+it is an upper bound. In the same run the trim search chose code 2 in 132
+cycles at every corner, and all four planted faults were caught.
 
 6. Plots
 ========
@@ -267,31 +280,43 @@ fail        output     no code passed, the die is rejected
 
 The procedure is:
 
-1. Reset the controller with rst_n and raise start.
-2. From code 0 up, the controller writes the checkerboard (0x5555 in even
-   words, 0xAAAA in odd words) to all 16 words and reads them back, then does
-   the same with the inverse.
-3. For each code the tester looks up the entry of that code in the shipped
-   split table (``doc/split_table.rst``) and holds split_ok high when the
-   entry is at least 120 mV.
-4. A code passes when every bit read back is right and split_ok is high. The
-   chosen code is the first passing code plus one, saturating at 7.
-5. When done rises, code[2:0] holds the chosen code, which is applied to
-   trim[2:0] in all later operation of the die.
+1. Hold rst_n low for at least one clock, release it, and raise start. The
+   controller shares the macro's 100 MHz clock.
+2. From code 0 up, the controller drives the code on trim[2:0], writes the
+   checkerboard (0x5555 in even words, 0xAAAA in odd words) to all 16 words
+   and reads them back, then does the same with the inverse. Each code takes
+   66 clock cycles.
+3. While a code is on trim[2:0], the tester looks up its entry in the shipped
+   split table (``brusram/split_table.txt``, also in ``doc/split_table.rst``)
+   and holds split_ok high when the entry is at least 120 mV. split_ok is
+   sampled on every clock edge of both read passes of the code and must be
+   high at each of them, so the tester has the 16 write cycles after each
+   change of trim[2:0] to set it.
+4. A code passes when every bit read back is right and split_ok was high. The
+   search stops at the first passing code, and the chosen code is that code
+   plus one, saturating at 7.
+5. When done rises, code[2:0] holds the chosen code and trim[2:0] is left at
+   it. The tester programs this code on the trim pins for all later
+   operation of the die.
 
-When fail rises, no code passed and the die is rejected. Its code output
-must not be used.
+When fail rises, no code passed, code[2:0] is 7 and the die is rejected. Its
+code must not be used.
 
-The split table holds the lowest split of each code over every corner,
-supply end and temperature end. Every good die therefore gets the same code,
-the first whose entry reaches 120 mV, plus one. With the current table
-(run of ``make split-table`` on commit 015631f) code 1 is the first entry to
-reach 120 mV (147 mV), so the code is 2. The search gives a higher code only
-on a die that misreads at that code, for example through a large sense
-offset. A fast die is trimmed as slowly as a slow one. This costs access time
-on fast dies and is accepted, because a tester cannot know the corner, supply
-or temperature that a die will see in the field.
+The split table holds, for each code, the lowest split at the latch inputs
+that the model predicts over the five process corners at 1.08 V and 1.32 V
+and at 0 C and 70 C. Every good die therefore gets the same code, the first
+whose entry reaches 120 mV, plus one. With the current table (written by
+``make split-table`` from commit 886391b) code 0 predicts 91.8 mV and code 1
+136.3 mV, so the code is 2. The search gives a higher code only on a die that
+misreads at that code, for example through a large sense offset. A fast die is
+trimmed as slowly as a slow one. This costs access time on fast dies and is
+accepted, because a tester cannot know the corner, supply or temperature that
+a die will see in the field. A table for each process class, from a
+measurement the tester makes on the die, would recover that time and is not
+part of this release.
 
-The controller and its bench are not signed off yet (the pending logic and
-flow rows in section 5). Every macro result in section 5 ran at the fixed
-code 2, apart from the replica rows at codes 0 and 7.
+In sign-off, the ``trim`` bench runs this search once in Icarus against a
+behavioural model of the macro that answers as the model predicts, with
+split_ok from the table, and then runs the transistor macro at the chosen code
+at every corner. It gives no figure when fail rises or when the search does
+not finish within 1000 cycles.

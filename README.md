@@ -6,6 +6,8 @@ on IHP SG13G2, built from sg13_lv MOS only. Every bit is an asymmetric 8T
 inverter that drives node q, so q is hardened in both stored states. The macro
 runs from 1.08 V to 1.32 V and 0 C to 70 C at 100 MHz. Replica-bitline
 self-timing fires the sense amplifiers, and its load is set by three trim pins.
+The datasheet, with the tester procedure of the trim search, is
+`doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -31,27 +33,32 @@ self-timing fires the sense amplifiers, and its load is set by three trim pins.
 ## 2 Results
 
 The figures below come from the CI run of `bash .ci/run` on a clean clone of
-commit f89c9cb on 2026-12-24 (`signoff run signoff/brusram.toml`, SIGNOFF
-OPEN, and `signoff run signoff/column.toml`, SIGNOFF PASS), unless the run
-column names another. The cell and the column are extracted from the drawn
-layout in every bench; the decoder, write drivers, self-timing, registers and
-output latches are schematic with estimated wire loads. A figure is the worst
-over the corners that the row names.
+commit e28ae61 on 2026-12-24 (`signoff run signoff/brusram.toml` and
+`signoff run signoff/column.toml`, both SIGNOFF PASS), unless the row names
+another run. The cell and the column are extracted from the drawn layout in
+every bench; the decoder, write drivers, self-timing, registers and output
+latches are schematic with estimated wire loads. A figure is the worst over
+the corners that the row names. The model rows compare the model with the
+transistor macro of the same corner.
 
-| Row | Limit | Figure | Worst at | Netlist | State |
-|-----|-------|--------|----------|---------|-------|
+| Row | Limit | Figure | Worst at | Source | State |
+|-----|-------|--------|----------|--------|-------|
 | qc_ratio, hardened node, worse state | at least 1.25 | 1.48 | ss, 1.08 V, 0 C | extracted cell | met |
 | qc_ratio_stretch | at least 1.6 | 1.48 to 1.58 | ss, 0 C | extracted cell | stretch, missed |
 | qc_ratio_worst_node (reported) | none | 0.94 to 1.05 | | extracted cell | reported |
 | write_trip, mean minus 3 sigma, 30 samples | at least 120 mV | 215 mV | sf, 1.08 V, 0 C | extracted cell | met |
 | read_snm, mean minus 3 sigma, 30 samples | at least 60 mV | 147 mV | ff, 1.08 V, 70 C | extracted cell | met |
-| read_access, production code 2 | at most 4 ns | 2.65 ns | ss, 1.08 V, 70 C | extracted column | met |
+| read_access, searched code 2 | at most 4 ns | 2.65 ns | ss, 1.08 V, 70 C | extracted column | met |
 | read_access_cold | at most 4 ns | 2.62 ns | ss, 1.08 V, 0 C | extracted column | met |
-| bitline_split at sae, production code 2 | at least 120 mV | 171 mV | sf | extracted column | met |
+| bitline_split at sae, code 2 | at least 120 mV | 171 mV | sf | extracted column | met |
 | bitline_split_cold | at least 120 mV | 142 mV | ss, 1.08 V, 0 C | extracted column | met |
 | sa_offset sigma, 30 samples, five corners | at most 15 mV | 7.5 mV | tt | extracted column | met |
 | sa_offset sigma, 30 samples (`column.toml`) | at most 15 mV | 10.4 mV | tt | extracted column | met |
 | energy per read or write | at most 3 pJ | 2.70 pJ (read), 2.60 pJ (write) | tt | extracted column | met |
+| model_access, model against transistors, codes 0, 3, 7 | at most 10% | 0.71% (0.23% to 0.71%) | fs | model and extracted column | met |
+| ser_relative (reported) | none | 0.72 to 0.85 | 0.85 at ss | model, extracted cell | reported |
+| read_fail_log10 at code 2 (reported) | none | -36.1 to -71.5 | -36.1 at ss | model | reported |
+| split_table, model split less table entry | at least 0 mV | 0.02 mV | ss | model | met |
 | function_typical, March C- | 0 bits | 0 (four segments) | tt | extracted column | met |
 | function_corners, checkerboard and inverse | 0 bits | 0 | every corner | extracted column | met |
 | startup, after the supply ramp | 0 | 0 | every corner | extracted column | met |
@@ -60,71 +67,102 @@ over the corners that the row names.
 | write_then_read, 40% and 60% clock high | 0 bits | 0 | tt | extracted column | met |
 | replica_split, codes 0 and 7 | at least 0 mV | 104 mV (code 0), 519 mV (code 7) | tt | extracted column | met |
 | replica_read, codes 0 and 7 | 0 bits | 0 | tt | extracted column | met |
-| standby current (stretch) | under 1 uA | 1.42 uA | ff, 1.32 V, 70 C | extracted column | stretch, missed |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | controller RTL in Icarus | met |
+| flow_violations, setup and hold slack | 0, at least 0 ns | 0, 3.96 ns, 0.098 ns | slow (setup), fast (hold) | routed controller | met |
+| standby current (stretch) | under 1 uA | 1.42 uA (0.58 uA array, 0.85 uA periphery) | ff, 1.32 V, 70 C | extracted column | stretch, missed |
 | latchup_tie_distance (LU.b, own script) | at most 20 um | 4.2 um | | drawn column | met |
-| latchup_violations, wide_metal_violations | 0 | 0 and 0 (34 wide pieces measured) | | drawn column | met |
+| latchup_violations, wide_metal_violations | 0 | 0 and 0 | | drawn column | met |
 | DRC, LVS (`column.toml`) | 0 errors, match | 0, match (148 devices) | | drawn cell and column | met |
-| model_access, logic, flow rows | see the specification | none | | | not built, pending |
 
-At tt a read takes 0.30 pJ of registers, 1.64 pJ of periphery and 0.75 pJ of
-array (2.70 pJ), and a write 1.19 pJ, 0.71 pJ and 0.69 pJ (2.60 pJ). The
-extracted column carries 68 fF of wiring in all. Both planted faults were
-caught: the predecode mask slip by replica_read (8 wrong bits at tt, code 0)
-and the hn width slip of the layout script by LVS. The two offset rows run
-the same deck on the same extracted column at tt with 30 samples each and
-differ more than the sampling error of a 30-sample sigma (about 13%) would
-explain, which is not understood yet. Both are under the limit.
+The trim search chose code 2 in 132 cycles at every corner. At tt a read
+takes 0.30 pJ of registers, 1.64 pJ of periphery and 0.75 pJ of array
+(2.70 pJ), and a write 1.19 pJ, 0.71 pJ and 0.69 pJ (2.60 pJ). The model's
+split lies within 12 mV of the macro's at codes 0 and 7, which the macro reads
+on word 0, and 18 mV to 29 mV above it at code 3, read on word 1
+(split_error_mv, 29 mV at fs). The macro splits less on word 1 than on word 0
+(design failures, section 6.2), while the block runs split equally on rows 0
+and 1, and the cause is not found yet. No row bounds split_error_mv, and the
+macro's own split rows are judged on transistors. All four planted faults
+were caught: the predecode mask slip by replica_read (8 bits), the hn width
+slip of the layout script by LVS, the clock wire slip in the macro level file
+by model_access (19.2% to 26.3%), and the lost saturation of the controller by
+logic_bench (3 failed checks). The two offset rows run the same deck on the
+same extracted column at tt with 30 samples each and differ more than the
+sampling error of a 30-sample sigma (about 13%) would explain, which is not
+understood yet. Both are under the limit.
 
 ![One read at tt](doc/read_cycle.png)
 
-The plot shows the read of word 1 at tt in the checkerboard of the CI run
+The plot shows the read of word 1 at tt in the checkerboard of the CI run of commit f89c9cb
 (made by `doc/plot_read.py` from its waveforms). After sae ends, the isolation
 devices reconnect the low latch node, and the bitline shares its charge down
 to about 0.5 V until precharge. The energy figures include it.
 
 ## 3 CI time
 
-The CI run took 3016 s (50.3 minutes) of wall time on 8 cores, 70 minutes
-inside the 120-minute limit. `signoff run signoff/brusram.toml` took 2909 s
-(46.6 minutes of benches and 1.9 minutes of faults) and `signoff/column.toml`
-about 1.5 minutes. The sign-off report of this signoff version holds no CPU
-time for each bench, so the table below sums the wall time of every ngspice
-process that a bench started, read from the file times of its run folders.
-The machine ran up to about 16 processes on 8 cores while the trim and march
-benches overlapped, so these process minutes are an upper bound on CPU time.
+The CI run took 2972 s (49.5 minutes) of wall time on 8 cores, 70 minutes
+inside the 120-minute limit, and 327 CPU minutes in all (user and system time
+of `.ci/run`). `signoff run signoff/brusram.toml` spent 2525 s (42.1 minutes)
+on the benches and 349 s on the faults, and `signoff/column.toml` about 1.3
+minutes. The sign-off report holds no CPU time for a bench, so every ngspice
+run of the command benches now prints its analysis time, and the table below
+sums it by bench from the run logs. Up to about 16 processes ran on 8 cores
+while the trim bench ran, so these sums are upper bounds on CPU time. The deck
+benches (sa_offset, wtp, rsnm, standby) print no analysis time; together they
+took about 30 process minutes in the CI run of commit f89c9cb.
 
-| Bench | ngspice processes | Process minutes | Longest process |
-|-------|-------------------|-----------------|-----------------|
-| trim (six runs, two long parts and four start-up runs each) | 36 | 344 | 24.6 min |
-| march (four segments, five parts) | 5 | 83 | 17.8 min |
-| sa_offset (five corners, 30 samples, ten transients each) | 150 | 60 | 1.7 min |
-| wtp | 600 | 16 | under 0.1 min |
-| rsnm | 600 | 7 | under 0.1 min |
-| code, duty | 4 | 8 | 2.1 min |
-| qc | 130 | 3 | under 0.1 min |
-| standby | 1 | 0.6 | 0.6 min |
-| sa_offset (`column.toml`) | 30 | 8 | 0.4 min |
-| fault rerun of replica_read | 2 | about 4 | 2 min |
+| Bench | ngspice processes | Analysis minutes | What runs |
+|-------|-------------------|------------------|-----------|
+| trim | 36 | 248 | six runs, two 32-cycle parts and four start-up runs each |
+| march | 5 | 88 | four segments at tt |
+| table | 20 | 28 | four 7-cycle block runs at each corner |
+| model | 75 | 20 | a block run, 13 Qc runs and a 5-cycle macro run at each corner |
+| code, duty | 4 | 9 | 4-cycle macro runs at tt |
+| qc | 130 | 2 | 13 runs at each corner and temperature |
+| fault rerun of model_access | 75 | 13 | the model bench at every corner |
+| fault rerun of replica_read | 2 | 3 | the code bench at codes 0 and 7 |
+| logic, flow | none | none | Icarus in under a second, the flow in about 100 s on 2 cores |
 
 A pilot of the `code` bench (four cycles, 45 ns) on the extracted column took
 92 s at tt alone on one core, about 2.0 s of CPU for each simulated
-nanosecond, against 78 s on the schematic column earlier that day (a design
-run of an earlier self-timing). The offset bisection now resolves 0.5 mV in
-ten transients instead of fourteen, and the Qc bisection 0.03 fC in thirteen
-runs instead of sixteen.
+nanosecond. A block run of the model (seven cycles) takes about 60 s at tt.
+A looser solver tolerance that would have cut the macro runs by a third
+moved the split by 30 mV and was not taken (design failures, section 7.3).
 
-## 4 Split table and production code
+## 4 Model, split table and trim search
 
-The split at sae of every trim code at every corner, at both supply ends and
-both temperature ends, is in the split table (`doc/split_table.rst`, written
-by `make split-table` from commit 015631f, whose uncommitted changes then
-were documents and the unused production code constant only). Code 0 splits
-80 mV at worst (fs, 1.08 V, 0 C) and 182 mV at best, so it falls below 120 mV
-at the weak end. Code 6 splits at least 361 mV everywhere, code 7 at least
-twice code 0 everywhere, and the split rises with the code at every point.
-Code 1 is the lowest code whose worst split reaches 120 mV (147 mV), so the
-production code is 2, one code of margin above it. Its worst split in the
-table is 193 mV on word 0, and 142 mV over all 16 words in CI.
+`brusram/model.py` predicts the access time of each trim code as
+t_wl + t_sae(c) + t_sense + t_out, with t_sae counted from the 50% point of
+the wordline to sae and t_sense from the regeneration law of the latch, the
+split at the latch inputs of each code as a quadratic in the code, the
+read-failure probability per bit as the normal tail of that split over a
+sense offset sigma of 15 mV (the specification's bound), and the soft-error
+rate over the 6T reference from the collecting drain areas of the drawn cell
+and the Qc of both nodes in both states. Qs is 5 fC, an assumption, because
+the AS8-SRAM paper (section 4, equation 1) gives the form but no value for
+this process. Its parameters come from block runs (`brusram/blocks.py`) of
+the self-timing, the decoder and two extracted columns, with the other
+fourteen columns as their gate and wire loads (`benches/column_loads.sp`),
+which read codes 0, 2, 5 and 7 and never include the level files.
+
+The `model` bench makes one block run at the corner, the Qc searches, and
+one macro transient that writes two words and reads them at codes 0, 3 and
+7, and prints the model's error against the transistors. The shipped split
+table (`brusram/split_table.txt`, with `doc/split_table.rst`) is written by
+`make split-table` from the block runs of every corner at both supply ends
+and both temperature ends, and the `table` bench checks at every corner that
+no entry lies above the model's prediction there (row `split_table`).
+
+The trim search is the controller `rtl/trim_search.sv`, benched in Icarus
+around a behavioural macro (`benches/logic/`). The `trim` bench runs it once
+with split_ok from the table and then runs the macro at the chosen code at
+every corner. With the current table, code 0 predicts 91.8 mV and code 1
+136.3 mV at worst, so every good die gets code 2. `flow/` runs the kit's
+stock OpenROAD flow on the controller at 100 MHz with slow and fast corners
+and a 5% derate. The earlier split table from whole-macro transients is kept
+as `doc/split_range.rst` (`make split-range`), and holds the range rules of
+the trim: code 0 below 120 mV at 80 mV worst, code 6 above it everywhere, and
+code 7 at least twice code 0.
 
 ## 5 Crossings
 
@@ -227,7 +265,8 @@ out by `levels/make_levels.py`, and `cells/row_decoder.sp` by
 script that was not kept and has been edited by hand since. The other leaves
 are hand-written. The macro benches share `brusram/stimulus.py`, which writes
 the vectors, runs ngspice and counts wrong bits from dout. `layout/rules.py`
-measures LU.b and the wide-metal spacing on the drawn column.
+measures LU.b and the wide-metal spacing on the drawn column. The controller is synthesisable SystemVerilog in `rtl/`, its
+benches are in `benches/logic/`, and its flow setup is in `flow/`.
 
 The project needs these tools on the machine:
 
@@ -238,6 +277,8 @@ The project needs these tools on the machine:
 | IHP SG13G2 kit under `PDK_ROOT` | models, standard cells and the KLayout rule deck |
 | Magic and netgen | extraction and LVS, run by `signoff` |
 | Python 3 with venv | numpy, scipy, pytest, matplotlib and klayout (installed by `make`) |
+| Icarus Verilog (`iverilog`, `vvp`) | the controller's benches and the trim search |
+| Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME` | the controller's flow |
 
 `signoff run` ends with SIGNOFF PASS, OPEN, PARTIAL or FAIL. Only SIGNOFF PASS
 is signed off. OPEN means that every failure stands in `signoff/pending`.
@@ -250,8 +291,7 @@ is signed off. OPEN means that every failure stands in `signoff/pending`.
 | `make layout` | draws the cell and the column into `build/layout/` |
 | `make check` | unit tests, the layout, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make levels` | types out the array, macro and row decoder netlists again |
-| `make split-table` | runs the split of every code at every corner, supply end and temperature end, and writes `doc/split_table.rst` (about 30 minutes on 8 cores, outside CI) |
+| `make split-table` | runs the model's block runs at every corner, supply end and temperature end, and writes `brusram/split_table.txt` and `doc/split_table.rst` (about 10 minutes on 8 cores, outside CI) |
+| `make split-range` | runs the split of every code on the whole macro at the same points, and writes `doc/split_range.rst` (about 30 minutes, outside CI) |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges (outside CI) |
-
-The trim search is not built yet, so the `trim` bench runs the macro at the
-fixed production code 2 and prints that code.
+| `make plots` | makes the datasheet plots from design runs (about 20 minutes, outside CI) |
