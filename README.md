@@ -125,7 +125,7 @@ took about 30 process minutes in the CI run of commit f89c9cb.
 
 A pilot of the `code` bench (four cycles, 45 ns) on the extracted column took
 92 s at tt alone on one core, about 2.0 s of CPU for each simulated
-nanosecond. A block run of the model (seven cycles) takes about 60 s at tt.
+nanosecond. A block run of the model (seven cycles) took 58 s to 88 s of analysis time in the CI run, with other runs beside it.
 A looser solver tolerance that would have cut the macro runs by a third
 moved the split by 30 mV and was not taken (design failures, section 7.3).
 
