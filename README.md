@@ -104,7 +104,7 @@ The CI run took 2972 s (49.5 minutes) of wall time on 8 cores, 70 minutes
 inside the 120-minute limit, and 327 CPU minutes in all (user and system time
 of `.ci/run`). `signoff run signoff/brusram.toml` spent 2525 s (42.1 minutes)
 on the benches and 349 s on the faults, and `signoff/column.toml` about 1.3
-minutes. The sign-off report holds no CPU time for a bench, so every ngspice
+minutes. A second clean-clone run of commit 3aed304, which changed only documents, took 3414 s (56.9 minutes, 2941 s of benches and 367 s of faults) with the same verdicts, so the run time varies by about 15% and the margin to the 60-minute budget is small. The sign-off report holds no CPU time for a bench, so every ngspice
 run of the command benches now prints its analysis time, and the table below
 sums it by bench from the run logs. Up to about 16 processes ran on 8 cores
 while the trim bench ran, so these sums are upper bounds on CPU time. The deck
