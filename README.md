@@ -86,10 +86,7 @@ macro's own split rows are judged on transistors. All four planted faults
 were caught: the predecode mask slip by replica_read (8 bits), the hn width
 slip of the layout script by LVS, the clock wire slip in the macro level file
 by model_access (19.2% to 26.3%), and the lost saturation of the controller by
-logic_bench (3 failed checks). The two offset rows run the same deck on the
-same extracted column at tt with 30 samples each and differ more than the
-sampling error of a 30-sample sigma (about 13%) would explain, which is not
-understood yet. Both are under the limit.
+logic_bench (3 failed checks). The two offset sigmas of that run (7.5 mV in `brusram.toml` and 10.4 mV in `column.toml`) are two independent 30-sample draws, on the netlists that each configuration extracts. A 30-sample sigma has a standard error of about 13%, so they lie about 1.8 standard errors apart, which is chance. Pooled they give about 9.1 mV. Both are under the limit.
 
 ![One read at tt](doc/read_cycle.png)
 
