@@ -30,66 +30,64 @@ VIA = 0.19          # via1 and via2
 ROWS = 16
 
 # cell outline
-CELL_W = 4.65
-CELL_H = 2.84
+CELL_W = 5.07
+CELL_H = 1.37
 CENTRE = CELL_W / 2
 
+# Every shape of the cell is mirrored about CENTRE except the storage node
+# wiring, hn, hp and the P devices, which sit between the two vss rails.
+# bl and blb then see the same shapes at the same distances.
+
 # cell columns, x
-TIE_P    = (0.14, 0.44)     # substrate tie strip
-VSS_M1   = (0.17, 0.41)
-VSS_M2   = (0.16, 0.39)
-WL_X     = 0.70             # wordline poly spine and via stack
-N_CUT_X  = 1.325
-Q_TAP_X  = 2.345            # q onto the gates of nr and pr
-QB_TAP_X = 2.685            # qb onto the gates of nl, hn, pl and hp
-P_CUT_X  = 3.055
-NWELL_X  = (2.515, 4.525)
-PSD_X    = (2.605, 3.805)
-TIE_N    = (3.985, 4.285)   # well tie strip
-VDD_M1   = (4.015, 4.255)
-VDD_M2   = (4.00, 4.27)
-BL_M2    = (1.61, 1.81)       # 1.03 apart, a fifth of the coupling at 0.21
-BLB_M2   = (2.84, 3.04)
+STACK_X  = 0.20             # wordline via stack
+BL_X     = 0.63             # bl line, its contacts and the nl finger
+HN_X     = 1.19             # hn contacts and the vss rail
+VSS_M2   = (1.09, 1.29)
+WELL_X   = (1.68, 3.925)    # NWell and pSD
+P_CUT_X  = 2.325            # pl and hp, shared drain and source contacts
+QB_TAP_X = 2.88             # gate of pl and hp onto qb
+PR_X     = 3.465
 
-# cell rows, y
-Y_BLB    = 0.00             # shared with the cell below
-Y_QB     = 0.66
-Y_RAIL   = 1.34
-Y_Q      = 2.16
-Y_BL     = CELL_H           # shared with the cell above
-Y_WL     = 0.33             # via stack and metal3 wordline
-Y_Q_TAP  = 1.05
-Y_QB_TAP = 1.77
-
-# gates         x from  x to    y from  y to
-GATES = [
-    (0.635, 1.595, 0.23, 0.43),     # ar, l=0.20, and the foot of the spine
-    (0.635, 1.605, 2.39, 2.61),     # al, l=0.22
-    (0.635, 0.765, 0.18, 2.61),     # wordline spine
-    (0.945, 2.725, 0.89, 1.02),     # nr, l=0.13
-    (2.725, 3.235, 0.89, 1.11),     # pr, l=0.22
-    (0.945, 2.535, 1.57, 1.70),     # nl and hn, l=0.13
-    (2.535, 3.235, 1.57, 1.83),     # pl, l=0.26
-    (3.175, 3.685, 1.57, 1.93),     # hp, l=0.36
-]
+# cell rows, y: bitline contacts at 0, vss and vdd at CELL_H
+Y_STORE  = 0.66             # q and qb contacts
+Y_WL     = CELL_H / 2       # metal3 wordline, so mirroring does not move it
+Y_QB_TAP = 1.005
+Y_Q_TAP  = 0.26
 
 # active areas  x from  x to    y from  y to
 ACTIVES = [
-    (1.175, 1.475, -0.15, 0.15),    # blb contact
-    (1.235, 1.415,  0.15, 0.51),    # ar, w=0.18
-    (1.125, 1.525,  0.51, 1.49),    # qb and nr, w=0.40
-    (1.125, 2.125,  1.19, 1.49),    # vss
-    (1.125, 1.525,  1.49, 2.31),    # nl, w=0.40
-    (1.825, 2.125,  1.49, 2.31),    # hn, w=0.30
-    (1.125, 2.125,  2.01, 2.31),    # q
-    (1.225, 1.425,  2.31, 2.69),    # al, w=0.20
-    (1.175, 1.475,  2.69, 2.99),    # bl contact
-    (2.905, 3.205,  0.51, 0.81),    # qb
-    (2.905, 3.055,  0.81, 1.19),    # pr, w=0.15
-    (2.905, 3.505,  1.19, 1.49),    # vdd
-    (2.905, 3.055,  1.49, 2.01),    # pl, w=0.15
-    (3.355, 3.505,  1.49, 2.01),    # hp, w=0.15
-    (2.905, 3.505,  2.01, 2.31),    # q
+    (0.48,  0.78,  -0.15,  0.15),     # bl contact
+    (0.53,  0.73,   0.15,  0.51),     # al, w=0.20
+    (0.43,  1.34,   0.51,  0.81),     # q
+    (0.43,  0.83,   0.81,  1.52),     # nl, w=0.40, and vss
+    (1.04,  1.34,   0.81,  1.52),     # hn, w=0.30, and vss
+    (4.29,  4.59,  -0.15,  0.15),     # blb contact
+    (4.35,  4.53,   0.15,  0.51),     # ar, w=0.18
+    (4.24,  4.64,   0.51,  1.52),     # qb, nr w=0.40 and vss
+    (1.99,  2.66,   0.51,  0.81),     # q
+    (1.99,  2.14,   0.81,  1.22),     # pl, w=0.15
+    (2.51,  2.66,   0.81,  1.22),     # hp, w=0.15
+    (1.99,  2.66,   1.22,  1.52),     # vdd
+    (3.315, 3.615,  0.51,  0.81),     # qb
+    (3.39,  3.54,   0.81,  1.22),     # pr, w=0.15
+    (3.315, 3.615,  1.22,  1.52),     # vdd
+]
+
+# gates         x from  x to    y from  y to
+GATES = [
+    (0.05,  0.91,  0.22,  0.44),      # al, l=0.22, and wordline pad
+    (4.17,  5.02,  0.22,  0.42),      # ar, l=0.20
+    (0.05,  0.35,  0.18,  0.48),
+    (4.72,  5.02,  0.18,  0.48),
+    (0.25,  1.92,  0.88,  1.01),      # nl and hn, l=0.13, gate qb
+    (1.81,  2.21,  0.88,  1.14),      # pl, l=0.26
+    (2.21,  2.84,  0.88,  1.15),      # hp, l=0.27
+    (2.73,  3.03,  0.855, 1.155),     # qb tap
+    (3.61,  4.82,  0.88,  1.01),      # nr, l=0.13, gate q
+    (3.21,  3.72,  0.88,  1.10),      # pr, l=0.22
+    (3.74,  3.87,  0.11,  1.01),      # q spine down to the tap
+    (2.175, 3.87,  0.11,  0.24),
+    (2.175, 2.475, 0.11,  0.41),      # q tap
 ]
 
 
@@ -110,23 +108,15 @@ class Drawing:
     def cut(self, x, y):
         self.square("cont", x, y, CUT)
 
-    def poly_cut(self, x, y):
+    def stack(self, x, y):
+        """Poly up to metal3."""
         self.square("gatpoly", x, y, 0.30)
         self.cut(x, y)
-
-    def via(self, x, y, level=1):
-        self.square(f"via{level}", x, y, VIA)
-        self.box(f"metal{level}", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-        self.box(f"metal{level + 1}", x - 0.10, y - 0.145, x + 0.10, y + 0.145)
-
-    def stack(self, x, y):
-        """Poly up to a metal3 line across the column."""
-        self.poly_cut(x, y)
-        self.box("metal1", x - 0.105, y - 0.16, x + 0.215, y + 0.16)
+        self.square("metal1", x, y, 0.31)
         self.square("via1", x, y, VIA)
-        self.box("metal2", x - 0.10, y - 0.20, x + 0.30, y + 0.20)
+        self.square("metal2", x, y, 0.38)
         self.square("via2", x, y, VIA)
-        self.box("metal3", 0, y - 0.105, CELL_W, y + 0.105)
+        self.square("metal3", x, y, 0.38)
 
     def pin(self, metal, name, x1, y1, x2, y2):
         layer, pin, text = PIN_LAYERS[metal]
@@ -135,12 +125,17 @@ class Drawing:
         self.cell.shapes(self.layout.layer(layer, text)).insert(label)
 
 
+def mirror(x1, x2):
+    return CELL_W - x2, CELL_W - x1
+
+
 # ---------------------------------------------------------------------------
 # AS8 cell
 # ---------------------------------------------------------------------------
 
-def draw_cell(layout):
-    cell = layout.create_cell("as8_cell")
+def draw_bit(layout):
+    """The array cell, without ties."""
+    cell = layout.create_cell("as8_bit")
     d = Drawing(layout, cell)
 
     # devices
@@ -148,61 +143,107 @@ def draw_cell(layout):
         d.box("activ", x1, y1, x2, y2)
     for x1, x2, y1, y2 in GATES:
         d.box("gatpoly", x1, y1, x2, y2)
-    d.box("psd", PSD_X[0], 0, PSD_X[1], CELL_H)
-    d.box("nwell", NWELL_X[0], -0.24, NWELL_X[1], CELL_H + 0.24)
-
-    # ties, full cell height so that the column stacks them
-    d.box("activ", TIE_P[0], 0, TIE_P[1], CELL_H)
-    d.box("psd", TIE_P[0] - 0.03, -0.03, TIE_P[1] + 0.03, CELL_H + 0.03)
-    d.box("activ", TIE_N[0], 0, TIE_N[1], CELL_H)
-    for y in (Y_QB, Y_RAIL, Y_Q):
-        d.cut(sum(TIE_P) / 2, y)
-        d.cut(sum(TIE_N) / 2, y)
-
-    # rails
-    d.box("metal1", VSS_M1[0], 0, VSS_M1[1], CELL_H)
-    d.box("metal1", VDD_M1[0], 0, VDD_M1[1], CELL_H)
-    d.box("metal2", VSS_M2[0], 0, VSS_M2[1], CELL_H)
-    d.box("metal2", VDD_M2[0], 0, VDD_M2[1], CELL_H)
-    d.via(sum(TIE_P) / 2, Y_RAIL)
-    d.via(sum(TIE_N) / 2, Y_RAIL)
-
-    # source contacts to the rails
-    d.cut(N_CUT_X, Y_RAIL)
-    d.box("metal1", VSS_M1[0], Y_RAIL - 0.08, N_CUT_X + 0.13, Y_RAIL + 0.08)
-    d.cut(P_CUT_X, Y_RAIL)
-    d.box("metal1", P_CUT_X - 0.08, Y_RAIL - 0.08, VDD_M1[1], Y_RAIL + 0.08)
-    d.box("metal1", P_CUT_X - 0.08, Y_RAIL - 0.13, P_CUT_X + 0.08, Y_RAIL + 0.13)
-
-    # storage nodes and cross-coupling
-    for y in (Y_QB, Y_Q):
-        d.cut(N_CUT_X, y)
-        d.cut(P_CUT_X, y)
-        d.box("metal1", N_CUT_X - 0.13, y - 0.08, P_CUT_X + 0.13, y + 0.08)
-    d.poly_cut(Q_TAP_X, Y_Q_TAP)
-    d.box("metal1", Q_TAP_X - 0.08, Y_Q_TAP - 0.13, Q_TAP_X + 0.08, Y_Q + 0.08)
-    d.poly_cut(QB_TAP_X, Y_QB_TAP)
-    d.box("metal1", QB_TAP_X - 0.08, Y_QB - 0.08, QB_TAP_X + 0.08, Y_QB_TAP + 0.13)
+    d.box("nwell", WELL_X[0], -0.05, WELL_X[1], 1.83)
+    d.box("psd", WELL_X[0], -0.05, WELL_X[1], 1.70)
 
     # bitline contacts, shared with the mirrored neighbour
-    for y, line in ((Y_BLB, BLB_M2), (Y_BL, BL_M2)):
-        x_via = sum(line) / 2
-        d.cut(N_CUT_X, y)
-        d.square("via1", x_via, y, VIA)
-        d.box("metal1", min(N_CUT_X - 0.13, x_via - 0.145), y - 0.105,
-              max(N_CUT_X + 0.13, x_via + 0.145), y + 0.105)
-    d.box("metal2", BL_M2[0], -0.145, BL_M2[1], CELL_H + 0.145)
-    d.box("metal2", BLB_M2[0], -0.145, BLB_M2[1], CELL_H + 0.145)
+    for x in (BL_X, CELL_W - BL_X):
+        d.cut(x, 0)
+        d.square("via1", x, 0, VIA)
+        d.box("metal1", x - 0.145, -0.16, x + 0.145, 0.16)
+    d.box("metal2", BL_X - 0.10, -0.145, BL_X + 0.10, CELL_H + 0.145)
+    d.box("metal2", CELL_W - BL_X - 0.10, -0.145, CELL_W - BL_X + 0.10, CELL_H + 0.145)
 
-    # wordline
-    d.stack(WL_X, Y_WL)
+    # wordline via stacks
+    for x in (STACK_X, CELL_W - STACK_X):
+        d.cut(x, 0.33)
+        d.square("via1", x, 0.33, VIA)
+        d.square("via2", x, Y_WL, VIA)
+        d.box("metal1", x - 0.105, 0.13, x + 0.105, 0.58)
+        d.box("metal2", x - 0.12, 0.185, x + 0.12, Y_WL + 0.145)
+    d.box("metal3", 0, Y_WL - 0.10, CELL_W, Y_WL + 0.10)
 
-    # ports
-    d.pin("metal2", "bl", BL_M2[0], 1.0, BL_M2[1], 1.8)
-    d.pin("metal2", "blb", BLB_M2[0], 1.0, BLB_M2[1], 1.8)
-    d.pin("metal3", "wl", 1.0, Y_WL - 0.105, 1.8, Y_WL + 0.105)
-    d.pin("metal2", "vdd", VDD_M2[0], 1.0, VDD_M2[1], 1.8)
-    d.pin("metal2", "vss", VSS_M2[0], 1.0, VSS_M2[1], 1.8)
+    # storage nodes and cross-coupling
+    for x in (BL_X, HN_X, P_CUT_X, PR_X, CELL_W - BL_X):
+        d.cut(x, Y_STORE)
+    d.box("metal1", 0.50, Y_STORE - 0.08, P_CUT_X + 0.13, Y_STORE + 0.08)
+    d.cut(P_CUT_X, Y_Q_TAP)
+    d.box("metal1", P_CUT_X - 0.08, Y_Q_TAP - 0.13, P_CUT_X + 0.08, Y_STORE + 0.08)
+    d.cut(QB_TAP_X, Y_QB_TAP)
+    d.box("metal1", QB_TAP_X - 0.13, Y_QB_TAP - 0.08, QB_TAP_X + 0.13, Y_QB_TAP + 0.08)
+    d.box("metal1", QB_TAP_X - 0.08, Y_STORE - 0.08, QB_TAP_X + 0.08, Y_QB_TAP + 0.08)
+    d.box("metal1", QB_TAP_X - 0.08, Y_STORE - 0.08, CELL_W - 0.50, Y_STORE + 0.08)
+
+    # vss, on the rails beside the bitlines
+    for x in (BL_X, HN_X, CELL_W - BL_X):
+        d.cut(x, CELL_H)
+    for x1, x2 in (VSS_M2, mirror(*VSS_M2)):
+        x = (x1 + x2) / 2
+        d.square("via1", x, CELL_H, VIA)
+        d.box("metal2", x1, -0.145, x2, CELL_H + 0.145)
+    for x1, x2 in ((0.50, 1.295), mirror(0.50, 1.295)):
+        d.box("metal1", x1, CELL_H - 0.145, x2, CELL_H + 0.145)
+
+    # vdd, on the rail at the centre
+    for x in (P_CUT_X, PR_X):
+        d.cut(x, CELL_H)
+    d.box("metal1", P_CUT_X - 0.13, CELL_H - 0.08, PR_X + 0.13, CELL_H + 0.08)
+    d.square("via1", CENTRE, CELL_H, VIA)
+    d.box("metal1", CENTRE - 0.145, CELL_H - 0.105, CENTRE + 0.145, CELL_H + 0.105)
+    d.box("metal2", CENTRE - 0.10, -0.145, CENTRE + 0.10, CELL_H + 0.145)
+    return cell
+
+
+def draw_cell(layout, bit, ties):
+    """The standalone cell: the array cell and a tie row above it."""
+    cell = layout.create_cell("as8_cell")
+    cell.insert(kdb.DCellInstArray(bit.cell_index(), kdb.DTrans()))
+    cell.insert(kdb.DCellInstArray(ties.cell_index(), kdb.DTrans(kdb.DTrans.M0, kdb.DVector(0, CELL_H))))
+    d = Drawing(layout, cell)
+    d.pin("metal2", "bl", BL_X - 0.10, 0.3, BL_X + 0.10, 1.0)
+    d.pin("metal2", "blb", CELL_W - BL_X - 0.10, 0.3, CELL_W - BL_X + 0.10, 1.0)
+    d.pin("metal3", "wl", 1.0, Y_WL - 0.10, 1.8, Y_WL + 0.10)
+    d.pin("metal2", "vdd", CENTRE - 0.10, 0.3, CENTRE + 0.10, 1.0)
+    d.pin("metal2", "vss", VSS_M2[0], 0.3, VSS_M2[1], 1.0)
+    return cell
+
+
+# ---------------------------------------------------------------------------
+# Tie row
+# ---------------------------------------------------------------------------
+
+# Drawn below y = 0 against the vss and vdd edge of a mirrored cell. The
+# grounded metal3 line sits one wordline pitch from the nearest wordline, so
+# the end rows see the same neighbours as the inner rows. The metal3 lines
+# also join the two vss rails and carry vdd to the sense amplifier.
+def draw_ties(layout):
+    cell = layout.create_cell("as8_ties")
+    d = Drawing(layout, cell)
+
+    # substrate ties
+    for x1, x2 in ((0.43, 0.90), mirror(0.43, 0.90)):
+        d.box("activ", x1, -1.05, x2, -0.60)
+        d.box("psd", x1 - 0.03, -1.08, x2 + 0.03, -0.57)
+    for x, rail in ((BL_X, HN_X), (CELL_W - BL_X, CELL_W - HN_X)):
+        d.cut(x, -0.825)
+        d.square("via1", rail, -0.90, VIA)
+        d.box("metal1", min(x, rail) - 0.13, -1.05, max(x, rail) + 0.13, -0.74)
+        d.square("via2", rail, -Y_WL, VIA)
+    for x1, x2 in (VSS_M2, mirror(*VSS_M2)):
+        d.box("metal2", x1, -1.045, x2, 0)
+    for x in (BL_X, CELL_W - BL_X):
+        d.box("metal2", x - 0.10, -CELL_H, x + 0.10, 0)
+    d.box("metal3", 0, -Y_WL - 0.10, CELL_W, -Y_WL + 0.10)
+
+    # well tie
+    d.box("nwell", WELL_X[0], -CELL_H, WELL_X[1], 0)
+    d.box("activ", CENTRE - 0.355, -1.05, CENTRE + 0.355, -0.60)
+    d.cut(CENTRE, -0.825)
+    d.square("via1", CENTRE, -0.825, VIA)
+    d.box("metal1", CENTRE - 0.155, -0.98, CENTRE + 0.155, -0.67)
+    d.square("via2", CENTRE, -1.155, VIA)
+    d.box("metal2", CENTRE - 0.10, -1.305, CENTRE + 0.10, 0)
+    d.box("metal3", 0.50, -1.255, CELL_W, -1.055)
     return cell
 
 
@@ -210,312 +251,304 @@ def draw_cell(layout):
 # Column
 # ---------------------------------------------------------------------------
 
-def draw_column(layout, bit):
+def draw_column(layout, bit, ties):
     cell = layout.create_cell("column")
     d = Drawing(layout, cell)
 
-    # cells, mirrored in pairs
+    # cells, mirrored in pairs so that bitline contacts fall on odd edges
     for row in range(ROWS):
         if row % 2:
-            trans = kdb.DTrans(kdb.DTrans.M0, kdb.DVector(0, (row + 1) * CELL_H))
-            y_wl = (row + 1) * CELL_H - Y_WL
-        else:
             trans = kdb.DTrans(kdb.DVector(0, row * CELL_H))
-            y_wl = row * CELL_H + Y_WL
+        else:
+            trans = kdb.DTrans(kdb.DTrans.M0, kdb.DVector(0, (row + 1) * CELL_H))
         cell.insert(kdb.DCellInstArray(bit.cell_index(), trans))
-        d.pin("metal3", f"wl{row}", 1.0, y_wl - 0.105, 1.8, y_wl + 0.105)
+        y = row * CELL_H + Y_WL
+        d.pin("metal3", f"wl{row}", 1.0, y - 0.10, 1.8, y + 0.10)
 
-    array_top = ROWS * CELL_H
-    top = draw_precharge(d, array_top)
-    draw_ties(d, array_top, top, array_top)
-    draw_sense_amp(d)
+    # tie rows at both ends
+    top = ROWS * CELL_H
+    cell.insert(kdb.DCellInstArray(ties.cell_index(), kdb.DTrans()))
+    cell.insert(kdb.DCellInstArray(ties.cell_index(), kdb.DTrans(kdb.DTrans.M0, kdb.DVector(0, top))))
 
-    top = array_top
-    d.pin("metal2", "bl", BL_M2[0], top - 1.8, BL_M2[1], top - 1.0)
-    d.pin("metal2", "blb", BLB_M2[0], top - 1.8, BLB_M2[1], top - 1.0)
-    d.pin("metal2", "vdd", VDD_M2[0], top - 1.8, VDD_M2[1], top - 1.0)
-    d.pin("metal2", "vss", VSS_M2[0], top - 1.8, VSS_M2[1], top - 1.0)
-    cell.transform(kdb.DTrans(0, SA_H))
+    draw_precharge(d, top + CELL_H)
+    draw_sense_amp(d, -CELL_H)
+
+    d.pin("metal2", "bl", BL_X - 0.10, 1.0, BL_X + 0.10, 1.8)
+    d.pin("metal2", "blb", CELL_W - BL_X - 0.10, 1.0, CELL_W - BL_X + 0.10, 1.8)
+    d.pin("metal2", "vdd", CENTRE - 0.10, 1.0, CENTRE + 0.10, 1.8)
+    d.pin("metal2", "vss", VSS_M2[0], 1.0, VSS_M2[1], 1.8)
+    cell.transform(kdb.DTrans(0, CELL_H + SA_H))
     return cell
 
 
-# precharge   x from  x to    y from  y to, above the array bottom at PRE_Y
-PRE_Y = 0.80
-PRE_ACTIVES = [
-    (1.29, 2.18, 0.00, 0.80),       # vdd and bl
-    (2.18, 2.47, 0.00, 0.50),       # eq, w=0.50
-    (2.47, 3.36, 0.00, 0.80),       # blb and vdd
-]
-PRE_GATES = [
-    (1.67, 1.80, -0.20, 0.98),      # pl, w=0.80
-    (2.26, 2.39, -0.20, 0.68),      # eq
-    (2.85, 2.98, -0.20, 0.98),      # pr, w=0.80
-    (0.55, 2.98, -0.20, -0.07),     # pre_n
-]
-PRE_CUTS_X = {"vdd": (1.44, 3.21), "bl": (2.03,), "blb": (2.62,)}
-PRE_CUTS_Y = (0.23, 0.57)
-PRE_TOP = 1.30
+# ---------------------------------------------------------------------------
+# Precharge
+# ---------------------------------------------------------------------------
+
+# One P diffusion: vdd, pl, bl, eq, blb, pr, vdd, mirrored about CENTRE.
+PRE_W = {"pl": 0.80, "eq": 0.50}
+PRE_Y = 0.30                # device bottom above the tie row
+PRE_TOP = 1.80
 
 
 def draw_precharge(d, base):
     y0 = base + PRE_Y
-    top = y0 + PRE_TOP
-    for x1, x2, y1, y2 in PRE_ACTIVES:
-        d.box("activ", x1, y0 + y1, x2, y0 + y2)
-    for x1, x2, y1, y2 in PRE_GATES:
-        d.box("gatpoly", x1, y0 + y1, x2, y0 + y2)
-    d.box("psd", 1.11, y0 - 0.30, 3.54, y0 + 1.10)
-    d.box("nwell", 0, base + 0.46, CELL_W, top)
-    d.box("nwell", NWELL_X[0], base, NWELL_X[1], base + 0.46)
-    for x in sum(PRE_CUTS_X.values(), ()):
-        for y in PRE_CUTS_Y:
-            d.cut(x, y0 + y)
+    y1 = y0 + PRE_W["pl"]
+    ym = (y0 + y1) / 2
+    eq = PRE_W["eq"] / 2
+    d.box("nwell", 0, base - 0.02, CELL_W, base + PRE_TOP)
+    d.box("psd", CENTRE - 1.245, base, CENTRE + 1.245, base + 1.40)
+
+    # devices
+    for x1, x2 in ((CENTRE - 0.945, CENTRE - 0.135), mirror(CENTRE - 0.945, CENTRE - 0.135)):
+        d.box("activ", x1, y0, x2, y1)
+    d.box("activ", CENTRE - 0.135, ym - eq, CENTRE + 0.135, ym + eq)
+    for x1, x2 in ((CENTRE - 0.605, CENTRE - 0.475), (CENTRE - 0.065, CENTRE + 0.065),
+                   mirror(CENTRE - 0.605, CENTRE - 0.475)):
+        d.box("gatpoly", x1, y0 - 0.18, x2, y1 + 0.18)
+    d.box("gatpoly", CENTRE - 0.605, y1 + 0.18, CENTRE + 0.605, y1 + 0.31)
+    d.stack(CENTRE, y1 + 0.25)
+    d.pin("metal3", "pre_n", 1.0, y1 + 0.15, 1.8, y1 + 0.35)
+    d.box("metal3", 0, y1 + 0.15, CELL_W, y1 + 0.35)
+    contacts = [y0 + 0.23, y1 - 0.23]
 
     # supply
-    for x in PRE_CUTS_X["vdd"]:
-        d.box("metal1", x - 0.08, y0 + 0.10, x + 0.08, y0 + 1.12)
-    d.box("metal1", PRE_CUTS_X["vdd"][0] - 0.08, y0 + 0.88, VDD_M1[1], y0 + 1.12)
+    for x in (CENTRE - 0.795, CENTRE + 0.795):
+        for y in contacts:
+            d.cut(x, y)
+        d.box("metal1", x - 0.08, base - 0.025, x + 0.08, y1 - 0.10)
+    d.box("metal1", CENTRE - 0.875, base - 0.025, CENTRE + 0.875, base + 0.185)
+    d.square("via1", CENTRE, base + 0.08, VIA)
+    d.box("metal2", CENTRE - 0.10, base - 0.10, CENTRE + 0.10, base + 0.225)
 
     # bitlines
-    # Magic merges two vias at the least spacing into one cut, which would
-    # short bl to blb, so the two vias are staggered.
-    bitlines = ((PRE_CUTS_X["bl"], BL_M2, 0.25), (PRE_CUTS_X["blb"], BLB_M2, 0.55))
-    for (x_cut,), line, y_via in bitlines:
-        d.box("metal1", x_cut - 0.105, y0 + 0.10, x_cut + 0.105, y0 + 0.70)
-        d.square("via1", x_cut, y0 + y_via, VIA)
-        d.box("metal2", line[0], base, line[1], base + 0.45)
-        d.box("metal2", min(line[0], x_cut - 0.10), base + 0.25,
-              max(line[1], x_cut + 0.10), base + 0.45)
-        d.box("metal2", x_cut - 0.10, base + 0.25, x_cut + 0.10, y0 + 0.70)
-
-    d.stack(WL_X, y0 - 0.135)
-    d.pin("metal3", "pre_n", 1.0, y0 - 0.24, 1.8, y0 - 0.03)
-    return top
-
-
-def draw_ties(d, bottom, top, rail_bottom):
-    """Well tie strip, rails and their vias between two heights."""
-    d.box("activ", TIE_N[0], bottom, TIE_N[1], top - 0.24)
-    d.box("metal1", VDD_M1[0], rail_bottom, VDD_M1[1], top)
-    d.box("metal2", VDD_M2[0], rail_bottom, VDD_M2[1], top)
-    y = bottom + 0.30
-    while y < top - 0.50:
-        d.cut(sum(TIE_N) / 2, y)
-        y += 0.50
-    d.via(sum(TIE_N) / 2, top - 0.50)
+    for x, line in ((CENTRE - 0.285, BL_X), (CENTRE + 0.285, CELL_W - BL_X)):
+        for y in contacts:
+            d.cut(x, y)
+        d.box("metal1", x - 0.08, y0 + 0.10, x + 0.08, y1 - 0.10)
+        d.square("via1", x, ym, VIA)
+        d.box("metal1", x - 0.105, ym - 0.145, x + 0.105, ym + 0.145)
+        d.box("metal2", line - 0.10, base - 0.10, line + 0.10, ym + 0.10)
+        d.box("metal2", min(x, line) - 0.10, ym - 0.10, max(x, line) + 0.10, ym + 0.10)
+        d.box("metal2", x - 0.10, ym - 0.145, x + 0.10, ym + 0.145)
 
 
 # ---------------------------------------------------------------------------
 # Sense amplifier
 # ---------------------------------------------------------------------------
 
-# Drawn below the array bottom at y = 0 and shifted up with the column by
-# SA_H. Rows from the top: isolation, latch pmos, latch nmos, tail, output
-# nmos, output pmos, sae inverter pmos. The latch and isolation are mirrored
-# about CENTRE. Each latch gate pair is a poly spine from the pmos to the
-# nmos row, and the spines are crossed over on metal1 between the rows.
-# Every dummy has all four terminals on its rail, because LVS drops only
-# such dummies. The nmos dummies stand apart, so the substrate tie strip
-# pauses beside them.
-SA_H = 12.00
+# Drawn below y = 0 and shifted up with the column. Rows from the top:
+# isolation, latch pmos, latch nmos, tail, output pmos, output nmos, sae
+# inverter nmos and pmos. Every 'a' device is the mirror image of its 'b'
+# device about CENTRE. sense and senseb each cross to the far gates twice on
+# metal2, once beside a pmos row and once beside an nmos row, so the two
+# nodes carry the same wiring.
+SA_H = 11.10
 
-# x from  x to    y from   y to
-SA_BOXES = {
-    "nwell": [
-        (0.00,  4.65,  -3.41,  -0.46),      # isolation and latch pmos
-        (2.515, 4.65,  -0.46,   0.24),      # joins the cell well
-        (0.00,  4.65,  -12.00, -8.66),      # output pmos
-    ],
-    "psd": [
-        (0.72,  3.93,  -3.40,  -0.47),
-        (0.60,  4.48,  -11.20, -9.35),
-        (0.11,  0.47,  -8.45,  -5.78),      # substrate tie
-    ],
-    "activ": [
-        (1.05,  1.86,  -1.77,  -0.77),      # ia, w=1.00
-        (2.79,  3.60,  -1.77,  -0.77),      # ib
-        (0.90,  2.22,  -3.10,  -2.50),      # dummy and pa, w=0.60
-        (2.43,  3.75,  -3.10,  -2.50),      # pb and dummy
-        (1.545, 3.105, -5.60,  -4.00),      # na and nb, w=1.60
-        (0.405, 1.335, -5.60,  -4.00),      # dummy
-        (3.315, 4.245, -5.60,  -4.00),      # dummy
-        (1.665, 2.985, -7.05,  -6.45),      # nt, two fingers of 0.60
-        (0.90,  1.71,  -8.35,  -8.05),      # ona, w=0.30
-        (1.71,  1.98,  -8.25,  -8.05),      # onb, w=0.20
-        (1.98,  2.67,  -8.35,  -8.05),
-        (2.67,  2.94,  -8.25,  -8.05),      # obb, w=0.20
-        (2.94,  3.76,  -8.35,  -8.05),      # oba, w=0.30
-        (3.76,  4.03,  -8.25,  -8.05),      # sn, w=0.20
-        (4.03,  4.33,  -8.35,  -8.05),
-        (0.90,  2.22,  -10.25, -9.65),      # opa and opb in series, w=0.60
-        (2.43,  3.75,  -10.25, -9.65),      # obd and obc
-        (3.49,  4.30,  -10.90, -10.60),     # sp, w=0.30
-        (4.11,  4.41,  -3.17,   0.00),      # well tie, on from the cells
-        (0.14,  0.44,  -8.42,  -5.81),      # substrate tie
-        (0.60,  4.40,  -11.70, -11.40),     # well tie
-    ],
-    "gatpoly": [
-        (1.39,  1.52,  -1.95,  -0.46),      # ia
-        (3.13,  3.26,  -1.95,  -0.46),      # ib
-        (1.39,  3.26,  -0.59,  -0.46),      # sae
-        (2.175, 2.475, -0.65,  -0.35),
-        (1.24,  1.37,  -3.28,  -2.13),      # pmos dummies, to vdd above
-        (1.155, 1.455, -2.43,  -2.13),
-        (3.28,  3.41,  -3.28,  -2.13),
-        (3.195, 3.495, -2.43,  -2.13),
-        (1.75,  1.88,  -3.86,  -2.32),      # pa, senseb spine
-        (1.75,  2.16,  -3.86,  -3.56),
-        (1.885, 2.135, -5.78,  -3.70),      # na
-        (2.77,  2.90,  -3.47,  -2.32),      # pb, sense spine
-        (2.685, 2.985, -3.47,  -3.17),
-        (2.515, 2.765, -5.78,  -3.30),      # nb
-        (0.745, 0.995, -5.70,  -3.82),      # nmos dummies, to vss below
-        (0.72,  1.02,  -6.00,  -5.70),
-        (3.655, 3.905, -5.70,  -3.82),
-        (3.63,  3.93,  -6.00,  -5.70),
-        (2.005, 2.135, -7.31,  -6.27),      # nt
-        (2.515, 2.645, -7.31,  -6.27),
-        (2.005, 3.96,  -7.31,  -7.18),      # sae, on to sn and sp
-        (2.175, 2.475, -7.48,  -7.18),
-        (3.83,  3.96,  -11.08, -7.18),      # sn and sp
-        (1.24,  1.37,  -10.43, -7.87),      # ona and opa, senseb
-        (1.78,  1.91,  -8.87,  -7.87),      # onb and opb, saeb
-        (1.75,  1.88,  -10.43, -9.17),
-        (1.665, 1.965, -9.17,  -8.87),
-        (2.74,  2.87,  -8.87,  -7.87),      # obb and obd, saeb
-        (2.77,  2.90,  -10.43, -9.17),
-        (2.685, 2.985, -9.17,  -8.87),
-        (3.28,  3.41,  -10.43, -7.87),      # oba and obc, sense
-        (1.155, 1.455, -8.78,  -8.48),
-        (3.195, 3.495, -9.56,  -9.26),
-    ],
-    "metal1": [
-        (1.095, 1.305, -1.75,  -0.79),      # sense, bl, blb, senseb
-        (1.605, 1.815, -1.75,  -0.79),
-        (2.835, 3.045, -1.75,  -0.79),
-        (3.345, 3.555, -1.75,  -0.79),
-        (2.17,  2.48,  -0.65,  -0.35),      # sae
-        (0.97,  4.39,  -2.385, -2.175),     # vdd
-        (0.97,  1.13,  -2.93,  -2.175),
-        (1.48,  1.64,  -2.93,  -2.175),
-        (3.01,  3.17,  -2.93,  -2.175),
-        (3.52,  3.68,  -2.93,  -2.175),
-        (4.13,  4.39,  -3.13,   0.20),
-        (1.99,  2.15,  -3.425, -2.655),     # sense
-        (1.055, 2.965, -3.425, -3.215),
-        (2.44,  2.77,  -2.945, -2.655),     # senseb
-        (1.88,  3.595, -3.815, -3.605),
-        (1.095, 1.775, -4.305, -4.015),     # sense
-        (1.615, 1.775, -5.58,  -4.015),
-        (2.875, 3.555, -4.305, -4.015),     # senseb
-        (2.875, 3.035, -5.58,  -4.015),
-        (2.245, 2.405, -6.88,  -4.02),      # tail
-        (0.17,  1.315, -5.555, -5.345),     # vss
-        (0.79,  0.95,  -5.98,  -5.345),
-        (3.335, 4.225, -5.555, -5.345),
-        (3.70,  3.86,  -7.66,  -5.345),
-        (1.735, 1.895, -7.87,  -6.62),
-        (2.755, 2.915, -7.87,  -6.62),
-        (0.17,  4.175, -7.87,  -7.66),
-        (0.97,  1.13,  -8.33,  -7.66),
-        (2.245, 2.405, -8.33,  -7.66),
-        (3.52,  3.68,  -8.33,  -7.66),
-        (0.17,  0.41,  -12.00,  0.00),
-        (2.17,  2.48,  -7.48,  -7.18),      # sae
-        (1.32,  1.68,  -8.345, -8.055),     # out
-        (1.455, 2.15,  -10.095, -9.805),
-        (2.97,  3.33,  -8.345, -8.055),     # outb
-        (2.50,  3.195, -10.095, -9.805),
-        (1.685, 4.26,  -9.125, -8.915),     # saeb
-        (4.10,  4.26,  -10.44, -8.07),
-        (3.56,  4.26,  -10.44, -10.28),
-        (3.56,  3.72,  -10.88, -10.28),
-        (1.175, 3.745, -8.735, -8.525),     # senseb
-        (3.38,  3.705, -10.095, -9.805),
-        (0.905, 3.475, -9.515, -9.305),     # sense
-        (0.945, 1.155, -10.095, -9.305),
-        (4.07,  4.23,  -11.445, -10.62),    # vdd
-        (0.62,  4.38,  -11.655, -11.445),
-    ],
-    "metal2": [
-        (1.61,  1.81,  -1.645,  0.00),      # bl
-        (2.84,  3.04,  -1.645,  0.00),      # blb
-        (1.10,  1.30,  -7.70,  -0.85),      # sense
-        (0.95,  1.30,  -7.70,  -7.50),
-        (0.95,  1.15,  -10.095, -7.50),
-        (3.35,  3.55,  -7.70,  -0.85),      # senseb
-        (3.35,  3.70,  -7.70,  -7.50),
-        (3.50,  3.70,  -10.095, -7.50),
-        (2.48,  2.68,  -3.855, -2.655),
-        (2.135, 2.515, -0.69,  -0.31),      # sae
-        (2.135, 2.515, -7.52,  -7.14),
-        (1.46,  1.66,  -12.00, -8.055),     # out
-        (2.99,  3.19,  -12.00, -8.055),     # outb
-        (0.16,  0.39,  -12.00,  0.00),      # vss
-        (4.00,  4.27,  -12.00,  0.00),      # vdd
-    ],
-    "metal3": [
-        (2.225, 2.425, -7.435, -0.355),     # sae
-        (0.00,  4.65,  -7.435, -7.225),
-    ],
-}
+# widths of the output stage, kept separate so that they can be resized
+SA_W = {"ona": 0.30, "onb": 0.20, "opa": 0.60, "sn": 0.20, "sp": 0.30}
 
-# contacts      x                                      y
-SA_CUTS = [
-    ((1.20, 1.71, 2.94, 3.45),                  (-0.92, -1.27, -1.62)),
-    ((2.325,),                                  (-0.50, -7.33)),
-    ((1.305, 3.345),                            (-2.28,)),
-    ((1.05, 1.56, 2.07, 2.58, 3.09, 3.60),      (-2.80,)),
-    ((2.835,),                                  (-3.32,)),
-    ((2.01,),                                   (-3.71,)),
-    ((1.695, 2.325, 2.955),                     (-4.15, -4.585, -5.015, -5.45)),
-    ((0.555, 1.185, 3.465, 4.095),              (-5.45,)),
-    ((0.87, 3.78),                              (-5.85,)),
-    ((1.815, 2.325, 2.835),                     (-6.75,)),
-    ((1.05, 1.56, 2.325, 3.09, 3.60, 4.18),     (-8.20,)),
-    ((1.305,),                                  (-8.63,)),
-    ((1.815, 2.835),                            (-9.02,)),
-    ((3.345,),                                  (-9.41,)),
-    ((1.05, 2.07, 2.58, 3.60),                  (-9.95,)),
-    ((3.64, 4.15),                              (-10.75,)),
-    ((4.26,),                                   (-0.55, -1.05, -1.55, -2.05, -2.55, -3.00)),
-    ((0.29,),                                   (-6.00, -6.50, -7.00, -7.50, -8.00)),
-    (tuple(0.75 + 0.5 * i for i in range(8)),   (-11.55,)),
-]
-
-# via1          x                                      y
-SA_VIAS = [
-    ((1.20, 1.71, 2.94, 3.45),                  (-1.00, -1.50)),
-    ((2.325,),                                  (-0.50, -7.33)),
-    ((2.58,),                                   (-2.80, -3.71)),
-    ((1.20,),                                   (-3.32, -4.16)),
-    ((3.45,),                                   (-3.71, -4.16)),
-    ((1.56, 3.09),                              (-8.20, -9.95)),
-    ((3.60,),                                   (-8.63, -9.95)),
-    ((1.05,),                                   (-9.41, -9.95)),
-    ((4.135,),                                  (-2.28, -11.55)),
-    ((0.275,),                                  (-1.50, -5.45, -9.00)),
-]
+# metal2 rails across the amplifier, y
+SA_VDD = (-2.06, -6.76, -10.53)
+SA_VSS = (-3.64, -5.54, -8.20, -9.61)
 
 
-def draw_sense_amp(d):
-    for layer, boxes in SA_BOXES.items():
-        for x1, x2, y1, y2 in boxes:
-            d.box(layer, x1, y1, x2, y2)
-    for xs, ys in SA_CUTS:
-        for x in xs:
-            for y in ys:
-                d.cut(x, y)
-    for xs, ys in SA_VIAS:
-        for x in xs:
-            for y in ys:
-                d.square("via1", x, y, VIA)
-    for y in (-0.50, -7.33):
-        d.square("via2", 2.325, y, VIA)
+def draw_sense_amp(d, base):
+    def box(layer, x1, y1, x2, y2):
+        d.box(layer, x1, base + y1, x2, base + y2)
 
-    d.pin("metal3", "sae", 1.0, -7.435, 1.8, -7.225)
-    d.pin("metal2", "out", 1.46, -SA_H, 1.66, 0.8 - SA_H)
-    d.pin("metal2", "outb", 2.99, -SA_H, 3.19, 0.8 - SA_H)
+    def both(layer, x1, y1, x2, y2):
+        box(layer, x1, y1, x2, y2)
+        x1, x2 = mirror(x1, x2)
+        box(layer, x1, y1, x2, y2)
+
+    def cut(x, y, pair=True):
+        d.cut(x, base + y)
+        if pair:
+            d.cut(CELL_W - x, base + y)
+
+    def via1(x, y, pair=True):
+        for x_at in ((x, CELL_W - x) if pair else (x,)):
+            d.square("via1", x_at, base + y, VIA)
+
+    def pad(x, y):
+        """Metal1 on a contact with room for a via1 above it."""
+        both("metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+
+    # wells and implants
+    box("nwell", 0, -2.70, CELL_W, 0)
+    box("psd", 0.18, -2.70, CELL_W - 0.18, -0.05)
+    box("nwell", 0, -7.37, CELL_W, -6.15)
+    box("psd", 0.58, -7.37, CELL_W - 0.58, -6.15)
+    box("nwell", 0, -SA_H, CELL_W, -10.07)
+    box("psd", 1.75, -SA_H, CELL_W - 1.75, -10.07)
+
+    # rails
+    for y in SA_VDD + SA_VSS:
+        box("metal2", 0.015, y - 0.10, CELL_W - 0.015, y + 0.10)
+    for y in SA_VSS:
+        d.square("via2", 0.16, base + y, VIA)
+    for y in SA_VDD:
+        d.square("via2", CELL_W - 0.16, base + y, VIA)
+    box("metal3", 0.05, -SA_H, 0.27, 0.77)
+    box("metal3", CELL_W - 0.27, -SA_H, CELL_W - 0.05, 0.27)
+
+    # isolation, w=1.00
+    both("activ", 0.48, -1.45, 1.29, -0.45)
+    both("gatpoly", 0.82, -1.63, 0.95, -0.19)
+    box("gatpoly", 0.82, -0.32, CELL_W - 0.82, -0.19)
+    for y in (-0.62, -0.96, -1.30):
+        cut(BL_X, y)
+        cut(1.14, y)
+    via1(BL_X, -0.62)
+    via1(BL_X, -1.30)
+    both("metal1", BL_X - 0.105, -1.445, BL_X + 0.105, -0.475)
+    both("metal2", BL_X - 0.10, -1.445, BL_X + 0.10, 0)
+    d.stack(CENTRE, base - 0.34)
+
+    # latch pmos, w=0.60
+    both("activ", 0.99, -2.36, 1.805, -1.76)
+    cut(1.14, -2.06)
+    cut(1.65, -2.06)
+    pad(1.65, -2.06)
+    via1(1.65, -2.06)
+
+    # latch nmos, w=1.60, with its gate spine from the pmos row
+    both("activ", 0.93, -4.94, 1.86, -3.34)
+    both("gatpoly", 1.33, -3.16, 1.46, -1.58)
+    both("gatpoly", 1.27, -5.12, 1.52, -3.16)
+    for y in (-3.49, -3.83, -4.17, -4.51):
+        cut(1.08, y)
+    for y in (-3.83, -4.17, -4.51):
+        cut(1.71, y)
+
+    # latch nodes, each a metal1 column from the isolation to the outputs
+    both("metal1", 1.00, -7.925, 1.245, -0.49)
+
+    # latch cross-coupling: sense to the right spine near the pmos row,
+    # senseb to the left spine near the nmos row
+    for x_tap, y, x_node in ((CELL_W - 1.61, -2.60, 1.14), (1.61, -3.10, CELL_W - 1.14)):
+        spine = 1.46 if x_tap < CENTRE else CELL_W - 1.46
+        box("gatpoly", min(x_tap, spine), y - 0.065, max(x_tap, spine), y + 0.065)
+        box("gatpoly", x_tap - 0.15, y - 0.15, x_tap + 0.15, y + 0.15)
+        cut(x_tap, y, pair=False)
+        box("metal1", x_tap - 0.15, y - 0.15, x_tap + 0.15, y + 0.15)
+        via1(x_tap, y, pair=False)
+        via1(x_node, y, pair=False)
+        box("metal2", min(x_tap, x_node) - 0.145, y - 0.10, max(x_tap, x_node) + 0.145, y + 0.10)
+
+    # tail, two fingers of 0.60
+    box("activ", CENTRE - 0.66, -5.84, CENTRE + 0.66, -5.24)
+    for x in (CENTRE - 0.32, CENTRE + 0.19):
+        box("gatpoly", x, -6.02, x + 0.13, -5.06)
+    box("gatpoly", CENTRE - 0.32, -6.30, CENTRE + 0.32, -6.00)
+    for x in (CENTRE - 0.51, CENTRE, CENTRE + 0.51):
+        cut(x, -5.54, pair=False)
+    for x in (CENTRE - 0.51, CENTRE + 0.51):
+        box("metal1", x - 0.155, -5.695, x + 0.155, -5.385)
+        via1(x, -5.54, pair=False)
+    both("metal1", 1.63, -5.08, 1.79, -3.70)
+    box("metal1", 1.63, -5.08, CELL_W - 1.63, -4.92)
+    box("metal1", CENTRE - 0.08, -5.67, CENTRE + 0.08, -4.92)
+    d.stack(CENTRE, base - 6.15)
+
+    # output pmos: sense, opa, pullup, opb, out
+    y_top = -6.46
+    y_bottom = y_top - SA_W["opa"]
+    y_mid = (y_top + y_bottom) / 2
+    both("activ", 0.99, y_bottom, 2.34, y_top)
+    cut(1.14, y_mid)
+    cut(2.19, y_mid)
+    both("activ", 0.25, -7.06, 0.55, -6.46)     # well tie
+    cut(0.40, -6.76)
+    pad(0.40, -6.76)
+    via1(0.40, -6.76)
+
+    # output nmos: vss, ona, out, onb, vss shared across the centre
+    y_top = -8.05
+    land = max(0.30, SA_W["ona"], SA_W["onb"])
+    both("activ", 0.99, y_top - land, 1.29, y_top)
+    both("activ", 1.29, y_top - SA_W["ona"], 1.50, y_top)
+    both("activ", 1.50, y_top - land, 1.80, y_top)
+    both("activ", 1.80, y_top - SA_W["onb"], 2.07, y_top)
+    box("activ", 2.07, y_top - land, CELL_W - 2.07, y_top)
+    y_row = y_top - 0.15
+    for x in (1.14, 1.65, 2.22):
+        cut(x, y_row)
+
+    # output gate spines: senseb and saeb on the left, mirrored on the right
+    both("gatpoly", 1.33, -8.53, 1.46, -6.28)
+    both("gatpoly", 1.87, -8.60, 2.00, -6.28)
+    box("gatpoly", 1.87, -8.60, CELL_W - 1.87, -8.47)
+
+    # output cross-coupling: senseb near the pmos row, sense near the nmos row
+    for x_tap, y, x_node in ((0.70, -7.33, CELL_W - 1.14), (CELL_W - 0.70, -7.78, 1.14)):
+        spine = 1.33 if x_tap < CENTRE else CELL_W - 1.33
+        box("gatpoly", min(x_tap, spine), y - 0.065, max(x_tap, spine), y + 0.065)
+        box("gatpoly", x_tap - 0.15, y - 0.15, x_tap + 0.15, y + 0.15)
+        cut(x_tap, y, pair=False)
+        via1(x_tap, y, pair=False)
+        via1(x_node, y, pair=False)
+        box("metal2", min(x_tap, x_node) - 0.145, y - 0.10, max(x_tap, x_node) + 0.145, y + 0.10)
+    box("metal1", 0.59, -7.60, 0.81, -7.18)
+    box("metal1", CELL_W - 0.81, -7.93, CELL_W - 0.59, -7.51)
+
+    # outputs
+    both("metal1", 2.11, -7.62, 2.27, -6.63)
+    both("metal1", 1.57, -7.62, 2.27, -7.46)
+    both("metal1", 1.57, -8.28, 1.73, -7.46)
+    both("metal1", 1.52, -8.28, 1.78, y_row + 0.08)
+    d.pin("metal1", "out", 1.57, base - 8.28, 1.73, base - 7.90)
+    d.pin("metal1", "outb", CELL_W - 1.73, base - 8.28, CELL_W - 1.57, base - 7.90)
+
+    # output nmos sources, joined under the row and taken up at the centre
+    both("metal1", 1.01, -8.28, 1.27, y_row + 0.08)
+    both("metal1", 1.06, -8.62, 1.22, y_row + 0.08)
+    both("metal1", 1.06, -8.62, 2.375, -8.46)
+    both("metal1", 2.065, -8.62, 2.375, y_row + 0.08)
+    pad(2.22, y_row)
+    via1(2.22, y_row)
+
+    # sae inverter nmos, with the saeb tap of the output spines above it
+    c = CENTRE
+    box("gatpoly", c - 0.15, -9.10, c + 0.15, -8.60)
+    cut(c, -8.95, pair=False)
+    y_top = -9.46
+    box("activ", c - 0.44, y_top - 0.30, c - 0.14, y_top)
+    box("activ", c - 0.14, y_top - SA_W["sn"], c + 0.14, y_top)
+    box("activ", c + 0.14, y_top - 0.30, c + 0.44, y_top)
+    cut(c - 0.29, y_top - 0.15, pair=False)
+    cut(c + 0.29, y_top - 0.15, pair=False)
+    box("metal1", c - 0.445, y_top - 0.305, c - 0.135, y_top + 0.005)
+    via1(c - 0.29, y_top - 0.15, pair=False)
+
+    # sae inverter pmos and the sae tap of both gates
+    y_top = -10.38
+    box("activ", c - 0.405, y_top - SA_W["sp"], c + 0.405, y_top)
+    cut(c - 0.255, -10.53, pair=False)
+    cut(c + 0.255, -10.53, pair=False)
+    box("metal1", c - 0.41, -10.685, c - 0.10, -10.375)
+    via1(c - 0.255, -10.53, pair=False)
+    box("gatpoly", c - 0.065, y_top - SA_W["sp"] - 0.18, c + 0.065, -9.28)
+    box("gatpoly", c - 1.005, -10.02 - 0.065, c + 0.065, -10.02 + 0.065)
+    box("gatpoly", c - 1.005, -10.17, c - 0.705, -9.87)
+    cut(c - 0.855, -10.02, pair=False)
+    box("metal1", c - 1.01, -10.175, c - 0.70, -9.865)
+    via1(c - 0.855, -10.02, pair=False)
+    box("metal2", c - 1.0, -10.12, c + 0.145, -9.92)
+    d.square("via2", c, base - 10.02, VIA)
+    both("activ", 0.25, -10.80, 0.55, -10.38)   # well ties
+    cut(0.40, -10.53)
+    pad(0.40, -10.53)
+    via1(0.40, -10.53)
+
+    # saeb
+    box("metal1", c - 0.13, -9.03, c + 0.45, -8.87)
+    box("metal1", c + 0.175, -10.66, c + 0.37, -8.87)
+
+    # sae, up the centre on metal3
+    box("metal3", CENTRE - 0.10, -10.165, CENTRE + 0.10, -0.155)
+    d.pin("metal3", "sae", CENTRE - 0.10, base - 5.0, CENTRE + 0.10, base - 4.2)
 
 
 def write(layout, cell, path):
@@ -529,9 +562,11 @@ def main(folder):
     folder.mkdir(parents=True, exist_ok=True)
     layout = kdb.Layout()
     layout.dbu = 0.001
-    bit = draw_cell(layout)
-    column = draw_column(layout, bit)
-    write(layout, bit, folder / "as8_cell.gds")
+    bit = draw_bit(layout)
+    ties = draw_ties(layout)
+    cell = draw_cell(layout, bit, ties)
+    column = draw_column(layout, bit, ties)
+    write(layout, cell, folder / "as8_cell.gds")
     write(layout, column, folder / "column.gds")
 
 
