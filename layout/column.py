@@ -243,7 +243,7 @@ def draw_ties(layout):
     d.box("metal1", CENTRE - 0.155, -0.98, CENTRE + 0.155, -0.67)
     d.square("via2", CENTRE, -1.155, VIA)
     d.box("metal2", CENTRE - 0.10, -1.305, CENTRE + 0.10, 0)
-    d.box("metal3", 0.50, -1.255, CELL_W, -1.055)
+    d.box("metal3", 0.48, -1.255, CELL_W - 0.48, -1.055)
     return cell
 
 
@@ -350,7 +350,7 @@ SA_W = {"ona": 0.30, "onb": 0.20, "opa": 0.60, "sn": 0.20, "sp": 0.30}
 
 # metal2 rails across the amplifier, y
 SA_VDD = (-2.06, -6.76, -10.53)
-SA_VSS = (-3.64, -5.54, -8.20, -9.61)
+SA_VSS = (-3.64, -5.54, -8.35, -9.61)
 
 
 def draw_sense_amp(d, base):
@@ -388,10 +388,12 @@ def draw_sense_amp(d, base):
         box("metal2", 0.015, y - 0.10, CELL_W - 0.015, y + 0.10)
     for y in SA_VSS:
         d.square("via2", 0.16, base + y, VIA)
-    for y in SA_VDD:
         d.square("via2", CELL_W - 0.16, base + y, VIA)
-    box("metal3", 0.05, -SA_H, 0.27, 0.77)
-    box("metal3", CELL_W - 0.27, -SA_H, CELL_W - 0.05, 0.27)
+    for y in SA_VDD:
+        d.square("via2", 0.59, base + y, VIA)
+        d.square("via2", CELL_W - 0.59, base + y, VIA)
+    both("metal3", 0.05, -SA_H, 0.27, 0.77)
+    both("metal3", 0.48, -SA_H, 0.70, 0.27)
 
     # isolation, w=1.00
     both("activ", 0.48, -1.45, 1.29, -0.45)
@@ -506,8 +508,7 @@ def draw_sense_amp(d, base):
     both("metal1", 1.06, -8.62, 1.22, y_row + 0.08)
     both("metal1", 1.06, -8.62, 2.375, -8.46)
     both("metal1", 2.065, -8.62, 2.375, y_row + 0.08)
-    pad(2.22, y_row)
-    via1(2.22, y_row)
+    via1(2.22, SA_VSS[2])
 
     # sae inverter nmos, with the saeb tap of the output spines above it
     c = CENTRE
