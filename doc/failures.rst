@@ -35,6 +35,16 @@ A 0.5 ps step over 2 ns took 56 s for each supply and temperature. A 1 ps step
 over 1.2 ns took 24 s. Qc moved by about 4% between step sizes of 0.25 ps and
 2 ps with no steady trend, which is taken as the resolution of the figure.
 
+1.4 Extra pull-up taken for the 6T pull-up
+------------------------------------------
+
+Widening hp to 0.25/0.36 to raise the Qc ratio gave it a larger W/L than pl,
+so the qc bench, which takes the weaker PMOS of the pair on q as the extra
+inverter, built its 6T reference with hp and dropped pl. The ratio fell from
+1.67 at 0.20/0.36 to 1.64 although the cell was stronger, and at 0.15/0.26,
+equal to pl, the bench stopped. hp is now 0.15/0.27, just weaker than pl, which gave 1.73
+at ss, 0 C and a write trip of 204 mV at sf, 1.08 V, 0 C on the schematic.
+
 2. Column
 =========
 
@@ -266,6 +276,40 @@ extraction while KLayout showed none. The two vias are staggered.
 Latch dummies with drain and source on the latch node and the gate on the
 rail were reported by LVS as extra devices. Every dummy now has all four
 terminals on its rail.
+
+5.4 Well split at the bitline edges
+-----------------------------------
+
+The first redrawn cell drew its NWell only 0.31 um beyond its P devices, so
+two mirrored rows that share a bitline contact row left a 0.40 um gap, and
+every pair of rows had a well of its own without a tie. LVS reported seven
+extra well nets and DRC flagged LU.a and NW.b1. The cell's NWell and pSD now
+reach its edges, so the wells of all 16 rows and both tie rows are one.
+
+5.5 Enclosed hole between pl and hp
+-----------------------------------
+
+pl and hp share one diffusion with a notch between their fingers, closed by
+the drain and source rows. At 0.21 um the notch enclosed 0.086 um2 against
+the 0.15 um2 of Act.e. The notch is 0.37 um wide, which set the cell width
+to 5.07 um.
+
+5.6 Amplifier rails on one side each
+------------------------------------
+
+The first redrawn amplifier ran its vss Metal3 rail on the sense side and its
+vdd rail on the senseb side, and the vdd line of the output pmos row stood
+0.57 um from one crossing while the vss line of the output nmos row stood
+0.42 um from the other. sense carried 4.40 fF and senseb 4.04 fF. Both rails
+now run on both edges and the two lines stand 0.57 um from their crossings,
+which gave 4.10 fF and 4.06 fF.
+
+5.7 Poly notches beside the taps
+--------------------------------
+
+Tap pads placed 0.14 um from a latch gate spine, and a contact pad 0.04 um
+from each tail finger, left poly notches below the 0.18 um of Gat.b. Each pad
+now adjoins its spine or spans both fingers.
 
 6. Testbenches
 ==============
