@@ -6,6 +6,7 @@
 Usage: .venv/bin/python layout/column.py build/layout
 """
 
+import math
 import sys
 from pathlib import Path
 
@@ -29,8 +30,27 @@ CUT = 0.16          # contact
 VIA = 0.19          # via1 and via2
 ROWS = 16
 
+# pull-up widths, drawn from these so that a resize moves the right half
+PL_W = 0.15
+HP_W = 0.15
+PR_W = 0.15
+
+# cell columns, x
+STACK_X  = 0.20             # wordline via stack
+BL_X     = 0.63             # bl line, its contacts and the nl finger
+HN_X     = 1.19             # hn contacts and the vss rail
+VSS_M2   = (1.09, 1.29)
+PL_X     = (1.99, 1.99 + PL_W)
+HP_X     = (PL_X[1] + 0.37, PL_X[1] + 0.37 + HP_W)   # notch wide enough for Act.e
+P_CUT_X  = (PL_X[1] + HP_X[0]) / 2                   # shared drain and source of pl and hp
+QB_TAP_X = HP_X[1] + 0.22                            # gate of pl and hp onto qb
+PR_X     = (QB_TAP_X + 0.51, QB_TAP_X + 0.51 + PR_W)
+PR_CUT_X = (PR_X[0] + PR_X[1]) / 2
+Q_SPINE  = PR_X[1] + 0.20                            # gate of nr and pr down to its tap
+WELL_X   = (1.68, PR_CUT_X + 0.15 + 0.31)            # NWell and pSD
+
 # cell outline
-CELL_W = 5.07
+CELL_W = math.ceil((WELL_X[1] + 1.14) * 100 - 1e-6) / 100
 CELL_H = 1.37
 CENTRE = CELL_W / 2
 
@@ -38,21 +58,16 @@ CENTRE = CELL_W / 2
 # wiring, hn, hp and the P devices, which sit between the two vss rails.
 # bl and blb then see the same shapes at the same distances.
 
-# cell columns, x
-STACK_X  = 0.20             # wordline via stack
-BL_X     = 0.63             # bl line, its contacts and the nl finger
-HN_X     = 1.19             # hn contacts and the vss rail
-VSS_M2   = (1.09, 1.29)
-WELL_X   = (1.68, 3.925)    # NWell and pSD
-P_CUT_X  = 2.325            # pl and hp, shared drain and source contacts
-QB_TAP_X = 2.88             # gate of pl and hp onto qb
-PR_X     = 3.465
-
 # cell rows, y: bitline contacts at 0, vss and vdd at CELL_H
 Y_STORE  = 0.66             # q and qb contacts
 Y_WL     = CELL_H / 2       # metal3 wordline, so mirroring does not move it
 Y_QB_TAP = 1.005
 Y_Q_TAP  = 0.26
+
+
+def mirror(x1, x2):
+    return CELL_W - x2, CELL_W - x1
+
 
 # active areas  x from  x to    y from  y to
 ACTIVES = [
@@ -61,33 +76,33 @@ ACTIVES = [
     (0.43,  1.34,   0.51,  0.81),     # q
     (0.43,  0.83,   0.81,  1.52),     # nl, w=0.40, and vss
     (1.04,  1.34,   0.81,  1.52),     # hn, w=0.30, and vss
-    (4.29,  4.59,  -0.15,  0.15),     # blb contact
-    (4.35,  4.53,   0.15,  0.51),     # ar, w=0.18
-    (4.24,  4.64,   0.51,  1.52),     # qb, nr w=0.40 and vss
-    (1.99,  2.66,   0.51,  0.81),     # q
-    (1.99,  2.14,   0.81,  1.22),     # pl, w=0.15
-    (2.51,  2.66,   0.81,  1.22),     # hp, w=0.15
-    (1.99,  2.66,   1.22,  1.52),     # vdd
-    (3.315, 3.615,  0.51,  0.81),     # qb
-    (3.39,  3.54,   0.81,  1.22),     # pr, w=0.15
-    (3.315, 3.615,  1.22,  1.52),     # vdd
+    (*mirror(0.48, 0.78), -0.15, 0.15),                 # blb contact
+    (*mirror(0.54, 0.72), 0.15, 0.51),                  # ar, w=0.18
+    (*mirror(0.43, 0.83), 0.51, 1.52),                  # qb, nr w=0.40 and vss
+    (PL_X[0], HP_X[1], 0.51, 0.81),                     # q
+    (*PL_X, 0.81, 1.22),                                # pl
+    (*HP_X, 0.81, 1.22),                                # hp
+    (PL_X[0], HP_X[1], 1.22, 1.52),                     # vdd
+    (PR_CUT_X - 0.15, PR_CUT_X + 0.15, 0.51, 0.81),     # qb
+    (*PR_X, 0.81, 1.22),                                # pr
+    (PR_CUT_X - 0.15, PR_CUT_X + 0.15, 1.22, 1.52),     # vdd
 ]
 
 # gates         x from  x to    y from  y to
 GATES = [
     (0.05,  0.91,  0.22,  0.44),      # al, l=0.22, and wordline pad
-    (4.17,  5.02,  0.22,  0.42),      # ar, l=0.20
+    (*mirror(0.05, 0.91), 0.22, 0.42),                  # ar, l=0.20
     (0.05,  0.35,  0.18,  0.48),
-    (4.72,  5.02,  0.18,  0.48),
+    (*mirror(0.05, 0.35), 0.18, 0.48),
     (0.25,  1.92,  0.88,  1.01),      # nl and hn, l=0.13, gate qb
-    (1.81,  2.21,  0.88,  1.14),      # pl, l=0.26
-    (2.21,  2.84,  0.88,  1.15),      # hp, l=0.27
-    (2.73,  3.03,  0.855, 1.155),     # qb tap
-    (3.61,  4.82,  0.88,  1.01),      # nr, l=0.13, gate q
-    (3.21,  3.72,  0.88,  1.10),      # pr, l=0.22
-    (3.74,  3.87,  0.11,  1.01),      # q spine down to the tap
-    (2.175, 3.87,  0.11,  0.24),
-    (2.175, 2.475, 0.11,  0.41),      # q tap
+    (1.81, PL_X[1] + 0.07, 0.88, 1.14),                 # pl, l=0.26
+    (PL_X[1] + 0.07, HP_X[1] + 0.18, 0.88, 1.15),       # hp, l=0.27
+    (QB_TAP_X - 0.15, QB_TAP_X + 0.15, 0.855, 1.155),   # qb tap
+    (PR_X[1] + 0.07, CELL_W - 0.25, 0.88, 1.01),        # nr, l=0.13, gate q
+    (PR_X[0] - 0.18, PR_X[1] + 0.18, 0.88, 1.10),       # pr, l=0.22
+    (Q_SPINE, Q_SPINE + 0.13, 0.11, 1.01),              # q spine down to the tap
+    (P_CUT_X - 0.15, Q_SPINE + 0.13, 0.11, 0.24),
+    (P_CUT_X - 0.15, P_CUT_X + 0.15, 0.11, 0.41),       # q tap
 ]
 
 
@@ -125,10 +140,6 @@ class Drawing:
         self.cell.shapes(self.layout.layer(layer, text)).insert(label)
 
 
-def mirror(x1, x2):
-    return CELL_W - x2, CELL_W - x1
-
-
 # ---------------------------------------------------------------------------
 # AS8 cell
 # ---------------------------------------------------------------------------
@@ -164,7 +175,7 @@ def draw_bit(layout):
     d.box("metal3", 0, Y_WL - 0.10, CELL_W, Y_WL + 0.10)
 
     # storage nodes and cross-coupling
-    for x in (BL_X, HN_X, P_CUT_X, PR_X, CELL_W - BL_X):
+    for x in (BL_X, HN_X, P_CUT_X, PR_CUT_X, CELL_W - BL_X):
         d.cut(x, Y_STORE)
     d.box("metal1", 0.50, Y_STORE - 0.08, P_CUT_X + 0.13, Y_STORE + 0.08)
     d.cut(P_CUT_X, Y_Q_TAP)
@@ -185,9 +196,9 @@ def draw_bit(layout):
         d.box("metal1", x1, CELL_H - 0.145, x2, CELL_H + 0.145)
 
     # vdd, on the rail at the centre
-    for x in (P_CUT_X, PR_X):
+    for x in (P_CUT_X, PR_CUT_X):
         d.cut(x, CELL_H)
-    d.box("metal1", P_CUT_X - 0.13, CELL_H - 0.08, PR_X + 0.13, CELL_H + 0.08)
+    d.box("metal1", P_CUT_X - 0.13, CELL_H - 0.08, PR_CUT_X + 0.13, CELL_H + 0.08)
     d.square("via1", CENTRE, CELL_H, VIA)
     d.box("metal1", CENTRE - 0.145, CELL_H - 0.105, CENTRE + 0.145, CELL_H + 0.105)
     d.box("metal2", CENTRE - 0.10, -0.145, CENTRE + 0.10, CELL_H + 0.145)
