@@ -356,7 +356,8 @@ def draw_precharge(d, base):
 # nodes carry the same wiring.
 SA_H = 11.10
 
-# widths of the output stage, kept separate so that they can be resized
+# Output stage widths, drawn from these. ona, onb, sn and sp can grow to 0.30
+# and opa (with opb) stays at most 0.60 before a row has to move.
 SA_W = {"ona": 0.30, "onb": 0.20, "opa": 0.60, "sn": 0.20, "sp": 0.30}
 
 # metal2 rails across the amplifier, y
