@@ -1,6 +1,6 @@
 sa_offset
 * ---------------------------------------------------------------------------
-* sa_offset.sp    sense-amplifier input offset in the column
+* sa_offset.sp    sense-amplifier offset as the macro fires it
 * ---------------------------------------------------------------------------
 
 * The write driver is part of the bitline load. Configurations that list it
@@ -10,110 +10,265 @@ sa_offset
 .param split = 0
 
 * ---------------------------------------------------------------------------
-* Supply and stimulus
+* Timing
 * ---------------------------------------------------------------------------
-Vdd    vdd    0  {vdd}
-Vss    vss    0  0
+.param t_ramp    = 0.2n
+.param t_clear   = 0.4n
+.param t_release = 0.8n
+.param t_isolate = 1.6n
+.param t_detect  = 1.8n
+.param t_edge    = 50p
 
-* precharge released at 0.4 ns, sae fired at 1.2 ns, both through kit buffers
-Vpre   pre_in 0  pwl(0 0  0.4n 0  0.45n {vdd})
-Vsae   sae_in 0  pwl(0 0  1.2n 0  1.25n {vdd})
-Xbpre  pre_n  pre_in vdd vss sg13g2_buf_4
-Xbsae  sae    sae_in vdd vss sg13g2_buf_8
-
-* The low side is pulled down by the split through 2 kohm after precharge
-* is released, and the high side stays at vdd. The 0.6 ns before sae is
-* about twelve time constants of 2 kohm on the bitline of about 25 fF, so the
-* split has settled far below the 0.5 mV resolution.
-Vbl    bl_in  0  pwl(0 {vdd}  0.5n {vdd}  0.6n {vdd - max(0, -split)})
-Vblb   blb_in 0  pwl(0 {vdd}  0.5n {vdd}  0.6n {vdd - max(0, split)})
-Rbl    bl_in  bl   2k
-Rblb   blb_in blb  2k
+* supply ramp
+* The column and the output latch start from 0 V, because an operating point
+* would leave the set-reset latch at its metastable level.
+Vdd     vdd     0  pwl(0 0  {t_ramp} {vdd})
+Vss     vss     0  0
 
 * ---------------------------------------------------------------------------
-* Column, write driver idle, output latch
+* Precharge driver of the self-timing
+* ---------------------------------------------------------------------------
+Vpre    pre_in  0  pwl(0 0  {t_ramp} {vdd}  {t_release} {vdd}  {t_release + t_edge} 0)
+Xbpre   pre     pre_in  vdd vss sg13g2_buf_2
+Xnpre   pre_n   pre     vss vss sg13_lv_nmos w=2.00u l=0.13u
+Xppre   pre_n   pre     vdd vdd sg13_lv_pmos w=4.00u l=0.13u
+
+* ---------------------------------------------------------------------------
+* sae path of the self-timing, from the detector on
+* ---------------------------------------------------------------------------
+Vread   read_in 0  pwl(0 0  {t_clear} 0  {t_clear + t_edge} {vdd})
+Vdet    det_in  0  pwl(0 0  {t_detect} 0  {t_detect + t_edge} {vdd})
+Xbread  read    read_in vdd vss sg13g2_buf_1
+Xbdet   det     det_in  vdd vss sg13g2_buf_4
+
+* done latch
+Xnlt1   done_n    det       done_m    vss  sg13_lv_nmos w=1.00u l=0.13u
+Xnlt2   done_n    done      done_m    vss  sg13_lv_nmos w=0.50u l=0.13u
+Xnlt3   done_m    read      vss       vss  sg13_lv_nmos w=1.00u l=0.13u
+Xplt1   done_p    det       vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xplt2   done_n    done      done_p    vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xplt3   done_n    read      vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xndone  done      done_n    vss       vss  sg13_lv_nmos w=0.60u l=0.13u
+Xpdone  done      done_n    vdd       vdd  sg13_lv_pmos w=2.00u l=0.13u
+
+* row enable gate and wle NAND4 input, as loads on det, done and done_n
+Xnrw1   rowen     det       rowen_m   vss  sg13_lv_nmos w=5.00u l=0.13u
+Xnrw2   rowen     done      rowen_m   vss  sg13_lv_nmos w=1.00u l=0.13u
+Xnrw3   rowen_m   read      vss       vss  sg13_lv_nmos w=5.00u l=0.13u
+Xprw1   rowen_p   det       vdd       vdd  sg13_lv_pmos w=1.00u l=0.13u
+Xprw2   rowen     done      rowen_p   vdd  sg13_lv_pmos w=1.00u l=0.13u
+Xprw3   rowen     read      vdd       vdd  sg13_lv_pmos w=1.50u l=0.13u
+Xnwle   vss       done_n    vss       vss  sg13_lv_nmos w=2.00u l=0.13u
+Xpwle   vdd       done_n    vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+
+* pulse width delay
+Xnpw0   width1    done      vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xppw0   width1    done      vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xnpw1   width2    width1    vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xppw1   width2    width1    vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xnpw2   width3    width2    vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xppw2   width3    width2    vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xnpw3   width4    width3    vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xppw3   width4    width3    vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xnpw4   width5    width4    vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xppw4   width5    width4    vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xnpw5   width6    width5    vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xppw5   width6    width5    vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xnpw6   width7    width6    vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xppw6   width7    width6    vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xnpw7   done_late width7    vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xppw7   done_late width7    vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+
+* sense window, we and clk_n low as in a read
+Xpsw1   window_m1 vss       vdd       vdd  sg13_lv_pmos w=1.00u l=0.13u
+Xpsw2   window_m2 vss       window_m1 vdd  sg13_lv_pmos w=1.00u l=0.13u
+Xpsw3   window    done_late window_m2 vdd  sg13_lv_pmos w=1.00u l=0.13u
+Xnsw1   window    vss       vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xnsw2   window    vss       vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xnsw3   window    done_late vss       vss  sg13_lv_nmos w=1.00u l=0.13u
+
+* sae NAND2 and driver
+Xnsa1   sae_n     done      sae_m     vss  sg13_lv_nmos w=6.00u  l=0.13u
+Xnsa3   sae_m     window    vss       vss  sg13_lv_nmos w=6.00u  l=0.13u
+Xpsa1   sae_n     done      vdd       vdd  sg13_lv_pmos w=1.00u  l=0.13u
+Xpsa3   sae_n     window    vdd       vdd  sg13_lv_pmos w=1.00u  l=0.13u
+Xnsae   sae       sae_n     vss       vss  sg13_lv_nmos w=4.00u  l=0.13u
+Xpsae   sae       sae_n     vdd       vdd  sg13_lv_pmos w=12.00u l=0.13u
+
+* ---------------------------------------------------------------------------
+* Loads of the other fifteen columns and the replica
+* ---------------------------------------------------------------------------
+* Gate widths are those of the amplifier and precharge schematics. Wiring is
+* the extracted column's 2.6 fF on sae and 1.1 fF on pre_n per column, plus
+* the array's 8 fF control wire.
+Xsae_p  vdd  sae    vdd vdd sg13_lv_pmos w=34.5u l=0.13u   $ 15 x (2 x 1.0u isolation + 0.3u inverter)
+Xsae_n  vss  sae    vss vss sg13_lv_nmos w=21.0u l=0.13u   $ 15 x (1.2u tail + 0.2u inverter)
+Xpre_p  vdd  pre_n  vdd vdd sg13_lv_pmos w=32.5u l=0.13u   $ 15 x (2 x 0.8u + 0.5u) and 1.0u replica
+Csae    sae   vss  47f
+Cpre_n  pre_n vss  24.5f
+
+* ---------------------------------------------------------------------------
+* Split on the floating bitlines
+* ---------------------------------------------------------------------------
+* A PMOS on each bitline passes its source level, and turns off 0.2 ns before
+* the detector fires, so that the bitlines float with their own load as the
+* latch samples. The figure is the split that the bitlines hold at sae, so
+* the charge that the pass devices release on turn-off counts as input.
+Vinj    isolate_in 0  pwl(0 0  {t_isolate} 0  {t_isolate + t_edge} {vdd})
+Xbinj   isolate    isolate_in vdd vss sg13g2_buf_1
+Vbl     bl_source  0  pwl(0 0  {t_ramp} {vdd - max(0, -split)})
+Vblb    blb_source 0  pwl(0 0  {t_ramp} {vdd - max(0, split)})
+Xpbl    bl   isolate bl_source  vdd sg13_lv_pmos w=0.50u l=0.13u
+Xpblb   blb  isolate blb_source vdd sg13_lv_pmos w=0.50u l=0.13u
+
+* ---------------------------------------------------------------------------
+* Column, idle write driver, output stage
 * ---------------------------------------------------------------------------
 Xcolumn bl blb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 +       pre_n sae out outb vdd vss column
 Xwrite  bl blb vss vss vdd vss write_driver
-Xset    q     out  qb vdd vss sg13g2_nor2_1
-Xreset  qb    outb q  vdd vss sg13g2_nor2_2
+
+* set-reset latch and dout buffer, with the macro's output wires
+Xset    latch   outb   latchb vdd vss sg13g2_nor2_1
+Xreset  latchb  out    latch  vdd vss sg13g2_nor2_2
+Xbout   dout    latch  vdd vss sg13g2_buf_4
+Cout    out     vss  4f
+Coutb   outb    vss  4f
+
+* dout load of the macro benches
+Xload   load_q  vss dout vdd vdd vss sg13g2_dfrbpq_1
+Cload   dout    vss  20f
 
 * ---------------------------------------------------------------------------
 * Bisection on the split
 * ---------------------------------------------------------------------------
 .control
-* The bracket of 64 mV is about six sigma of the offset. Eight halvings give
-* 0.5 mV, which is all that a 15 mV limit needs. The bracket is shifted by a
-* quarter of the last step so that no probe falls on a zero split, where a
-* matched latch can stay metastable.
+* The bracket of 128 mV is about six sigma of the offset either way, and
+* eight halvings give 0.5 mV. The bracket is shifted by a quarter of the last
+* step so that no probe falls on a zero split.
 let low  = -0.064 + 0.128 / 1024
 let high =  0.064 + 0.128 / 1024
+let split_low  = 0
+let split_high = 0
 
-* The outputs are read on the last time point, 2 ns after sae. A probe that
-* lands within microvolts of the offset can hang the latch for most of a
-* nanosecond, so the window is long. Outputs still not at the rails are an
-* error, never a decision.
-
-* bracket, the top must read 1 and the bottom 0
-alterparam split = $&high
-reset
-tran 10p 3.2n
-let last = length(time) - 1
-let rail = v(vdd)[last]
-let one  = (v(out)[last] gt 0.8 * rail) and (v(outb)[last] lt 0.2 * rail)
-set top = $&one
-setplot const
-destroy all
-
-alterparam split = $&low
-reset
-tran 10p 3.2n
-let last = length(time) - 1
-let rail = v(vdd)[last]
-let zero = (v(outb)[last] gt 0.8 * rail) and (v(out)[last] lt 0.2 * rail)
-set bottom = $&zero
-setplot const
-destroy all
-
-if $top = 0
-  echo "sa_offset: no clean 1 at the top of the bracket"
-  quit 1
-end
-if $bottom = 0
-  echo "sa_offset: no clean 0 at the bottom of the bracket"
-  quit 1
-end
-
-* bisection, 8 steps
-let step = 0
-while step < 8
-  let middle = (low + high) / 2
-  alterparam split = $&middle
-  reset
-  tran 10p 3.2n
-  let last = length(time) - 1
-  let rail = v(vdd)[last]
-  let one  = (v(out)[last] gt 0.8 * rail) and (v(outb)[last] lt 0.2 * rail)
-  let zero = (v(outb)[last] gt 0.8 * rail) and (v(out)[last] lt 0.2 * rail)
-  set won = $&one
-  set lost = $&zero
-  setplot const
-  destroy all
-  if $won = 1
-    let high = middle
+* Probes 0 and 1 are the ends of the bracket, the rest bisect it.
+let probe = 0
+while probe lt 10
+  if probe = 0
+    let value = high
   else
-    if $lost = 1
-      let low = middle
+    if probe = 1
+      let value = low
     else
-      echo "sa_offset: outputs unresolved"
-      quit 1
+      let value = (low + high) / 2
     end
   end
-  let step = step + 1
+  alterparam split = $&value
+  reset
+  tran 5p 4.5n
+  linearize v(sae) v(bl) v(blb) v(xcolumn.xsense.sense) v(xcolumn.xsense.senseb) v(out) v(outb) v(vdd)
+
+  * sae pulse
+  let last = length(time) - 1
+  let rail = v(vdd)[last]
+  let half = rail / 2
+  let rise = 0
+  while rise lt last
+    if v(sae)[rise] gt half
+      break
+    end
+    let rise = rise + 1
+  end
+  let fall = rise
+  while fall lt last
+    if v(sae)[fall] lt half
+      break
+    end
+    let fall = fall + 1
+  end
+  let settled = 1
+  if rise lt 1 or fall ge last or time[last] - time[fall] lt 0.5e-9
+    let settled = 0
+  end
+  set pulse = $&settled
+
+  * split at the 50% point of the sae rise
+  let input = 0
+  if settled = 1
+    let before = v(sae)[rise - 1]
+    let after  = v(sae)[rise]
+    let weight = (half - before) / (after - before)
+    let early  = v(bl)[rise - 1] - v(blb)[rise - 1]
+    let late   = v(bl)[rise] - v(blb)[rise]
+    let input  = early + weight * (late - early)
+  end
+
+  * decision
+  * The latch nodes must stand at least half the supply apart as sae falls,
+  * the losing output must stay below 20% of the supply to the end of the
+  * run, and the winning output must rise above it. Anything else is an
+  * error, never a decision. The output latch is not part of the decision,
+  * because today's output pull-up leaves it unset for inputs within about
+  * 1 mV of the offset (read data against sae width, design review).
+  let one  = 0
+  let zero = 0
+  if settled = 1
+    let latched   = v(xcolumn.xsense.sense)[fall] - v(xcolumn.xsense.senseb)[fall]
+    let out_peak  = vecmax(v(out)[rise,last])
+    let outb_peak = vecmax(v(outb)[rise,last])
+    let one  = (latched gt half) and (outb_peak lt 0.2 * rail) and (out_peak gt outb_peak)
+    let zero = (latched lt -half) and (out_peak lt 0.2 * rail) and (outb_peak gt out_peak)
+  end
+  set won = $&one
+  set lost = $&zero
+  set measured = $&input
+  setplot const
+  destroy all
+
+  if $pulse = 0
+    echo "sa_offset: no whole sae pulse within the run at probe $&probe"
+    quit 1
+  end
+  let input = $measured
+  let shown = 1000 * input
+  echo "sa_offset: probe $&probe, source $&value V, split at sae $&shown mV, one $won, zero $lost"
+  if $won = $lost
+    echo "sa_offset: outputs not resolved at probe $&probe"
+    quit 1
+  end
+
+  if probe = 0
+    if $won = 0
+      echo "sa_offset: no clean 1 at the top of the bracket"
+      quit 1
+    end
+    let split_high = input
+  else
+    if probe = 1
+      if $lost = 0
+        echo "sa_offset: no clean 0 at the bottom of the bracket"
+        quit 1
+      end
+      let split_low = input
+    else
+      if $won = 1
+        let high = value
+        let split_high = input
+      else
+        let low = value
+        let split_low = input
+      end
+    end
+  end
+  let probe = probe + 1
 end
 
-let offset = 1000 * (low + high) / 2
+* The offset is the middle of the last bracket as the bitlines held it.
+if split_high le split_low
+  echo "sa_offset: the split at sae does not rise with the source split"
+  quit 1
+end
+let offset = 1000 * (split_low + split_high) / 2
 echo "offset_mv = $&offset"
 quit 0
 .endc
