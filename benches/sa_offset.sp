@@ -204,14 +204,16 @@ while probe lt 10
   end
 
   * decision
-  * The latch nodes must stand at least half the supply apart as sae falls,
-  * the losing output must stay below 20% of the supply to the end of the
-  * run, and the winning output must rise above it. Anything else is an
-  * error, never a decision. The output latch is not part of the decision,
-  * because today's output pull-up leaves it unset for inputs within about
-  * 1 mV of the offset (read data against sae width, design review).
+  * The latch nodes must stand half the supply apart as sae falls, the losing
+  * output must stay below 20% of the supply, and the winning output must
+  * rise above it. Anything else stops the run. The output latch is left out
+  * of the decision, because today's output pull-up does not set it within
+  * about 1 mV of the offset (design review of the release, RV-17).
   let one  = 0
   let zero = 0
+  let latched   = 0
+  let out_peak  = 0
+  let outb_peak = 0
   if settled = 1
     let latched   = v(xcolumn.xsense.sense)[fall] - v(xcolumn.xsense.senseb)[fall]
     let out_peak  = vecmax(v(out)[rise,last])
@@ -222,6 +224,9 @@ while probe lt 10
   set won = $&one
   set lost = $&zero
   set measured = $&input
+  set latch_split = $&latched
+  set out_top = $&out_peak
+  set outb_top = $&outb_peak
   setplot const
   destroy all
 
@@ -232,6 +237,7 @@ while probe lt 10
   let input = $measured
   let shown = 1000 * input
   echo "sa_offset: probe $&probe, source $&value V, split at sae $&shown mV, one $won, zero $lost"
+  echo "sa_offset: latch nodes $latch_split V apart at the sae fall, output peaks $out_top V and $outb_top V"
   if $won = $lost
     echo "sa_offset: outputs not resolved at probe $&probe"
     quit 1

@@ -81,6 +81,44 @@ the latch split at sae is about half the bitline split (131 mV against
 244 mV at tt, code 3, design run of the ``trim`` bench), which the offset of
 about 9 mV sigma leaves ample.
 
+2.6 Nominal offset of the drawn column
+--------------------------------------
+
+The offset bench was rebuilt to fire the amplifier as the macro does, on
+precharged floating bitlines with the extracted column's load, the
+self-timing's sae driver and width path, and the output latch and its wires
+as load. Without mismatch it gives +10.2 mV at tt on the extracted column and
+-0.35 mV on the schematic column, against the nominal row's 2 mV. The drawn
+bitline pair and latch nodes are not balanced (design review of the release,
+RV-12 and RV-13), so the sae edge kicks the two sides unequally as the latch
+decides. The balanced redraw of the column is the fix. Until it lands the
+nominal row fails.
+
+2.7 Amplifier outputs near the offset
+-------------------------------------
+
+Within the macro's sae pulse the amplifier outputs reach a logic level only
+well away from the offset. At tt on the extracted column, with the source
+split stepped by 50 uV through the offset, the winning output stayed below
+half the supply within about 0.4 mV of the offset, and a 0 read whose outb
+peaked at 0.58 V left the output latch at 1. At ss, 1.08 V, 0 C no output
+passed 0.62 V within 3.5 mV of the offset. The output pull-up runs only while
+sae is high, through two 0.6 um PMOS fed from the latch node (design review of
+the release, RV-17). The bench therefore takes its decision from the latch
+nodes, which must stand half the supply apart as sae falls, and requires the
+outputs to agree with it. The output stage itself waits for the RV-17 fix.
+
+2.8 Latch not resolved within the sae pulse
+-------------------------------------------
+
+Even the latch nodes resolve slowly near the offset. At ss, 1.08 V, 0 C they
+stood only 0.12 V apart at the sae fall about 0.1 mV from the offset, and the
+band in which a probe cannot decide is roughly 0.5 mV wide there, as wide as
+the last step of the bisection. A probe inside it stops the run without a
+figure. The nominal runs at fs and at ss, 0 C stopped this way, as did 2 of
+the 30 mismatch samples at tt. No fix has been made. A faster latch or a
+longer pulse would narrow the band.
+
 3. Decoder and self-timing
 ==========================
 
@@ -291,6 +329,14 @@ the odd codes were read on the weaker row. At fs, 1.08 V code 1 even fell
 below code 0, and code 7 reached only 1.97 times code 0. The table now reads
 word 0 at every code, and the trim unit grew from a 3.0/1.0 to a 3.5/1.0 NMOS
 gate to hold code 7 at twice code 0 with room.
+
+6.3 Comparisons read as redirection
+-----------------------------------
+
+In the control section of the offset deck, ``let one = ... and
+(v(outb)[fall] < 0.2 * rail)`` read ``<`` as input redirection. ngspice printed
+"0.2: No such file or directory", the flag stayed at zero, and every probe
+read as unresolved. The deck now compares with ``gt`` and ``lt``.
 
 7. Model and its faults
 =======================
