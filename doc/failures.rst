@@ -100,24 +100,26 @@ nominal row fails.
 Within the macro's sae pulse the amplifier outputs reach a logic level only
 well away from the offset. At tt on the extracted column, with the source
 split stepped by 50 uV through the offset, the winning output stayed below
-half the supply within about 0.4 mV of the offset, and a 0 read whose outb
-peaked at 0.58 V left the output latch at 1. At ss, 1.08 V, 0 C no output
-passed 0.62 V within 3.5 mV of the offset. The output pull-up runs only while
-sae is high, through two 0.6 um PMOS fed from the latch node (design review of
-the release, RV-17). The bench therefore takes its decision from the latch
-nodes, which must stand half the supply apart as sae falls, and requires the
-outputs to agree with it. The output stage itself waits for the RV-17 fix.
+half the supply from 0.3 mV below to 0.7 mV above the offset, and a 0 read
+whose outb peaked at 0.58 V left the output latch at 1. At ss, 1.08 V, 0 C
+the winning output stayed below 0.62 V up to 3.4 mV above the offset. The
+output pull-up runs only while sae is high, through two 0.6 um PMOS fed from
+the latch node (design review of the release, RV-17). The bench therefore
+takes its decision from the latch nodes, which must stand half the supply
+apart as sae falls, and requires the outputs to agree with it. The output
+stage itself waits for the RV-17 fix.
 
 2.8 Latch not resolved within the sae pulse
 -------------------------------------------
 
-Even the latch nodes resolve slowly near the offset. At ss, 1.08 V, 0 C they
-stood only 0.12 V apart at the sae fall about 0.1 mV from the offset, and the
-band in which a probe cannot decide is roughly 0.5 mV wide there, as wide as
-the last step of the bisection. A probe inside it stops the run without a
-figure. The nominal runs at fs and at ss, 0 C stopped this way, as did 2 of
-the 30 mismatch samples at tt. No fix has been made. A faster latch or a
-longer pulse would narrow the band.
+Even the latch nodes resolve slowly near the offset. At ss, 1.08 V, 0 C, with
+the source split stepped by 0.5 mV, they stood 0.84 V, 0.12 V and 0.78 V apart
+at the sae fall at 3.5 mV, 4.0 mV and 4.5 mV, so a probe near 4.0 mV cannot
+decide within the pulse. The band is of the order of the last 0.5 mV step of
+the bisection, and a probe inside it stops the run without a figure. The
+nominal runs at fs and at ss, 0 C stopped this way, as did 2 of the 30
+mismatch samples at tt. No fix has been made. A faster latch or a longer
+pulse would narrow the band.
 
 3. Decoder and self-timing
 ==========================
