@@ -117,9 +117,10 @@ the source split stepped by 0.5 mV, they stood 0.84 V, 0.12 V and 0.78 V apart
 at the sae fall at 3.5 mV, 4.0 mV and 4.5 mV, so a probe near 4.0 mV cannot
 decide within the pulse. The band is of the order of the last 0.5 mV step of
 the bisection, and a probe inside it stops the run without a figure. The
-nominal runs at fs and at ss, 0 C stopped this way, as did 2 of the 30
-mismatch samples at tt. No fix has been made. A faster latch or a longer
-pulse would narrow the band.
+nominal runs at fs and at ss, 0 C stopped this way, and so did 2, 10 and 1 of
+the 30 mismatch samples at tt, ss and fs, so the offset sigma rows give no
+figure on this bench. No fix has been made. A faster latch or a longer pulse
+would narrow the band.
 
 3. Decoder and self-timing
 ==========================
