@@ -36,6 +36,7 @@ Xppre   pre_n   pre     vdd vdd sg13_lv_pmos w=4.00u l=0.13u
 * ---------------------------------------------------------------------------
 * sae path of the self-timing, from the detector on
 * ---------------------------------------------------------------------------
+* read phase, low through the ramp to clear the done latch, and detector
 Vread   read_in 0  pwl(0 0  {t_clear} 0  {t_clear + t_edge} {vdd})
 Vdet    det_in  0  pwl(0 0  {t_detect} 0  {t_detect + t_edge} {vdd})
 Xbread  read    read_in vdd vss sg13g2_buf_1
