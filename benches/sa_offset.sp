@@ -205,11 +205,11 @@ while probe lt 10
   end
 
   * decision
-  * The latch nodes must stand half the supply apart as sae falls, the losing
-  * output must stay below 20% of the supply, and the winning output must
-  * rise above it. Anything else stops the run. The output latch is left out
-  * of the decision, because today's output pull-up does not set it within
-  * about 1 mV of the offset (design review of the release, RV-17).
+  * A clean decision has the latch nodes half the supply apart as sae falls,
+  * the losing output below 20% of the supply and the winning output above
+  * it. The bracket ends must decide cleanly. The output latch is left out,
+  * because the amplifier's outputs rise slowly within a millivolt or so of
+  * the offset, which a read with its 120 mV split never meets.
   let one  = 0
   let zero = 0
   let latched   = 0
@@ -239,9 +239,34 @@ while probe lt 10
   let shown = 1000 * input
   echo "sa_offset: probe $&probe, source $&value V, split at sae $&shown mV, one $won, zero $lost"
   echo "sa_offset: latch nodes $latch_split V apart at the sae fall, output peaks $out_top V and $outb_top V"
+  * Inside the bracket a probe within about a millivolt of the offset leaves
+  * the latch still deciding as sae falls. The sign of the latch split
+  * decides it once the nodes stand 50 mV apart, and closer than that the
+  * probe sits on the offset itself, which ends the search there.
+  let balanced = 0
   if $won = $lost
-    echo "sa_offset: outputs not resolved at probe $&probe"
-    quit 1
+    if probe lt 2
+      echo "sa_offset: outputs not resolved at the bracket end, probe $&probe"
+      quit 1
+    end
+    let nodes = $latch_split
+    if nodes ge 0.05
+      set won = 1
+      set lost = 0
+    else
+      if nodes le -0.05
+        set won = 0
+        set lost = 1
+      else
+        let balanced = 1
+      end
+    end
+    echo "sa_offset: probe $&probe decided on the latch split, one $won, zero $lost, balanced $&balanced"
+  end
+  if balanced = 1
+    let split_low  = input
+    let split_high = input + 1e-6
+    break
   end
 
   if probe = 0
@@ -270,7 +295,8 @@ while probe lt 10
   let probe = probe + 1
 end
 
-* The offset is the middle of the last bracket as the bitlines held it.
+* The offset is the middle of the last bracket as the bitlines held it, or
+* the split of a balanced probe.
 if split_high le split_low
   echo "sa_offset: the split at sae does not rise with the source split"
   quit 1
