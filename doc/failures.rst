@@ -101,8 +101,9 @@ as load. Without mismatch it gives +10.2 mV at tt on the extracted column and
 -0.35 mV on the schematic column, against the nominal row's 2 mV. The drawn
 bitline pair and latch nodes are not balanced (design review of the release,
 RV-12 and RV-13), so the sae edge kicks the two sides unequally as the latch
-decides. The balanced redraw of the column is the fix. Until it lands the
-nominal row fails.
+decides. The balanced redraw of the column (section 5.4 to 5.7) is the fix.
+On the redrawn column the nominal offset is -1.58 mV to -1.71 mV at the five
+corners (design run ``signoff sim signoff/brusram.toml sa_offset --samples 0``).
 
 2.7 Amplifier outputs near the offset
 -------------------------------------
@@ -129,8 +130,12 @@ decide within the pulse. The band is of the order of the last 0.5 mV step of
 the bisection, and a probe inside it stops the run without a figure. The
 nominal runs at fs and at ss, 0 C stopped this way, and so did 2, 10 and 1 of
 the 30 mismatch samples at tt, ss and fs, so the offset sigma rows give no
-figure on this bench. No fix has been made. A faster latch or a longer pulse
-would narrow the band.
+figure on this bench. Such a probe sits within the band of the offset, so
+the bench now decides a probe inside the bracket on the sign of the latch
+split once the nodes stand 50 mV apart, and ends the search on a probe whose
+nodes stand closer than that, taking its split as the offset. The bracket
+ends must still decide cleanly. The nominal run at ss, 0 C then gives
+-1.24 mV on the redrawn column.
 
 3. Decoder and self-timing
 ==========================
