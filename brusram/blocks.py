@@ -23,6 +23,9 @@ ROOT = stimulus.ROOT
 LOADS = ROOT / "benches" / "column_loads.sp"
 CODES = stimulus.CODES
 
+# as the macro level
+OUTPUT_DRIVER = "sg13g2_inv_1"
+
 # Codes read by the model's block runs. The model fits the rest, which keeps
 # each run to seven cycles.
 MODEL_CODES = (0, 2, 5, 7)
@@ -113,12 +116,15 @@ def deck(ops, timing, header, netlist):
     lines.append("\n* blocks")
     lines.append("Xtiming clk_i vdd we trim0 trim1 trim2 wle rowen pre_n sae wen vdd 0 self_timing")
     rows = " ".join(f"wl{row}" for row in range(stimulus.WORDS))
-    lines.append(f"Xdecoder a0 0 0 0 wle rowen {rows} vdd 0 row_decoder")
+    predecode = " ".join([f"pa{j}_n" for j in range(4)] + [f"pb{i}_n" for i in range(4)])
+    lines.append(f"Xdecoder a0 0 0 0 wle rowen {predecode} {rows} vdd 0 row_decoder")
+    lines.append(f"Xdecode_wires wle rowen {predecode} 0 decode_wires")
     for c in COLUMNS:
         lines.append(f"Xcol{c} bl{c} blb{c} {rows} pre_n sae out{c} outb{c} vdd 0 column")
         lines.append(f"Xdriver{c} bl{c} blb{c} d{c} wen vdd 0 write_driver")
-        lines.append(f"Xset{c} dout{c} outb{c} doutb{c} vdd 0 sg13g2_nor2_1")
-        lines.append(f"Xreset{c} doutb{c} out{c} dout{c} vdd 0 sg13g2_nor2_2")
+        lines.append(f"Xset{c} latch{c} outb{c} doutb{c} vdd 0 sg13g2_nor2_1")
+        lines.append(f"Xreset{c} doutb{c} out{c} latch{c} vdd 0 sg13g2_nor2_2")
+        lines.append(f"Xdout{c} dout{c} doutb{c} vdd 0 {OUTPUT_DRIVER}")
         lines.append(f"Cout{c} out{c} 0 4f")
         lines.append(f"Coutb{c} outb{c} 0 4f")
 
@@ -127,10 +133,9 @@ def deck(ops, timing, header, netlist):
     lines.append("Xrow1 wl1 vdd 0 row_load")
     lines.append("Xcontrol pre_n sae wen vdd 0 control_load")
 
-    lines.append("\n* dout loads: one kit flip-flop and 20 fF of wire each")
+    lines.append("\n* dout loads")
     for c in COLUMNS:
-        lines.append(f"Xload{c} load_q{c} 0 dout{c} vbench vbench 0 sg13g2_dfrbpq_1")
-        lines.append(f"Cload{c} dout{c} 0 20f")
+        lines += stimulus.dout_load(f"dout{c}", f"{c}", "0", "vbench")
 
     lines.append("\n.control")
     lines.append("save " + " ".join(PROBES))

@@ -18,6 +18,10 @@ MEASURED_BITS = (0, BITS - 1)
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["levels/array.sp", "levels/brusram.sp"]
 
+# dout load of every macro run, twice the datasheet's largest load
+LOAD_FLOPS = 2              # sg13g2_dfrbpq_1 D inputs
+LOAD_WIRE = 10e-15          # farads
+
 # ---------------------------------------------------------------------------
 # Vectors
 # ---------------------------------------------------------------------------
@@ -175,8 +179,17 @@ def probe_names():
     return names
 
 
-def deck(ops, timing, trim, header, netlist, extra=""):
+def dout_load(pin, name, ground, supply):
+    """Twice the datasheet's largest dout load, on one pin."""
+    lines = [f"Xload{name}_{flop} load_q{name}_{flop} {ground} {pin} {supply} {supply} {ground} sg13g2_dfrbpq_1"
+             for flop in range(LOAD_FLOPS)]
+    lines.append(f"Cload{name} {pin} {ground} {LOAD_WIRE * 1e15:.4g}f")
+    return lines
+
+
+def deck(ops, timing, trim, header, netlist, extra="", probes=(), max_step=None):
     cycles = len(ops)
+    saved = probe_names() + list(probes)
     ramp = timing.supply()
     lines = ["* brusram macro run", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
@@ -203,20 +216,20 @@ def deck(ops, timing, trim, header, netlist, extra=""):
             + " ".join(f"dout{i}" for i in range(BITS)))
     lines.append(f"X{MACRO[1:]} {pins} vdd_reg vdd_per vdd_arr 0 brusram_core")
 
-    lines.append("\n* dout loads: one kit flip-flop and 20 fF of wire each")
+    lines.append("\n* dout loads")
     for i in range(BITS):
-        lines.append(f"Xload{i} load_q{i} 0 dout{i} vbench vbench 0 sg13g2_dfrbpq_1")
-        lines.append(f"Cload{i} dout{i} 0 20f")
+        lines += dout_load(f"dout{i}", f"{i}", "0", "vbench")
 
     if extra:
         lines.append(extra)
 
     lines.append("\n.control")
-    lines.append("save " + " ".join(probe_names()))
-    lines.append(f"tran 100p {timing.stop(cycles):.5e}")
+    lines.append("save " + " ".join(saved))
+    limit = f" 0 {max_step:.3e}" if max_step else ""
+    lines.append(f"tran 100p {timing.stop(cycles):.5e}{limit}")
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
-    lines.append("wrdata waves.txt " + " ".join(probe_names()))
+    lines.append("wrdata waves.txt " + " ".join(saved))
     lines.append("rusage time")
     lines.append("quit 0")
     lines.append(".endc")
@@ -375,6 +388,62 @@ def wordline_close(waves, address, cycle, timing):
     return closed[0]
 
 
+def wordline_rises(waves, ops, timing):
+    """Clock pin 50% to the addressed wordline's first 50% rise, for each read."""
+    time = waves["time"]
+    half = timing.vdd / 2
+    delays = []
+    for cycle in read_cycles(ops):
+        start, stop = timing.rise(cycle) - 0.2 * timing.period, timing.rise(cycle) + timing.period
+        edges = crossings(time, node(waves, "v(clk_pin)"), half, start, stop, +1)
+        if not edges:
+            raise MeasureError(f"no clock edge at cycle {cycle}")
+        address = ops[cycle].address
+        opened = crossings(time, node(waves, f"v({MACRO}.wl{address})"), half, edges[0], stop, +1)
+        if not opened:
+            raise MeasureError(f"wordline {address} never opened in read cycle {cycle}")
+        delays.append(opened[0] - edges[0])
+    if not delays:
+        raise MeasureError("no read to time a wordline on")
+    return delays
+
+
+def spread(values):
+    """Largest less smallest of at least two values."""
+    if len(values) < 2:
+        raise MeasureError(f"a spread needs two values, got {len(values)}")
+    return max(values) - min(values)
+
+
+# output latch node that a read of 1 sets high, and the one that a read of 0 sets high
+LATCH_NODES = (f"v({MACRO}.latch{{bit}})", f"v({MACRO}.doutb{{bit}})")
+
+
+def latch_levels(waves, ops, timing, expected):
+    """Share of vdd on the output latch node that each read sets high, as sae falls through 50%.
+
+    Bits 0 and 15 of every read, in the order of sense_splits.
+    """
+    time = waves["time"]
+    sae = node(waves, f"v({MACRO}.sae)")
+    half = timing.vdd / 2
+    levels = []
+    for cycle, want in zip(read_cycles(ops), expected):
+        start, stop = timing.rise(cycle), timing.rise(cycle) + timing.period
+        opened = crossings(time, sae, half, start, stop, +1)
+        if not opened:
+            raise MeasureError(f"sae never rose in read cycle {cycle}")
+        closed = crossings(time, sae, half, opened[0], stop, -1)
+        if not closed:
+            raise MeasureError(f"sae never fell in read cycle {cycle}")
+        for bit in MEASURED_BITS:
+            name = LATCH_NODES[0 if (want >> bit) & 1 else 1].format(bit=bit)
+            levels.append(value_at(time, node(waves, name), closed[0]) / timing.vdd)
+    if not levels:
+        raise MeasureError("no read to take a latch level on")
+    return levels
+
+
 def bitline_swings(waves, ops, timing):
     """vdd less the lower bitline of columns 0 and 15 as the wordline closes, for each read.
 
@@ -496,6 +565,8 @@ class Part:
     trim: int
     name: str
     extra: str = ""
+    probes: tuple = ()
+    max_step: float | None = None
 
 
 def forced_start(timing, trim, name, nodes):
@@ -521,7 +592,8 @@ def run_parts(parts):
         expected = expected_reads(part.ops)
         folder = env["folder"] / part.name
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck(part.ops, part.timing, part.trim, env["header"], env["netlist"], part.extra))
+        (folder / "run.sp").write_text(deck(part.ops, part.timing, part.trim, env["header"], env["netlist"],
+                                            part.extra, part.probes, part.max_step))
         wave_file = folder / "waves.txt"
         if wave_file.exists():
             wave_file.unlink()
@@ -553,9 +625,9 @@ def run_parts(parts):
     return results
 
 
-def run(ops, timing, trim, name, extra=""):
+def run(ops, timing, trim, name, extra="", probes=(), max_step=None):
     """Write the deck, run ngspice and check every read against the behavioural memory."""
-    return run_parts([Part(ops, timing, trim, name, extra)])[0]
+    return run_parts([Part(ops, timing, trim, name, extra, probes, max_step)])[0]
 
 
 def figure(name, value):

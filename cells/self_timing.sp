@@ -11,7 +11,7 @@
 
 * settle delay
 * wle must rise after the address, en and we registers have settled at ss.
-* The decoder and the write drivers then never see a moving input.
+* The write drivers then never see a moving input.
 Xns0     settle1      clk          vss          vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
 Xps0     settle1      clk          vdd          vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
 Xns1     settle2      settle1      vss          vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
@@ -22,22 +22,40 @@ Xns3     settle4      settle3      vss          vss  sg13_lv_nmos w=0.30u l=0.25
 Xps3     settle4      settle3      vdd          vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
 Xns4     settle5      settle4      vss          vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
 Xps4     settle5      settle4      vdd          vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
-Xns5     clk_late     settle5      vss          vss  sg13_lv_nmos w=0.60u l=0.13u   $ sharp edge into NAND4
-Xps5     clk_late     settle5      vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ sharp edge into NAND4
+Xns5     clk_late     settle5      vss          vss  sg13_lv_nmos w=0.60u l=0.13u   $ sharp edge into the cover
+Xps5     clk_late     settle5      vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ sharp edge into the cover
 
-* wle = clk and clk_late and en and not done
+* predecode cover
+* Six more stages after clk_late, for the address complement, predecode and
+* row select NOR2 to settle before wle rises, with about 150 ps to spare at
+* ss, 1.08 V, 0 C. The dummy path leaves after the first four, which sets its
+* lead on the data rows.
+Xnc0     cover1       clk_late     vss          vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
+Xpc0     cover1       clk_late     vdd          vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
+Xnc1     cover2       cover1       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ delay
+Xpc1     cover2       cover1       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ delay
+Xnc2     cover3       cover2       vss          vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
+Xpc2     cover3       cover2       vdd          vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
+Xnc3     clk_dummy    cover3       vss          vss  sg13_lv_nmos w=0.60u l=0.13u   $ sharp edge into the dummy NAND3
+Xpc3     clk_dummy    cover3       vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ sharp edge into the dummy NAND3
+Xnc4     cover5       clk_dummy    vss          vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
+Xpc4     cover5       clk_dummy    vdd          vdd  sg13_lv_pmos w=0.50u l=0.25u   $ long channel for delay
+Xnc5     clk_wle      cover5       vss          vss  sg13_lv_nmos w=0.60u l=0.13u   $ sharp edge into NAND4
+Xpc5     clk_wle      cover5       vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ sharp edge into NAND4
+
+* wle = clk and clk_wle and en and not done
 * clk as a level ends every access while clk is low, whatever state the
 * done latch or the en and we registers power up in.
-Xnw1     wle_n        clk_late     wle_m1       vss  sg13_lv_nmos w=2.00u l=0.13u   $ last arrival at the top
+Xnw1     wle_n        clk_wle      wle_m1       vss  sg13_lv_nmos w=2.00u l=0.13u   $ last arrival at the top
 Xnw2     wle_m1       done_n       wle_m2       vss  sg13_lv_nmos w=2.00u l=0.13u   $ four-stack
 Xnw3     wle_m2       en           wle_m3       vss  sg13_lv_nmos w=2.00u l=0.13u   $ four-stack
 Xnw4     wle_m3       clk          vss          vss  sg13_lv_nmos w=2.00u l=0.13u   $ four-stack
-Xpw1     wle_n        clk_late     vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ NAND4 pull-up
+Xpw1     wle_n        clk_wle      vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ NAND4 pull-up
 Xpw2     wle_n        done_n       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ NAND4 pull-up
 Xpw3     wle_n        en           vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ NAND4 pull-up
 Xpw4     wle_n        clk          vdd          vdd  sg13_lv_pmos w=0.80u l=0.13u   $ fast close on clk fall
-Xnwle    wle          wle_n        vss          vss  sg13_lv_nmos w=1.50u l=0.13u   $ drives five NAND3 and logic
-Xpwle    wle          wle_n        vdd          vdd  sg13_lv_pmos w=3.00u l=0.13u   $ drives five NAND3 and logic
+Xnwle    wle          wle_n        vss          vss  sg13_lv_nmos w=2.50u l=0.13u   $ drives 16 row NAND3 and logic
+Xpwle    wle          wle_n        vdd          vdd  sg13_lv_pmos w=5.00u l=0.13u   $ drives 16 row NAND3 and logic
 
 * write enable
 Xnwe1    wen_n        wle          wen_m        vss  sg13_lv_nmos w=1.00u l=0.13u   $ two-stack
@@ -51,22 +69,21 @@ Xpwen    wen          wen_n        vdd          vdd  sg13_lv_pmos w=4.00u l=0.13
 * dummy decode path and dummy wordline
 * ---------------------------------------------------------------------------
 
-* NAND3 on clk_late and en
-* The dummy path starts from clk_late and en, ahead of the wle NAND4 and its
-* inverter, so the dummy wordline leads the data rows by four stages.
-Xndn1    dummy_n      clk_late     dummy_m1     vss  sg13_lv_nmos w=1.20u l=0.13u   $ decoder NAND3 stack
-Xndn2    dummy_m1     en           dummy_m2     vss  sg13_lv_nmos w=1.20u l=0.13u   $ decoder NAND3 stack
-Xndn3    dummy_m2     vdd          vss          vss  sg13_lv_nmos w=1.20u l=0.13u   $ decoder NAND3 stack
-Xpdn1    dummy_n      clk_late     vdd          vdd  sg13_lv_pmos w=0.60u l=0.13u   $ as decoder NAND3
-Xpdn2    dummy_n      en           vdd          vdd  sg13_lv_pmos w=0.60u l=0.13u   $ as decoder NAND3
+* NAND3 on clk_dummy and en
+* The dummy path starts from clk_dummy and en, ahead of the last two cover
+* stages, the wle NAND4 and its inverter, so the dummy wordline leads the data
+* rows by four stages. It is a copy of a row's NAND3 and driver.
+Xndn1    dummy_n      clk_dummy    dummy_m1     vss  sg13_lv_nmos w=1.20u l=0.13u   $ as row NAND3 stack
+Xndn2    dummy_m1     en           dummy_m2     vss  sg13_lv_nmos w=1.20u l=0.13u   $ as row NAND3 stack
+Xndn3    dummy_m2     vdd          vss          vss  sg13_lv_nmos w=1.20u l=0.13u   $ as row NAND3 stack
+Xpdn1    dummy_n      clk_dummy    vdd          vdd  sg13_lv_pmos w=0.40u l=0.13u   $ as row NAND3
+Xpdn2    dummy_n      en           vdd          vdd  sg13_lv_pmos w=2.00u l=0.13u   $ as row NAND3
 Xpdn3    dummy_n      vdd          vdd          vdd  sg13_lv_pmos w=0.40u l=0.13u   $ copy, held off
 
 * wordline driver
-* The dummy wordline driver takes dummy_n straight from the NAND3, with no
-* NOR2 or NAND2 predriver and no predecode fan-out. The lead makes up for the
-* two stages of the done latch in the sae path, so sae fires as the data rows
-* close and the bitlines stop near the split that sae sees. dwl falls with
-* clk_late, after every data row has closed.
+* The lead makes up for the two stages of the done latch in the sae path, so
+* sae fires as the data rows close and the bitlines stop near the split that
+* sae sees. dwl falls with clk_dummy, after every data row has closed.
 Xnddd    dwl          dummy_n      vss          vss  sg13_lv_nmos w=2.00u l=0.13u   $ as the row driver
 Xpddd    dwl          dummy_n      vdd          vdd  sg13_lv_pmos w=3.00u l=0.13u   $ as the row driver
 
@@ -92,9 +109,11 @@ Xload14  load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
 Xload15  load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
 
 * wordline wire stand-in
-* Split between NMOS and PMOS so that it loads dwl at both ends of its swing.
-Xwwn     vss          dwl          vss          vss  sg13_lv_nmos w=1.00u l=0.60u   $ half of 8 fF wire
-Xwwp     vdd          dwl          vdd          vdd  sg13_lv_pmos w=1.00u l=0.60u   $ half of 8 fF wire
+* The heaviest data row (rows 1 to 14 of the extracted column) carries 1.50 fF
+* of wordline wiring per column. Each extracted load cell above brings 1.15 fF
+* of its own, so the stand-in adds 16 x (1.50 - 1.15) fF. Update both figures
+* when the cell or the column is redrawn.
+Cwire    dwl          vss          5.6f
 
 * ---------------------------------------------------------------------------
 * replica column
@@ -218,8 +237,9 @@ Xprw2    rowen        done         rowen_p      vdd  sg13_lv_pmos w=1.00u l=0.13
 Xprw3    rowen        read         vdd          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ reopens while clk is low
 
 * pulse width delay
-* Eight stages, because sae starts two stages after done and the output
-* latch must be set through its weaker side before sae ends.
+* Fourteen stages, because sae starts two stages after done and the output
+* latch must be set through the amplifier's output pull-up and the latch's
+* weaker side before sae ends, with about 0.2 ns to spare at tt and ss.
 Xnpw0    width1       done         vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
 Xppw0    width1       done         vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
 Xnpw1    width2       width1       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
@@ -234,8 +254,20 @@ Xnpw5    width6       width5       vss          vss  sg13_lv_nmos w=0.30u l=0.13
 Xppw5    width6       width5       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
 Xnpw6    width7       width6       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
 Xppw6    width7       width6       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
-Xnpw7    done_late    width7       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
-Xppw7    done_late    width7       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
+Xnpw7    width8       width7       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
+Xppw7    width8       width7       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
+Xnpw8    width9       width8       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
+Xppw8    width9       width8       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
+Xnpw9    width10      width9       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
+Xppw9    width10      width9       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
+Xnpw10   width11      width10      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
+Xppw10   width11      width10      vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
+Xnpw11   width12      width11      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
+Xppw11   width12      width11      vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
+Xnpw12   width13      width12      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
+Xppw12   width13      width12      vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
+Xnpw13   done_late    width13      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
+Xppw13   done_late    width13      vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
 
 * sense window, read phase until done_late
 Xpsw1    window_m1    we           vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ NOR3 series pull-up

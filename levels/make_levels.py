@@ -16,6 +16,13 @@ LEVELS = Path(__file__).resolve().parent
 CONTROL_WIRE = "8f"       # pre_n, sae and wen from the self-timing to the array
 DATA_WIRE = "4f"          # din register to write driver, 20 um
 OUTPUT_WIRE = "4f"        # amplifier outputs to the output latch
+PREDECODE_WIRE = "10f"    # each predecode line along the 45 um decoder, Metal2
+WLE_WIRE = "10f"          # self-timing along the 16 NAND3 predrivers, 50 um
+ROWEN_WIRE = "10f"        # self-timing along the 16 NAND3 predrivers, 50 um
+
+OUTPUT_DRIVER = "sg13g2_inv_1"
+
+PREDECODE = [f"pa{j}_n" for j in range(4)] + [f"pb{i}_n" for i in range(4)]
 
 
 def ruled(name, text):
@@ -79,7 +86,13 @@ def macro_netlist():
 
     lines.append("\n* timing and decode")
     lines.append(f"Xtiming clk_i en_q we_q {bus('trim', 3)} wle rowen pre_n sae wen vdd_per vss self_timing")
-    lines.append(f"Xdecoder {bus('a_q', 4)} wle rowen {bus('wl', WORDS)} vdd_per vss row_decoder")
+    lines.append(f"Xdecoder {bus('a_q', 4)} wle rowen {' '.join(PREDECODE)} {bus('wl', WORDS)} vdd_per vss row_decoder")
+
+    lines.append("\n* decode wires")
+    lines.append(f"Cwle wle vss {WLE_WIRE}")
+    lines.append(f"Crowen rowen vss {ROWEN_WIRE}")
+    for net in PREDECODE:
+        lines.append(f"C{net} {net} vss {PREDECODE_WIRE}")
 
     lines.append("\n* array")
     lines.append(f"Xarray {bus('wl', WORDS)} pre_n sae wen {bus('d_q', BITS)} {bus('out', BITS)} "
@@ -88,10 +101,17 @@ def macro_netlist():
     lines.append("\n* set-reset output latches")
     lines.append("* Both amplifier outputs are low until the latch resolves, so the NOR pair holds.")
     lines.append("* The doutb side is the stronger gate with the lighter load, so every latch")
-    lines.append("* powers up with dout low instead of hanging at its metastable point.")
+    lines.append("* powers up with latch low instead of hanging at its metastable point.")
     for bit in range(BITS):
-        lines.append(f"Xset{bit} dout{bit} outb{bit} doutb{bit} vdd_per vss sg13g2_nor2_1")
-        lines.append(f"Xreset{bit} doutb{bit} out{bit} dout{bit} vdd_per vss sg13g2_nor2_2")
+        lines.append(f"Xset{bit} latch{bit} outb{bit} doutb{bit} vdd_per vss sg13g2_nor2_1")
+        lines.append(f"Xreset{bit} doutb{bit} out{bit} latch{bit} vdd_per vss sg13g2_nor2_2")
+
+    lines.append("\n* dout drivers")
+    lines.append("* An inverter from doutb drives each pin, so the latch nodes see one gate")
+    lines.append("* whatever the load on dout. doutb is the latch's sharper edge, which keeps")
+    lines.append("* the driver's crossover current and the read energy low.")
+    for bit in range(BITS):
+        lines.append(f"Xdout{bit} dout{bit} doutb{bit} vdd_per vss {OUTPUT_DRIVER}")
 
     lines.append("\n* amplifier output wires")
     for bit in range(BITS):
