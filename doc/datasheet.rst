@@ -48,6 +48,20 @@ vdd         supply     1.08 V to 1.32 V
 vss         supply     ground
 ==========  =========  ======================================================
 
+Each dout pin is driven by a kit inverter (sg13g2_inv_1) from the doutb node
+of its output latch, so the latch sets within the sense pulse whatever the
+load on the pin. The macro supply charges the dout load, so the largest load
+is set by the 3 pJ limit on the energy per read at tt rather than by timing.
+Every macro testbench loads each dout pin with twice the largest load. The
+loads are given below.
+
+==========================  ================================================
+Load on each dout pin       Value
+==========================  ================================================
+largest                     one sg13g2_dfrbpq_1 D input and 5 fF of wire
+in every macro testbench    two sg13g2_dfrbpq_1 D inputs and 10 fF
+==========================  ================================================
+
 3. Timing
 =========
 
@@ -56,10 +70,14 @@ and din only while en and we are both high. Each access is self-timed from
 that edge and needs clk high as a level, so with clk low no wordline, write
 driver or sense enable can be active.
 
-A read opens the addressed row after a settle delay that outlasts the
-registers' clock-to-output. The replica bitline fires the sense amplifiers as
-the row closes, and the amplifiers set or reset the output latches. dout then
-holds the word until the next read and is not changed by writes.
+The address is predecoded by static gates while a settle delay runs that
+outlasts the registers' clock-to-output, the predecode and the row select.
+The wordline enable then opens the addressed row through the same predriver
+and driver for every row, so the row rises at the same time whatever the
+address before. The replica bitline fires the sense amplifiers as the row
+closes, and the amplifiers set or reset the output latches within the sense
+pulse. dout then holds the word until the next read and is not changed by
+writes.
 
 A write opens the row from the same settle delay, drives the bitlines, and
 ends when clk falls, so clk must stay high long enough for the hardened node
@@ -153,6 +171,10 @@ split_table, margin              at least 0 mV     0.02 mV                      
 write_then_read, 40 % and 60 %   0 bits            0                            tt                CI e28ae61          extracted column
 replica_split, codes 0 and 7     at least 0 mV     104 mV and 519 mV            tt                CI e28ae61          extracted column
 replica_read, codes 0 and 7      0 bits            0                            tt                CI e28ae61          extracted column
+wordline_spread_cold, code 2     at most 5 ps      2.7 ps                       ss, 1.08 V, 0 C   design run, rows    extracted column
+wordline_split_cold, code 2      at least 120 mV   196 mV                       ss, 1.08 V, 0 C   design run, rows    extracted column
+latch_set_cold, code 2           at least 90 %     99.9 %                       ss, 1.08 V, 0 C   design run, rows    extracted column
+rows_read_cold, code 2           0 bits            0                            ss, 1.08 V, 0 C   design run, rows    extracted column
 standby current                  at most 1 uA      1.42 uA, missed (stretch)    ff, 1.32 V, 70 C  CI e28ae61          extracted column
 latchup_tie_distance (LU.b)      at most 20 um     4.2 um                                         CI e28ae61, column  drawn column
 latchup and wide-metal faults    0                 0 and 0                                        CI e28ae61, column  drawn column
@@ -163,6 +185,15 @@ read_fail_log10 (stretch)        reported          -71.5 to -36.1               
 logic_bench, logic_reset         0                 0 and 0                                        CI e28ae61          controller RTL
 flow violations and slack        0, at least 0 ns  0, 3.96 ns, 0.098 ns         slow, fast        CI e28ae61          controller flow
 ===============================  ================  ===========================  ================  ==================  =====================
+
+The row decoder, the self-timing and the dout drivers changed after the CI
+run of e28ae61 ("brusram design failures", sections 3.10 to 3.15). The four
+rows of the ``rows`` bench come from a design run on the new periphery
+(``signoff sim signoff/brusram.toml rows --corner ss --at temp=0``). The other
+macro figures are those of e28ae61 and have not been rerun on it, and the
+trim bench, which gives the energy row, was not run. In a design run of the
+``rows`` bench at tt, 27 C the read that flips every dout bit took 2.93 pJ,
+against 2.73 pJ for the same read before the change.
 
 Two stretch rows are missed. The hardened-node ratio reaches 1.48 to 1.58
 against the stretch of 1.6, and the standby current at ff, 1.32 V, 70 C is

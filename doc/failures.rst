@@ -191,6 +191,73 @@ bitline, which then shares its charge down to about 0.5 V until precharge
 (the read plot of the README, CI run at tt). The energy figures include this,
 and the read stays at 2.70 pJ at tt. It is left as it is.
 
+3.10 Rows opened after rowen once the decode wires were added
+-------------------------------------------------------------
+
+The first run of the ``rows`` bench at ss, 1.08 V, 0 C, with wire estimates of
+10 fF on each predecode line and on rowen and 6 fF on wle, found the a[1:0]
+predecode settling up to 125 ps after wle and the rows rising 480 ps to
+530 ps after wle, through the gated NAND3, the row NOR2, the rowen NAND2 and
+the driver. rowen fell before word 10 rose, so that read opened no row. The
+predecoders are now static, wle gates each row at the top of a NAND3
+predriver with rowen and the row select below it, and a predecode cover after
+clk_late lets the row select settle before wle. The dummy path leaves the
+cover two stages ahead of wle, so it keeps its lead on the data rows.
+
+3.11 Row select settling with wle
+---------------------------------
+
+With four cover stages the deselect of the previous row, through 0.3 um NMOS
+in the row NOR2, ended only 50 ps before wle at ss, 1.08 V, 0 C. With 0.8 um
+NMOS, and with the time step of section 3.12, the select of word 10 still rose
+only 20 ps before wle after a read of word 5, and that wordline rose 15 ps
+later than the others. Two more cover stages ahead of the dummy path fixed it
+(section 5, wordline_spread_cold).
+
+3.12 Wordline spread set by the solver's steps
+----------------------------------------------
+
+Near the wordline and wle edges ngspice took steps of 30 ps to 60 ps in the
+macro runs, and the 50% points were interpolated between them. In the same
+run clk_late moved by up to 17 ps from cycle to cycle. The ``rows`` bench now
+limits the step to 10 ps, which the tool notes find within 3 ps of a
+converged run, and clk_late then moves by 2 ps. An eight-cycle run takes
+about 15 minutes at ss.
+
+3.13 Output latch not set within the sae pulse at ss
+----------------------------------------------------
+
+With the latch node relieved of the dout load, a read from 0 to 1 still left
+it at 41% of vdd when sae fell at ss, 1.08 V, 0 C, and at 65% at tt, 0 C. The
+amplifier's output pull-up, two 0.6 um PMOS in series fed from the latch
+node, took about 0.5 ns at ss to pull its output past the NOR threshold, and
+the set side of the latch is the weaker one. Six more inverters in the sae
+width chain leave the node above 99% of vdd at ss, 0 C and at tt, 27 C. The
+sense amplifier was left as it is.
+
+3.14 Energy per read with a dout buffer
+---------------------------------------
+
+With sg13g2_buf_2 on the latch node and twice one flip-flop and 10 fF of
+wire on every dout, the read of the ``rows`` bench that flips every dout bit
+took 3.18 pJ at tt, against 2.73 pJ for the same read before the change.
+The decode wires and the wle fan-out of 16 rows account for about 0.1 pJ and
+the dout path for the rest. An inverter from doutb, whose edge is sharper,
+in place of the buffer brought it to 3.03 pJ. With the largest stated load
+lowered to one flip-flop and 5 fF of wire, so that the testbenches carry two
+flip-flops and 10 fF, the same read takes 2.93 pJ.
+
+3.15 Dummy wordline edge slower than the data rows
+--------------------------------------------------
+
+At ss, 1.08 V, 0 C the dummy wordline rises from 10% to 90% in 170 ps
+against 149 ps for rows 5, 6 and 10. The wire stand-in holds only the wiring
+that the extracted load cells lack (16 x 0.35 fF), and the rest of the load
+is the replica column's access gates, the dummy wordline sense inverter and
+the load cells' access devices, whose bitlines float low. The lead of the
+dummy path was set with this edge. A dummy driver sized to the extra load
+would make the edges match over corners, and has not been tried.
+
 4. Macro
 ========
 

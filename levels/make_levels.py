@@ -100,8 +100,8 @@ def macro_netlist():
 
     lines.append("\n* set-reset output latches")
     lines.append("* Both amplifier outputs are low until the latch resolves, so the NOR pair holds.")
-    lines.append("* The doutb side is the stronger gate with the lighter load, so every latch")
-    lines.append("* powers up with latch low instead of hanging at its metastable point.")
+    lines.append("* The doutb side is the stronger gate, so every latch powers up with doutb")
+    lines.append("* high and dout low instead of hanging at its metastable point.")
     for bit in range(BITS):
         lines.append(f"Xset{bit} latch{bit} outb{bit} doutb{bit} vdd_per vss sg13g2_nor2_1")
         lines.append(f"Xreset{bit} doutb{bit} out{bit} latch{bit} vdd_per vss sg13g2_nor2_2")
