@@ -6,8 +6,9 @@
 duty: a write to word 15 straight before a read of word 0, with the clock
 high for 40% or 60% of the cycle. The read must not see the write's data.
 code: a read at a given trim code, which must sense with a positive split.
-rows: reads whose addresses flip every bit, at the production code. Every
-row must rise on wle alone, at the same time whatever the address before.
+rows: reads that move every address bit both ways, at the production code.
+Every row must rise on wle alone, at the same time whatever the address
+before, and each read must set its output latch within the sae pulse.
 """
 
 import os
@@ -18,11 +19,11 @@ from brusram.stimulus import read, write
 from brusram.trim import production_code
 
 
-# predecode, row select and output latch nets, for the waveform file
+# decode, timing and output latch nets, for the waveform file
 ROW_PROBES = tuple(f"v({stimulus.MACRO}.{net})" for net in
-                   [f"a_q{i}" for i in range(4)] + ["rowen"]
-                   + [f"pa{j}_n" for j in range(4)] + [f"pb{i}_n" for i in range(4)]
-                   + [f"xdecoder.row{row}" for row in (5, 6, 10)] + ["xtiming.dwl", "xtiming.clk_late", "out15", "outb15"]
+                   [f"a_q{i}" for i in range(4)] + [f"pa{j}_n" for j in range(4)] + [f"pb{i}_n" for i in range(4)]
+                   + [f"xdecoder.row{row}" for row in (5, 6, 10)]
+                   + ["rowen", "xtiming.dwl", "xtiming.clk_late", "out15", "outb15"]
                    + [f"{latch}{bit}" for latch in ("latch", "doutb") for bit in stimulus.MEASURED_BITS])
 
 
