@@ -193,7 +193,9 @@ rows of the ``rows`` bench come from a design run on the new periphery
 macro figures are those of e28ae61 and have not been rerun on it, and the
 trim bench, which gives the energy row, was not run. In a design run of the
 ``rows`` bench at tt, 27 C the read that flips every dout bit took 2.93 pJ,
-against 2.73 pJ for the same read before the change.
+against 2.73 pJ for the same read before the change. Design runs of the
+``code`` and ``duty`` benches at tt on the new periphery split 128 mV and
+473 mV at codes 0 and 7 and misread no bit, at either code or clock duty.
 
 Two stretch rows are missed. The hardened-node ratio reaches 1.48 to 1.58
 against the stretch of 1.6, and the standby current at ff, 1.32 V, 70 C is
