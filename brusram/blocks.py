@@ -64,8 +64,8 @@ def condition_header(header_text, vdd, temp):
 def block_ops(codes):
     """Write rows 0 and 1, then read them in turn, one code each.
 
-    The first read sets both output latches away from their power-up level, so
-    that every timed read toggles dout, and is not timed.
+    The first read sets both output latches to a known level, so that every
+    timed read toggles dout, and is not timed.
     """
     ops = [stimulus.write(row, values[0]) for row, values in STORED.items()]
     ops.append(stimulus.read(1, CODES - 1))

@@ -118,7 +118,7 @@ def toggle_times(waves, ops, expected, timing):
     """
     time = waves["time"]
     half = timing.vdd / 2
-    previous = 0        # the output latches power up low
+    previous = 0xFFFF   # the output latches power up with dout high
     result = []
     for cycle, want in zip(stimulus.read_cycles(ops), expected):
         start, stop = timing.rise(cycle) - 0.2 * timing.period, timing.rise(cycle) + timing.period

@@ -101,8 +101,9 @@ corner run. A write with 4 ns of clock high has passed at tt only.
 
 The macro has no reset pin, and the clock must be held low while the supply
 ramps. The self-timing then settles idle with every wordline low, sense
-enable low and precharge on. The output latches power up with dout low,
-because the doutb gate is the stronger one. The testbenches ramp the supply
+enable low and precharge on. The output latches power up with dout high
+(design runs of the supply ramp at the five corners of section 4). The first
+read sets them. The testbenches ramp the supply
 from 0 V in 2 ns and keep clk low for 3 ns more before the first rising edge,
 and the rows startup and startup_forced found no fault at any corner
 (CI e28ae61).

@@ -307,6 +307,20 @@ low. The standby bench at ff, 1.32 V, 70 C read 1.44 uA (0.59 uA array,
 0.86 uA periphery and registers) in a design run on the schematic, against
 1161 uA before.
 
+4.5 Output latches power up high behind the dout driver
+-------------------------------------------------------
+
+Once the dout load sat behind a driver, the latch node no longer carried the
+21 fF that had made it lose on the supply ramp, and every output latch
+powered up with dout high at all five corners (design runs of the ramp alone,
+with the driver on doutb). The model bench assumed dout low and gave no
+figure. With the driver moved to the other side of the latch, and the gates
+exchanged so that dout kept its polarity, tt, ff and fs powered up low but ss
+and sf high, so the balance is narrow. The driver stays on doutb, the model
+bench starts from dout high, and the datasheet states it. A few femtofarads
+on doutb would make the balance certain at some read energy, and has not
+been tried.
+
 5. Layout
 =========
 

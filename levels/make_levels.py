@@ -100,8 +100,10 @@ def macro_netlist():
 
     lines.append("\n* set-reset output latches")
     lines.append("* Both amplifier outputs are low until the latch resolves, so the NOR pair holds.")
-    lines.append("* The doutb side is the stronger gate, so every latch powers up with doutb")
-    lines.append("* high and dout low instead of hanging at its metastable point.")
+    lines.append("* On a supply ramp the NOR2_1 side, latch, rises first at every corner, so every")
+    lines.append("* latch powers up with dout high instead of hanging at its metastable point.")
+    lines.append("* The balance is set by the gate sizes and the driver on doutb, so it must be")
+    lines.append("* checked again whenever either changes.")
     for bit in range(BITS):
         lines.append(f"Xset{bit} latch{bit} outb{bit} doutb{bit} vdd_per vss sg13g2_nor2_1")
         lines.append(f"Xreset{bit} doutb{bit} out{bit} latch{bit} vdd_per vss sg13g2_nor2_2")
