@@ -314,9 +314,10 @@ Once the dout load sat behind a driver, the latch node no longer carried the
 21 fF that had made it lose on the supply ramp, and every output latch
 powered up with dout high at all five corners (design runs of the ramp alone,
 with the driver on doutb). The model bench assumed dout low and gave no
-figure. With the driver moved to the other side of the latch, and the gates
-exchanged so that dout kept its polarity, tt, ff and fs powered up low but ss
-and sf high, so the balance is narrow. The driver stays on doutb, the model
+figure. Exchanging the two NOR2 sizes, or moving the driver to the NOR2_1
+side with the amplifier outputs exchanged so that dout kept its polarity,
+gave dout low at tt, ff and fs but high at ss and sf, so the balance is
+narrow. The driver stays on doutb, the model
 bench starts from dout high, and the datasheet states it. A few femtofarads
 on doutb would make the balance certain at some read energy, and has not
 been tried.
