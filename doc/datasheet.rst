@@ -196,7 +196,10 @@ trim bench, which gives the energy row, was not run. In a design run of the
 ``rows`` bench at tt, 27 C the read that flips every dout bit took 2.93 pJ,
 against 2.73 pJ for the same read before the change. Design runs of the
 ``code`` and ``duty`` benches at tt on the new periphery split 128 mV and
-473 mV at codes 0 and 7 and misread no bit, at either code or clock duty.
+473 mV at codes 0 and 7 and misread no bit, at either code or clock duty. A
+design run of the model bench at tt gave a model access error of 3.7 % and a
+split error of 27 mV, and one of the standby bench at ff, 1.32 V, 70 C read
+1.49 uA.
 
 Two stretch rows are missed. The hardened-node ratio reaches 1.48 to 1.58
 against the stretch of 1.6, and the standby current at ff, 1.32 V, 70 C is
