@@ -27,7 +27,7 @@ Xps5     clk_late     settle5      vdd          vdd  sg13_lv_pmos w=1.00u l=0.13
 
 * predecode cover
 * Six more stages after clk_late, for the address complement, predecode and
-* row select NOR2 to settle before wle rises, with about 150 ps to spare at
+* row select NOR2 to settle before wle rises, with about 125 ps to spare at
 * ss, 1.08 V, 0 C. The dummy path leaves after the first four, which sets its
 * lead on the data rows.
 Xnc0     cover1       clk_late     vss          vss  sg13_lv_nmos w=0.30u l=0.25u   $ long channel for delay
@@ -239,7 +239,8 @@ Xprw3    rowen        read         vdd          vdd  sg13_lv_pmos w=1.50u l=0.13
 * pulse width delay
 * Fourteen stages, because sae starts two stages after done and the output
 * latch must be set through the amplifier's output pull-up and the latch's
-* weaker side before sae ends, with about 0.2 ns to spare at tt and ss.
+* weaker side before sae ends, with about 0.12 ns to spare at tt and 0.17 ns
+* at ss, 1.08 V, 0 C.
 Xnpw0    width1       done         vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
 Xppw0    width1       done         vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
 Xnpw1    width2       width1       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width

@@ -243,9 +243,10 @@ wire on every dout, the read of the ``rows`` bench that flips every dout bit
 took 3.18 pJ at tt, against 2.73 pJ for the same read before the change.
 The decode wires and the wle fan-out of 16 rows account for about 0.1 pJ and
 the dout path for the rest. An inverter from doutb, whose edge is sharper,
-in place of the buffer brought it to 3.03 pJ. With the largest stated load
-lowered to one flip-flop and 5 fF of wire, so that the testbenches carry two
-flip-flops and 10 fF, the same read takes 2.93 pJ.
+in place of the buffer, with smaller row NAND3 gates, brought it to
+3.03 pJ. With the largest stated load lowered to one flip-flop and 5 fF of
+wire, so that the testbenches carry two flip-flops and 10 fF, the same read
+takes 2.93 pJ.
 
 3.15 Dummy wordline edge slower than the data rows
 --------------------------------------------------
