@@ -266,11 +266,12 @@ The trim bench at tt, 27 C on the new periphery found precharge on while a
 row was open for about 36 ps at the start of every access (2284 ps over its
 64 accesses), against none before. Precharge is released by wle through the
 NOR3 and the pre_n driver, two stages, and the rows now open two stages after
-wle. The dummy wordline releases it too, but through a 0.5 um NMOS, about
-180 ps after it rises. A stronger release from the dummy wordline would also
-start the replica column earlier and lower the split, so it needs the dummy
-tap timed again. It is not done, and the figures of this run include the
-overlap.
+wle. The dummy wordline releases it too, but through a 0.5 um NMOS, and
+pre_n rose 180 ps after the dummy wordline in the ``rows`` run at tt. The
+replica bitline cannot fall much while its precharge is on, so a stronger
+release from the dummy wordline would also start the replica earlier and
+lower the split, and the dummy tap would have to be timed again. It is not
+done, and the figures of this run include the overlap.
 
 4. Macro
 ========
