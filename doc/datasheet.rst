@@ -48,6 +48,20 @@ vdd         supply     1.08 V to 1.32 V
 vss         supply     ground
 ==========  =========  ======================================================
 
+Each dout pin is driven by a kit inverter (sg13g2_inv_1) from the doutb node
+of its output latch, so the latch sets within the sense pulse whatever the
+load on the pin. The macro supply charges the dout load, so the largest load
+is set by the 3 pJ limit on the energy per read at tt rather than by timing.
+Every macro testbench loads each dout pin with twice the largest load. The
+loads are given below.
+
+==========================  ================================================
+Load on each dout pin       Value
+==========================  ================================================
+largest                     one sg13g2_dfrbpq_1 D input and 5 fF of wire
+in every macro testbench    two sg13g2_dfrbpq_1 D inputs and 10 fF
+==========================  ================================================
+
 3. Timing
 =========
 
@@ -56,10 +70,14 @@ and din only while en and we are both high. Each access is self-timed from
 that edge and needs clk high as a level, so with clk low no wordline, write
 driver or sense enable can be active.
 
-A read opens the addressed row after a settle delay that outlasts the
-registers' clock-to-output. The replica bitline fires the sense amplifiers as
-the row closes, and the amplifiers set or reset the output latches. dout then
-holds the word until the next read and is not changed by writes.
+The address is predecoded by static gates while a settle delay runs that
+outlasts the registers' clock-to-output, the predecode and the row select.
+The wordline enable then opens the addressed row through the same predriver
+and driver for every row, so the row rises at the same time whatever the
+address before. The replica bitline fires the sense amplifiers as the row
+closes, and the amplifiers set or reset the output latches within the sense
+pulse. dout then holds the word until the next read and is not changed by
+writes.
 
 A write opens the row from the same settle delay, drives the bitlines, and
 ends when clk falls, so clk must stay high long enough for the hardened node
@@ -83,8 +101,9 @@ corner run. A write with 4 ns of clock high has passed at tt only.
 
 The macro has no reset pin, and the clock must be held low while the supply
 ramps. The self-timing then settles idle with every wordline low, sense
-enable low and precharge on. The output latches power up with dout low,
-because the doutb gate is the stronger one. The testbenches ramp the supply
+enable low and precharge on. The output latches power up with dout high
+(design runs of the supply ramp at the five corners of section 4). The first
+read sets them. The testbenches ramp the supply
 from 0 V in 2 ns and keep clk low for 3 ns more before the first rising edge,
 and the rows startup and startup_forced found no fault at any corner
 (CI e28ae61).
@@ -153,6 +172,10 @@ split_table, margin              at least 0 mV     0.02 mV                      
 write_then_read, 40 % and 60 %   0 bits            0                            tt                CI e28ae61          extracted column
 replica_split, codes 0 and 7     at least 0 mV     104 mV and 519 mV            tt                CI e28ae61          extracted column
 replica_read, codes 0 and 7      0 bits            0                            tt                CI e28ae61          extracted column
+wordline_spread_cold, code 2     at most 5 ps      2.7 ps                       ss, 1.08 V, 0 C   design run, rows    extracted column
+wordline_split_cold, code 2      at least 120 mV   196 mV                       ss, 1.08 V, 0 C   design run, rows    extracted column
+latch_set_cold, code 2           at least 90 %     99.9 %                       ss, 1.08 V, 0 C   design run, rows    extracted column
+rows_read_cold, code 2           0 bits            0                            ss, 1.08 V, 0 C   design run, rows    extracted column
 standby current                  at most 1 uA      1.42 uA, missed (stretch)    ff, 1.32 V, 70 C  CI e28ae61          extracted column
 latchup_tie_distance (LU.b)      at most 20 um     4.2 um                                         CI e28ae61, column  drawn column
 latchup and wide-metal faults    0                 0 and 0                                        CI e28ae61, column  drawn column
@@ -163,6 +186,22 @@ read_fail_log10 (stretch)        reported          -71.5 to -36.1               
 logic_bench, logic_reset         0                 0 and 0                                        CI e28ae61          controller RTL
 flow violations and slack        0, at least 0 ns  0, 3.96 ns, 0.098 ns         slow, fast        CI e28ae61          controller flow
 ===============================  ================  ===========================  ================  ==================  =====================
+
+The row decoder, the self-timing and the dout drivers changed after the CI
+run of e28ae61 ("brusram design failures", sections 3.10 to 3.15). The four
+rows of the ``rows`` bench come from a design run on the new periphery
+(``signoff sim signoff/brusram.toml rows --corner ss --at temp=0``). The other
+macro figures are those of e28ae61 and have not been rerun on it at every
+corner. A design run of the trim bench at tt, 27 C on the new periphery
+(``signoff sim signoff/brusram.toml trim --corner tt --at temp=27``) chose
+code 2 and gave 2.83 pJ per read, 2.79 pJ per write, an access time of
+1.71 ns, a split of 216 mV, a swing ratio of 1.07 and no wrong bit or
+start-up fault. Design runs of the
+``code`` and ``duty`` benches at tt on the new periphery split 128 mV and
+473 mV at codes 0 and 7 and misread no bit, at either code or clock duty. A
+design run of the model bench at tt gave a model access error of 3.7 % and a
+split error of 27 mV, and one of the standby bench at ff, 1.32 V, 70 C read
+1.49 uA.
 
 Two stretch rows are missed. The hardened-node ratio reaches 1.48 to 1.58
 against the stretch of 1.6, and the standby current at ff, 1.32 V, 70 C is
