@@ -77,8 +77,20 @@ Xnpw5   width6    width5    vss       vss  sg13_lv_nmos w=0.30u l=0.13u
 Xppw5   width6    width5    vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
 Xnpw6   width7    width6    vss       vss  sg13_lv_nmos w=0.30u l=0.13u
 Xppw6   width7    width6    vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
-Xnpw7   done_late width7    vss       vss  sg13_lv_nmos w=0.30u l=0.13u
-Xppw7   done_late width7    vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xnpw7   width8    width7    vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xppw7   width8    width7    vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xnpw8   width9    width8    vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xppw8   width9    width8    vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xnpw9   width10   width9    vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xppw9   width10   width9    vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xnpw10  width11   width10   vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xppw10  width11   width10   vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xnpw11  width12   width11   vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xppw11  width12   width11   vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xnpw12  width13   width12   vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xppw12  width13   width12   vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
+Xnpw13  done_late width13   vss       vss  sg13_lv_nmos w=0.30u l=0.13u
+Xppw13  done_late width13   vdd       vdd  sg13_lv_pmos w=0.50u l=0.13u
 
 * sense window, we and clk_n low as in a read
 Xpsw1   window_m1 vss       vdd       vdd  sg13_lv_pmos w=1.00u l=0.13u
@@ -129,16 +141,17 @@ Xcolumn bl blb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 +       pre_n sae out outb vdd vss column
 Xwrite  bl blb vss vss vdd vss write_driver
 
-* set-reset latch and dout buffer, with the macro's output wires
-Xset    latch   outb   latchb vdd vss sg13g2_nor2_1
-Xreset  latchb  out    latch  vdd vss sg13g2_nor2_2
-Xbout   dout    latch  vdd vss sg13g2_buf_4
+* set-reset latch and dout driver, with the macro's output wires
+Xset    latch   outb   doutb  vdd vss sg13g2_nor2_1
+Xreset  doutb   out    latch  vdd vss sg13g2_nor2_2
+Xdout   dout    doutb  vdd vss sg13g2_inv_1
 Cout    out     vss  4f
 Coutb   outb    vss  4f
 
 * dout load of the macro benches
-Xload   load_q  vss dout vdd vdd vss sg13g2_dfrbpq_1
-Cload   dout    vss  20f
+Xload0  load_q0 vss dout vdd vdd vss sg13g2_dfrbpq_1
+Xload1  load_q1 vss dout vdd vdd vss sg13g2_dfrbpq_1
+Cload   dout    vss  10f
 
 * ---------------------------------------------------------------------------
 * Bisection on the split

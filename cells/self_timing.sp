@@ -109,11 +109,11 @@ Xload14  load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
 Xload15  load_bl load_blb dwl vdd vss as8_cell   $ gate load of a data row
 
 * wordline wire stand-in
-* The heaviest data row (rows 1 to 14 of the extracted column) carries 1.50 fF
-* of wordline wiring per column. Each extracted load cell above brings 1.15 fF
-* of its own, so the stand-in adds 16 x (1.50 - 1.15) fF. Update both figures
-* when the cell or the column is redrawn.
-Cwire    dwl          vss          5.6f
+* The heaviest data row of the extracted column carries 1.357 fF of wordline
+* wiring per column, and each extracted load cell above brings 1.201 fF of its
+* own, so the stand-in adds 16 x (1.357 - 1.201) fF. Update both figures when
+* the cell or the column is redrawn.
+Cwire    dwl          vss          2.5f
 
 * ---------------------------------------------------------------------------
 * replica column
