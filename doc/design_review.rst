@@ -149,7 +149,80 @@ wrong (RV-10, of which one point held).
 |       | minutes of macro transients.               | landing  | a clean clone.                             | extracted-column pilot in the README.        |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 
-4. Runs
+4. Review of the release
+========================
+
+The released macro was reviewed from its netlists, the drawn column and its
+extraction, and directed macro runs at ss, 1.08 V, 0 C and 70 C and at ff,
+1.32 V, 0 C. RV-12 to RV-17 and RV-24 are mended in the circuits and the
+drawing. RV-18 to RV-23 concern the model, the solver setting and the CI cost,
+and stay open.
+
+The table below lists these findings.
+
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| Item  | Failing case                               | Severity | Fix                                        | Covered by                                   |
++=======+============================================+==========+============================================+==============================================+
+| RV-12 | The drawn blb carried 10.19 fF of wiring   | costs    | bl and blb drawn with the same length,     | Row ``bitline_balance`` of ``column.toml``   |
+|       | against 7.98 fF on bl, so a stored value   | split    | width, neighbours and contacts.            | (within 0.2 fF) and row                      |
+|       | read through the weaker side discharged    |          |                                            | ``sa_offset_nominal``.                       |
+|       | the heavier line.                          |          |                                            |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-13 | The latch's cross-coupling wiring was not  | costs    | A point-symmetric latch with equal legs,   | Row ``latch_balance`` of ``column.toml``     |
+|       | mirrored (sense 4.11 fF, senseb 4.78 fF),  | offset   | vias and spines about sae and saeb.        | (within 0.2 fF) and row                      |
+|       | so the sae edge injected a differential    |          |                                            | ``sa_offset_nominal``.                       |
+|       | charge.                                    |          |                                            |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-14 | The offset rows took sigma about the mean, | false    | The bench runs the amplifier on precharged | Row ``sa_offset_nominal`` at every corner    |
+|       | and the bench held the bitlines through 2  | pass     | floating bitlines with the macro's sae     | (at most 2 mV) and the sigma rows on the     |
+|       | kohm with a 2 ns sae.                      |          | pulse and output loads.                    | same bench.                                  |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-15 | Mirrored pairs put their Metal3 wordlines  | costs    | A uniform wordline pitch with the same     | Row ``wordline_spread`` of ``column.toml``   |
+|       | 0.45 um apart, so rows 1 to 14 carried     | split    | neighbours on every row.                   | (at most 5%) and the row timing rows of      |
+|       | 1.50 fF per column against 1.13 fF on row  |          |                                            | RV-16.                                       |
+|       | 0.                                         |          |                                            |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-16 | At ss, 1.08 V, 0 C the addressed wordline  | costs    | Static predecode settles behind six cover  | Rows ``wordline_spread_cold`` (at most 5     |
+|       | passed 50% 1197 ps to 1222 ps after clk by | split    | stages before wle, every row predriver is  | ps), ``wordline_split_cold`` and             |
+|       | address, and the split at sae ran 145 mV   |          | a NAND3 with wle at the top, and the dummy | ``rows_read_cold`` at ss, 0 C from the       |
+|       | to 188 mV.                                 |          | wordline carries the heaviest row's load.  | ``rows`` bench, whose reads move every       |
+|       |                                            |          |                                            | address bit both ways.                       |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-17 | dout was the output latch's own node, and  | blocks   | A kit inverter from the latch drives dout, | Row ``latch_set_cold`` (latch above 90% of   |
+|       | the output pull-up ran only while sae was  | tape-out | the sae pulse is 14 stages wide, and the   | vdd before sae falls, ss, 0 C), and every    |
+|       | high, so a 20 fF load misread half the     |          | datasheet states the largest dout load.    | macro bench loads dout with twice the stated |
+|       | bits.                                      |          |                                            | load, so the function, access and energy     |
+|       |                                            |          |                                            | rows judge it.                               |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-18 | The model bench read codes 0, 3 and 7 and  | false    | Open, listed in ``signoff/pending``.       | Not built yet.                               |
+|       | confounded word with code.                 | pass     |                                            |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-19 | The read-failure figure took the latch     | wrong    | Open, listed in ``signoff/pending``.       | Not built yet.                               |
+|       | split against a typed zero-mean sigma.     | figure   |                                            |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-20 | The shipped table was checked against the  | false    | Open, listed in ``signoff/pending``.       | Not built yet.                               |
+|       | model that wrote it.                       | pass     |                                            |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-21 | The macro decks set reltol=1e-3 against    | wrong    | Open, listed in ``signoff/pending``.       | Not built yet.                               |
+|       | the configuration's 1e-4, moving the       | figures  |                                            |                                              |
+|       | lowest split from 169.5 mV to 145.0 mV.    |          |                                            |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-22 | CI needs about 330 CPU minutes, which a    | blocks   | Open, listed in ``signoff/pending``.       | Not built yet. The CPU and wall time of the  |
+|       | 2-core machine cannot land within 120      | landing  |                                            | CI run are in the README.                    |
+|       | minutes.                                   |          |                                            |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-23 | The clock-wire fault added a capacitor to  | weak     | Open, listed in ``signoff/pending``.       | Not built yet.                               |
+|       | a generated file with no clock wire        | fault    |                                            |                                              |
+|       | estimate.                                  |          |                                            |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-24 | The cell pitch was 4.65 um by 2.84 um      | cost     | Substrate and well ties in rows at both    | The areas that ``signoff run                 |
+|       | (13.2 um2), with ties and rails in every   |          | ends of the array (every 16 cells), and    | signoff/column.toml`` prints, in the README  |
+|       | cell.                                      |          | rail contacts shared by mirrored rows,     | against the release, and row                 |
+|       |                                            |          | give a 5.07 um by 1.37 um pitch (6.95      | ``latchup_tie_distance``.                    |
+|       |                                            |          | um2).                                      |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+
+5. Runs
 =======
 
 The figures of the runs that cover these findings are kept in the results
