@@ -21,8 +21,8 @@ temperature ends the worse-state ratio is at least 1.48 (section 5).
 The macro runs from 1.08 V to 1.32 V and from 0 C to 70 C with a 100 MHz
 clock. There is no column multiplexer, so every access reads or writes one
 whole row. Replica-bitline self-timing fires the sense amplifiers, and its
-delay is set by the trim pins (section 7). The cell (pitch 4.65 um by
-2.84 um) and the bit column (4.65 um by 59.54 um) are drawn, and every
+delay is set by the trim pins (section 7). The cell (pitch 5.07 um by
+1.37 um) and the bit column (5.07 um by 37.56 um) are drawn, and every
 simulated figure in this datasheet uses their extracted netlists. The
 decoder, write drivers, self-timing, registers and output latches are
 schematic with estimated wire loads. A figure marked CI e28ae61 comes from the
@@ -345,8 +345,8 @@ The split table holds, for each code, the lowest split at the latch inputs
 that the model predicts over the five process corners at 1.08 V and 1.32 V
 and at 0 C and 70 C. Every good die therefore gets the same code, the first
 whose entry reaches 120 mV, plus one. With the current table (written by
-``make split-table`` from commit 886391b) code 0 predicts 91.8 mV and code 1
-136.3 mV, so the code is 2. The search gives a higher code only on a die that
+``make split-table`` from commit 34d5741) code 0 predicts 117.0 mV and code 1
+167.2 mV, so the code is 2. The search gives a higher code only on a die that
 misreads at that code, for example through a large sense offset. A fast die is
 trimmed as slowly as a slow one. This costs access time on fast dies and is
 accepted, because a tester cannot know the corner, supply or temperature that

@@ -3,7 +3,7 @@
 brusram split table
 ===================
 
-This file was written by ``make split-table`` on 2026-12-24 from commit 886391b.
+This file was written by ``make split-table`` on 2026-12-24 from commit 34d5741.
 
 1 Table
 -------
@@ -15,14 +15,14 @@ The table below gives the lowest prediction at each corner over its four points,
 ====  =====  =====  =====  =====  =====  =====
 Code  tt     ss     ff     sf     fs     Table
 ====  =====  =====  =====  =====  =====  =====
-   0  101.6   91.8  114.0   99.2  101.9   91.8
-   1  149.4  136.4  164.7  148.0  150.5  136.3
-   2  192.4  176.3  210.3  192.6  193.0  176.3
-   3  230.7  211.8  250.9  233.1  229.4  211.7
-   4  264.3  242.7  286.5  269.4  259.7  242.6
-   5  293.1  269.0  317.0  301.6  283.9  269.0
-   6  317.2  290.9  342.5  329.7  301.9  290.8
-   7  336.6  308.1  362.9  353.6  313.8  308.1
+   0  144.2  145.5  140.9  157.1  117.1  117.0
+   1  188.4  183.0  190.1  196.7  167.3  167.2
+   2  228.8  215.0  234.8  234.1  212.1  212.1
+   3  265.4  245.5  275.1  269.7  251.6  245.4
+   4  298.3  274.3  310.9  303.9  285.6  274.2
+   5  327.3  301.5  341.2  336.8  314.3  301.4
+   6  352.6  327.1  366.0  368.3  337.6  327.0
+   7  374.1  351.1  386.6  398.5  355.5  351.0
 ====  =====  =====  =====  =====  =====  =====
 
 The first entry of at least 120 mV is that of code 1, so a die that reads every code correctly is given code 2.

@@ -153,8 +153,8 @@ no entry lies above the model's prediction there (row `split_table`).
 The trim search is the controller `rtl/trim_search.sv`, benched in Icarus
 around a behavioural macro (`benches/logic/`). The `trim` bench runs it once
 with split_ok from the table and then runs the macro at the chosen code at
-every corner. With the current table, code 0 predicts 91.8 mV and code 1
-136.3 mV at worst, so every good die gets code 2. `flow/` runs the kit's
+every corner. With the current table, code 0 predicts 117.0 mV and code 1
+167.2 mV at worst, so every good die gets code 2. `flow/` runs the kit's
 stock OpenROAD flow on the controller at 100 MHz with slow and fast corners
 and a 5% derate. The earlier split table from whole-macro transients is kept
 as `doc/split_range.rst` (`make split-range`), and holds the range rules of
@@ -214,36 +214,46 @@ branch.
 ## 7 Operation
 
 Address, we and en are registered on the rising edge of clk when en is high,
-and din only when en and we are both high. wle rises after a settle delay that
-outlasts the registers' clock-to-output, and opens the addressed row through
-the NAND3, NOR2 and NAND2 predriver of the decoder.
+and din only when en and we are both high. The predecode is two static NAND2
+groups, and each row select is their NOR2. wle rises after a settle delay
+that outlasts the registers' clock-to-output and six more cover stages, so
+the row selects have settled about 125 ps before wle at ss, 1.08 V, 0 C. Each
+row's predriver is a NAND3 with wle at the top, rowen in the middle and the
+row select at the bottom, so every row rises on wle alone, whatever the
+address before it.
 
-A read also starts the dummy wordline, which is driven from clk_late and en
-through one NAND3 and a driver, four stages ahead of the data rows. Five
-replica cells discharge the replica bitline, which carries the trim load.
-When the detector trips, rowen falls at once and closes every row two stages
-later, and the done latch sets. sae follows the done latch, so the amplifiers
-fire as the rows close and the bitline swing ends at about the split that the
-amplifiers see. The isolation devices cut the bitlines from the latches, and
-the latch outputs set or reset the output latch. Precharge returns after the
-dummy wordline has fallen with clk_late.
+A read also starts the dummy wordline, which leaves the cover chain two
+stages before wle and runs through a copy of a row's NAND3 and driver, so it
+leads the data rows by four stages. It carries the wordline load of the
+heaviest extracted row. Five replica cells discharge the replica bitline,
+which carries the trim load. When the detector trips, rowen falls at once and
+closes every row two stages later, and the done latch sets. sae follows the
+done latch, so the amplifiers fire as the rows close and the bitline swing
+ends at about the split that the amplifiers see. The isolation devices cut the
+bitlines from the latches, and the latch outputs set or reset the output
+latch within the 14-stage sae pulse. A kit inverter drives dout from the
+latch, so no load on dout reaches the latch. Precharge returns after the
+dummy wordline has fallen.
 
 A write opens the row from the same wle and enables the write drivers with
 it. It ends while clk is low. Every access needs clk high as a level, so with
 clk held low no wordline, write driver or sense enable can be active,
 whatever state the latches power up in. The output latches power up with dout
-low, because the doutb gate is the stronger one.
+high.
 
 ## 8 Layout
 
-The AS8 cell (4.65 um by 2.84 um) and the bit column (4.65 um by 59.54 um)
-are drawn by `layout/column.py` with klayout.db under the kit's ordinary
-logic rules. The 16 cells are mirrored in pairs that share the bitline
-contacts. The precharge and equalizer sit above them and the sense amplifier
-below, within the cell pitch, with the latch pairs mirrored about the column
-centre and dummies at the row ends. bl and blb run on Metal2 1.03 um apart,
-the wordlines and the control lines on Metal3. Substrate and well ties run
-the full column height.
+The AS8 cell (pitch 5.07 um by 1.37 um) and the bit column (5.07 um by
+37.56 um) are drawn by `layout/column.py` with klayout.db under the kit's
+ordinary logic rules. The cell is mirrored about its centre line in every
+shape that bl and blb see, so both bitlines have the same length, width,
+neighbours and contact count. Only the storage-node wiring, hn, hp and the
+PMOS between the two vss rails break the symmetry. The Metal3 wordline sits
+at mid-height, so mirrored rows keep one pitch, and grounded dummy lines lie
+beyond rows 0 and 15. Substrate and well ties stand in rows at both ends of
+the array, and mirrored rows share their rail contacts. The precharge and
+equalizer sit above the cells and the sense amplifier below, with the latch
+drawn point-symmetric and sae up its centre on Metal3.
 
 The decoder, write drivers, self-timing, registers and output latches stay
 schematic, with estimated wire loads in `levels/`. Every macro bench and the
