@@ -149,9 +149,10 @@ Cout    out     vss  4f
 Coutb   outb    vss  4f
 
 * dout load of the macro benches
-Xload0  load_q0 vss dout vdd vdd vss sg13g2_dfrbpq_1
-Xload1  load_q1 vss dout vdd vdd vss sg13g2_dfrbpq_1
-Cload   dout    vss  10f
+* Two flip-flop D inputs of about 2 fF each and 10 fF of wire, lumped,
+* because the load sits behind the inverter and never reaches the amplifier.
+* The two flip-flops themselves cost a quarter of the run time.
+Cload   dout    vss  14f
 
 * ---------------------------------------------------------------------------
 * Bisection on the split
@@ -179,7 +180,7 @@ while probe lt 10
   end
   alterparam split = $&value
   reset
-  tran 5p 4.5n
+  tran 20p 4.5n
   linearize v(sae) v(bl) v(blb) v(xcolumn.xsense.sense) v(xcolumn.xsense.senseb) v(out) v(outb) v(vdd)
 
   * sae pulse

@@ -185,9 +185,12 @@ Every block works at both crossings. The Qc bench first stopped without a
 figure at ss, 1.08 V, 0 C, because one probe left the extracted cell on its
 separatrix at the end of its run. The bench was mended (design failures,
 section 6.1), and that case is the locked row qc_ratio at ss, 0 C, which runs
-in CI. The offset has a mean of +6.5 mV and +9.1 mV at the two crossings. The drawn
-column carries 2.2 fF more wiring on blb than on bl and 0.7 fF more on senseb
-than on sense, the likely cause, which is not balanced yet.
+in CI. The offset had a mean of +6.5 mV and +9.1 mV at the two crossings on the
+first drawn column, which carried 2.2 fF more wiring on blb than on bl and
+0.7 fF more on senseb than on sense. On the redrawn column the offset bench,
+which now fires the amplifier as the macro does, gives a nominal offset of
+-1.24 mV at ss, 1.08 V, 0 C (design run `signoff sim signoff/brusram.toml
+sa_offset --corner ss --at temp=0 --samples 0`).
 The crossing of passives against transistors has nothing to act on, because
 the macro holds no kit resistor or capacitor.
 
