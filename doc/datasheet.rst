@@ -25,8 +25,8 @@ delay is set by the trim pins (section 7). The cell (pitch 5.07 um by
 1.37 um) and the bit column (5.07 um by 37.56 um) are drawn, and every
 simulated figure in this datasheet uses their extracted netlists. The
 decoder, write drivers, self-timing, registers and output latches are
-schematic with estimated wire loads. A figure marked CI e28ae61 comes from the
-CI run of commit e28ae61, and a figure from a design run names the script
+schematic with estimated wire loads. A figure marked CI 23b6745 comes from the
+CI run of commit 23b6745, and a figure from a design run names the script
 that made it.
 
 2. Pins
@@ -90,10 +90,10 @@ The timing figures below were taken at code 2, which the trim search chose.
 =============================  ============  =======  ================  ============================
 Parameter                      Limit         Figure   Condition         Run
 =============================  ============  =======  ================  ============================
-read access, clk rise to dout  at most 4 ns  2.65 ns  ss, 1.08 V, 70 C  CI e28ae61, read_access
-read access, clk rise to dout  at most 4 ns  2.62 ns  ss, 1.08 V, 0 C   CI e28ae61, read_access_cold
-clk high time of a write       none          5 ns     every corner      CI e28ae61, function_corners
-clk high time of a write       none          4 ns     tt                CI e28ae61, write_then_read
+read access, clk rise to dout  at most 4 ns  2.72 ns  ss, 1.08 V, 70 C  CI 23b6745, read_access
+read access, clk rise to dout  at most 4 ns  2.67 ns  ss, 1.08 V, 0 C   CI 23b6745, read_access_cold
+clk high time of a write       none          5 ns     every corner      CI 23b6745, function_corners
+clk high time of a write       none          4 ns     tt                CI 23b6745, write_then_read
 =============================  ============  =======  ================  ============================
 
 The least clock-high time of a write is 5 ns, the clock-high time of every
@@ -106,7 +106,7 @@ enable low and precharge on. The output latches power up with dout high
 read sets them. The testbenches ramp the supply
 from 0 V in 2 ns and keep clk low for 3 ns more before the first rising edge,
 and the rows startup and startup_forced found no fault at any corner
-(CI e28ae61).
+(CI 23b6745).
 
 4. Operating range
 ==================
@@ -141,7 +141,7 @@ fs      fs       1.08 V  70 C
 ==========
 
 The table below gives the sign-off rows with their current figures. The CI run
-of commit e28ae61 ran ``signoff run`` on ``signoff/brusram.toml``, and on
+of commit 23b6745 ran ``signoff run`` on ``signoff/brusram.toml``, and on
 ``signoff/column.toml`` where the run says column. A figure is the worst over
 the corners of its row, and the point where it occurs is given. The macro rows
 simulate the extracted cell and column with the schematic periphery. The
@@ -151,76 +151,65 @@ one transistor macro run that reads at codes 0, 3 and 7.
 ===============================  ================  ===========================  ================  ==================  =====================
 Row                              Limit             Figure                       Worst at          Run                 Source
 ===============================  ================  ===========================  ================  ==================  =====================
-qc_ratio, worse state            at least 1.25     1.48                         ss, 1.08 V, 0 C   CI e28ae61          extracted cell
-qc_ratio_stretch                 at least 1.6      1.48, missed (stretch)       ss, 1.08 V, 0 C   CI e28ae61          extracted cell
-qc_ratio_worst_node              reported          0.94 to 1.05                                   CI e28ae61          extracted cell
-write_trip, 3 sigma, 30 samples  at least 120 mV   215 mV                       sf, 1.08 V, 0 C   CI e28ae61          extracted cell
-read_snm, 3 sigma, 30 samples    at least 60 mV    147 mV                       ff, 1.08 V, 70 C  CI e28ae61          extracted cell
-read_access, code 2              at most 4 ns      2.65 ns                      ss, 1.08 V, 70 C  CI e28ae61          extracted column
-read_access_cold, code 2         at most 4 ns      2.62 ns                      ss, 1.08 V, 0 C   CI e28ae61          extracted column
-bitline_split at sae, code 2     at least 120 mV   171 mV                       sf, 1.08 V, 0 C   CI e28ae61          extracted column
-bitline_split_cold, code 2       at least 120 mV   142 mV                       ss, 1.08 V, 0 C   CI e28ae61          extracted column
-sa_offset sigma, 30 samples      at most 15 mV     7.5 mV                       tt                CI e28ae61          extracted column
-sa_offset sigma, 30 samples      at most 15 mV     10.4 mV                      tt                CI e28ae61, column  extracted column
-energy per read or write         at most 3 pJ      2.70 pJ read, 2.60 pJ write  tt                CI e28ae61          extracted column
-function_typical, March C-       0 bits            0                            tt                CI e28ae61          extracted column
-function_corners, checkerboard   0 bits            0                            every corner      CI e28ae61          extracted column
-startup                          0                 0                            every corner      CI e28ae61          extracted column
-startup_forced                   0                 0                            every corner      CI e28ae61          extracted column
-bitline_swing                    at most 2         1.09                         fs                CI e28ae61          extracted column
-split_table, margin              at least 0 mV     0.02 mV                      ss                CI e28ae61          model
-write_then_read, 40 % and 60 %   0 bits            0                            tt                CI e28ae61          extracted column
-replica_split, codes 0 and 7     at least 0 mV     104 mV and 519 mV            tt                CI e28ae61          extracted column
-replica_read, codes 0 and 7      0 bits            0                            tt                CI e28ae61          extracted column
-wordline_spread_cold, code 2     at most 5 ps      2.7 ps                       ss, 1.08 V, 0 C   design run, rows    extracted column
-wordline_split_cold, code 2      at least 120 mV   196 mV                       ss, 1.08 V, 0 C   design run, rows    extracted column
-latch_set_cold, code 2           at least 90 %     99.9 %                       ss, 1.08 V, 0 C   design run, rows    extracted column
-rows_read_cold, code 2           0 bits            0                            ss, 1.08 V, 0 C   design run, rows    extracted column
-standby current                  at most 1 uA      1.42 uA, missed (stretch)    ff, 1.32 V, 70 C  CI e28ae61          extracted column
-latchup_tie_distance (LU.b)      at most 20 um     4.2 um                                         CI e28ae61, column  drawn column
-latchup and wide-metal faults    0                 0 and 0                                        CI e28ae61, column  drawn column
-DRC and LVS                      0 errors, match   0, match (148 devices)                         CI e28ae61, column  drawn cell and column
-model_access, codes 0, 3, 7      at most 10 %      0.71 %                       fs                CI e28ae61          model, extracted
-ser_relative (stretch)           reported          0.72 to 0.85                 0.85 at ss        CI e28ae61          model, extracted
-read_fail_log10 (stretch)        reported          -71.5 to -36.1               -36.1 at ss       CI e28ae61          model
-logic_bench, logic_reset         0                 0 and 0                                        CI e28ae61          controller RTL
-flow violations and slack        0, at least 0 ns  0, 3.96 ns, 0.098 ns         slow, fast        CI e28ae61          controller flow
+qc_ratio, worse state            at least 1.25     1.58                         ss, 1.08 V, 70 C  CI 23b6745          extracted cell
+qc_ratio_stretch                 at least 1.6      1.58, missed (stretch)       ss, 1.08 V, 70 C  CI 23b6745          extracted cell
+qc_ratio_worst_node              reported          0.94 to 1.07                                   CI 23b6745          extracted cell
+write_trip, 3 sigma, 30 samples  at least 120 mV   196 mV                       sf, 1.08 V, 0 C   CI 23b6745          extracted cell
+read_snm, 3 sigma, 30 samples    at least 60 mV    145 mV                       ff, 1.08 V, 70 C  CI 23b6745          extracted cell
+read_access, code 2              at most 4 ns      2.72 ns                      ss, 1.08 V, 70 C  CI 23b6745          extracted column
+read_access_cold, code 2         at most 4 ns      2.67 ns                      ss, 1.08 V, 0 C   CI 23b6745          extracted column
+bitline_split at sae, code 2     at least 120 mV   212 mV                       ss, 1.08 V, 70 C  CI 23b6745          extracted column
+bitline_split_cold, code 2       at least 120 mV   202 mV                       ss, 1.08 V, 0 C   CI 23b6745          extracted column
+sa_offset sigma, 30 samples      at most 15 mV     10.4 mV                      ss                CI 23b6745          extracted column
+sa_offset sigma, 30 samples      at most 15 mV     7.9 mV                       tt                CI 23b6745, column  extracted column
+sa_offset_nominal                -2 mV to 2 mV     -1.70 mV to -1.58 mV         fs                CI 23b6745          extracted column
+energy per read or write         at most 3 pJ      2.80 pJ read, 2.75 pJ write  tt                CI 23b6745          extracted column
+function_typical, March C-       0 bits            0                            tt                CI 23b6745          extracted column
+function_corners, checkerboard   0 bits            0                            every corner      CI 23b6745          extracted column
+startup                          0                 0                            every corner      CI 23b6745          extracted column
+startup_forced                   0                 0                            every corner      CI 23b6745          extracted column
+bitline_swing                    at most 2         1.00                         fs                CI 23b6745          extracted column
+split_table, margin              at least 0 mV     0.01 mV                      fs                CI 23b6745          model
+write_then_read, 40 % and 60 %   0 bits            0                            tt                CI 23b6745          extracted column
+replica_split, codes 0 and 7     at least 0 mV     135 mV and 554 mV            tt                CI 23b6745          extracted column
+replica_read, codes 0 and 7      0 bits            0                            tt                CI 23b6745          extracted column
+wordline_spread_cold, code 2     at most 5 ps      2.8 ps                       ss, 1.08 V, 0 C   CI 23b6745          extracted column
+wordline_split_cold, code 2      at least 120 mV   225 mV                       ss, 1.08 V, 0 C   CI 23b6745          extracted column
+latch_set_cold, code 2           at least 90 %     99.97 %                      ss, 1.08 V, 0 C   CI 23b6745          extracted column
+rows_read_cold, code 2           0 bits            0                            ss, 1.08 V, 0 C   CI 23b6745          extracted column
+standby current                  at most 1 uA      1.50 uA, missed (stretch)    ff, 1.32 V, 70 C  CI 23b6745          extracted column
+bitline_balance                  at most 0.2 fF    0.007 fF                                       CI 23b6745, column  drawn column
+latch_balance                    at most 0.2 fF    0.041 fF                                       CI 23b6745, column  drawn column
+wordline_spread                  at most 5 %       0.50 %                                         CI 23b6745, column  drawn column
+latchup_tie_distance (LU.b)      at most 20 um     11.6 um                                        CI 23b6745, column  drawn column
+latchup and wide-metal faults    0                 0 and 0                                        CI 23b6745, column  drawn column
+DRC and LVS                      0 errors, match   0, match (148 devices)                         CI 23b6745, column  drawn cell and column
+model_access, codes 0, 3, 7      at most 10 %      3.9 %                        fs                CI 23b6745          model, extracted
+ser_relative (stretch)           reported          0.68 to 0.86                 0.86 at fs        CI 23b6745          model, extracted
+read_fail_log10 (stretch)        reported          -84.3 to -46.9               -46.9 at fs       CI 23b6745          model
+logic_bench, logic_reset         0                 0 and 0                                        CI 23b6745          controller RTL
+flow violations and slack        0, at least 0 ns  0, 3.96 ns, 0.098 ns         slow, fast        CI 23b6745          controller flow
 ===============================  ================  ===========================  ================  ==================  =====================
 
-The row decoder, the self-timing and the dout drivers changed after the CI
-run of e28ae61 ("brusram design failures", sections 3.10 to 3.15). The four
-rows of the ``rows`` bench come from a design run on the new periphery
-(``signoff sim signoff/brusram.toml rows --corner ss --at temp=0``). The other
-macro figures are those of e28ae61 and have not been rerun on it at every
-corner. A design run of the trim bench at tt, 27 C on the new periphery
-(``signoff sim signoff/brusram.toml trim --corner tt --at temp=27``) chose
-code 2 and gave 2.83 pJ per read, 2.79 pJ per write, an access time of
-1.71 ns, a split of 216 mV, a swing ratio of 1.07 and no wrong bit or
-start-up fault. Design runs of the
-``code`` and ``duty`` benches at tt on the new periphery split 128 mV and
-473 mV at codes 0 and 7 and misread no bit, at either code or clock duty. A
-design run of the model bench at tt gave a model access error of 3.7 % and a
-split error of 27 mV, and one of the standby bench at ff, 1.32 V, 70 C read
-1.49 uA.
-
-Two stretch rows are missed. The hardened-node ratio reaches 1.48 to 1.58
+Two stretch rows are missed. The hardened-node ratio reaches 1.58 to 1.74
 against the stretch of 1.6, and the standby current at ff, 1.32 V, 70 C is
-1.42 uA against 1 uA. The worst-node ratio falls below 1 at some corners,
+1.50 uA against 1 uA. The worst-node ratio falls below 1 at some corners,
 where node qb is slightly softer than in the 6T reference. The two offset
-rows run the same deck on the same extracted column at tt and differ by more
-than the sampling error of a 30-sample sigma, which is not understood yet.
+sigmas at tt (7.9 mV in the column run, 9.5 mV to 10.4 mV over the corners
+of the macro run) are independent 30-sample draws, whose sampling error is
+about 13%.
 
-The model's access time lies within 0.71 % of the transistors at every
-corner. Its split lies within 12 mV of the macro's at codes 0 and 7 and 18 mV
-to 29 mV above it at code 3, which the macro reads on word 1, where it splits
-less than on word 0 for a reason not found yet. The soft-error rate relative
-to the 6T reference weighs the collecting drain areas of the drawn cell, which
-the extra inverter enlarges on node q, against the gain in Qc, with a charge
-collection slope Qs of 5 fC. Qs is an assumption, because the AS8-SRAM paper
-(section 4, equation 1) gives the form of the rate but no value for this
-process. The read-failure figure uses the 15 mV bound of the offset sigma, so
-it is an upper bound. In the same run the trim search chose code 2 in 132
-cycles at every corner, and all four planted faults were caught.
+The model's access time lies within 3.9 % of the transistors at every corner.
+Its split differs from the macro's by 23.5 mV to 31.7 mV at the corners
+(split_error_mv of the model bench), and no row bounds that error yet. The
+soft-error rate relative to the 6T reference weighs the collecting drain
+areas of the drawn cell, which the extra inverter enlarges on node q, against
+the gain in Qc, with a charge collection slope Qs of 5 fC. Qs is an
+assumption, because the AS8-SRAM paper (section 4, equation 1) gives the form
+of the rate but no value for this process. The read-failure figure uses the
+15 mV bound of the offset sigma, so it is an upper bound. In the same run the
+trim search chose code 2 in 132 cycles at every corner, and all four planted
+faults were caught.
 
 6. Plots
 ========

@@ -18,14 +18,14 @@ The datasheet, with the tester procedure of the trim search, is
         | kit registers, clock gates              self_timing      |
         |      |addr          |din            (settle delay,       |
         |  row_decoder    write_driver x16     dummy decode path,  |
-        |  NAND-NOR +         |                replica column,     |
+        |  NAND-NOR-NAND3     |                replica column,     |
         |  WL drivers     +---v---------------------+  trim load,  |
         |   wl[15:0] ---> | column x16              |  wle pre_n   |
         |                 |   precharge + equalizer |  sae wen)    |
         |                 |   16 x as8_cell         |              |
         |                 |   sense_amp (isolation) |              |
         |                 +---+---------------------+              |
-        |                     | NOR2 set-reset output latch x16    |
+        |                     | NOR2 latch, dout inverter x16      |
         +---------------------v------------------------------------+
                            dout[15:0]
 ```
@@ -33,7 +33,7 @@ The datasheet, with the tester procedure of the trim search, is
 ## 2 Results
 
 The figures below come from the CI run of `bash .ci/run` on a clean clone of
-commit e28ae61 on 2026-12-24 (`signoff run signoff/brusram.toml` and
+commit 23b6745 on 2026-12-24 (`signoff run signoff/brusram.toml` and
 `signoff run signoff/column.toml`, both SIGNOFF PASS), unless the row names
 another run. The cell and the column are extracted from the drawn layout in
 every bench; the decoder, write drivers, self-timing, registers and output
@@ -43,81 +43,133 @@ transistor macro of the same corner.
 
 | Row | Limit | Figure | Worst at | Source | State |
 |-----|-------|--------|----------|--------|-------|
-| qc_ratio, hardened node, worse state | at least 1.25 | 1.48 | ss, 1.08 V, 0 C | extracted cell | met |
-| qc_ratio_stretch | at least 1.6 | 1.48 to 1.58 | ss, 0 C | extracted cell | stretch, missed |
-| qc_ratio_worst_node (reported) | none | 0.94 to 1.05 | | extracted cell | reported |
-| write_trip, mean minus 3 sigma, 30 samples | at least 120 mV | 215 mV | sf, 1.08 V, 0 C | extracted cell | met |
-| read_snm, mean minus 3 sigma, 30 samples | at least 60 mV | 147 mV | ff, 1.08 V, 70 C | extracted cell | met |
-| read_access, searched code 2 | at most 4 ns | 2.65 ns | ss, 1.08 V, 70 C | extracted column | met |
-| read_access_cold | at most 4 ns | 2.62 ns | ss, 1.08 V, 0 C | extracted column | met |
-| bitline_split at sae, code 2 | at least 120 mV | 171 mV | sf | extracted column | met |
-| bitline_split_cold | at least 120 mV | 142 mV | ss, 1.08 V, 0 C | extracted column | met |
-| sa_offset sigma, 30 samples, five corners | at most 15 mV | 7.5 mV | tt | extracted column | met |
-| sa_offset sigma, 30 samples (`column.toml`) | at most 15 mV | 10.4 mV | tt | extracted column | met |
-| energy per read or write | at most 3 pJ | 2.70 pJ (read), 2.60 pJ (write) | tt | extracted column | met |
-| model_access, model against transistors, codes 0, 3, 7 | at most 10% | 0.71% (0.23% to 0.71%) | fs | model and extracted column | met |
-| ser_relative (reported) | none | 0.72 to 0.85 | 0.85 at ss | model, extracted cell | reported |
-| read_fail_log10 at code 2 (reported) | none | -36.1 to -71.5 | -36.1 at ss | model | reported |
-| split_table, model split less table entry | at least 0 mV | 0.02 mV | ss | model | met |
+| qc_ratio, hardened node, worse state | at least 1.25 | 1.58 | ss, 1.08 V, 70 C | extracted cell | met |
+| qc_ratio_stretch | at least 1.6 | 1.58 to 1.74 | ss, 70 C | extracted cell | stretch, missed |
+| qc_ratio_worst_node (reported) | none | 0.94 to 1.07 | | extracted cell | reported |
+| write_trip, mean minus 3 sigma, 30 samples | at least 120 mV | 196 mV | sf, 1.08 V, 0 C | extracted cell | met |
+| read_snm, mean minus 3 sigma, 30 samples | at least 60 mV | 145 mV | ff, 1.08 V, 70 C | extracted cell | met |
+| read_access, searched code 2 | at most 4 ns | 2.72 ns | ss, 1.08 V, 70 C | extracted column | met |
+| read_access_cold | at most 4 ns | 2.67 ns | ss, 1.08 V, 0 C | extracted column | met |
+| bitline_split at sae, code 2 | at least 120 mV | 212 mV | ss | extracted column | met |
+| bitline_split_cold | at least 120 mV | 202 mV | ss, 1.08 V, 0 C | extracted column | met |
+| sa_offset sigma, 30 samples, five corners | at most 15 mV | 10.4 mV (9.5 mV to 10.4 mV) | ss | extracted column | met |
+| sa_offset sigma, 30 samples (`column.toml`) | at most 15 mV | 7.9 mV | tt | extracted column | met |
+| sa_offset_nominal, no mismatch | -2 mV to 2 mV | -1.70 mV to -1.58 mV | fs | extracted column | met |
+| energy per read or write | at most 3 pJ | 2.80 pJ (read), 2.75 pJ (write) | tt | extracted column | met |
+| model_access, model against transistors, codes 0, 3, 7 | at most 10% | 3.9% (2.8% to 3.9%) | fs | model and extracted column | met |
+| ser_relative (reported) | none | 0.68 to 0.86 | 0.86 at fs | model, extracted cell | reported |
+| read_fail_log10 at code 2 (reported) | none | -84.3 to -46.9 | -46.9 at fs | model | reported |
+| split_table, model split less table entry | at least 0 mV | 0.01 mV | fs | model | met |
 | function_typical, March C- | 0 bits | 0 (four segments) | tt | extracted column | met |
 | function_corners, checkerboard and inverse | 0 bits | 0 | every corner | extracted column | met |
 | startup, after the supply ramp | 0 | 0 | every corner | extracted column | met |
 | startup_forced, done latch set at power-up | 0 | 0 | every corner | extracted column | met |
-| bitline_swing, swing at row close over split | at most 2 | 1.09 | fs | extracted column | met |
+| bitline_swing, swing at row close over split | at most 2 | 1.00 | fs | extracted column | met |
 | write_then_read, 40% and 60% clock high | 0 bits | 0 | tt | extracted column | met |
-| replica_split, codes 0 and 7 | at least 0 mV | 104 mV (code 0), 519 mV (code 7) | tt | extracted column | met |
+| replica_split, codes 0 and 7 | at least 0 mV | 135 mV (code 0), 554 mV (code 7) | tt | extracted column | met |
 | replica_read, codes 0 and 7 | 0 bits | 0 | tt | extracted column | met |
+| wordline_spread_cold, 50% point over reads that move every address bit | at most 5 ps | 2.8 ps | ss, 1.08 V, 0 C | extracted column | met |
+| wordline_split_cold, lowest split of the same reads | at least 120 mV | 225 mV | ss, 1.08 V, 0 C | extracted column | met |
+| latch_set_cold, output latch as sae falls | at least 90% of vdd | 99.97% | ss, 1.08 V, 0 C | extracted column | met |
+| rows_read_cold, twice the stated dout load | 0 bits | 0 | ss, 1.08 V, 0 C | extracted column | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | controller RTL in Icarus | met |
 | flow_violations, setup and hold slack | 0, at least 0 ns | 0, 3.96 ns, 0.098 ns | slow (setup), fast (hold) | routed controller | met |
-| standby current (stretch) | under 1 uA | 1.42 uA (0.58 uA array, 0.85 uA periphery) | ff, 1.32 V, 70 C | extracted column | stretch, missed |
-| latchup_tie_distance (LU.b, own script) | at most 20 um | 4.2 um | | drawn column | met |
+| standby current (stretch) | under 1 uA | 1.50 uA | ff, 1.32 V, 70 C | extracted column | stretch, missed |
+| bitline_balance, bl against blb wiring | at most 0.2 fF | 0.007 fF (8.280 fF and 8.287 fF) | | extracted column | met |
+| latch_balance, sense against senseb wiring | at most 0.2 fF | 0.041 fF (4.102 fF and 4.061 fF) | | extracted column | met |
+| wordline_spread, 16 rows | at most 5% | 0.50% (1.350 fF to 1.357 fF a column) | | extracted column | met |
+| latchup_tie_distance (LU.b, own script) | at most 20 um | 11.6 um | | drawn column | met |
 | latchup_violations, wide_metal_violations | 0 | 0 and 0 | | drawn column | met |
 | DRC, LVS (`column.toml`) | 0 errors, match | 0, match (148 devices) | | drawn cell and column | met |
 
 The trim search chose code 2 in 132 cycles at every corner. At tt a read
-takes 0.30 pJ of registers, 1.64 pJ of periphery and 0.75 pJ of array
-(2.70 pJ), and a write 1.19 pJ, 0.71 pJ and 0.69 pJ (2.60 pJ). The model's
-split lies within 12 mV of the macro's at codes 0 and 7, which the macro reads
-on word 0, and 18 mV to 29 mV above it at code 3, read on word 1
-(split_error_mv, 29 mV at fs). The macro splits less on word 1 than on word 0
-(design failures, section 6.2), while the block runs split equally on rows 0
-and 1, and the cause is not found yet. No row bounds split_error_mv, and the
-macro's own split rows are judged on transistors. All four planted faults
-were caught: the predecode mask slip by replica_read (8 bits), the hn width
-slip of the layout script by LVS, the clock wire slip in the macro level file
-by model_access (19.2% to 26.3%), and the lost saturation of the controller by
-logic_bench (3 failed checks). The two offset sigmas of that run (7.5 mV in `brusram.toml` and 10.4 mV in `column.toml`) are two independent 30-sample draws, on the netlists that each configuration extracts. A 30-sample sigma has a standard error of about 13%, so they lie about 1.8 standard errors apart, which is chance. Pooled they give about 9.1 mV. Both are under the limit.
+takes 0.31 pJ of registers, 1.75 pJ of periphery and 0.75 pJ of array
+(2.80 pJ), and a write 1.20 pJ, 0.84 pJ and 0.71 pJ (2.75 pJ). The model's
+split lies 23.5 mV to 31.7 mV above the macro's over the corners
+(split_error_mv of the model bench, 31.7 mV at tt), now at every code that
+the bench reads, and no row bounds it yet. All four planted faults were caught: the predecode mask slip by
+replica_read (8 bits), the hn width slip of the layout script by LVS, the
+clock wire slip in the macro level file by model_access (15.8% to 20.2%), and
+the lost saturation of the controller by logic_bench (3 failed checks).
+
+The offset sigmas of the release (7.5 mV in `brusram.toml` and 10.4 mV in
+`column.toml`, CI run of commit e28ae61) were two independent 30-sample
+draws on the netlists that each configuration extracts. A 30-sample sigma
+has a standard error of about 13%, so they lay about 1.8 standard errors
+apart, which is chance. Pooled they give about 9.1 mV. On the new bench the
+five corners give 9.5 mV to 10.4 mV and the column run 7.9 mV at tt, again
+independent draws. The offset bench now fires the amplifier as the macro
+does: precharged floating bitlines carrying the extracted column, the
+self-timing's own sae path and 14-stage width chain, and the output latch
+and its wires as load.
+
+### 2.1 The redrawn cell and column
+
+The cell and the column were redrawn symmetric and sized once. Only hp
+changed (0.15/0.36 to 0.15/0.27 um), which spends part of the write trip's
+margin on Qc. The table below compares the release with this run.
+
+| Figure | Release (CI run of e28ae61) | Redrawn (CI run of 23b6745) |
+|--------|-----------------------------|-----------------------------|
+| hardened-node Qc ratio, worst | 1.484 (ss, 0 C) | 1.577 (ss, 70 C) |
+| write_trip, mean minus 3 sigma | 215.0 mV (sf, 1.08 V, 0 C) | 196.5 mV (sf, 1.08 V, 0 C) |
+| read_snm, mean minus 3 sigma | 147.1 mV (ff, 1.08 V, 70 C) | 145.3 mV (ff, 1.08 V, 70 C) |
+| cell pitch | 4.65 um by 2.84 um (13.2 um2) | 5.07 um by 1.37 um (6.95 um2) |
+| `as8_cell.area_um2` printed by signoff | 15.438 | 14.703 |
+| `column.area_um2` printed by signoff | 276.86 | 190.43 |
+| bl and blb wiring | 7.98 fF and 10.19 fF | 8.280 fF and 8.287 fF |
+| sense and senseb wiring | 4.11 fF and 4.78 fF | 4.102 fF and 4.061 fF |
+| wordline wiring a column, 16 rows | 1.13 fF to 1.50 fF | 1.350 fF to 1.357 fF |
+
+The printed cell area stays high because the standalone cell carries its own
+tie row for LVS, outside the array pitch. The array itself has its ties in
+rows at both ends. No sizing was found that clears the Qc stretch of 1.6 at
+both temperatures with the write trip above 170 mV: widening pl and hp to
+0.20 um gave 1.61 at ss, 0 C but 1.56 at ss, 70 C and a write trip of 178 mV
+(design runs of the qc and wtp benches, design failures, section 1.4).
 
 ![One read at tt](doc/read_cycle.png)
 
-The plot shows the read of word 1 at tt in the checkerboard of the CI run of commit f89c9cb
-(made by `doc/plot_read.py` from its waveforms). After sae ends, the isolation
+The plot shows the read of word 1 at tt in the checkerboard of the CI run of
+commit 23b6745 (made by `doc/plot_read.py` from its waveforms). Precharge is
+released as the row opens, which overlaps by about 36 ps (listed in
+`signoff/pending`). After sae ends, the isolation
 devices reconnect the low latch node, and the bitline shares its charge down
 to about 0.5 V until precharge. The energy figures include it.
 
 ## 3 CI time
 
-The CI run took 2972 s (49.5 minutes) of wall time on 8 cores, 70 minutes
-inside the 120-minute limit, and 327 CPU minutes in all (user and system time
-of `.ci/run`). `signoff run signoff/brusram.toml` spent 2525 s (42.1 minutes)
-on the benches and 349 s on the faults, and `signoff/column.toml` about 1.3
-minutes. A second clean-clone run of commit 3aed304, which changed only documents, took 3414 s (56.9 minutes, 2941 s of benches and 367 s of faults) with the same verdicts, so the run time varies by about 15% and the margin to the 60-minute budget is small. The sign-off report holds no CPU time for a bench, so every ngspice
-run of the command benches now prints its analysis time, and the table below
-sums it by bench from the run logs. Up to about 16 processes ran on 8 cores
-while the trim bench ran, so these sums are upper bounds on CPU time. The deck
-benches (sa_offset, wtp, rsnm, standby) print no analysis time; together they
-took about 30 process minutes in the CI run of commit f89c9cb.
+The CI run of commit 23b6745 on a clean clone (`/usr/bin/time -v bash
+.ci/run`, empty HOME, 8 cores, no other simulation beside it) took 4282 s
+(71.4 minutes) of wall time and 487 CPU minutes in all (29061 s user and
+180 s system time of `.ci/run` and every child). `signoff run
+signoff/brusram.toml` spent 3674 s on the benches and 496 s on the faults,
+and `signoff/column.toml` 77 s on its benches. This lands inside the
+120-minute limit on 8 cores but is over the 200 CPU minutes and 45 minutes
+of the budget, which stands in `signoff/pending` (ci_budget). The release
+took 49.5 and 56.9 minutes and 327 CPU minutes. The increase comes from the
+offset bench, which now runs the self-timing's sae path and a supply ramp in
+every probe (about 22 s a run at tt, 185 runs), the `rows` bench (15
+minutes at ss), and the longer macro runs of the new periphery.
+
+The sign-off report holds no CPU time for a bench, so every ngspice run of
+the command benches prints its analysis time, and the table below sums it by
+bench from the run logs of the same CI run. Up to about 16 processes ran on
+8 cores while the trim bench ran, so these sums are upper bounds on CPU
+time. The deck benches (sa_offset, wtp, rsnm, standby) print no analysis
+time.
 
 | Bench | ngspice processes | Analysis minutes | What runs |
 |-------|-------------------|------------------|-----------|
-| trim | 36 | 248 | six runs, two 32-cycle parts and four start-up runs each |
-| march | 5 | 88 | four segments at tt |
-| table | 20 | 28 | four 7-cycle block runs at each corner |
-| model | 75 | 20 | a block run, 13 Qc runs and a 5-cycle macro run at each corner |
-| code, duty | 4 | 9 | 4-cycle macro runs at tt |
+| trim | 36 | 344 | six runs, two 32-cycle parts and four start-up runs each |
+| march | 5 | 122 | four segments at tt |
+| table | 20 | 42 | four 7-cycle block runs at each corner |
+| model | 75 | 26 | a block run, 13 Qc runs and a 5-cycle macro run at each corner |
+| rows | 1 | 15 | eight cycles with a 10 ps step at ss, 0 C |
+| code, duty | 4 | 11 | 4-cycle macro runs at tt |
 | qc | 130 | 2 | 13 runs at each corner and temperature |
-| fault rerun of model_access | 75 | 13 | the model bench at every corner |
-| fault rerun of replica_read | 2 | 3 | the code bench at codes 0 and 7 |
+| fault rerun of model_access | 75 | 19 | the model bench at every corner |
+| fault rerun of replica_read | 2 | 4 | the code bench at codes 0 and 7 |
 | logic, flow | none | none | Icarus in under a second, the flow in about 100 s on 2 cores |
 
 A pilot of the `code` bench (four cycles, 45 ns) on the extracted column took
