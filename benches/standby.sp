@@ -24,7 +24,6 @@ Xmacro low_pin low_pin low_pin
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + vdd_reg vdd_per vdd_arr 0 brusram_core
 
-.options method=gear reltol=1e-3 klu
 
 * The current is averaged over the last 10 ns of a 40 ns run from the supply
 * ramp, so no operating point can leave a latch at its metastable level.

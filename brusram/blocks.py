@@ -95,8 +95,7 @@ def pin_points(ops, timing):
 
 def deck(ops, timing, header, netlist):
     vdd = timing.vdd
-    lines = ["* brusram block run", f".include {header}", f".include {netlist}", f".include {LOADS}",
-             ".options method=gear reltol=1e-3 klu"]
+    lines = ["* brusram block run", f".include {header}", f".include {netlist}", f".include {LOADS}"]
 
     lines.append("\n* supplies")
     lines.append(f"Vdd vdd 0 {timing.supply()}")
@@ -135,7 +134,7 @@ def deck(ops, timing, header, netlist):
 
     lines.append("\n* dout loads")
     for c in COLUMNS:
-        lines += stimulus.dout_load(f"dout{c}", f"{c}", "0", "vbench")
+        lines += stimulus.dout_load(f"dout{c}", f"{c}", "0")
 
     lines.append("\n.control")
     lines.append("save " + " ".join(PROBES))

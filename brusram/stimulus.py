@@ -20,6 +20,7 @@ LEVELS = ["levels/array.sp", "levels/brusram.sp"]
 
 # dout load of every macro run, twice the datasheet's largest load
 LOAD_FLOPS = 2              # sg13g2_dfrbpq_1 D inputs
+LOAD_PIN = 2e-15            # farads a D input, above the kit Liberty's 1.75 fF
 LOAD_WIRE = 10e-15          # farads
 
 # ---------------------------------------------------------------------------
@@ -179,12 +180,15 @@ def probe_names():
     return names
 
 
-def dout_load(pin, name, ground, supply):
-    """Twice the datasheet's largest dout load, on one pin."""
-    lines = [f"Xload{name}_{flop} load_q{name}_{flop} {ground} {pin} {supply} {supply} {ground} sg13g2_dfrbpq_1"
-             for flop in range(LOAD_FLOPS)]
-    lines.append(f"Cload{name} {pin} {ground} {LOAD_WIRE * 1e15:.4g}f")
-    return lines
+def dout_load(pin, name, ground):
+    """Twice the datasheet's largest dout load, on one pin.
+
+    The flip-flops stand as their D-pin capacitance. The inverter that drives
+    dout keeps them off the latch, and as 32 kit flip-flops they were a fifth
+    of the devices of a macro run.
+    """
+    return [f"Cpins{name} {pin} {ground} {LOAD_FLOPS * LOAD_PIN * 1e15:.4g}f",
+            f"Cload{name} {pin} {ground} {LOAD_WIRE * 1e15:.4g}f"]
 
 
 def deck(ops, timing, trim, header, netlist, extra="", probes=(), max_step=None):
@@ -193,7 +197,6 @@ def deck(ops, timing, trim, header, netlist, extra="", probes=(), max_step=None)
     ramp = timing.supply()
     lines = ["* brusram macro run", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
-    lines.append(".options method=gear reltol=1e-3 klu")
 
     lines.append("\n* supplies: macro branches and bench")
     lines.append(f"Vreg vdd_reg 0 {ramp}")
@@ -218,7 +221,7 @@ def deck(ops, timing, trim, header, netlist, extra="", probes=(), max_step=None)
 
     lines.append("\n* dout loads")
     for i in range(BITS):
-        lines += dout_load(f"dout{i}", f"{i}", "0", "vbench")
+        lines += dout_load(f"dout{i}", f"{i}", "0")
 
     if extra:
         lines.append(extra)

@@ -180,10 +180,9 @@ def test_latch_level_with_a_missing_node_fails():
 def test_every_dout_carries_twice_the_stated_load():
     text = stimulus.deck([write(0, 1), read(0)], Timing(vdd=VDD), 2, "header.spice", "netlist.spice")
     for bit in range(stimulus.BITS):
-        flops = [line for line in text.splitlines()
-                 if line.startswith("Xload") and f" dout{bit} " in line and "sg13g2_dfrbpq_1" in line]
+        pins = [line for line in text.splitlines() if line.startswith(f"Cpins{bit} dout{bit} ")]
         wires = [line for line in text.splitlines() if line.startswith(f"Cload{bit} dout{bit} ")]
-        assert len(flops) == 2 * 1
+        assert pins == [f"Cpins{bit} dout{bit} 0 {2 * 2}f"]
         assert wires == [f"Cload{bit} dout{bit} 0 {2 * 5}f"]
 
 
