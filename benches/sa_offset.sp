@@ -180,7 +180,10 @@ while probe lt 10
   end
   alterparam split = $&value
   reset
-  tran 20p 4.5n
+  * The 20 ps print step is only the grid of linearize, so the solver may take
+  * up to 80 ps where nothing moves. That cut a probe by a quarter and moved
+  * the nominal offset at tt by 0.002 mV.
+  tran 20p 4.5n 0 80p
   linearize v(sae) v(bl) v(blb) v(xcolumn.xsense.sense) v(xcolumn.xsense.senseb) v(out) v(outb) v(vdd)
 
   * sae pulse
