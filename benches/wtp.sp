@@ -18,7 +18,10 @@ Xdut  bl blb wl vdd 0 as8_cell
 .ic v(xdut.q)={vdd} v(xdut.qb)=0
 
 .control
-tran 5p 50n
+* The solver may step up to 50 ps on the slow bitline ramps, and refines the
+* flip itself. That cut a run from 1.2 s to 0.3 s and moved the trip point by
+* 0.3 mV at tt, 1.08 V, 0 C.
+tran 5p 50n 0 50p
 linearize v(xdut.q) v(xdut.qb) v(bl) v(blb) v(vdd)
 
 * ---------------------------------------------------------------------------
