@@ -18,7 +18,6 @@ DOWN = UP[::-1]
 ZERO, ONE = 0x0000, 0xFFFF
 
 
-
 def write_all(order, value):
     return [write(address, value) for address in order]
 
@@ -38,8 +37,8 @@ def read_all(order):
 def segment_parts(segment):
     """Vectors of one segment, as independent parts that can run side by side.
 
-    Segment 4 is cut after M4. Its second part writes the zero background that
-    M4 leaves, in M4's order, before M5 reads it.
+    Segment 4 runs M4 and M5 in one part, because M5 reads the background that
+    M4 leaves, and a second part would write it again for 16 more cycles.
     """
     if segment == 1:
         return [write_all(UP, ZERO) + read_write(UP, ONE)]
@@ -48,7 +47,7 @@ def segment_parts(segment):
     if segment == 3:
         return [write_all(UP, ZERO) + read_write(DOWN, ONE)]
     if segment == 4:
-        return [write_all(DOWN, ONE) + read_write(DOWN, ZERO), write_all(DOWN, ZERO) + read_all(UP)]
+        return [write_all(DOWN, ONE) + read_write(DOWN, ZERO) + read_all(UP)]
     raise ValueError(f"March C- has segments 1 to 4, not {segment}")
 
 

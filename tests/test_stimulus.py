@@ -205,10 +205,11 @@ def test_march_segments_follow_march_c_minus():
     third, = march.segment_parts(3)
     assert [op.address for op in third[16::2]] == list(range(15, -1, -1))
     assert stimulus.expected_reads(third) == [0] * 16
-    m4, m5 = march.segment_parts(4)
-    assert stimulus.expected_reads(m4) == [0xFFFF] * 16
-    assert [op.address for op in m5[:16]] == list(range(15, -1, -1))
-    assert stimulus.expected_reads(m5) == [0] * 16 and [op.address for op in m5[16:]] == list(range(16))
+    fourth, = march.segment_parts(4)
+    assert len(fourth) == 64 and [op.address for op in fourth[:16]] == list(range(15, -1, -1))
+    assert stimulus.expected_reads(fourth) == [0xFFFF] * 16 + [0] * 16
+    assert [op.address for op in fourth[16:48:2]] == list(range(15, -1, -1))
+    assert [op.address for op in fourth[48:]] == list(range(16)) and all(op.kind == "read" for op in fourth[48:])
     with pytest.raises(ValueError):
         march.segment_parts(5)
 
