@@ -68,6 +68,7 @@ def rows_figures(result, ops, timing):
     stimulus.figure("split_mv", min(split) * 1e3)
     stimulus.figure("latch_set_pct", min(latch) * 100)
     stimulus.figure("access_ns", max(access) * 1e9)
+    stimulus.figure("cpu_s", stimulus.cpu_seconds())
 
 
 def main(kind):
@@ -101,6 +102,7 @@ def main(kind):
     stimulus.figure("errors", result.errors)
     stimulus.figure("split_mv", min(split) * 1e3)
     stimulus.figure("access_ns", max(access) * 1e9)
+    stimulus.figure("cpu_s", stimulus.cpu_seconds())
 
 
 if __name__ == "__main__":

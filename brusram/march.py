@@ -63,6 +63,7 @@ def main():
         stimulus.fail(str(error))
     stimulus.figure("reads", sum(result.reads for result in results))
     stimulus.figure("errors", sum(result.errors for result in results))
+    stimulus.figure("cpu_s", stimulus.cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -493,6 +494,8 @@ def main():
     print(f"qc: 6T reference drops {', '.join(simulator.removed)}; "
           f"{simulator.runs} ngspice runs")
     print("\n".join(lines))
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.6g}")
     return 0
 
 

@@ -74,6 +74,7 @@ def main():
                         (split.min() - reference_split.min()) / reference_split.min() * 100)
         stimulus.figure(f"longest_access_error_{name}_pct",
                         (access.max() - reference_access.max()) / reference_access.max() * 100)
+    stimulus.figure("cpu_s", stimulus.cpu_seconds())
 
 
 if __name__ == "__main__":

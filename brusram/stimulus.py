@@ -4,6 +4,7 @@
 """Drive the whole macro in ngspice and count wrong bits on dout."""
 
 import os
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -635,6 +636,13 @@ def run(ops, timing, trim, name, extra="", probes=(), max_step=None):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child that it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def fail(message):

@@ -123,6 +123,7 @@ def main():
     stimulus.figure("startup_ramp_faults", startup)
     stimulus.figure("startup_forced_faults", forced_faults)
     stimulus.figure("overlap_ps", overlap * 1e12)
+    stimulus.figure("cpu_s", stimulus.cpu_seconds())
 
 
 if __name__ == "__main__":

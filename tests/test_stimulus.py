@@ -487,3 +487,15 @@ def test_table_document_gives_the_code_or_says_why_not():
     text = splits.document(results, "2000-01-01", "0000000")
     assert "rule gives" not in text and text.count("not judged") == 4
     assert "sf 1.32 V 70 C: signoff sim exit 1" in text
+
+
+# ---------------------------------------------------------------------------
+# CPU time
+# ---------------------------------------------------------------------------
+
+def test_cpu_time_counts_a_waited_child():
+    import subprocess
+    import sys
+    before = stimulus.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3000000))"], check=True)
+    assert stimulus.cpu_seconds() - before > 0.05
