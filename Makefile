@@ -67,3 +67,8 @@ plots: venv layout
 	$(PYTHON) doc/plot_qc.py
 	$(PYTHON) doc/plot_model.py
 	$(PYTHON) doc/plot_column.py build/layout/column.gds doc/column.png
+
+# configured solver setting against converged runs at ss, 0 C, a design run
+.PHONY: solver-error
+solver-error: venv layout
+	signoff sim signoff/brusram.toml solver --corner ss --at temp=0 --out build/solver

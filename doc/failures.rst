@@ -531,3 +531,35 @@ times, which the drawn periphery must hold. No row judges it yet. The fault
 that was kept is a clock wire estimate of 300 fF on clk_i, which shifts every
 access and breaks no read. A self-timing clocked from the gated address clock
 gave only 8.8% to 9.3% (tt, ss, ff, fs), and 400 fF on sae gave 7.1%.
+
+8. Solver setting and CI cost
+=============================
+
+8.1 Larger time step stopped on the supply ramp
+-----------------------------------------------
+
+A maximum step of 500 ps or 1 ns on the 4-cycle ``code`` deck at tt ended the
+run at 1.01 ns, on the supply ramp, with "timestep too small" in the clock
+input buffer, and ngspice still exited with status 0. Breaking the ramp into
+20 linear pieces let the run finish, but it saved only 5% of the CPU time
+against the unlimited step (84 s against 89 s of analysis), because nearly
+all of the time is spent on the edges. The step limit was not taken.
+
+8.2 Looser truncation-error tolerance moved the split
+-----------------------------------------------------
+
+A trtol of 15 in place of 7 cut the same deck by 13% but lowered the split of
+a read at code 2 from 294 mV to 242 mV, against 313 mV converged. A reltol of
+2e-3 cut it by 16% and gave 271 mV. Neither was taken.
+
+8.3 Coarser step in the rows bench moved the wordline
+-----------------------------------------------------
+
+With a 20 ps maximum step in place of 10 ps, the rows bench at ss, 1.08 V,
+0 C took 358 s in place of 614 s, but clk to the wordline's 50% point moved
+from 1360 ps to 1474 ps on every read, while the spread stayed near 2.7 ps.
+Without a step limit it was 1458 ps to 1469 ps with a spread of 10.5 ps. The
+converged runs of the ``solver`` bench gave 1361 ps to 1366 ps (trap at
+reltol=1e-4) and 1371 ps to 1373 ps (gear at reltol=1e-4), with spreads of
+5.7 ps and 2.3 ps. The rows bench keeps its 10 ps step, and the spread row
+is read as good to about 3 ps.
