@@ -1,17 +1,21 @@
 * ---------------------------------------------------------------------------
 * column_loads.sp    loads of fourteen columns for the block runs
 * ---------------------------------------------------------------------------
-* The wire figures are the extracted column's own wiring on each net (2.6 fF
-* on sae, 1.1 fF on pre_n per column) times fourteen, plus the 8 fF
-* control-wire estimate of the array level. The extracted cell carries its
-* own wordline wiring.
+* The wire figures are the extracted column's own wiring on each net (2.81 fF
+* on sae, 0.82 fF on pre_n per column) times fourteen, plus the 8 fF
+* control-wire estimate of the array level.
 
 * ---------------------------------------------------------------------------
 * wordline
 * ---------------------------------------------------------------------------
 * The cells share one floating bitline pair, as the dummy row of the
 * self-timing does, so they load the wordline without drawing read current.
+* A read row carries the wordline wiring of the heaviest extracted row (row
+* 14, 1.3571 fF a column). Each load cell brings 1.2010 fF of its own, and
+* the two extracted columns bring at least 1.3553 fF each on rows 0 and 1,
+* so the stand-in adds 14 x 0.1561 fF + 2 x 0.0018 fF.
 .subckt row_load wl vdd vss
+Cwire wl   vss 2.19f
 X1   lbl lblb wl vdd vss as8_cell
 X2   lbl lblb wl vdd vss as8_cell
 X3   lbl lblb wl vdd vss as8_cell
@@ -34,22 +38,27 @@ X14  lbl lblb wl vdd vss as8_cell
 * The gates sit with source and drain at the rail that their channel sees in
 * the column while the net switches: isolation and precharge devices at the
 * precharged bitlines, tail and write-driver devices at ground.
+* The column's devices carry pre_layout=0 as in its extraction, because the
+* kit's pre-layout gate overlap and fringe would count the wiring twice. That
+* made pre_n a third heavier than fourteen extracted columns and sae 15 ps late.
 .subckt control_load pre_n sae wen vdd vss
-Xsae_p  vdd sae   vdd vdd sg13_lv_pmos w=32.2u l=0.13u          $ 14 x (2 x 1.0u isolation + 0.3u local inverter)
-Xsae_n  vss sae   vss vss sg13_lv_nmos w=19.6u l=0.13u          $ 14 x (1.2u tail + 0.2u local inverter)
-Xpre_p  vdd pre_n vdd vdd sg13_lv_pmos w=29.4u l=0.13u          $ 14 x (2 x 0.8u precharge + 0.5u equalizer)
-Xwen_n  vss wen   vss vss sg13_lv_nmos w=28.0u l=0.13u          $ 14 x 2 x 1.0u write-driver enable
-Csae    sae   vss 44f                                           $ 14 x 2.6 fF + 8 fF
-Cpre_n  pre_n vss 23f                                           $ 14 x 1.1 fF + 8 fF
-Cwen    wen   vss 8f                                            $ write drivers stay schematic
+Xsae_p  vdd sae   vdd vdd sg13_lv_pmos w=32.2u l=0.13u pre_layout=0  $ 14 x (2 x 1.0u isolation + 0.3u local inverter)
+Xsae_n  vss sae   vss vss sg13_lv_nmos w=19.6u l=0.13u pre_layout=0  $ 14 x (1.2u tail + 0.2u local inverter)
+Xpre_p  vdd pre_n vdd vdd sg13_lv_pmos w=29.4u l=0.13u pre_layout=0  $ 14 x (2 x 0.8u precharge + 0.5u equalizer)
+Xwen_n  vss wen   vss vss sg13_lv_nmos w=28.0u l=0.13u               $ 14 x 2 x 1.0u write-driver enable
+Csae    sae   vss 47.4f                                              $ 14 x 2.81 fF + 8 fF
+Cpre_n  pre_n vss 19.5f                                              $ 14 x 0.82 fF + 8 fF
+Cwen    wen   vss 8f                                                 $ write drivers stay schematic
 .ends
 
 * ---------------------------------------------------------------------------
 * clock
 * ---------------------------------------------------------------------------
 * The input register and the two clock gates that clk shares with the
-* self-timing in the macro, idle as in a read.
+* self-timing in the macro, idle as in a read, and the macro level's 30 fF
+* wire estimate on clk_i.
 .subckt clock_load clk vdd vss
+Cwire     clk   vss 30f
 Xen_reg   en_q  clk vdd vdd vdd vss sg13g2_dfrbpq_1
 Xgate_adr gclk1 clk vdd vdd vss sg13g2_lgcp_1
 Xgate_din gclk2 clk vss vdd vss sg13g2_lgcp_1

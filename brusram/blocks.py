@@ -294,3 +294,21 @@ def summary(reads):
             "bitline_split": min(r.bitline_split for r in group),
         })
     return {key: np.array([row[key] for row in rows]) for key in rows[0]}
+
+
+def bitline_splits(reads):
+    """Codes and split between the bitlines at sae of each stored value.
+
+    The split is positive towards the stored value. Each stored value must
+    be read at every code exactly once.
+    """
+    result = {}
+    for stored in (0, 1):
+        group = sorted((read.code, read.bitline_split) for read in reads if read.stored == stored)
+        codes = [code for code, _ in group]
+        if not group or len(set(codes)) != len(codes):
+            raise MeasureError(f"stored {stored} is read at codes {codes}, expected each code once")
+        result[stored] = (np.array(codes), np.array([split for _, split in group]))
+    if list(result[0][0]) != list(result[1][0]):
+        raise MeasureError(f"stored 0 is read at codes {list(result[0][0])} and stored 1 at {list(result[1][0])}")
+    return result

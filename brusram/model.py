@@ -13,8 +13,9 @@ from scipy.stats import norm
 # Split that a code must reach for the trim search, V
 SPLIT_THRESHOLD = 0.120
 
-# Sense-offset sigma of the read-failure tail, V. The specification's bound,
-# which the offset row holds at every corner, so the tail is an upper bound.
+# Sense-offset sigma of the read-failure tail, V. This is the specification's
+# bound, which the offset row holds at every corner, so the tail is an upper
+# bound. The offset's mean is measured at each corner and never assumed.
 OFFSET_SIGMA = 0.015
 
 # Charge-collection slope Qs of the soft-error rate, C. The AS8-SRAM paper
@@ -125,10 +126,38 @@ def relative_error(model, measured):
 
 
 def read_fail_log10(split, sigma=OFFSET_SIGMA):
-    """log10 of the probability that the offset exceeds the split, one bit."""
+    """log10 of the normal tail of sigma beyond split, one side."""
     if sigma <= 0:
         raise ModelError("offset sigma must be positive")
     return float(norm.logsf(np.asarray(split, dtype=float) / sigma) / math.log(10))
+
+
+def fit_split(codes, splits):
+    """Quadratic in the code, as the latch split of fit_access; highest power first."""
+    codes, splits = np.asarray(codes, dtype=float), np.asarray(splits, dtype=float)
+    if codes.ndim != 1 or codes.shape != splits.shape or len(codes) < 3:
+        raise ModelError(f"{codes.size} codes and {splits.size} splits do not make a fit")
+    if not np.all(np.isfinite(splits)):
+        raise ModelError("a split is not finite")
+    return tuple(np.polyfit(codes, splits, 2))
+
+
+def bit_fail_log10(bitline_splits, offset_mean, sigma=OFFSET_SIGMA):
+    """log10 of the read-failure probability of one bit, the worse stored value.
+
+    bitline_splits maps the stored value (0 or 1) to the split between the
+    bitlines at sae, positive towards that value. The offset is bl - blb at
+    the latch's balance, as the offset bench measures it, so a positive mean
+    works against a stored 1 and a negative one against a stored 0.
+    """
+    if set(bitline_splits) != {0, 1}:
+        raise ModelError(f"bitline splits of stored values {sorted(bitline_splits)}, expected 0 and 1")
+    if not math.isfinite(offset_mean):
+        raise ModelError("the offset mean is not finite")
+    margins = {1: bitline_splits[1] - offset_mean, 0: bitline_splits[0] + offset_mean}
+    if not all(math.isfinite(value) for value in margins.values()):
+        raise ModelError("a bitline split is not finite")
+    return max(read_fail_log10(margin, sigma) for margin in margins.values())
 
 
 # ---------------------------------------------------------------------------

@@ -1,12 +1,14 @@
 # ---------------------------------------------------------------------------
 # model_bench.py    model against the transistor macro at one corner
 # ---------------------------------------------------------------------------
-"""Block runs and Qc searches parameterise the model; one macro transient
-reads at codes 0, 3 and 7 and holds the model's access time and split to it."""
+"""Block runs, a nominal offset run and Qc searches parameterise the model;
+one macro transient reads every code on the heaviest row and the production
+code on the lightest, and holds the model's access time and split to it."""
 
+import math
 import os
 import re
-import sys
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,7 +17,21 @@ import numpy as np
 from brusram import blocks, model, qc, stimulus, table
 from brusram.stimulus import MeasureError, read, write
 
-MACRO_CODES = (0, 3, 7)
+ROOT = stimulus.ROOT
+ADDRESS_BITS = 0xF
+ALL_DOUT = (1 << stimulus.BITS) - 1
+
+# Wordline wiring a column in the extracted column (signoff extract
+# signoff/column.toml column, summed by net as layout/balance.py does)
+HEAVIEST_ROW = 14         # 1.3571 fF
+LIGHTEST_ROW = 15         # 1.3503 fF
+
+# word of the heaviest row, bit 0 and bit 15 unlike so each read senses both ways
+WORD = 0x5555
+
+OFFSET_DECK = ROOT / "benches" / "sa_offset.sp"
+DRIVER_INCLUDE = ".include cells/write_driver.sp"
+OFFSET_LINE = re.compile(r"^offset_mv = (\S+)\s*$", re.MULTILINE)
 
 
 # ---------------------------------------------------------------------------
@@ -100,36 +116,115 @@ def soft_error_inputs(netlist_path, folder, supply):
 
 
 # ---------------------------------------------------------------------------
+# Nominal sense offset
+# ---------------------------------------------------------------------------
+
+
+def offset_deck(deck_text, header, netlist):
+    """The offset bench's deck with the sign-off header and netlist included.
+
+    The netlist carries the write driver, so the deck's own copy is dropped.
+    """
+    lines = deck_text.splitlines()
+    copies = [index for index, line in enumerate(lines) if line.strip().lower() == DRIVER_INCLUDE]
+    if len(copies) != 1:
+        raise MeasureError(f"{len(copies)} lines '{DRIVER_INCLUDE}' in the offset deck, expected one")
+    del lines[copies[0]]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+
+
+def parse_offset(text):
+    """The offset in V from the offset deck's output, which prints it once in mV."""
+    found = OFFSET_LINE.findall(text)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} offset_mv lines in the offset run's output, expected one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"unreadable offset_mv {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"offset_mv is {found[0]}")
+    return value / 1e3
+
+
+def nominal_offset(header, netlist, folder):
+    """Offset of the amplifier at the corner without mismatch, bl - blb at balance, V."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(offset_deck(OFFSET_DECK.read_text(), header, netlist))
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise MeasureError(f"ngspice failed in {folder} (exit {status})")
+    return parse_offset((folder / "run.log").read_text())
+
+
+def block_and_offset(run, header_text, env):
+    """The block run, then the offset run, one ngspice process at a time."""
+    blocks.run_all([run], header_text, env["netlist"], env["folder"])
+    return nominal_offset(env["header"], env["netlist"], env["folder"] / "offset")
+
+
+# ---------------------------------------------------------------------------
 # Macro transient
 # ---------------------------------------------------------------------------
 
 
-def macro_ops():
-    """Two words written once, then read in turn at codes 0, 3 and 7, so every bit toggles."""
-    ops = [write(0, 0x5555), write(1, 0xAAAA)]
-    return ops + [read(index % 2, code) for index, code in enumerate(MACRO_CODES)]
+def macro_ops(production):
+    """Writes and reads of the macro run, and the indices of the timed reads.
+
+    The heaviest row is read at every code, and the lightest and the
+    heaviest at the production code right after the row whose address is
+    their complement. The write of the lightest row and the two reads after it
+    move every address bit down and up, and the heaviest row's reads
+    alternate with its complement. Each timed read follows a word that is
+    its inverse, so every dout bit toggles. The first read only sets dout.
+    """
+    heavy, light = HEAVIEST_ROW, LIGHTEST_ROW
+    ops = [write(heavy, WORD), write(heavy ^ ADDRESS_BITS, WORD ^ ALL_DOUT),
+           write(light ^ ADDRESS_BITS, WORD), write(light, WORD ^ ALL_DOUT),
+           read(light ^ ADDRESS_BITS, production)]
+    timed = []
+
+    def timed_read(row, code):
+        timed.append(len(stimulus.read_cycles(ops)))
+        ops.append(read(row, code))
+
+    timed_read(light, production)
+    codes = [code for code in range(stimulus.CODES) if code != production] + [production]
+    for index, code in enumerate(codes):
+        if index:
+            ops.append(read(heavy ^ ADDRESS_BITS, production))
+        timed_read(heavy, code)
+    return ops, timed
 
 
-def toggle_times(waves, ops, expected, timing):
-    """Clock pin 50% to the last 50% crossing of the bits that each read must change.
+def toggle_times(waves, ops, expected, timing, timed):
+    """Clock pin 50% to the last 50% crossing of dout, for each timed read.
 
-    Every read here changes every bit, so a bit that never crosses is a wrong
-    read and no access time, never a faster one.
+    A timed read must change every bit, so a bit that never crosses is a
+    wrong read and no access time, never a faster one.
     """
     time = waves["time"]
     half = timing.vdd / 2
-    previous = 0xFFFF   # the output latches power up with dout high
+    cycles = stimulus.read_cycles(ops)
+    if len(expected) != len(cycles):
+        raise MeasureError(f"{len(expected)} expected words for {len(cycles)} reads")
+    previous = ALL_DOUT   # the output latches power up with dout high
     result = []
-    for cycle, want in zip(stimulus.read_cycles(ops), expected):
+    for index, (cycle, want) in enumerate(zip(cycles, expected)):
+        if index not in timed:
+            previous = want
+            continue
+        if want ^ previous != ALL_DOUT:
+            raise MeasureError(f"read at cycle {cycle} leaves dout bits {~(want ^ previous) & ALL_DOUT:#06x} "
+                               f"unchanged")
         start, stop = timing.rise(cycle) - 0.2 * timing.period, timing.rise(cycle) + timing.period
         edges = stimulus.crossings(time, stimulus.node(waves, "v(clk_pin)"), half, start, stop, +1)
         if not edges:
             raise MeasureError(f"no clock edge at cycle {cycle}")
-        changed = [bit for bit in range(stimulus.BITS) if (want ^ previous) >> bit & 1]
-        if not changed:
-            raise MeasureError(f"read at cycle {cycle} changes no bit")
         last = []
-        for bit in changed:
+        for bit in range(stimulus.BITS):
             found = stimulus.crossings(time, stimulus.node(waves, f"v(dout{bit})"), half, edges[0], stop,
                                        +1 if want >> bit & 1 else -1)
             if not found:
@@ -137,20 +232,67 @@ def toggle_times(waves, ops, expected, timing):
             last.append(found[-1])
         result.append(max(last) - edges[0])
         previous = want
+    if len(result) != len(timed):
+        raise MeasureError(f"{len(result)} timed reads found for {len(timed)} asked")
     return np.array(result)
 
 
-def macro_figures(result, ops, timing):
-    """Access time and worst latch split of each read of the macro run."""
-    access = toggle_times(result.waves, ops, result.expected, timing)
-    splits = stimulus.sense_splits(result.waves, ops, timing, result.expected, stimulus.LATCH_PAIR)
+def worst_splits(splits, timed):
+    """Smaller split of the measured bits of each timed read."""
     per_read = len(stimulus.MEASURED_BITS)
-    return access, np.array([min(splits[k:k + per_read]) for k in range(0, len(splits), per_read)])
+    if len(splits) % per_read or any(index >= len(splits) // per_read for index in timed):
+        raise MeasureError(f"{len(splits)} splits for timed reads {timed}")
+    return np.array([min(splits[index * per_read:(index + 1) * per_read]) for index in timed])
+
+
+def latch_splits(waves, ops, timing, expected, timed):
+    """Smaller split of bits 0 and 15 at the latch inputs at sae, for each timed read.
+
+    The model's split is taken at the latch inputs too, never at the bitlines.
+    """
+    return worst_splits(stimulus.sense_splits(waves, ops, timing, expected, stimulus.LATCH_PAIR), timed)
+
+
+def macro_figures(result, ops, timing, timed):
+    """Access time and worst latch split of each timed read of the macro run."""
+    access = toggle_times(result.waves, ops, result.expected, timing, timed)
+    return access, latch_splits(result.waves, ops, timing, result.expected, timed)
+
+
+def split_error(model_splits, macro_splits):
+    """Largest |model - macro| over matching lists of latch splits."""
+    model_splits, macro_splits = np.asarray(model_splits, dtype=float), np.asarray(macro_splits, dtype=float)
+    if model_splits.shape != macro_splits.shape or model_splits.size == 0:
+        raise MeasureError(f"{model_splits.size} model splits for {macro_splits.size} macro splits")
+    return float(np.max(np.abs(model_splits - macro_splits)))
+
+
+# ---------------------------------------------------------------------------
+# Read failure
+# ---------------------------------------------------------------------------
+
+
+def read_failure(reads, production, offset_mean):
+    """Bitline split of each stored value at the production code, and log10 of the
+    read-failure probability against the measured offset mean."""
+    splits = {}
+    for stored, (codes, values) in blocks.bitline_splits(reads).items():
+        splits[stored] = float(np.polyval(model.fit_split(codes, values), production))
+    return splits, model.bit_fail_log10(splits, offset_mean)
 
 
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
+
+
+def production_code():
+    if table.ENTRIES_MV is None:
+        raise MeasureError(f"no readable split table {table.TABLE}")
+    code = model.search_code(table.ENTRIES_MV / 1e3)
+    if code is None:
+        raise MeasureError("no entry of the shipped split table reaches the threshold")
+    return code
 
 
 def main():
@@ -159,51 +301,61 @@ def main():
         temp = float(os.environ["SIGNOFF_TEMP"])
         folder = env["folder"]
         header_text = Path(env["header"]).read_text()
+        production = production_code()
         run = blocks.BlockRun(env["vdd"], temp, "blocks")
-        ops = macro_ops()
+        ops, timed = macro_ops(production)
         timing = stimulus.Timing(vdd=env["vdd"])
         with ThreadPoolExecutor(max_workers=3) as pool:
-            block_job = pool.submit(blocks.run_all, [run], header_text, env["netlist"], folder)
-            macro_job = pool.submit(stimulus.run, ops, timing, 0, "macro")
+            block_job = pool.submit(block_and_offset, run, header_text, env)
+            macro_job = pool.submit(stimulus.run, ops, timing, production, "macro")
             soft_job = pool.submit(soft_error_inputs, env["netlist"], folder / "qc", env["vdd"])
-            block_job.result()
+            offset_mean = block_job.result()
             result = macro_job.result()
             areas, reference_areas, cell_qc, reference_qc = soft_job.result()
 
         fitted = model.fit_access(access_parameters(run.reads))
         if result.errors:
             raise MeasureError(f"the macro misread {result.errors} bits, so its access time means nothing")
-        macro_access, macro_split = macro_figures(result, ops, timing)
-        codes = np.array(MACRO_CODES)
+        macro_access, macro_split = macro_figures(result, ops, timing, timed)
+        reads = [op for op in ops if op.kind == "read"]
+        rows = np.array([reads[index].address for index in timed])
+        codes = np.array([reads[index].trim for index in timed])
         predicted_access = fitted.t_access(codes)
         predicted_split = fitted.split(codes)
         access_error = model.relative_error(predicted_access, macro_access)
-        if table.ENTRIES_MV is None:
-            raise MeasureError(f"no readable split table {table.TABLE}")
-        production = model.search_code(table.ENTRIES_MV / 1e3)
-        if production is None:
-            raise MeasureError("no entry of the shipped split table reaches the threshold")
+        worst_split = split_error(predicted_split, macro_split)
         ser = model.ser_relative(areas, reference_areas, cell_qc, reference_qc)
-        fail = model.read_fail_log10(fitted.split(production))
+        bitline, fail = read_failure(run.reads, production, offset_mean)
     except (KeyError, ValueError, MeasureError, qc.QcError, model.ModelError) as error:
         stimulus.fail(str(error))
 
-    print(f"model: block run at {env['vdd']:g} V, {temp:g} C; macro reads at codes "
-          f"{', '.join(map(str, MACRO_CODES))}; Qs {model.CHARGE_SLOPE * 1e15:g} fC; "
-          f"offset sigma {model.OFFSET_SIGMA * 1e3:g} mV; read failure at code {production}")
-    for code, model_time, macro_time, model_split, split in zip(codes, predicted_access, macro_access,
-                                                                predicted_split, macro_split):
-        stimulus.figure(f"access_model_c{code}_ns", model_time * 1e9)
-        stimulus.figure(f"access_macro_c{code}_ns", macro_time * 1e9)
-        stimulus.figure(f"split_model_c{code}_mv", model_split * 1e3)
-        stimulus.figure(f"split_macro_c{code}_mv", split * 1e3)
+    print(f"model: block run at {env['vdd']:g} V, {temp:g} C; macro reads row {HEAVIEST_ROW} at every code "
+          f"and row {LIGHTEST_ROW} at code {production}, {len(ops)} cycles; Qs {model.CHARGE_SLOPE * 1e15:g} fC; "
+          f"read failure at code {production} against the offset sigma bound of {model.OFFSET_SIGMA * 1e3:g} mV")
+    print("row  code  model ns  macro ns  error %  model mV  macro mV  error mV")
+    for row, code, model_time, macro_time, model_split, split in zip(rows, codes, predicted_access, macro_access,
+                                                                    predicted_split, macro_split):
+        print(f"{row:3d}  {code:4d}  {model_time * 1e9:8.3f}  {macro_time * 1e9:8.3f}  "
+              f"{(model_time / macro_time - 1) * 100:7.2f}  {model_split * 1e3:8.1f}  {split * 1e3:8.1f}  "
+              f"{(model_split - split) * 1e3:8.1f}")
+        suffix = f"c{code}" if row == HEAVIEST_ROW else f"light_c{code}"
+        if row == HEAVIEST_ROW:
+            stimulus.figure(f"access_model_{suffix}_ns", model_time * 1e9)
+            stimulus.figure(f"split_model_{suffix}_mv", model_split * 1e3)
+        stimulus.figure(f"access_macro_{suffix}_ns", macro_time * 1e9)
+        stimulus.figure(f"split_macro_{suffix}_mv", split * 1e3)
+        stimulus.figure(f"access_error_{suffix}_pct", abs(model_time / macro_time - 1) * 100)
+        stimulus.figure(f"split_error_{suffix}_mv", abs(model_split - split) * 1e3)
     stimulus.figure("access_error_pct", access_error * 100)
-    stimulus.figure("split_error_mv", float(np.max(np.abs(predicted_split - macro_split))) * 1e3)
+    stimulus.figure("split_error_mv", worst_split * 1e3)
     stimulus.figure("t_wl_ns", fitted.t_wl * 1e9)
     stimulus.figure("t_out_ns", fitted.t_out * 1e9)
     stimulus.figure("sae_slope_ps", fitted.sae_line[1] * 1e12)
     stimulus.figure("sense_tau_ps", fitted.sense_law[1] * 1e12)
     stimulus.figure("ser_relative", ser)
+    stimulus.figure("offset_mean_mv", offset_mean * 1e3)
+    for stored in (1, 0):
+        stimulus.figure(f"bitline_split_stored{stored}_mv", bitline[stored] * 1e3)
     stimulus.figure("read_fail_log10", fail)
     for key in sorted(areas):
         node, state = key

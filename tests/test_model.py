@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from brusram import blocks, model, model_bench, table
+from brusram import blocks, model, model_bench, stimulus, table
 from brusram.blocks import ReadTiming
 from brusram.stimulus import MeasureError
 
@@ -105,6 +105,73 @@ def test_read_fail_is_the_normal_tail():
     assert model.read_fail_log10(0.180, 0.015) < model.read_fail_log10(0.090, 0.015)
     with pytest.raises(model.ModelError):
         model.read_fail_log10(0.1, 0.0)
+
+
+THREE_SIGMA = math.log10(1.3499e-3)
+FIVE_SIGMA = math.log10(2.8665e-7)
+
+
+def test_bit_fail_takes_the_worse_stored_value_with_the_mean():
+    # a positive mean works against a stored 1: margins 45 mV and 105 mV
+    assert model.bit_fail_log10({1: 0.060, 0: 0.090}, 0.015, 0.015) == pytest.approx(THREE_SIGMA, abs=1e-3)
+    # the same splits with the mean's sign lost: 75 mV on both sides
+    assert model.bit_fail_log10({1: 0.060, 0: 0.090}, -0.015, 0.015) == pytest.approx(FIVE_SIGMA, abs=1e-3)
+    # splits the other way round
+    assert model.bit_fail_log10({1: 0.090, 0: 0.060}, 0.015, 0.015) == pytest.approx(FIVE_SIGMA, abs=1e-3)
+    assert model.bit_fail_log10({1: 0.090, 0: 0.060}, -0.015, 0.015) == pytest.approx(THREE_SIGMA, abs=1e-3)
+
+
+def test_bit_fail_uses_the_sigma_bound():
+    assert model.bit_fail_log10({1: 0.045, 0: 0.045}, 0.0) == pytest.approx(THREE_SIGMA, abs=1e-3)
+
+
+def test_bit_fail_needs_both_stored_values_and_a_mean():
+    with pytest.raises(model.ModelError):
+        model.bit_fail_log10({1: 0.1}, 0.0)
+    with pytest.raises(model.ModelError):
+        model.bit_fail_log10({1: 0.1, 0: 0.1}, float("nan"))
+    with pytest.raises(model.ModelError):
+        model.bit_fail_log10({1: 0.1, 0: float("nan")}, 0.0)
+    with pytest.raises(TypeError):
+        model.bit_fail_log10({1: 0.1, 0: 0.1})
+
+
+def split_reads(latch, bitline):
+    """Block-run reads at codes 0, 2, 5 and 7 whose latch and bitline splits are
+    functions of (code, stored)."""
+    reads = []
+    for code in blocks.MODEL_CODES:
+        for column, stored in ((0, 1), (1, 0)):
+            reads.append(ReadTiming(code, column, stored, 0.0, 0.8 * NS, 1.1 * NS, 1.3 * NS, 1.6 * NS,
+                                    latch(code, stored), bitline(code, stored)))
+    return reads
+
+
+def test_read_failure_takes_the_bitline_split():
+    def bitline(code, stored):
+        return 0.100 + 0.020 * code + 0.001 * code ** 2 + (0.010 if stored else 0.0)
+
+    reads = split_reads(lambda code, stored: 0.5 * bitline(code, stored), bitline)
+    splits, fail = model_bench.read_failure(reads, 3, -0.002)
+    assert splits[1] == pytest.approx(0.179, abs=1e-9)
+    assert splits[0] == pytest.approx(0.169, abs=1e-9)
+    assert fail == pytest.approx(model.bit_fail_log10({1: 0.179, 0: 0.169}, -0.002), abs=1e-9)
+
+
+def test_model_split_takes_the_latch_split():
+    reads = split_reads(lambda code, stored: 0.150 + 0.03 * code - 0.01 * stored, lambda code, stored: 0.400)
+    parameters = model_bench.access_parameters(reads)
+    assert list(parameters.split) == pytest.approx([0.140, 0.200, 0.290, 0.350], abs=1e-12)
+
+
+def test_bitline_splits_need_both_stored_values_at_every_code():
+    reads = split_reads(lambda code, stored: 0.1, lambda code, stored: 0.2)
+    with pytest.raises(MeasureError):
+        blocks.bitline_splits([read for read in reads if read.stored == 1])
+    with pytest.raises(MeasureError):
+        blocks.bitline_splits(reads[1:])
+    with pytest.raises(MeasureError):
+        blocks.bitline_splits(reads + reads[:1])
 
 
 KEYS = [("q", 1), ("q", 0), ("qb", 1), ("qb", 0)]
@@ -216,9 +283,29 @@ def test_garbled_table_fails(text):
 
 def test_margin_is_the_lowest_difference():
     predictions = np.array([[0.10, 0.20], [0.12, 0.18]])
-    assert table.margin(predictions, np.array([0.09, 0.15])) == pytest.approx(0.01)
-    assert table.margin(predictions[::-1], np.array([0.09, 0.15])) == pytest.approx(0.01)
-    assert table.margin(predictions, np.array([0.09, 0.19])) == pytest.approx(-0.01)
+    assert table.margin(predictions, np.array([0.09, 0.15]), 0.0) == pytest.approx(0.01)
+    assert table.margin(predictions[::-1], np.array([0.09, 0.15]), 0.0) == pytest.approx(0.01)
+    assert table.margin(predictions, np.array([0.09, 0.19]), 0.0) == pytest.approx(-0.01)
+
+
+def test_margin_takes_off_the_model_split_error():
+    predictions = np.array([[0.10, 0.20], [0.12, 0.18]])
+    lowered = np.array([0.094, 0.174])
+    assert table.margin(predictions, lowered, 0.006) == pytest.approx(0.0)
+    # a table written before the error was taken off is stale and fails
+    assert table.margin(predictions, lowered + 0.006, 0.006) == pytest.approx(-0.006)
+    with pytest.raises(MeasureError):
+        table.margin(predictions, lowered, float("nan"))
+
+
+def test_model_split_error_is_the_largest_over_every_corner():
+    errors = {"tt": 4.0, "ss": 7.5, "ff": 2.0, "sf": 3.0, "fs": 6.0}
+    assert table.model_split_error(errors) == pytest.approx(0.0075)
+    assert table.model_split_error(dict(reversed(list(errors.items())))) == pytest.approx(0.0075)
+    with pytest.raises(MeasureError):
+        table.model_split_error({corner: value for corner, value in errors.items() if corner != "ss"})
+    with pytest.raises(MeasureError):
+        table.model_split_error(dict(errors, ss=None))
 
 
 def test_search_code_takes_the_first_passing_code_plus_one():
@@ -226,3 +313,70 @@ def test_search_code_takes_the_first_passing_code_plus_one():
     assert model.search_code([0.12, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]) == 1
     assert model.search_code([0.01] * 7 + [0.13]) == 7
     assert model.search_code([0.01] * 8) is None
+
+
+# ---------------------------------------------------------------------------
+# Nominal offset run and macro reads
+# ---------------------------------------------------------------------------
+
+OFFSET_DECK = "sa_offset\n* comment\n.include cells/write_driver.sp\n.param split = 0\n.end\n"
+
+
+def test_offset_deck_drops_the_driver_copy_and_includes_the_netlist():
+    lines = model_bench.offset_deck(OFFSET_DECK, "/h.spice", "/n.spice").splitlines()
+    assert lines[:3] == ["sa_offset", ".include /h.spice", ".include /n.spice"]
+    assert ".include cells/write_driver.sp" not in lines
+    with pytest.raises(MeasureError):
+        model_bench.offset_deck(OFFSET_DECK.replace(".include cells/write_driver.sp\n", ""), "/h", "/n")
+
+
+def test_parse_offset_keeps_the_sign():
+    assert model_bench.parse_offset("sa_offset: probe 9\noffset_mv = -1.6175\n") == pytest.approx(-1.6175e-3)
+    assert model_bench.parse_offset("offset_mv = 2.25\n") == pytest.approx(2.25e-3)
+
+
+@pytest.mark.parametrize("text", ["", "offset_mv = many\n", "offset_mv = 1\noffset_mv = 2\n", "offset_mv = nan\n"])
+def test_parse_offset_fails_without_one_readable_line(text):
+    with pytest.raises(MeasureError):
+        model_bench.parse_offset(text)
+
+
+@pytest.mark.parametrize("production", [0, 2, 3, 7])
+def test_macro_reads_every_code_on_the_heaviest_row(production):
+    ops, timed = model_bench.macro_ops(production)
+    reads = [op for op in ops if op.kind == "read"]
+    expected = stimulus.expected_reads(ops)
+    heavy = [reads[index].trim for index in timed if reads[index].address == model_bench.HEAVIEST_ROW]
+    light = [reads[index].trim for index in timed if reads[index].address == model_bench.LIGHTEST_ROW]
+    assert sorted(heavy) == list(range(8)) and light == [production]
+    for index in timed:
+        assert expected[index] ^ expected[index - 1] == 0xFFFF
+        if reads[index].trim == production:
+            assert reads[index - 1].address == reads[index].address ^ 0xF
+    assert len(ops) == 21
+
+
+def test_split_error_takes_the_largest_in_either_order():
+    assert model_bench.split_error([0.15, 0.30], [0.14, 0.32]) == pytest.approx(0.02)
+    assert model_bench.split_error([0.30, 0.15], [0.32, 0.14]) == pytest.approx(0.02)
+    with pytest.raises(MeasureError):
+        model_bench.split_error([0.1], [0.1, 0.2])
+
+
+def test_macro_split_is_taken_at_the_latch_inputs():
+    ops, timed = model_bench.macro_ops(2)
+    timing = stimulus.Timing(vdd=1.2)
+    expected = stimulus.expected_reads(ops)
+    time = np.linspace(0, timing.stop(len(ops)), 20001)
+    sae = np.zeros_like(time)
+    for cycle in stimulus.read_cycles(ops):
+        sae[(time > timing.rise(cycle) + 1e-9) & (time < timing.rise(cycle) + 2e-9)] = 1.2
+    waves = {"time": time, "v(xm.sae)": sae}
+    for bit in stimulus.MEASURED_BITS:
+        for pair, split in ((stimulus.LATCH_PAIR, 0.10), (stimulus.BITLINE_PAIR, 0.30)):
+            true_node, comp_node = (name.format(bit=bit) for name in pair)
+            waves[true_node] = np.full_like(time, 1.2)
+            waves[comp_node] = np.full_like(time, 1.2 - split)
+    # bits 0 and 15 store unlike values, so one of them sees the split against it
+    splits = model_bench.latch_splits(waves, ops, timing, expected, timed)
+    assert list(splits) == pytest.approx([-0.10] * len(timed))
