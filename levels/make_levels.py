@@ -13,6 +13,7 @@ BITS = 16
 LEVELS = Path(__file__).resolve().parent
 
 # estimated wire loads
+CLOCK_WIRE = "30f"        # clk_i along the register row to the self-timing, 150 um
 CONTROL_WIRE = "8f"       # pre_n, sae and wen from the self-timing to the array
 DATA_WIRE = "4f"          # din register to write driver, 20 um
 OUTPUT_WIRE = "4f"        # amplifier outputs to the output latch
@@ -70,6 +71,7 @@ def macro_netlist():
 
     lines.append("\n* clock and enables")
     lines.append("Xclkbuf clk_i clk vdd_reg vss sg13g2_buf_2")
+    lines.append(f"Cclk_i clk_i vss {CLOCK_WIRE}")
     lines.append("Xen_reg en_q clk_i en vdd_reg vdd_reg vss sg13g2_dfrbpq_1")
     lines.append("Xgate_addr gclk_addr clk_i en vdd_reg vss sg13g2_lgcp_1")
     lines.append("Xwrite_and en_we en we vdd_reg vss sg13g2_and2_1")
