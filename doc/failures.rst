@@ -561,5 +561,6 @@ from 1360 ps to 1474 ps on every read, while the spread stayed near 2.7 ps.
 Without a step limit it was 1458 ps to 1469 ps with a spread of 10.5 ps. The
 converged runs of the ``solver`` bench gave 1361 ps to 1366 ps (trap at
 reltol=1e-4) and 1371 ps to 1373 ps (gear at reltol=1e-4), with spreads of
-5.7 ps and 2.3 ps. The rows bench keeps its 10 ps step, and the spread row
-is read as good to about 3 ps.
+5.7 ps and 2.3 ps, but those runs have no step limit, so each crossing also
+carries an interpolation error of a few picoseconds. The rows bench keeps its
+10 ps step.
