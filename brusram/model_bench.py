@@ -31,6 +31,9 @@ WORD = 0x5555
 
 OFFSET_DECK = ROOT / "benches" / "sa_offset.sp"
 DRIVER_INCLUDE = ".include cells/write_driver.sp"
+SCHEMATIC_LATCH_PATH = "xcolumn.xsense."
+EXTRACTED_LATCH_PATH = "xcolumn.xsense_"
+EXTRACTED_LATCH = "xsense_sense"
 OFFSET_LINE = re.compile(r"^offset_mv = (\S+)\s*$", re.MULTILINE)
 
 
@@ -130,7 +133,11 @@ def offset_deck(deck_text, header, netlist):
     if len(copies) != 1:
         raise MeasureError(f"{len(copies)} lines '{DRIVER_INCLUDE}' in the offset deck, expected one")
     del lines[copies[0]]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    # The extracted column flattens the amplifier, so its latch nodes lose a level.
+    if EXTRACTED_LATCH in Path(netlist).read_text():
+        text = text.replace(SCHEMATIC_LATCH_PATH, EXTRACTED_LATCH_PATH)
+    return text
 
 
 def parse_offset(text):

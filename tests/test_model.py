@@ -322,12 +322,18 @@ def test_search_code_takes_the_first_passing_code_plus_one():
 OFFSET_DECK = "sa_offset\n* comment\n.include cells/write_driver.sp\n.param split = 0\n.end\n"
 
 
-def test_offset_deck_drops_the_driver_copy_and_includes_the_netlist():
-    lines = model_bench.offset_deck(OFFSET_DECK, "/h.spice", "/n.spice").splitlines()
-    assert lines[:3] == ["sa_offset", ".include /h.spice", ".include /n.spice"]
+def test_offset_deck_drops_the_driver_copy_and_includes_the_netlist(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt column\nX9 xsense_sense sae vss vss sg13_lv_nmos\n.ends\n")
+    deck = OFFSET_DECK + "linearize v(xcolumn.xsense.sense)\n"
+    lines = model_bench.offset_deck(deck, "/h.spice", str(netlist)).splitlines()
+    assert lines[:3] == ["sa_offset", ".include /h.spice", f".include {netlist}"]
     assert ".include cells/write_driver.sp" not in lines
+    assert "linearize v(xcolumn.xsense_sense)" in lines
+    netlist.write_text(".subckt column\nXsense sense senseb sae vss sense_amp\n.ends\n")
+    assert "linearize v(xcolumn.xsense.sense)" in model_bench.offset_deck(deck, "/h", str(netlist))
     with pytest.raises(MeasureError):
-        model_bench.offset_deck(OFFSET_DECK.replace(".include cells/write_driver.sp\n", ""), "/h", "/n")
+        model_bench.offset_deck(OFFSET_DECK.replace(".include cells/write_driver.sp\n", ""), "/h", str(netlist))
 
 
 def test_parse_offset_keeps_the_sign():
