@@ -112,13 +112,16 @@ Xpsae   sae       sae_n     vdd       vdd  sg13_lv_pmos w=12.00u l=0.13u
 * Loads of the other fifteen columns and the replica
 * ---------------------------------------------------------------------------
 * Gate widths are those of the amplifier and precharge schematics. Wiring is
-* the extracted column's 2.6 fF on sae and 1.1 fF on pre_n per column, plus
-* the array's 8 fF control wire.
-Xsae_p  vdd  sae    vdd vdd sg13_lv_pmos w=34.5u l=0.13u   $ 15 x (2 x 1.0u isolation + 0.3u inverter)
-Xsae_n  vss  sae    vss vss sg13_lv_nmos w=21.0u l=0.13u   $ 15 x (1.2u tail + 0.2u inverter)
-Xpre_p  vdd  pre_n  vdd vdd sg13_lv_pmos w=32.5u l=0.13u   $ 15 x (2 x 0.8u + 0.5u) and 1.0u replica
-Csae    sae   vss  47f
-Cpre_n  pre_n vss  24.5f
+* the redrawn column's extracted 2.81 fF on sae and 0.82 fF on pre_n per
+* column, plus the array's 8 fF control wire. The column devices carry
+* pre_layout=0 as in the extraction, because the kit's default adds its own
+* overlap and fringe estimate on top of the extracted wiring.
+Xsae_p  vdd  sae    vdd vdd sg13_lv_pmos w=34.5u l=0.13u pre_layout=0  $ 15 x (2 x 1.0u isolation + 0.3u inverter)
+Xsae_n  vss  sae    vss vss sg13_lv_nmos w=21.0u l=0.13u pre_layout=0  $ 15 x (1.2u tail + 0.2u inverter)
+Xpre_p  vdd  pre_n  vdd vdd sg13_lv_pmos w=31.5u l=0.13u pre_layout=0  $ 15 x (2 x 0.8u + 0.5u)
+Xpre_r  vdd  pre_n  vdd vdd sg13_lv_pmos w=1.0u  l=0.13u               $ replica precharge, schematic
+Csae    sae   vss  50.2f
+Cpre_n  pre_n vss  20.3f
 
 * ---------------------------------------------------------------------------
 * Split on the floating bitlines

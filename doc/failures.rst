@@ -532,6 +532,39 @@ that was kept is a clock wire estimate of 300 fF on clk_i, which shifts every
 access and breaks no read. A self-timing clocked from the gated address clock
 gave only 8.8% to 9.3% (tt, ss, ff, fs), and 400 fF on sae gave 7.1%.
 
+7.5 Control loads counted their wiring twice
+--------------------------------------------
+
+The block runs stood for fourteen columns with lumped gates on sae and pre_n
+beside the extracted wiring, but the gates carried the kit's default
+pre_layout=1, which adds its own overlap and fringe estimate. A charge test
+gave 4.57 fC for the stand-in against 3.26 fC for one extracted column
+(3.30 fC with pre_layout=0), so pre_n was about a third heavier and sae about
+15 ps late, and the model's split at tt lay 34.0 mV above the macro's. The
+stand-ins now carry pre_layout=0 and the redrawn column's wiring (2.81 fF on
+sae and 0.82 fF on pre_n a column), which gave 25.6 mV. The offset bench had
+the same stand-ins and was mended the same way (nominal offset -1.62 mV at tt
+and -1.57 mV at ss after it).
+
+7.6 Nominal offset run without its cells
+----------------------------------------
+
+The model bench's own nominal offset run first stopped because its netlist
+lacked sg13g2_buf_4, which the offset deck uses, and then on the latch probes,
+which the deck names xcolumn.xsense.sense and the extracted column
+xcolumn.xsense_sense. The bench now lists the buffer and renames the probes
+when the netlist is extracted.
+
+7.7 Model split above the macro's by about 20 mV
+------------------------------------------------
+
+After 7.5 the model's split still lay 13 mV to 26 mV above the macro's at tt,
+code by code. A block run with fourteen real extracted columns as the load of
+sae and pre_n brought sae to within 2 ps to 6 ps of the macro and cut the
+error by another 8 mV to 12 mV, but took 125 s of analysis against 43 s, so
+it was not taken. The lumped gates hold their sources and drains at the
+rails, while the latch and tail nodes of a real column move as sae rises.
+
 8. Solver setting and CI cost
 =============================
 
