@@ -137,6 +137,30 @@ released as the row opens, which overlaps by about 36 ps (listed in
 devices reconnect the low latch node, and the bitline shares its charge down
 to about 0.5 V until precharge. The energy figures include it.
 
+### 2.2 Solver setting and its error
+
+Every deck, macro run and block run takes its solver options from the
+`[spice]` options of its configuration alone (gear, reltol=1e-3, KLU), and no
+deck sets its own. The `solver` bench (`make solver-error`) runs the reads of
+the `rows` bench at the production code at ss, 1.08 V, 0 C at that setting
+and at two converged ones. The table below gives its figures (design run on
+commit 3c225f4, 2026-12-25).
+
+| Setting | Lowest split at sae | Longest access | Analysis time of the run |
+|---|---|---|---|
+| gear, reltol=1e-3 (signed off) | 205.8 mV | 2.669 ns | 168 s |
+| trap, reltol=1e-4 | 224.1 mV | 2.561 ns | 275 s |
+| gear, reltol=1e-4 | 224.5 mV | 2.568 ns | 390 s |
+
+The converged runs agree within 0.4 mV and 7 ps. Against trap at 1e-4 the
+signed-off setting gives each split 3% to 8.4% low and each access time up to
+4.2% long, so every split and access figure of this README is pessimistic by
+up to those amounts. The 2% of the converged run was not reached within the
+CPU budget. trap at 1e-4 costs 1.6 times the signed-off setting, and every
+looser or cheaper setting that was tried moved the split further (design
+failures, section 8). At tt on the 4-cycle `code` deck the same setting gave
+splits 4% to 6% low and access 2.7% long.
+
 ## 3 CI time
 
 The CI run of commit 23b6745 on a clean clone (`/usr/bin/time -v bash
