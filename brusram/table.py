@@ -27,7 +27,14 @@ TEMPERATURES = (0, 70)
 # (split_error_mv, row model_split). Every entry is lowered by the largest, so
 # that an entry stands for the transistors and not for the model. A corner
 # without a figure stops both the table bench and the writer.
+# The figures are those of design runs of the model bench on commit 5cbb3b7,
+# 2026-12-25, one corner each.
 MODEL_SPLIT_ERRORS_MV = {
+    "tt": 25.6,
+    "ss": 19.0,
+    "ff": 15.9,
+    "sf": 20.2,
+    "fs": 33.5,
 }
 
 

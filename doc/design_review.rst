@@ -194,26 +194,41 @@ The table below lists these findings.
 |       | bits.                                      |          |                                            | load, so the function, access and energy     |
 |       |                                            |          |                                            | rows judge it.                               |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| RV-18 | The model bench read codes 0, 3 and 7 and  | false    | Open, listed in ``signoff/pending``.       | Not built yet.                               |
-|       | confounded word with code.                 | pass     |                                            |                                              |
+| RV-18 | The model bench read codes 0, 3 and 7 and  | false    | The macro run reads every code on row 14,  | Row ``model_access`` over the eight codes    |
+|       | confounded word with code.                 | pass     | the heaviest extracted row (1.3571 fF a    | and both rows at every corner, 2.2% to 2.9%  |
+|       |                                            |          | column), and the production code on row    | in design runs on commit 5cbb3b7.            |
+|       |                                            |          | 15, the lightest (1.3503 fF), after every  |                                              |
+|       |                                            |          | address bit has moved, switching the trim  |                                              |
+|       |                                            |          | pins between cycles. The block runs' read  |                                              |
+|       |                                            |          | rows carry row 14's load.                  |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| RV-19 | The read-failure figure took the latch     | wrong    | Open, listed in ``signoff/pending``.       | Not built yet.                               |
-|       | split against a typed zero-mean sigma.     | figure   |                                            |                                              |
+| RV-19 | The read-failure figure took the latch     | wrong    | The bitline split of each stored value at  | ``tests/test_model.py`` fails on mixed latch |
+|       | split against a typed zero-mean sigma.     | figure   | the production code against the offset     | and bitline splits and on a lost sign of the |
+|       |                                            |          | mean of a nominal run that the model bench | mean. Row ``read_fail_log10`` (reported).    |
+|       |                                            |          | makes at its corner, with the              |                                              |
+|       |                                            |          | specification's 15 mV as a bound on sigma, |                                              |
+|       |                                            |          | the worse stored value counting.           |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| RV-20 | The shipped table was checked against the  | false    | Open, listed in ``signoff/pending``.       | Not built yet.                               |
-|       | model that wrote it.                       | pass     |                                            |                                              |
+| RV-20 | The shipped table was checked against the  | false    | Row ``model_split`` bounds the model's     | Row ``model_split``, 15.9 mV to 33.5 mV      |
+|       | model that wrote it.                       | pass     | split error against the macro, and every   | against 10 mV, not met and listed in         |
+|       |                                            |          | table entry is lowered by the largest      | ``signoff/pending`` with three attempts. Row |
+|       |                                            |          | error over the corners (33.5 mV at fs).    | ``split_table`` checks the lowered entries.  |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| RV-21 | The macro decks set reltol=1e-3 against    | wrong    | Open, listed in ``signoff/pending``.       | Not built yet.                               |
-|       | the configuration's 1e-4, moving the       | figures  |                                            |                                              |
-|       | lowest split from 169.5 mV to 145.0 mV.    |          |                                            |                                              |
+| RV-21 | The macro decks set reltol=1e-3 against    | wrong    | Every deck takes its options from the      | The ``solver`` bench at ss, 0 C: splits 3%   |
+|       | the configuration's 1e-4, moving the       | figures  | configuration alone (gear, reltol=1e-3).   | to 8.4% low, access up to 4.2% long against  |
+|       | lowest split from 169.5 mV to 145.0 mV.    |          | The error against converged runs is stated | trap and gear at 1e-4.                       |
+|       |                                            |          | in the README, because trap at 1e-4 costs  |                                              |
+|       |                                            |          | 1.6 times as much.                         |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | RV-22 | CI needs about 330 CPU minutes, which a    | blocks   | Open, listed in ``signoff/pending``.       | Not built yet. The CPU and wall time of the  |
 |       | 2-core machine cannot land within 120      | landing  |                                            | CI run are in the README.                    |
 |       | minutes.                                   |          |                                            |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| RV-23 | The clock-wire fault added a capacitor to  | weak     | Open, listed in ``signoff/pending``.       | Not built yet.                               |
-|       | a generated file with no clock wire        | fault    |                                            |                                              |
-|       | estimate.                                  |          |                                            |                                              |
+| RV-23 | The clock-wire fault added a capacitor to  | weak     | clk_i carries a 30 fF wire estimate in the | Fault                                        |
+|       | a generated file with no clock wire        | fault    | level generator and in the block runs'     | ``tests/cases/faults/clock_wire.patch``,     |
+|       | estimate.                                  |          | clock load, and the fault mistypes it as   | caught by ``model_access`` (17.2% at tt on a |
+|       |                                            |          | 300 fF in the generator, which builds the  | copy).                                       |
+|       |                                            |          | level.                                     |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | RV-24 | The cell pitch was 4.65 um by 2.84 um      | cost     | Substrate and well ties in rows at both    | The areas that ``signoff run                 |
 |       | (13.2 um2), with ties and rails in every   |          | ends of the array (every 16 cells), and    | signoff/column.toml`` prints, in the README  |
