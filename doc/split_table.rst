@@ -3,26 +3,38 @@
 brusram split table
 ===================
 
-This file was written by ``make split-table`` on 2026-12-24 from commit 34d5741.
+This file was written by ``make split-table`` on 2026-12-25 from commit 473e7bb.
 
 1 Table
 -------
 
-The tester looks split_ok up in this table at each code of the trim search. Each entry is the lowest split at the latch inputs at sae that the model predicts for that code over the five process corners, each at 1.08 V and 1.32 V and at 0 C and 70 C. At each of these 20 points the model fits a quadratic in the code to the splits of codes 0, 2, 5 and 7 in one block run of the self-timing, the decoder and two extracted columns. Entries are rounded down to 0.1 mV and held in brusram/split_table.txt, which the trim search and the table's own sign-off row read.
+The tester looks split_ok up in this table at each code of the trim search. Each entry is the lowest split at the latch inputs at sae that the model predicts for that code over the five process corners, each at 1.08 V and 1.32 V and at 0 C and 70 C. At each of these 20 points the model fits a quadratic in the code to the splits of codes 0, 2, 5 and 7 in one block run of the self-timing, the decoder and two extracted columns. The lowest prediction is then lowered by 33.5 mV, the largest difference between the model's split and the macro's that the model bench measured over the five corners (row model_split), so that each entry stands for the transistors. Entries are rounded down to 0.1 mV and held in brusram/split_table.txt, which the trim search and the table's own sign-off row read.
 
-The table below gives the lowest prediction at each corner over its four points, and the entry, in mV.
+The table below gives the lowest prediction at each corner over its four points, and the lowered entry, in mV.
 
 ====  =====  =====  =====  =====  =====  =====
 Code  tt     ss     ff     sf     fs     Table
 ====  =====  =====  =====  =====  =====  =====
-   0  144.2  145.5  140.9  157.1  117.1  117.0
-   1  188.4  183.0  190.1  196.7  167.3  167.2
-   2  228.8  215.0  234.8  234.1  212.1  212.1
-   3  265.4  245.5  275.1  269.7  251.6  245.4
-   4  298.3  274.3  310.9  303.9  285.6  274.2
-   5  327.3  301.5  341.2  336.8  314.3  301.4
-   6  352.6  327.1  366.0  368.3  337.6  327.0
-   7  374.1  351.1  386.6  398.5  355.5  351.0
+   0  120.3  131.7  129.6  137.5  102.2   68.6
+   1  168.5  168.1  179.4  178.3  150.8  117.2
+   2  212.7  202.9  224.8  217.8  195.1  161.5
+   3  252.8  236.1  265.7  256.1  235.0  201.4
+   4  289.0  267.7  302.2  293.2  270.6  234.1
+   5  321.1  297.7  334.2  329.0  301.8  264.1
+   6  349.3  326.0  361.7  363.5  328.7  292.5
+   7  373.5  352.8  384.8  395.9  351.2  317.6
 ====  =====  =====  =====  =====  =====  =====
 
-The first entry of at least 120 mV is that of code 1, so a die that reads every code correctly is given code 2.
+The model's split error at each corner, in mV, is given below.
+
+======  =====
+Corner  Error
+======  =====
+    tt   25.6
+    ss   19.0
+    ff   15.9
+    sf   20.2
+    fs   33.5
+======  =====
+
+The first entry of at least 120 mV is that of code 2, so a die that reads every code correctly is given code 3.
