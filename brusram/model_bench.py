@@ -369,6 +369,7 @@ def main():
         stimulus.figure(f"area_{node}_state{state}_um2", areas[key] * 1e12)
         stimulus.figure(f"qc_{node}_state{state}_fc", cell_qc[key] * 1e15)
         stimulus.figure(f"qc6t_{node}_state{state}_fc", reference_qc[key] * 1e15)
+    stimulus.figure("cpu_s", stimulus.cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -137,6 +137,7 @@ def bench():
         stimulus.figure("margin_mv", margin(predictions, ENTRIES_MV / 1e3, error) * 1e3)
     except MeasureError as error:
         stimulus.fail(str(error))
+    stimulus.figure("cpu_s", stimulus.cpu_seconds())
 
 
 # ---------------------------------------------------------------------------
