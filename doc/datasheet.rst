@@ -25,9 +25,12 @@ delay is set by the trim pins (section 7). The cell (pitch 5.07 um by
 1.37 um) and the bit column (5.07 um by 37.56 um) are drawn, and every
 simulated figure in this datasheet uses their extracted netlists. The
 decoder, write drivers, self-timing, registers and output latches are
-schematic with estimated wire loads. A figure marked CI 23b6745 comes from the
-CI run of commit 23b6745, and a figure from a design run names the script
-that made it.
+schematic with estimated wire loads. A figure marked CI 38ad173 comes from the
+CI run of commit 38ad173, and a figure from a design run names the script
+that made it. Every simulation uses gear, reltol=1e-3. Against a converged
+run at ss, 1.08 V, 0 C this setting gives splits up to 8.4% low and access
+times up to 4.2% long, so the split and access figures are pessimistic by up
+to those amounts (design run of the ``solver`` bench on commit 3c225f4).
 
 2. Pins
 =======
@@ -52,15 +55,16 @@ Each dout pin is driven by a kit inverter (sg13g2_inv_1) from the doutb node
 of its output latch, so the latch sets within the sense pulse whatever the
 load on the pin. The macro supply charges the dout load, so the largest load
 is set by the 3 pJ limit on the energy per read at tt rather than by timing.
-Every macro testbench loads each dout pin with twice the largest load. The
-loads are given below.
+Every macro testbench loads each dout pin with twice the largest load, with
+each D input standing as 2 fF, above the 1.75 fF that the kit's Liberty gives
+at most. The loads are given below.
 
-==========================  ================================================
+==========================  ====================================================
 Load on each dout pin       Value
-==========================  ================================================
+==========================  ====================================================
 largest                     one sg13g2_dfrbpq_1 D input and 5 fF of wire
-in every macro testbench    two sg13g2_dfrbpq_1 D inputs and 10 fF
-==========================  ================================================
+in every macro testbench    4 fF for two sg13g2_dfrbpq_1 D inputs and 10 fF
+==========================  ====================================================
 
 3. Timing
 =========
@@ -85,15 +89,15 @@ to flip. No setup or hold time is characterised. In every testbench the
 inputs change 1 ns after the falling edge of clk and dout is sampled 0.2 ns
 before the next rising edge.
 
-The timing figures below were taken at code 2, which the trim search chose.
+The timing figures below were taken at code 3, which the trim search chose.
 
 =============================  ============  =======  ================  ============================
 Parameter                      Limit         Figure   Condition         Run
 =============================  ============  =======  ================  ============================
-read access, clk rise to dout  at most 4 ns  2.72 ns  ss, 1.08 V, 70 C  CI 23b6745, read_access
-read access, clk rise to dout  at most 4 ns  2.67 ns  ss, 1.08 V, 0 C   CI 23b6745, read_access_cold
-clk high time of a write       none          5 ns     every corner      CI 23b6745, function_corners
-clk high time of a write       none          4 ns     tt                CI 23b6745, write_then_read
+read access, clk rise to dout  at most 4 ns  2.85 ns  ss, 1.08 V, 70 C  CI 38ad173, read_access
+read access, clk rise to dout  at most 4 ns  2.81 ns  ss, 1.08 V, 0 C   CI 38ad173, read_access_cold
+clk high time of a write       none          5 ns     every corner      CI 38ad173, function_corners
+clk high time of a write       none          4 ns     tt                CI 38ad173, write_then_read
 =============================  ============  =======  ================  ============================
 
 The least clock-high time of a write is 5 ns, the clock-high time of every
@@ -106,7 +110,7 @@ enable low and precharge on. The output latches power up with dout high
 read sets them. The testbenches ramp the supply
 from 0 V in 2 ns and keep clk low for 3 ns more before the first rising edge,
 and the rows startup and startup_forced found no fault at any corner
-(CI 23b6745).
+(CI 38ad173).
 
 4. Operating range
 ==================
@@ -141,78 +145,85 @@ fs      fs       1.08 V  70 C
 ==========
 
 The table below gives the sign-off rows with their current figures. The CI run
-of commit 23b6745 ran ``signoff run`` on ``signoff/brusram.toml``, and on
+of commit 38ad173 ran ``signoff run`` on ``signoff/brusram.toml``, and on
 ``signoff/column.toml`` where the run says column. A figure is the worst over
 the corners of its row, and the point where it occurs is given. The macro rows
 simulate the extracted cell and column with the schematic periphery. The
 model rows compare the model, fitted to block runs of the same corner, with
-one transistor macro run that reads at codes 0, 3 and 7.
+one transistor macro run that reads every code on row 14, the heaviest
+extracted row, and code 3 on row 15, the lightest, after every address bit
+has changed.
 
 ===============================  ================  ===========================  ================  ==================  =====================
 Row                              Limit             Figure                       Worst at          Run                 Source
 ===============================  ================  ===========================  ================  ==================  =====================
-qc_ratio, worse state            at least 1.25     1.58                         ss, 1.08 V, 70 C  CI 23b6745          extracted cell
-qc_ratio_stretch                 at least 1.6      1.58, missed (stretch)       ss, 1.08 V, 70 C  CI 23b6745          extracted cell
-qc_ratio_worst_node              reported          0.94 to 1.07                                   CI 23b6745          extracted cell
-write_trip, 3 sigma, 30 samples  at least 120 mV   196 mV                       sf, 1.08 V, 0 C   CI 23b6745          extracted cell
-read_snm, 3 sigma, 30 samples    at least 60 mV    145 mV                       ff, 1.08 V, 70 C  CI 23b6745          extracted cell
-read_access, code 2              at most 4 ns      2.72 ns                      ss, 1.08 V, 70 C  CI 23b6745          extracted column
-read_access_cold, code 2         at most 4 ns      2.67 ns                      ss, 1.08 V, 0 C   CI 23b6745          extracted column
-bitline_split at sae, code 2     at least 120 mV   212 mV                       ss, 1.08 V, 70 C  CI 23b6745          extracted column
-bitline_split_cold, code 2       at least 120 mV   202 mV                       ss, 1.08 V, 0 C   CI 23b6745          extracted column
-sa_offset sigma, 30 samples      at most 15 mV     10.4 mV                      ss                CI 23b6745          extracted column
-sa_offset sigma, 30 samples      at most 15 mV     7.9 mV                       tt                CI 23b6745, column  extracted column
-sa_offset_nominal                -2 mV to 2 mV     -1.70 mV to -1.58 mV         fs                CI 23b6745          extracted column
-energy per read or write         at most 3 pJ      2.80 pJ read, 2.75 pJ write  tt                CI 23b6745          extracted column
-function_typical, March C-       0 bits            0                            tt                CI 23b6745          extracted column
-function_corners, checkerboard   0 bits            0                            every corner      CI 23b6745          extracted column
-startup                          0                 0                            every corner      CI 23b6745          extracted column
-startup_forced                   0                 0                            every corner      CI 23b6745          extracted column
-bitline_swing                    at most 2         1.00                         fs                CI 23b6745          extracted column
-split_table, margin              at least 0 mV     0.01 mV                      fs                CI 23b6745          model
-write_then_read, 40 % and 60 %   0 bits            0                            tt                CI 23b6745          extracted column
-replica_split, codes 0 and 7     at least 0 mV     135 mV and 554 mV            tt                CI 23b6745          extracted column
-replica_read, codes 0 and 7      0 bits            0                            tt                CI 23b6745          extracted column
-wordline_spread_cold, code 2     at most 5 ps      2.8 ps                       ss, 1.08 V, 0 C   CI 23b6745          extracted column
-wordline_split_cold, code 2      at least 120 mV   225 mV                       ss, 1.08 V, 0 C   CI 23b6745          extracted column
-latch_set_cold, code 2           at least 90 %     99.97 %                      ss, 1.08 V, 0 C   CI 23b6745          extracted column
-rows_read_cold, code 2           0 bits            0                            ss, 1.08 V, 0 C   CI 23b6745          extracted column
-standby current                  at most 1 uA      1.50 uA, missed (stretch)    ff, 1.32 V, 70 C  CI 23b6745          extracted column
-bitline_balance                  at most 0.2 fF    0.007 fF                                       CI 23b6745, column  drawn column
-latch_balance                    at most 0.2 fF    0.041 fF                                       CI 23b6745, column  drawn column
-wordline_spread                  at most 5 %       0.50 %                                         CI 23b6745, column  drawn column
-latchup_tie_distance (LU.b)      at most 20 um     11.6 um                                        CI 23b6745, column  drawn column
-latchup and wide-metal faults    0                 0 and 0                                        CI 23b6745, column  drawn column
-DRC and LVS                      0 errors, match   0, match (148 devices)                         CI 23b6745, column  drawn cell and column
-model_access, codes 0, 3, 7      at most 10 %      3.9 %                        fs                CI 23b6745          model, extracted
-ser_relative (stretch)           reported          0.68 to 0.86                 0.86 at fs        CI 23b6745          model, extracted
-read_fail_log10 (stretch)        reported          -84.3 to -46.9               -46.9 at fs       CI 23b6745          model
-logic_bench, logic_reset         0                 0 and 0                                        CI 23b6745          controller RTL
-flow violations and slack        0, at least 0 ns  0, 3.96 ns, 0.098 ns         slow, fast        CI 23b6745          controller flow
+qc_ratio, worse state            at least 1.25     1.57                         sf, 1.08 V, 0 C   CI 38ad173          extracted cell
+qc_ratio_stretch                 at least 1.6      1.57, missed (stretch)       sf, 1.08 V, 0 C   CI 38ad173          extracted cell
+qc_ratio_worst_node              reported          1.015 to 1.073                                 CI 38ad173          extracted cell
+write_trip, 3 sigma, 30 samples  at least 120 mV   197 mV                       sf, 1.08 V, 0 C   CI 38ad173          extracted cell
+read_snm, 3 sigma, 30 samples    at least 60 mV    145 mV                       ff, 1.08 V, 70 C  CI 38ad173          extracted cell
+read_access, code 3              at most 4 ns      2.85 ns                      ss, 1.08 V, 70 C  CI 38ad173          extracted column
+read_access_cold, code 3         at most 4 ns      2.81 ns                      ss, 1.08 V, 0 C   CI 38ad173          extracted column
+bitline_split at sae, code 3     at least 120 mV   251 mV                       ss, 1.08 V, 70 C  CI 38ad173          extracted column
+bitline_split_cold, code 3       at least 120 mV   249 mV                       ss, 1.08 V, 0 C   CI 38ad173          extracted column
+sa_offset sigma, 30 samples      at most 15 mV     6.8 mV                       ss                CI 38ad173          extracted column
+sa_offset sigma, 30 samples      at most 15 mV     8.1 mV                       tt                CI 38ad173, column  extracted column
+sa_offset_nominal                -2 mV to 2 mV     -1.68 mV to -1.57 mV         fs                CI 38ad173          extracted column
+energy per read or write         at most 3 pJ      2.87 pJ read, 2.79 pJ write  tt                CI 38ad173          extracted column
+function_typical, March C-       0 bits            0                            tt                CI 38ad173          extracted column
+function_corners, checkerboard   0 bits            0                            every corner      CI 38ad173          extracted column
+startup                          0                 0                            every corner      CI 38ad173          extracted column
+startup_forced                   0                 0                            every corner      CI 38ad173          extracted column
+bitline_swing                    at most 2         1.03                         ff                CI 38ad173          extracted column
+split_table, margin              at least 0 mV     0.04 mV                      ss                CI 38ad173          model
+write_then_read, 40 % and 60 %   0 bits            0                            tt                CI 38ad173          extracted column
+replica_split, codes 0 and 7     at least 0 mV     138 mV and 550 mV            tt                CI 38ad173          extracted column
+replica_read, codes 0 and 7      0 bits            0                            tt                CI 38ad173          extracted column
+wordline_spread_cold, code 3     at most 5 ps      2.8 ps                       ss, 1.08 V, 0 C   CI 38ad173          extracted column
+wordline_split_cold, code 3      at least 120 mV   267 mV                       ss, 1.08 V, 0 C   CI 38ad173          extracted column
+latch_set_cold, code 3           at least 90 %     99.98 %                      ss, 1.08 V, 0 C   CI 38ad173          extracted column
+rows_read_cold, code 3           0 bits            0                            ss, 1.08 V, 0 C   CI 38ad173          extracted column
+standby current                  at most 1 uA      1.49 uA, missed (stretch)    ff, 1.32 V, 70 C  CI 38ad173          extracted column
+bitline_balance                  at most 0.2 fF    0.007 fF                                       CI 38ad173, column  drawn column
+latch_balance                    at most 0.2 fF    0.041 fF                                       CI 38ad173, column  drawn column
+wordline_spread                  at most 5 %       0.50 %                                         CI 38ad173, column  drawn column
+latchup_tie_distance (LU.b)      at most 20 um     11.6 um                                        CI 38ad173, column  drawn column
+latchup and wide-metal faults    0                 0 and 0                                        CI 38ad173, column  drawn column
+DRC and LVS                      0 errors, match   0, match                                       CI 38ad173, column  drawn cell and column
+model_access, 8 codes, 2 rows    at most 10 %      3.2 %                        tt                CI 38ad173          model, extracted
+model_split, the same reads      at most 10 mV     33.4 mV, not met             fs, code 0        CI 38ad173          model, extracted
+ser_relative (stretch)           reported          0.68 to 0.85                 0.85 at ss        CI 38ad173          model, extracted
+read_fail_log10 (stretch)        reported          -144.6 to -75.6              -75.6 at ss       CI 38ad173          model
+logic_bench, logic_reset         0                 0 and 0                                        CI 38ad173          controller RTL
+flow violations and slack        0, at least 0 ns  0, 3.96 ns, 0.098 ns         slow, fast        CI 38ad173          controller flow
 ===============================  ================  ===========================  ================  ==================  =====================
 
-Two stretch rows are missed. The hardened-node ratio reaches 1.58 to 1.74
+Two stretch rows are missed. The hardened-node ratio reaches 1.57 to 1.70
 against the stretch of 1.6, and the standby current at ff, 1.32 V, 70 C is
-1.50 uA against 1 uA. The worst-node ratio falls below 1 at some corners,
-where node qb is slightly softer than in the 6T reference. The two offset
-sigmas at tt (7.9 mV in the column run, 9.5 mV to 10.4 mV over the corners
-of the macro run) are independent 30-sample draws, whose sampling error is
-about 13%.
+1.49 uA against 1 uA. The project's own row model_split is not met, and
+stands in the pending list of the sign-off configuration.
 
-The model's access time lies within 3.9 % of the transistors at every corner.
-Its split differs from the macro's by 23.5 mV to 31.7 mV at the corners
-(split_error_mv of the model bench), and no row bounds that error yet. The
-soft-error rate relative to the 6T reference weighs the collecting drain
-areas of the drawn cell, which the extra inverter enlarges on node q, against
-the gain in Qc, with a charge collection slope Qs of 5 fC. Qs is an
-assumption, because the AS8-SRAM paper (section 4, equation 1) gives the form
-of the rate but no value for this process. The read-failure figure uses the
-15 mV bound of the offset sigma, so it is an upper bound. In the same run the
-trim search chose code 2 in 132 cycles at every corner, and all four planted
-faults were caught.
+The model's access time lies within 3.2 % of the transistors on every read at
+every corner. Its split lies 18.2 mV to 33.4 mV above the macro's, worst at
+code 0 at fs, against the 10 mV of row model_split. The shipped split table
+is lowered by that error (section 7), so the trim code does not rest on the
+model's optimism. The soft-error rate relative to the 6T reference weighs the
+collecting drain areas of the drawn cell, which the extra inverter enlarges on
+node q, against the gain in Qc, with a charge collection slope Qs of 5 fC.
+Qs is an assumption, because the AS8-SRAM paper (section 4, equation 1) gives
+the form of the rate but no value for this process. The read-failure figure
+takes the bitline split of each stored value at code 3, less the offset mean
+that a nominal run of the same corner measures (-1.57 mV to -1.68 mV), over
+the 15 mV bound of the offset sigma, so it is an upper bound. In the same run
+the trim search chose code 3 in 198 cycles at every corner, and all four
+planted faults were caught.
 
 6. Plots
 ========
+
+The plots were made before this release's model bench, solver setting and
+lowered split table, from the design runs that each caption names, and were
+not made again. The figures of section 5 supersede them.
 
 6.1 Drawn column
 ----------------
@@ -332,12 +343,15 @@ code must not be used.
 
 The split table holds, for each code, the lowest split at the latch inputs
 that the model predicts over the five process corners at 1.08 V and 1.32 V
-and at 0 C and 70 C. Every good die therefore gets the same code, the first
-whose entry reaches 120 mV, plus one. With the current table (written by
-``make split-table`` from commit 34d5741) code 0 predicts 117.0 mV and code 1
-167.2 mV, so the code is 2. The search gives a higher code only on a die that
-misreads at that code, for example through a large sense offset. A fast die is
-trimmed as slowly as a slow one. This costs access time on fast dies and is
+and at 0 C and 70 C, lowered by 33.5 mV. That is the largest amount by which
+the model's split exceeded the transistor macro's at any corner (fs, code 0,
+design runs of the model bench on commit 5cbb3b7), so an entry stands for the
+transistors rather than for the model. Every good die therefore gets the same
+code, the first whose lowered entry reaches 120 mV, plus one. With the current
+table (written by ``make split-table`` from commit 473e7bb) code 1 holds
+117.2 mV and code 2 161.5 mV, so the code is 3. The search gives a higher code
+only on a die that misreads at that code, for example through a large sense
+offset. A fast die is trimmed as slowly as a slow one. This costs access time on fast dies and is
 accepted, because a tester cannot know the corner, supply or temperature that
 a die will see in the field. A table for each process class, from a
 measurement the tester makes on the die, would recover that time and is not

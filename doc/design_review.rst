@@ -155,8 +155,10 @@ wrong (RV-10, of which one point held).
 The released macro was reviewed from its netlists, the drawn column and its
 extraction, and directed macro runs at ss, 1.08 V, 0 C and 70 C and at ff,
 1.32 V, 0 C. RV-12 to RV-17 and RV-24 are mended in the circuits and the
-drawing. RV-18 to RV-23 concern the model, the solver setting and the CI cost,
-and stay open.
+drawing. RV-18, RV-19, RV-21 and RV-23 are mended in the model, its benches,
+the configurations and the level generator. RV-20 has its row, which is not
+met yet, and RV-22 is reduced but not met, and both stand in
+``signoff/pending``.
 
 The table below lists these findings.
 
@@ -195,8 +197,8 @@ The table below lists these findings.
 |       |                                            |          |                                            | rows judge it.                               |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | RV-18 | The model bench read codes 0, 3 and 7 and  | false    | The macro run reads every code on row 14,  | Row ``model_access`` over the eight codes    |
-|       | confounded word with code.                 | pass     | the heaviest extracted row (1.3571 fF a    | and both rows at every corner, 2.2% to 2.9%  |
-|       |                                            |          | column), and the production code on row    | in design runs on commit 5cbb3b7.            |
+|       | confounded word with code.                 | pass     | the heaviest extracted row (1.3571 fF a    | and both rows at every corner, 2.2% to 3.2%  |
+|       |                                            |          | column), and the production code on row    | in the CI run of commit 38ad173.             |
 |       |                                            |          | 15, the lightest (1.3503 fF), after every  |                                              |
 |       |                                            |          | address bit has moved, switching the trim  |                                              |
 |       |                                            |          | pins between cycles. The block runs' read  |                                              |
@@ -209,10 +211,11 @@ The table below lists these findings.
 |       |                                            |          | specification's 15 mV as a bound on sigma, |                                              |
 |       |                                            |          | the worse stored value counting.           |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| RV-20 | The shipped table was checked against the  | false    | Row ``model_split`` bounds the model's     | Row ``model_split``, 15.9 mV to 33.5 mV      |
-|       | model that wrote it.                       | pass     | split error against the macro, and every   | against 10 mV, not met and listed in         |
-|       |                                            |          | table entry is lowered by the largest      | ``signoff/pending`` with three attempts. Row |
-|       |                                            |          | error over the corners (33.5 mV at fs).    | ``split_table`` checks the lowered entries.  |
+| RV-20 | The shipped table was checked against the  | false    | Row ``model_split`` bounds the model's     | Row ``model_split``, 18.2 mV to 33.4 mV      |
+|       | model that wrote it.                       | pass     | split error against the macro, and every   | against 10 mV in the CI run of commit        |
+|       |                                            |          | table entry is lowered by the largest      | 38ad173, not met and listed in               |
+|       |                                            |          | error over the corners (33.5 mV at fs).    | ``signoff/pending`` with three attempts. Row |
+|       |                                            |          |                                            | ``split_table`` checks the lowered entries.  |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | RV-21 | The macro decks set reltol=1e-3 against    | wrong    | Every deck takes its options from the      | The ``solver`` bench at ss, 0 C: splits 3%   |
 |       | the configuration's 1e-4, moving the       | figures  | configuration alone (gear, reltol=1e-3).   | to 8.4% low, access up to 4.2% long against  |
@@ -220,9 +223,13 @@ The table below lists these findings.
 |       |                                            |          | in the README, because trap at 1e-4 costs  |                                              |
 |       |                                            |          | 1.6 times as much.                         |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| RV-22 | CI needs about 330 CPU minutes, which a    | blocks   | Open, listed in ``signoff/pending``.       | Not built yet. The CPU and wall time of the  |
-|       | 2-core machine cannot land within 120      | landing  |                                            | CI run are in the README.                    |
-|       | minutes.                                   |          |                                            |                                              |
+| RV-22 | CI needs about 330 CPU minutes, which a    | blocks   | dout loads as their pin capacitance,       | The CPU and wall time of the CI run of       |
+|       | 2-core machine cannot land within 120      | landing  | shorter deck runs and one part for March   | commit 38ad173 (419 CPU minutes, 76.4        |
+|       | minutes.                                   |          | segment 4 cut the CPU from 487 to 419      | minutes) and the CPU of each bench, in the   |
+|       |                                            |          | minutes, and every command bench prints    | README.                                      |
+|       |                                            |          | its CPU time. The budget is not reached,   |                                              |
+|       |                                            |          | and stays in ``signoff/pending`` with its  |                                              |
+|       |                                            |          | analysis.                                  |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | RV-23 | The clock-wire fault added a capacitor to  | weak     | clk_i carries a 30 fF wire estimate in the | Fault                                        |
 |       | a generated file with no clock wire        | fault    | level generator and in the block runs'     | ``tests/cases/faults/clock_wire.patch``,     |

@@ -33,75 +33,82 @@ The datasheet, with the tester procedure of the trim search, is
 ## 2 Results
 
 The figures below come from the CI run of `bash .ci/run` on a clean clone of
-commit 23b6745 on 2026-12-24 (`signoff run signoff/brusram.toml` and
-`signoff run signoff/column.toml`, both SIGNOFF PASS), unless the row names
-another run. The cell and the column are extracted from the drawn layout in
-every bench; the decoder, write drivers, self-timing, registers and output
-latches are schematic with estimated wire loads. A figure is the worst over
-the corners that the row names. The model rows compare the model with the
-transistor macro of the same corner.
+commit 38ad173 on 2026-12-25 (`signoff run signoff/brusram.toml`, SIGNOFF
+OPEN with model_split as its one open row, and `signoff run
+signoff/column.toml`, SIGNOFF PASS), unless the row names another run. The
+cell and the column are extracted from the drawn layout in every bench, and
+the decoder, write drivers, self-timing, registers and output latches are
+schematic with estimated wire loads. A figure is the worst over the corners
+that the row names. The model rows compare the model with the transistor
+macro of the same corner. Every run used gear, reltol=1e-3, whose error
+against a converged run at ss, 1.08 V, 0 C is given beside each split and
+access figure (section 2.2).
 
 | Row | Limit | Figure | Worst at | Source | State |
 |-----|-------|--------|----------|--------|-------|
-| qc_ratio, hardened node, worse state | at least 1.25 | 1.58 | ss, 1.08 V, 70 C | extracted cell | met |
-| qc_ratio_stretch | at least 1.6 | 1.58 to 1.74 | ss, 70 C | extracted cell | stretch, missed |
-| qc_ratio_worst_node (reported) | none | 0.94 to 1.07 | | extracted cell | reported |
-| write_trip, mean minus 3 sigma, 30 samples | at least 120 mV | 196 mV | sf, 1.08 V, 0 C | extracted cell | met |
+| qc_ratio, hardened node, worse state | at least 1.25 | 1.57 | sf, 0 C | extracted cell | met |
+| qc_ratio_stretch | at least 1.6 | 1.57 to 1.70 | sf, 0 C | extracted cell | stretch, missed |
+| qc_ratio_worst_node (reported) | none | 1.015 to 1.073 | | extracted cell | reported |
+| write_trip, mean minus 3 sigma, 30 samples | at least 120 mV | 197 mV | sf, 1.08 V, 0 C | extracted cell | met |
 | read_snm, mean minus 3 sigma, 30 samples | at least 60 mV | 145 mV | ff, 1.08 V, 70 C | extracted cell | met |
-| read_access, searched code 2 | at most 4 ns | 2.72 ns | ss, 1.08 V, 70 C | extracted column | met |
-| read_access_cold | at most 4 ns | 2.67 ns | ss, 1.08 V, 0 C | extracted column | met |
-| bitline_split at sae, code 2 | at least 120 mV | 212 mV | ss | extracted column | met |
-| bitline_split_cold | at least 120 mV | 202 mV | ss, 1.08 V, 0 C | extracted column | met |
-| sa_offset sigma, 30 samples, five corners | at most 15 mV | 10.4 mV (9.5 mV to 10.4 mV) | ss | extracted column | met |
-| sa_offset sigma, 30 samples (`column.toml`) | at most 15 mV | 7.9 mV | tt | extracted column | met |
-| sa_offset_nominal, no mismatch | -2 mV to 2 mV | -1.70 mV to -1.58 mV | fs | extracted column | met |
-| energy per read or write | at most 3 pJ | 2.80 pJ (read), 2.75 pJ (write) | tt | extracted column | met |
-| model_access, model against transistors, codes 0, 3, 7 | at most 10% | 3.9% (2.8% to 3.9%) | fs | model and extracted column | met |
-| ser_relative (reported) | none | 0.68 to 0.86 | 0.86 at fs | model, extracted cell | reported |
-| read_fail_log10 at code 2 (reported) | none | -84.3 to -46.9 | -46.9 at fs | model | reported |
-| split_table, model split less table entry | at least 0 mV | 0.01 mV | fs | model | met |
+| read_access, searched code 3 | at most 4 ns | 2.85 ns (solver error up to +4.2%) | ss, 1.08 V, 70 C | extracted column | met |
+| read_access_cold | at most 4 ns | 2.81 ns (solver error up to +4.2%) | ss, 1.08 V, 0 C | extracted column | met |
+| bitline_split at sae, code 3 | at least 120 mV | 251 mV (solver error down to -8.4%) | ss | extracted column | met |
+| bitline_split_cold | at least 120 mV | 249 mV (solver error down to -8.4%) | ss, 1.08 V, 0 C | extracted column | met |
+| sa_offset sigma, 30 samples, five corners | at most 15 mV | 6.8 mV (6.3 mV to 6.8 mV) | ss | extracted column | met |
+| sa_offset sigma, 30 samples (`column.toml`) | at most 15 mV | 8.1 mV | tt | extracted column | met |
+| sa_offset_nominal, no mismatch | -2 mV to 2 mV | -1.68 mV to -1.57 mV | fs | extracted column | met |
+| energy per read or write | at most 3 pJ | 2.87 pJ (read), 2.79 pJ (write) | tt | extracted column | met |
+| model_access, eight codes on row 14, code 3 on row 15 | at most 10% | 3.2% (2.2% to 3.2%) | tt | model and extracted column | met |
+| model_split, the same reads | at most 10 mV | 33.4 mV (18.2 mV to 33.4 mV) | fs, code 0 | model and extracted column | not met, pending |
+| ser_relative (reported) | none | 0.68 to 0.85 | 0.85 at ss | model, extracted cell | reported |
+| read_fail_log10 at code 3, bitline split and measured offset mean (reported) | none | -144.6 to -75.6 | -75.6 at ss | model | reported |
+| split_table, model split less its error less table entry | at least 0 mV | 0.04 mV | ss | model | met |
 | function_typical, March C- | 0 bits | 0 (four segments) | tt | extracted column | met |
 | function_corners, checkerboard and inverse | 0 bits | 0 | every corner | extracted column | met |
 | startup, after the supply ramp | 0 | 0 | every corner | extracted column | met |
 | startup_forced, done latch set at power-up | 0 | 0 | every corner | extracted column | met |
-| bitline_swing, swing at row close over split | at most 2 | 1.00 | fs | extracted column | met |
+| bitline_swing, swing at row close over split | at most 2 | 1.03 | ff | extracted column | met |
 | write_then_read, 40% and 60% clock high | 0 bits | 0 | tt | extracted column | met |
-| replica_split, codes 0 and 7 | at least 0 mV | 135 mV (code 0), 554 mV (code 7) | tt | extracted column | met |
+| replica_split, codes 0 and 7 | at least 0 mV | 138 mV (code 0), 550 mV (code 7) | tt | extracted column | met |
 | replica_read, codes 0 and 7 | 0 bits | 0 | tt | extracted column | met |
 | wordline_spread_cold, 50% point over reads that move every address bit | at most 5 ps | 2.8 ps | ss, 1.08 V, 0 C | extracted column | met |
-| wordline_split_cold, lowest split of the same reads | at least 120 mV | 225 mV | ss, 1.08 V, 0 C | extracted column | met |
-| latch_set_cold, output latch as sae falls | at least 90% of vdd | 99.97% | ss, 1.08 V, 0 C | extracted column | met |
+| wordline_split_cold, lowest split of the same reads | at least 120 mV | 267 mV (solver error down to -8.4%) | ss, 1.08 V, 0 C | extracted column | met |
+| latch_set_cold, output latch as sae falls | at least 90% of vdd | 99.98% | ss, 1.08 V, 0 C | extracted column | met |
 | rows_read_cold, twice the stated dout load | 0 bits | 0 | ss, 1.08 V, 0 C | extracted column | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | controller RTL in Icarus | met |
 | flow_violations, setup and hold slack | 0, at least 0 ns | 0, 3.96 ns, 0.098 ns | slow (setup), fast (hold) | routed controller | met |
-| standby current (stretch) | under 1 uA | 1.50 uA | ff, 1.32 V, 70 C | extracted column | stretch, missed |
+| standby current (stretch) | under 1 uA | 1.49 uA | ff, 1.32 V, 70 C | extracted column | stretch, missed |
 | bitline_balance, bl against blb wiring | at most 0.2 fF | 0.007 fF (8.280 fF and 8.287 fF) | | extracted column | met |
 | latch_balance, sense against senseb wiring | at most 0.2 fF | 0.041 fF (4.102 fF and 4.061 fF) | | extracted column | met |
 | wordline_spread, 16 rows | at most 5% | 0.50% (1.350 fF to 1.357 fF a column) | | extracted column | met |
 | latchup_tie_distance (LU.b, own script) | at most 20 um | 11.6 um | | drawn column | met |
 | latchup_violations, wide_metal_violations | 0 | 0 and 0 | | drawn column | met |
-| DRC, LVS (`column.toml`) | 0 errors, match | 0, match (148 devices) | | drawn cell and column | met |
+| DRC, LVS (`column.toml`) | 0 errors, match | 0, match | | drawn cell and column | met |
 
-The trim search chose code 2 in 132 cycles at every corner. At tt a read
-takes 0.31 pJ of registers, 1.75 pJ of periphery and 0.75 pJ of array
-(2.80 pJ), and a write 1.20 pJ, 0.84 pJ and 0.71 pJ (2.75 pJ). The model's
-split lies 23.5 mV to 31.7 mV above the macro's over the corners
-(split_error_mv of the model bench, 31.7 mV at tt), now at every code that
-the bench reads, and no row bounds it yet. All four planted faults were caught: the predecode mask slip by
-replica_read (8 bits), the hn width slip of the layout script by LVS, the
-clock wire slip in the macro level file by model_access (15.8% to 20.2%), and
-the lost saturation of the controller by logic_bench (3 failed checks).
+The trim search chose code 3 in 198 cycles at every corner, because the
+shipped table is now lowered by the model's largest split error (section 4).
+At code 2 in the CI run of commit 23b6745 read access was 2.72 ns. At tt a
+read takes 0.35 pJ of registers, 1.77 pJ of periphery and 0.76 pJ of array
+(2.87 pJ), and a write 1.23 pJ, 0.85 pJ and 0.70 pJ (2.79 pJ). The model's
+access time lies within 3.2% of the macro on every read, but its split lies
+18.2 mV (ff) to 33.4 mV (fs) above the macro's, worst at code 0, against the
+project's 10 mV, and that row stands in `signoff/pending` (design failures,
+sections 7.5 and 7.7). All four planted faults were caught: the predecode
+mask slip by replica_read (8 bits), the hn width slip of the layout script by
+LVS, the clock wire estimate of the level generator mistyped as 300 fF for
+30 fF by model_access (14.6% to 18.5%), and the lost saturation of the
+controller by logic_bench (3 failed checks).
 
-The offset sigmas of the release (7.5 mV in `brusram.toml` and 10.4 mV in
-`column.toml`, CI run of commit e28ae61) were two independent 30-sample
-draws on the netlists that each configuration extracts. A 30-sample sigma
-has a standard error of about 13%, so they lay about 1.8 standard errors
-apart, which is chance. Pooled they give about 9.1 mV. On the new bench the
-five corners give 9.5 mV to 10.4 mV and the column run 7.9 mV at tt, again
-independent draws. The offset bench now fires the amplifier as the macro
-does: precharged floating bitlines carrying the extracted column, the
-self-timing's own sae path and 14-stage width chain, and the output latch
-and its wires as load.
+The read-failure figure now takes the bitline split of each stored value at
+the production code, less the offset mean that the model bench measures at
+its corner (-1.57 mV to -1.68 mV), over the specification's 15 mV bound on
+sigma, so it is an upper bound. The offset sigmas fell from 9.5 mV to 10.4 mV
+to 6.3 mV to 6.8 mV over the corners. Two changes came together in this run.
+The offset bench now runs at the configured solver setting in place of
+reltol=1e-4, and its stand-ins for the other fifteen columns no longer count
+their gate wiring twice (design failures, section 7.5), which makes the sae
+edge faster. Which of the two moved the sigma was not separated.
 
 ### 2.1 The redrawn cell and column
 
@@ -142,8 +149,8 @@ to about 0.5 V until precharge. The energy figures include it.
 Every deck, macro run and block run takes its solver options from the
 `[spice]` options of its configuration alone (gear, reltol=1e-3, KLU), and no
 deck sets its own. The `solver` bench (`make solver-error`) runs the reads of
-the `rows` bench at the production code at ss, 1.08 V, 0 C at that setting
-and at two converged ones. The table below gives its figures (design run on
+the `rows` bench at the production code (code 2 in the table of that run) at
+ss, 1.08 V, 0 C at that setting and at two converged ones. The table below gives its figures (design run on
 commit 3c225f4, 2026-12-25).
 
 | Setting | Lowest split at sae | Longest access | Analysis time of the run |
@@ -163,74 +170,109 @@ splits 4% to 6% low and access 2.7% long.
 
 ## 3 CI time
 
-The CI run of commit 23b6745 on a clean clone (`/usr/bin/time -v bash
-.ci/run`, empty HOME, 8 cores, no other simulation beside it) took 4282 s
-(71.4 minutes) of wall time and 487 CPU minutes in all (29061 s user and
-180 s system time of `.ci/run` and every child). `signoff run
-signoff/brusram.toml` spent 3674 s on the benches and 496 s on the faults,
-and `signoff/column.toml` 77 s on its benches. This lands inside the
-120-minute limit on 8 cores but is over the 200 CPU minutes and 45 minutes
-of the budget, which stands in `signoff/pending` (ci_budget). The release
-took 49.5 and 56.9 minutes and 327 CPU minutes. The increase comes from the
-offset bench, which now runs the self-timing's sae path and a supply ramp in
-every probe (about 22 s a run at tt, 185 runs), the `rows` bench (15
-minutes at ss), and the longer macro runs of the new periphery.
+The CI run of commit 38ad173 on a clean clone (`/usr/bin/time -v bash
+.ci/run`, empty HOME, 8 cores, no other simulation beside it) took 4585 s
+(76.4 minutes) of wall time and 419 CPU minutes in all (24979 s user and
+137 s system time of `.ci/run` and every child). `signoff run
+signoff/brusram.toml` spent 3094 s on the benches and 1398 s on the faults,
+and `signoff/column.toml` 62 s on its benches. The landing before it took
+71.4 minutes and 487 CPU minutes. Both figures are over the 45 minutes and
+200 CPU minutes of the budget, which stands in `signoff/pending`
+(ci_budget).
 
-The sign-off report holds no CPU time for a bench, so every ngspice run of
-the command benches prints its analysis time, and the table below sums it by
-bench from the run logs of the same CI run. Up to about 16 processes ran on
-8 cores while the trim bench ran, so these sums are upper bounds on CPU
-time. The deck benches (sa_offset, wtp, rsnm, standby) print no analysis
-time.
+Every command bench now prints `cpu_s`, the user and system time of its own
+process and of every process that it started and waited for. The table below
+gives it by bench from the same CI run. The model and table benches printed it
+from commit 01082f7 onward, so their figures come from design runs of one
+corner at tt (model 527 s, table 176 s) times the corners of the run. The deck
+benches print no CPU time, so their figures are the CPU of `signoff sim` on a
+few samples at one point, divided by the runs, times the runs of CI.
 
-| Bench | ngspice processes | Analysis minutes | What runs |
-|-------|-------------------|------------------|-----------|
-| trim | 36 | 344 | six runs, two 32-cycle parts and four start-up runs each |
-| march | 5 | 122 | four segments at tt |
-| table | 20 | 42 | four 7-cycle block runs at each corner |
-| model | 75 | 26 | a block run, 13 Qc runs and a 5-cycle macro run at each corner |
-| rows | 1 | 15 | eight cycles with a 10 ps step at ss, 0 C |
-| code, duty | 4 | 11 | 4-cycle macro runs at tt |
-| qc | 130 | 2 | 13 runs at each corner and temperature |
-| fault rerun of model_access | 75 | 19 | the model bench at every corner |
-| fault rerun of replica_read | 2 | 4 | the code bench at codes 0 and 7 |
-| logic, flow | none | none | Icarus in under a second, the flow in about 100 s on 2 cores |
+| Bench | ngspice processes | CPU minutes | What runs |
+|-------|-------------------|-------------|-----------|
+| trim | 36 | 151.3 | six runs, two 32-cycle parts and four forced start-up runs each |
+| march | 4 | 75.7 | four segments at tt (48, 48, 48 and 64 cycles) |
+| model | 80 | about 44 | a block run, 13 Qc runs, a nominal offset run and a 21-cycle macro run at each corner |
+| fault rerun of model_access | 80 | about 44 | the model bench at every corner |
+| sa_offset | 185 | about 38 | 10 probes of 4.5 ns each, 30 samples at five corners, the nominal at five, and 30 in `column.toml` |
+| table | 20 | about 15 | four 7-cycle block runs at each corner |
+| rows | 1 | 10.9 | eight cycles with a 10 ps step at ss, 0 C |
+| wtp, rsnm | 1200 | about 9 | 30 samples at each corner, supply end and temperature end |
+| code, duty | 4 | 6.6 | 4-cycle macro runs at tt |
+| fault rerun of replica_read | 2 | 3.4 | the code bench at codes 0 and 7 |
+| qc | 130 | 3.0 | 13 runs at each corner and temperature |
+| flow, logic, tests, layout | none | about 5 | the flow in about 100 s on 2 cores, Icarus, pytest, the column script |
 
-A pilot of the `code` bench (four cycles, 45 ns) on the extracted column took
-92 s at tt alone on one core, about 2.0 s of CPU for each simulated
-nanosecond. A block run of the model (seven cycles) took 58 s to 88 s of analysis time in the CI run, with other runs beside it.
-A looser solver tolerance that would have cut the macro runs by a third
-moved the split by 30 mV and was not taken (design failures, section 7.3).
+The ngspice "analysis time" of the same runs summed to 16721 s for the trim
+bench against its 9077 s of CPU, because it counts time while the process
+waits for a core. The README of the landing before read its per-bench sums
+from that figure.
+
+The cuts of this landing keep every corner, cycle and figure. The kit
+flip-flops of the dout load (twice the datasheet's load on 16 pins) became
+their D-pin capacitance, which removed 1,024 of about 5,100 devices and 18% of
+the CPU time of a macro run (89 s against 108 s of analysis on the 4-cycle
+`code` deck at tt). The offset bench lets the solver step up to 80 ps
+between edges (12 s against 16 s a sample), the write-trip bench up to 50 ps
+on its ramps (0.3 s against 1.2 s a run), and the read SNM sweep takes 5 mV
+steps. Segment 4 of the march runs M4 and M5 as one part, which drops 16
+cycles of background writes. The new model bench takes 527 s of CPU at tt
+against 207 s before its 21-cycle macro run, so with its fault rerun it adds
+about 53 CPU minutes over its ten runs.
+
+The budget is not reachable with the present netlist. The locked whole-macro
+content (checkerboard and inverse at six points, March C- at tt) is 6.0 us of
+macro time, and at the cheapest setting that keeps the split within 10% of a
+converged run the macro costs about 2 s of CPU a simulated nanosecond, so that
+content alone takes about 200 CPU minutes. Every setting tried that costs less
+moved the split by 13% or more (design failures, section 8), and a larger
+maximum step saved 5% only. A lower figure needs fewer devices in the macro
+runs, for example the 704 devices of the 22 kit registers, which are part of
+the macro.
 
 ## 4 Model, split table and trim search
 
 `brusram/model.py` predicts the access time of each trim code as
 t_wl + t_sae(c) + t_sense + t_out, with t_sae counted from the 50% point of
-the wordline to sae and t_sense from the regeneration law of the latch, the
-split at the latch inputs of each code as a quadratic in the code, the
-read-failure probability per bit as the normal tail of that split over a
-sense offset sigma of 15 mV (the specification's bound), and the soft-error
-rate over the 6T reference from the collecting drain areas of the drawn cell
+the wordline to sae and t_sense from the regeneration law of the latch, and
+the split at the latch inputs of each code as a quadratic in the code. The
+read-failure probability per bit is the normal tail of the bitline split at
+the production code, less the sense offset's mean, over a sigma of 15 mV
+(the specification's bound), for the worse stored value. The soft-error rate
+over the 6T reference comes from the collecting drain areas of the drawn cell
 and the Qc of both nodes in both states. Qs is 5 fC, an assumption, because
 the AS8-SRAM paper (section 4, equation 1) gives the form but no value for
-this process. Its parameters come from block runs (`brusram/blocks.py`) of
+this process. The parameters come from block runs (`brusram/blocks.py`) of
 the self-timing, the decoder and two extracted columns, with the other
-fourteen columns as their gate and wire loads (`benches/column_loads.sp`),
-which read codes 0, 2, 5 and 7 and never include the level files.
+fourteen columns as their gate and wire loads (`benches/column_loads.sp`).
+The block runs read codes 0, 2, 5 and 7 on rows that carry the load of row
+14, the heaviest extracted row, and never include the level files.
 
-The `model` bench makes one block run at the corner, the Qc searches, and
-one macro transient that writes two words and reads them at codes 0, 3 and
-7, and prints the model's error against the transistors. The shipped split
-table (`brusram/split_table.txt`, with `doc/split_table.rst`) is written by
-`make split-table` from the block runs of every corner at both supply ends
-and both temperature ends, and the `table` bench checks at every corner that
-no entry lies above the model's prediction there (row `split_table`).
+The `model` bench makes one block run at the corner, the Qc searches, a
+nominal run of the offset deck for the offset's mean, and one macro transient
+of 21 cycles. The transient reads row 0, then row 15 (the lightest, 1.3503 fF
+of wordline a column) at the production code after every address bit has
+changed, then row 14 (the heaviest, 1.3571 fF) at each of the eight codes,
+with row 1 read between them so that every read toggles every dout bit. The
+trim pins change between cycles. The bench prints the model's access and
+split error on every read, and rows `model_access` (locked, at most 10%) and
+`model_split` (the project's own, at most 10 mV) judge the largest.
+
+The shipped split table (`brusram/split_table.txt`, with
+`doc/split_table.rst`) is written by `make split-table` from the block runs of
+every corner at both supply ends and both temperature ends. Every entry is
+then lowered by the largest model_split error over the five corners (33.5 mV
+at fs, code 0, in design runs of the model bench on commit 5cbb3b7), which
+`brusram/table.py` holds. The `table` bench checks at every corner that no
+entry lies above the model's prediction there less that error (row
+`split_table`).
 
 The trim search is the controller `rtl/trim_search.sv`, benched in Icarus
 around a behavioural macro (`benches/logic/`). The `trim` bench runs it once
 with split_ok from the table and then runs the macro at the chosen code at
-every corner. With the current table, code 0 predicts 117.0 mV and code 1
-167.2 mV at worst, so every good die gets code 2. `flow/` runs the kit's
+every corner. With the lowered table, code 1 holds 117.2 mV and code 2
+161.5 mV, so every good die gets code 3. Before the lowering the entries were
+117.0 mV and 167.2 mV and the code was 2. `flow/` runs the kit's
 stock OpenROAD flow on the controller at 100 MHz with slow and fast corners
 and a 5% derate. The earlier split table from whole-macro transients is kept
 as `doc/split_range.rst` (`make split-range`), and holds the range rules of
@@ -380,4 +422,5 @@ is signed off. OPEN means that every failure stands in `signoff/pending`.
 | `make split-table` | runs the model's block runs at every corner, supply end and temperature end, and writes `brusram/split_table.txt` and `doc/split_table.rst` (about 10 minutes on 8 cores, outside CI) |
 | `make split-range` | runs the split of every code on the whole macro at the same points, and writes `doc/split_range.rst` (about 30 minutes, outside CI) |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges (outside CI) |
+| `make solver-error` | runs the `solver` bench at ss, 1.08 V, 0 C, the configured setting against trap and gear at reltol=1e-4 (about 7 minutes on 3 cores, outside CI) |
 | `make plots` | makes the datasheet plots from design runs (about 20 minutes, outside CI) |
