@@ -14,8 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
-from brusram import blocks, model, qc, stimulus, table
+from brusram import blocks, model, qc, stimulus
 from brusram.stimulus import MeasureError, read, write
+from brusram.trim import production_code
 
 ROOT = stimulus.ROOT
 ADDRESS_BITS = 0xF
@@ -291,15 +292,6 @@ def read_failure(reads, production, offset_mean):
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
-
-
-def production_code():
-    if table.ENTRIES_MV is None:
-        raise MeasureError(f"no readable split table {table.TABLE}")
-    code = model.search_code(table.ENTRIES_MV / 1e3)
-    if code is None:
-        raise MeasureError("no entry of the shipped split table reaches the threshold")
-    return code
 
 
 def main():
