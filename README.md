@@ -108,7 +108,9 @@ to 6.3 mV to 6.8 mV over the corners. Two changes came together in this run.
 The offset bench now runs at the configured solver setting in place of
 reltol=1e-4, and its stand-ins for the other fifteen columns no longer count
 their gate wiring twice (design failures, section 7.5), which makes the sae
-edge faster. Which of the two moved the sigma was not separated.
+edge faster. A design run of the offset bench at ss on the same commit with
+reltol=1e-4 gave 6.71 mV against the 6.81 mV of the CI run, so the stand-ins
+and not the solver setting moved the sigma.
 
 ### 2.1 The redrawn cell and column
 
@@ -167,6 +169,14 @@ CPU budget. trap at 1e-4 costs 1.6 times the signed-off setting, and every
 looser or cheaper setting that was tried moved the split further (design
 failures, section 8). At tt on the 4-cycle `code` deck the same setting gave
 splits 4% to 6% low and access 2.7% long.
+
+The deck benches ran at reltol=1e-4 before this landing. At the signed-off
+setting the write trip (196.9 mV against 196.5 mV) and the read SNM
+(145.3 mV both) barely moved, and the offset sigma at ss moved by 0.1 mV. The
+hardened-node Qc ratio did move: at sf, 0 C it is 1.566 in the CI run and
+1.605 in a design run of the `qc` bench at reltol=1e-4 on the same commit, so
+the signed-off Qc ratios are pessimistic by about 2.4%, and the stretch row's
+figure at that point crosses 1.6 with the setting.
 
 ## 3 CI time
 
