@@ -31,6 +31,9 @@ that made it. Every simulation uses gear, reltol=1e-3. Against a converged
 run at ss, 1.08 V, 0 C this setting gives splits up to 8.4% low and access
 times up to 4.2% long, so the split and access figures are pessimistic by up
 to those amounts (design run of the ``solver`` bench on commit 3c225f4).
+The hardened-node Qc ratio at sf, 0 C is 1.566 at this setting and 1.605 at
+reltol=1e-4 (design run of the ``qc`` bench on commit dd5ca56), so the Qc
+ratios are about 2.4% pessimistic.
 
 2. Pins
 =======
