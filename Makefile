@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv check test levels layout
 
-all: venv
+all: venv layout
 	signoff sim signoff/brusram.toml trim --corner tt --at temp=27
 
 venv: .venv/.done
@@ -39,16 +39,16 @@ cells/row_decoder.sp: cells/make_row_decoder.py
 # end and temperature end, a design run outside make check
 .PHONY: split-table
 split-table: venv layout
-	$(PYTHON) -m brusram.table write
+	$(PYTHON) -m benches.table write
 
 # split of every code on the whole macro at the same points, a design run
 .PHONY: split-range
 split-range: venv layout
-	$(PYTHON) -m brusram.splits table
+	$(PYTHON) -m benches.splits table
 
 # crossings of the specification's ranges, a design run outside make check
 CROSSINGS := "--corner ss --at temp=0" "--corner ff --at vdd=1.08 --at temp=70"
-CROSSING_BENCHES := qc wtp rsnm sa_offset code standby
+CROSSING_BENCHES := qc wtp rsnm sa_offset code standby decoder table latch_power_up
 
 .PHONY: crossings
 crossings: venv layout

@@ -1,9 +1,9 @@
 * ---------------------------------------------------------------------------
-* column_loads.sp    loads of fourteen columns for the block runs
+* column_loads.sp    column loads of the block runs and decoder bench
 * ---------------------------------------------------------------------------
 * The wire figures are the extracted column's own wiring on each net (2.81 fF
-* on sae, 0.82 fF on pre_n per column) times fourteen, plus the 8 fF
-* control-wire estimate of the array level.
+* on sae, 0.82 fF on pre_n per column) times the column count, plus the
+* 8 fF control-wire estimate of the array level.
 
 * ---------------------------------------------------------------------------
 * wordline
@@ -32,6 +32,19 @@ X13  lbl lblb wl vdd vss as8_cell
 X14  lbl lblb wl vdd vss as8_cell
 .ends
 
+* A lighter stand-in for a whole row, for the decoder bench. Each column
+* brings its two access gates and the heaviest row's 1.3571 fF of wiring.
+* Half the columns store 0 on q and half on qb, with the bitlines
+* precharged, so one access device of each column conducts as in a read.
+* At tt it rises within 1 ps of sixteen extracted cells at 10%, 50% and 90%.
+.subckt row_gates wl vdd vss columns=16
+Cwire   wl   vss {columns * 1.3571f}
+Xal_on  vdd  wl vss vss sg13_lv_nmos w={columns / 2 * 0.20u} l=0.22u pre_layout=0  $ as cell access al
+Xal_off vdd  wl vdd vss sg13_lv_nmos w={columns / 2 * 0.20u} l=0.22u pre_layout=0  $ as cell access al
+Xar_on  vdd  wl vss vss sg13_lv_nmos w={columns / 2 * 0.18u} l=0.20u pre_layout=0  $ as cell access ar
+Xar_off vdd  wl vdd vss sg13_lv_nmos w={columns / 2 * 0.18u} l=0.20u pre_layout=0  $ as cell access ar
+.ends
+
 * ---------------------------------------------------------------------------
 * control nets
 * ---------------------------------------------------------------------------
@@ -41,14 +54,14 @@ X14  lbl lblb wl vdd vss as8_cell
 * The column's devices carry pre_layout=0 as in its extraction, because the
 * kit's pre-layout gate overlap and fringe would count the wiring twice. That
 * made pre_n a third heavier than fourteen extracted columns and sae 15 ps late.
-.subckt control_load pre_n sae wen vdd vss
-Xsae_p  vdd sae   vdd vdd sg13_lv_pmos w=32.2u l=0.13u pre_layout=0  $ 14 x (2 x 1.0u isolation + 0.3u local inverter)
-Xsae_n  vss sae   vss vss sg13_lv_nmos w=19.6u l=0.13u pre_layout=0  $ 14 x (1.2u tail + 0.2u local inverter)
-Xpre_p  vdd pre_n vdd vdd sg13_lv_pmos w=29.4u l=0.13u pre_layout=0  $ 14 x (2 x 0.8u precharge + 0.5u equalizer)
-Xwen_n  vss wen   vss vss sg13_lv_nmos w=28.0u l=0.13u               $ 14 x 2 x 1.0u write-driver enable
-Csae    sae   vss 47.4f                                              $ 14 x 2.81 fF + 8 fF
-Cpre_n  pre_n vss 19.5f                                              $ 14 x 0.82 fF + 8 fF
-Cwen    wen   vss 8f                                                 $ write drivers stay schematic
+.subckt control_load pre_n sae wen vdd vss columns=14
+Xsae_p  vdd sae   vdd vdd sg13_lv_pmos w={columns * 2.3u} l=0.13u pre_layout=0  $ 2 x 1.0u isolation + 0.3u local inverter
+Xsae_n  vss sae   vss vss sg13_lv_nmos w={columns * 1.4u} l=0.13u pre_layout=0  $ 1.2u tail + 0.2u local inverter
+Xpre_p  vdd pre_n vdd vdd sg13_lv_pmos w={columns * 2.1u} l=0.13u pre_layout=0  $ 2 x 0.8u precharge + 0.5u equalizer
+Xwen_n  vss wen   vss vss sg13_lv_nmos w={columns * 2.0u} l=0.13u               $ 2 x 1.0u write-driver enable
+Csae    sae   vss {columns * 2.81f + 8f}
+Cpre_n  pre_n vss {columns * 0.82f + 8f}
+Cwen    wen   vss 8f                                                           $ write drivers stay schematic
 .ends
 
 * ---------------------------------------------------------------------------

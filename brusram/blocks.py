@@ -24,7 +24,7 @@ LOADS = ROOT / "benches" / "column_loads.sp"
 CODES = stimulus.CODES
 
 # as the macro level
-OUTPUT_DRIVER = "sg13g2_inv_1"
+OUTPUT_LATCH = "output_latch"
 
 # Codes read by the model's block runs. The model fits the rest, which keeps
 # each run to seven cycles.
@@ -36,10 +36,16 @@ MODEL_CODES = (0, 2, 5, 7)
 COLUMNS = (0, 1)
 STORED = {0: (1, 0), 1: (0, 1)}
 
+# Output latch node that a read of 1 sets high, and the one that a read of 0
+# sets high: the macro runs' names without the macro's prefix, because the
+# deck below names its latches as the macro level does.
+LATCH_NODES = tuple(name.replace(f"{stimulus.MACRO}.", "", 1) for name in stimulus.LATCH_NODES)
+
 PROBES = ["v(clk_pin)", "v(wle)", "v(wl0)", "v(wl1)", "v(sae)", "v(pre_n)"]
 for _column in COLUMNS:
     PROBES += [f"v(out{_column})", f"v(outb{_column})", f"v(dout{_column})", f"v(bl{_column})",
                f"v(blb{_column})", f"v(xcol{_column}.xsense_sense)", f"v(xcol{_column}.xsense_senseb)"]
+    PROBES += [name.format(bit=_column) for name in LATCH_NODES]
 
 
 # ---------------------------------------------------------------------------
@@ -61,17 +67,30 @@ def condition_header(header_text, vdd, temp):
 # ---------------------------------------------------------------------------
 
 
-def block_ops(codes):
+def block_ops(codes, production=None):
     """Write rows 0 and 1, then read them in turn, one code each.
 
     The first read sets both output latches to a known level, so that every
-    timed read toggles dout, and is not timed.
+    timed read toggles dout, and is not timed. A read at the production code
+    comes last when one is asked for.
     """
     ops = [stimulus.write(row, values[0]) for row, values in STORED.items()]
     ops.append(stimulus.read(1, CODES - 1))
     for index, code in enumerate(codes):
         ops.append(stimulus.read(index % 2, code))
+    if production is not None:
+        ops.append(stimulus.read(len(codes) % 2, production))
     return ops
+
+
+def timed_cycles(ops, production=None):
+    """Cycles of the reads that the model fits, and of the production read or None."""
+    cycles = stimulus.read_cycles(ops)[1:]
+    if production is None:
+        return cycles, None
+    if not cycles or ops[cycles[-1]].trim != production:
+        raise MeasureError(f"the block run's last read is not at the production code {production}")
+    return cycles[:-1], cycles[-1]
 
 
 def pin_points(ops, timing):
@@ -121,9 +140,7 @@ def deck(ops, timing, header, netlist):
     for c in COLUMNS:
         lines.append(f"Xcol{c} bl{c} blb{c} {rows} pre_n sae out{c} outb{c} vdd 0 column")
         lines.append(f"Xdriver{c} bl{c} blb{c} d{c} wen vdd 0 write_driver")
-        lines.append(f"Xset{c} latch{c} outb{c} doutb{c} vdd 0 sg13g2_nor2_1")
-        lines.append(f"Xreset{c} doutb{c} out{c} latch{c} vdd 0 sg13g2_nor2_2")
-        lines.append(f"Xdout{c} dout{c} doutb{c} vdd 0 {OUTPUT_DRIVER}")
+        lines.append(f"Xlatch{c} out{c} outb{c} dout{c} vdd 0 {OUTPUT_LATCH}")
         lines.append(f"Cout{c} out{c} 0 4f")
         lines.append(f"Coutb{c} outb{c} 0 4f")
 
@@ -177,12 +194,16 @@ def first_crossing(time, signal, level, start, stop, direction, what):
     return found[0]
 
 
-def read_timings(waves, ops, timing):
-    """Every read of a block run in both columns, with its edges at 50% of vdd."""
+def read_timings(waves, ops, timing, timed=None):
+    """Every timed read of a block run in both columns, with its edges at 50% of vdd.
+
+    The timed reads are every read but the first unless a list of cycles is given.
+    """
     time = waves["time"]
     half = timing.vdd / 2
     reads = []
-    timed = [cycle for cycle, op in enumerate(ops) if op.kind == "read"][1:]
+    if timed is None:
+        timed = stimulus.read_cycles(ops)[1:]
     for cycle in timed:
         op = ops[cycle]
         start, stop = timing.rise(cycle) - 0.2 * timing.period, timing.rise(cycle) + timing.period
@@ -209,6 +230,114 @@ def read_timings(waves, ops, timing):
 
 
 # ---------------------------------------------------------------------------
+# Latch margin, bitline swing and row close
+# ---------------------------------------------------------------------------
+
+
+@dataclass
+class SenseCheck:
+    """Sensing figures of one column in one read, times in seconds."""
+    column: int
+    stored: int
+    latch_margin: float     # latch node at 90% of vdd to sae falling through 50%
+    swing: float            # vdd less the lowest bitline from the row closing to precharge
+    split: float            # bitlines at sae rising through 50%, positive towards the stored value
+
+
+def lowest(time, signal, start, stop):
+    """Lowest value of a signal over [start, stop], both ends included."""
+    if not start < stop:
+        raise MeasureError(f"empty window from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    inside = signal[(time > start) & (time < stop)]
+    ends = [value_at(time, signal, start), value_at(time, signal, stop)]
+    return float(min(ends + list(inside)))
+
+
+def read_window(ops, timing, cycle):
+    """Start and end of the read at cycle, from its rising clock edge to the next."""
+    op = ops[cycle]
+    if op.kind != "read":
+        raise MeasureError(f"cycle {cycle} is a {op.kind}, not a read")
+    return timing.rise(cycle), timing.rise(cycle) + timing.period
+
+
+def row_edges(waves, op, timing, start, stop):
+    """The addressed row rising through 50% of vdd and then falling through 10%."""
+    time = waves["time"]
+    name = f"v(wl{op.address})"
+    opened = first_crossing(time, node(waves, name), timing.vdd / 2, start, stop, +1, name)
+    closed = first_crossing(time, node(waves, name), 0.1 * timing.vdd, opened, stop, -1, name)
+    return opened, closed
+
+
+def sense_checks(waves, ops, timing, cycle):
+    """Latch margin, bitline swing and bitline split of both columns in the read at cycle.
+
+    The row closes when its wordline falls below 10% of vdd, and precharge
+    starts when pre_n next falls through 50%.
+    """
+    op = ops[cycle]
+    start, stop = read_window(ops, timing, cycle)
+    time = waves["time"]
+    vdd = timing.vdd
+
+    sae = node(waves, "v(sae)")
+    sae_rise = first_crossing(time, sae, vdd / 2, start, stop, +1, "sae")
+    sae_fall = first_crossing(time, sae, vdd / 2, sae_rise, stop, -1, "sae")
+    closed = row_edges(waves, op, timing, start, stop)[1]
+    precharge = first_crossing(time, node(waves, "v(pre_n)"), vdd / 2, closed, stop, -1, "pre_n")
+
+    checks = []
+    for column in COLUMNS:
+        stored = STORED[op.address][column]
+        latch = LATCH_NODES[0 if stored else 1].format(bit=column)
+        latched = first_crossing(time, node(waves, latch), 0.9 * vdd, start, stop, +1, latch)
+        true, complement = node(waves, f"v(bl{column})"), node(waves, f"v(blb{column})")
+        split = value_at(time, true, sae_rise) - value_at(time, complement, sae_rise)
+        low = min(lowest(time, true, closed, precharge), lowest(time, complement, closed, precharge))
+        checks.append(SenseCheck(column, stored, sae_fall - latched, vdd - low, split if stored else -split))
+    return checks
+
+
+def row_close(waves, ops, timing, cycle):
+    """Time from sae rising through 50% of vdd to the addressed row falling through 10%, s.
+
+    The time is negative when the row has closed before sae rises.
+    """
+    start, stop = read_window(ops, timing, cycle)
+    sae = first_crossing(waves["time"], node(waves, "v(sae)"), timing.vdd / 2, start, stop, +1, "sae")
+    return row_edges(waves, ops[cycle], timing, start, stop)[1] - sae
+
+
+def latest_close(closes):
+    """Latest row close over the block runs, s."""
+    if not closes:
+        raise MeasureError("no read to take a row close on")
+    for close in closes:
+        if close is None or not np.isfinite(close):
+            raise MeasureError(f"row close {close} is not a measured figure")
+    return max(closes)
+
+
+def latch_margin(checks):
+    """Least latch margin over the checks, s."""
+    if not checks:
+        raise MeasureError("no read to take a latch margin on")
+    return min(check.latch_margin for check in checks)
+
+
+def swing_ratio(checks):
+    """Largest bitline swing over the split at sae of the same read and column."""
+    if not checks:
+        raise MeasureError("no read to take a swing ratio on")
+    for check in checks:
+        # a wrong-way or zero split has no meaningful ratio, and must not pass as a small one
+        if not check.split > 0:
+            raise MeasureError(f"split {check.split * 1e3:.1f} mV in column {check.column} gives no swing ratio")
+    return max(check.swing / check.split for check in checks)
+
+
+# ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
 
@@ -220,11 +349,14 @@ class BlockRun:
     temp: float
     name: str
     codes: tuple = MODEL_CODES
+    production: int | None = None
     reads: list = field(default_factory=list)
+    checks: list = field(default_factory=list)
+    row_close: float | None = None
 
     @property
     def ops(self):
-        return block_ops(self.codes)
+        return block_ops(self.codes, self.production)
 
     @property
     def timing(self):
@@ -253,7 +385,11 @@ def finish(run, folder, log, process):
     waves = stimulus.read_waves(folder / "waves.txt")
     if waves["time"][-1] < run.timing.stop(len(run.ops)) - 1e-12:
         raise MeasureError(f"ngspice stopped early in {folder}")
-    run.reads = read_timings(waves, run.ops, run.timing)
+    timed, production = timed_cycles(run.ops, run.production)
+    run.reads = read_timings(waves, run.ops, run.timing, timed)
+    if production is not None:
+        run.checks = sense_checks(waves, run.ops, run.timing, production)
+        run.row_close = row_close(waves, run.ops, run.timing, production)
     return run
 
 

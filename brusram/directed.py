@@ -11,12 +11,8 @@ Every row must rise on wle alone, at the same time whatever the address
 before, and each read must set its output latch within the sae pulse.
 """
 
-import os
-import sys
-
 from brusram import stimulus
 from brusram.stimulus import read, write
-from brusram.trim import production_code
 
 
 # decode, timing and output latch nets, for the waveform file
@@ -24,7 +20,7 @@ ROW_PROBES = tuple(f"v({stimulus.MACRO}.{net})" for net in
                    [f"a_q{i}" for i in range(4)] + [f"pa{j}_n" for j in range(4)] + [f"pb{i}_n" for i in range(4)]
                    + [f"xdecoder.row{row}" for row in (5, 6, 10)]
                    + ["rowen", "xtiming.dwl", "xtiming.clk_late", "out15", "outb15"]
-                   + [f"{latch}{bit}" for latch in ("latch", "doutb") for bit in stimulus.MEASURED_BITS])
+                   + [f"xlatch{bit}.{latch}" for latch in ("q", "qb") for bit in stimulus.MEASURED_BITS])
 
 
 # A few picoseconds of spread need a fine time step. The solver's own steps
@@ -69,41 +65,3 @@ def rows_figures(result, ops, timing):
     stimulus.figure("latch_set_pct", min(latch) * 100)
     stimulus.figure("access_ns", max(access) * 1e9)
     stimulus.figure("cpu_s", stimulus.cpu_seconds())
-
-
-def main(kind):
-    try:
-        env = stimulus.environment()
-        if kind == "duty":
-            duty = float(os.environ["SIGNOFF_DUTY"]) / 100
-            ops, code = duty_ops(), production_code()
-            timing = stimulus.Timing(vdd=env["vdd"], duty=duty)
-            name = f"duty{duty * 100:.0f}"
-        elif kind == "code":
-            code = int(float(os.environ["SIGNOFF_CODE"]))
-            ops = code_ops()
-            timing = stimulus.Timing(vdd=env["vdd"])
-            name = f"code{code}"
-        elif kind == "rows":
-            ops, code = rows_ops(), production_code()
-            timing = stimulus.Timing(vdd=env["vdd"])
-            result = stimulus.run(ops, timing, code, "rows", probes=ROW_PROBES, max_step=ROW_STEP)
-            rows_figures(result, ops, timing)
-            return
-        else:
-            raise ValueError(f"unknown sequence {kind}")
-        result = stimulus.run(ops, timing, code, name)
-        split = stimulus.sense_splits(result.waves, ops, timing, result.expected, stimulus.BITLINE_PAIR)
-        access = stimulus.access_times(result.waves, ops, timing)
-        if not access:
-            raise stimulus.MeasureError("no read changed dout, so no access time")
-    except (KeyError, ValueError, stimulus.MeasureError) as error:
-        stimulus.fail(str(error))
-    stimulus.figure("errors", result.errors)
-    stimulus.figure("split_mv", min(split) * 1e3)
-    stimulus.figure("access_ns", max(access) * 1e9)
-    stimulus.figure("cpu_s", stimulus.cpu_seconds())
-
-
-if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "")

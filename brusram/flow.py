@@ -8,7 +8,6 @@ import os
 import re
 import resource
 import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -126,23 +125,3 @@ def results(work):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or WORK)
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        wall, cpu = run_flow(WORK, folder / "flow.log")
-        found = results(WORK)
-    except FlowError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"flow time {wall:.0f} s wall, {cpu:.0f} s CPU")
-    figure("violations", found["violations"])
-    figure("setup_slack_ns", found["setup_slack_ns"])
-    figure("hold_slack_ns", found["hold_slack_ns"])
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

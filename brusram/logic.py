@@ -4,10 +4,8 @@
 """Run the controller benches in Icarus, and single trim searches for the trim bench."""
 
 import math
-import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 from typing import NamedTuple
 
@@ -165,22 +163,3 @@ def search(table_mv, misread_masks, folder, cycle_limit):
 
 def figure(name, value):
     print(f"{name} = {value}")
-
-
-def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR") or (argv[1] if len(argv) > 1 else None)
-    if not folder:
-        print("error: SIGNOFF_DIR is not set and no folder was given", file=sys.stderr)
-        return 1
-    try:
-        result = bench(folder)
-    except LogicError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    figure("failures", result["failures"])
-    figure("unknown_outputs", result["unknown_outputs"])
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -7,11 +7,8 @@ Each later segment first writes the background that the element before it
 left, in that element's address order. Zero is the solid word 0x0000.
 """
 
-import os
-
 from brusram import stimulus
 from brusram.stimulus import read, write
-from brusram.trim import production_code
 
 UP = list(range(stimulus.WORDS))
 DOWN = UP[::-1]
@@ -49,22 +46,3 @@ def segment_parts(segment):
     if segment == 4:
         return [write_all(DOWN, ONE) + read_write(DOWN, ZERO) + read_all(UP)]
     raise ValueError(f"March C- has segments 1 to 4, not {segment}")
-
-
-def main():
-    try:
-        segment = int(float(os.environ["SIGNOFF_SEGMENT"]))
-        env = stimulus.environment()
-        timing = stimulus.Timing(vdd=env["vdd"])
-        parts = [stimulus.Part(ops, timing, production_code(), f"segment{segment}_{index}")
-                 for index, ops in enumerate(segment_parts(segment))]
-        results = stimulus.run_parts(parts)
-    except (KeyError, ValueError, stimulus.MeasureError) as error:
-        stimulus.fail(str(error))
-    stimulus.figure("reads", sum(result.reads for result in results))
-    stimulus.figure("errors", sum(result.errors for result in results))
-    stimulus.figure("cpu_s", stimulus.cpu_seconds())
-
-
-if __name__ == "__main__":
-    main()

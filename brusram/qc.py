@@ -5,9 +5,7 @@
 import math
 import os
 import re
-import resource
 import subprocess
-import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -470,34 +468,3 @@ def figures(results, low, high):
               f"bracket_high_fc = {pulse_charge(high) * 1e15:.4f}",
               f"resolution_fc = {pulse_charge(high - low) * 1e15 / 2 ** STEPS:.6f}"]
     return lines
-
-
-def main():
-    try:
-        workdir = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"qc: sign-off environment incomplete: {error}", file=sys.stderr)
-        return 1
-
-    low, high = (amplitude_for(q * 1e-15) for q in BRACKET_FC)
-    try:
-        simulator = Simulator(workdir, header, netlist, supply)
-        results = bisect(simulator, [case.name for case in CASES], low, high, STEPS)
-        lines = figures(results, low, high)
-    except QcError as error:
-        print(f"qc: {error}", file=sys.stderr)
-        return 1
-
-    print(f"qc: 6T reference drops {', '.join(simulator.removed)}; "
-          f"{simulator.runs} ngspice runs")
-    print("\n".join(lines))
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

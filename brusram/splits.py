@@ -12,7 +12,6 @@ import csv
 import datetime
 import re
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from brusram import stimulus
@@ -62,25 +61,6 @@ def worst_by_code(ops, splits, trim):
     return worst
 
 
-def bench():
-    try:
-        env = stimulus.environment()
-        timing = stimulus.Timing(vdd=env["vdd"])
-        ops = split_ops()
-        result = stimulus.run(ops, timing, 0, "splits")
-        bitline = worst_by_code(ops, stimulus.sense_splits(result.waves, ops, timing, result.expected,
-                                                           stimulus.BITLINE_PAIR), 0)
-        latch = worst_by_code(ops, stimulus.sense_splits(result.waves, ops, timing, result.expected,
-                                                         stimulus.LATCH_PAIR), 0)
-    except stimulus.MeasureError as error:
-        stimulus.fail(str(error))
-
-    stimulus.figure("reads", result.reads)
-    stimulus.figure("errors", result.errors)
-    for code in range(stimulus.CODES):
-        stimulus.figure(f"split_code{code}_mv", bitline[code] * 1e3)
-    for code in range(stimulus.CODES):
-        stimulus.figure(f"latch_split_code{code}_mv", latch[code] * 1e3)
 
 
 # ---------------------------------------------------------------------------
@@ -317,10 +297,3 @@ def make_table():
     print(f"wrote {TABLE.relative_to(stimulus.ROOT)} and {(OUT / 'split_range.csv').relative_to(stimulus.ROOT)}")
     if failed:
         stimulus.fail(f"no figures at {', '.join(failed)}")
-
-
-if __name__ == "__main__":
-    actions = {"bench": bench, "table": make_table}
-    if len(sys.argv) != 2 or sys.argv[1] not in actions:
-        stimulus.fail("usage: python -m brusram.splits bench|table")
-    actions[sys.argv[1]]()

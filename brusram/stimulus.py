@@ -378,20 +378,6 @@ BITLINE_PAIR = (f"v({MACRO}.xarray.bl{{bit}})", f"v({MACRO}.xarray.blb{{bit}})")
 LATCH_PAIR = (f"v({MACRO}.xarray.xcol{{bit}}.xsense_sense)", f"v({MACRO}.xarray.xcol{{bit}}.xsense_senseb)")
 
 
-def wordline_close(waves, address, cycle, timing):
-    """Time at which the addressed wordline falls below 10% of vdd after it rose through 50% in the cycle."""
-    time = waves["time"]
-    wordline = node(waves, f"v({MACRO}.wl{address})")
-    start, stop = timing.rise(cycle), timing.rise(cycle) + timing.period
-    opened = crossings(time, wordline, timing.vdd / 2, start, stop, +1)
-    if not opened:
-        raise MeasureError(f"wordline {address} never opened in read cycle {cycle}")
-    closed = crossings(time, wordline, 0.1 * timing.vdd, opened[0], stop, -1)
-    if not closed:
-        raise MeasureError(f"wordline {address} never closed in read cycle {cycle}")
-    return closed[0]
-
-
 def wordline_rises(waves, ops, timing):
     """Clock pin 50% to the addressed wordline's first 50% rise, for each read."""
     time = waves["time"]
@@ -420,7 +406,7 @@ def spread(values):
 
 
 # output latch node that a read of 1 sets high, and the one that a read of 0 sets high
-LATCH_NODES = (f"v({MACRO}.latch{{bit}})", f"v({MACRO}.doutb{{bit}})")
+LATCH_NODES = (f"v({MACRO}.xlatch{{bit}}.q)", f"v({MACRO}.xlatch{{bit}}.qb)")
 
 
 def latch_levels(waves, ops, timing, expected):
@@ -446,37 +432,6 @@ def latch_levels(waves, ops, timing, expected):
     if not levels:
         raise MeasureError("no read to take a latch level on")
     return levels
-
-
-def bitline_swings(waves, ops, timing):
-    """vdd less the lower bitline of columns 0 and 15 as the wordline closes, for each read.
-
-    The order is that of sense_splits, so the two lists pair up read by read and bit by bit.
-    """
-    time = waves["time"]
-    swings = []
-    for cycle in read_cycles(ops):
-        at = wordline_close(waves, ops[cycle].address, cycle, timing)
-        for bit in MEASURED_BITS:
-            lowest = min(value_at(time, node(waves, name.format(bit=bit)), at) for name in BITLINE_PAIR)
-            swings.append(timing.vdd - lowest)
-    if not swings:
-        raise MeasureError("no read to measure a bitline swing on")
-    return swings
-
-
-def swing_ratios(swings, splits):
-    """Swing over the split at sae of the same read and bit."""
-    if len(swings) != len(splits) or not swings:
-        raise MeasureError(f"{len(swings)} swings for {len(splits)} splits")
-    ratios = []
-    for index, (swing, split) in enumerate(zip(swings, splits)):
-        # a wrong-way or zero split has no meaningful ratio, and must not pass as a small one
-        if split <= 0:
-            raise MeasureError(f"split {split * 1e3:.1f} mV of read {index // len(MEASURED_BITS)} "
-                               f"bit {MEASURED_BITS[index % len(MEASURED_BITS)]} gives no swing ratio")
-        ratios.append(swing / split)
-    return ratios
 
 
 def cycle_energy(waves, timing, cycle, source):

@@ -65,7 +65,7 @@ for r in range(16):
     w(dev(f"Xpw{r}", f"wl{r}_n", "wle", "vdd", "vdd", "p", 0.40, 0.13, "closes the row when clk falls"))
     w(dev(f"Xpk{r}", f"wl{r}_n", "rowen", "vdd", "vdd", "p", 2.00, 0.13, "closes the row two stages after the detector"))
     w(dev(f"Xpi{r}", f"wl{r}_n", f"row{r}", "vdd", "vdd", "p", 0.40, 0.13, "row select settles first"))
-    w(dev(f"Xnd{r}", f"wl{r}", f"wl{r}_n", "vss", "vss", "n", 2.00, 0.13, "closes the row within 50 ps"))
+    w(dev(f"Xnd{r}", f"wl{r}", f"wl{r}_n", "vss", "vss", "n", 2.00, 0.13, "row at 10% of vdd as sae rises"))
     w(dev(f"Xpd{r}", f"wl{r}", f"wl{r}_n", "vdd", "vdd", "p", 3.00, 0.13, "opens 16 cells and wire"))
 w(".ends")
 Path(__file__).with_name("row_decoder.sp").write_text("\n".join(out) + "\n")

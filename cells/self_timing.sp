@@ -172,7 +172,7 @@ Xrnl15   rq15         vdd          vss          vss  sg13_lv_nmos w=0.40u l=0.13
 Xrhn15   rq15         vdd          vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ as cell hn, gate tied
 
 * precharge and wire stand-in
-Xrpre    rbl          pre_n        vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ as column precharge
+Xrpre    rbl          replica_pre_n vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ as column precharge
 Xrwire   vss          rbl          vss          vss  sg13_lv_nmos w=0.80u l=0.80u   $ 8 fF bitline wire
 
 * trim load
@@ -236,55 +236,33 @@ Xprw1    rowen_p      det          vdd          vdd  sg13_lv_pmos w=1.00u l=0.13
 Xprw2    rowen        done         rowen_p      vdd  sg13_lv_pmos w=1.00u l=0.13u   $ series pull-up
 Xprw3    rowen        read         vdd          vdd  sg13_lv_pmos w=1.50u l=0.13u   $ reopens while clk is low
 
-* pulse width delay
-* Fourteen stages, because sae starts two stages after done and the output
-* latch must be set through the amplifier's output pull-up and the latch's
-* weaker side before sae ends, with about 0.12 ns to spare at tt and 0.17 ns
-* at ss, 1.08 V, 0 C.
-Xnpw0    width1       done         vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
-Xppw0    width1       done         vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
-Xnpw1    width2       width1       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
-Xppw1    width2       width1       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
-Xnpw2    width3       width2       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
-Xppw2    width3       width2       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
-Xnpw3    width4       width3       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
-Xppw3    width4       width3       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
-Xnpw4    width5       width4       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
-Xppw4    width5       width4       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
-Xnpw5    width6       width5       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
-Xppw5    width6       width5       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
-Xnpw6    width7       width6       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
-Xppw6    width7       width6       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
-Xnpw7    width8       width7       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
-Xppw7    width8       width7       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
-Xnpw8    width9       width8       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
-Xppw8    width9       width8       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
-Xnpw9    width10      width9       vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
-Xppw9    width10      width9       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
-Xnpw10   width11      width10      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
-Xppw10   width11      width10      vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
-Xnpw11   width12      width11      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
-Xppw11   width12      width11      vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
-Xnpw12   width13      width12      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
-Xppw12   width13      width12      vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
-Xnpw13   done_late    width13      vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ sets the sae width
-Xppw13   done_late    width13      vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ sets the sae width
+* sense window, read phase
+Xpsw1    window_m     we           vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ NOR2 series pull-up
+Xpsw2    window       clk_n        window_m     vdd  sg13_lv_pmos w=1.00u l=0.13u   $ NOR2 series pull-up
+Xnsw1    window       we           vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ NOR2
+Xnsw2    window       clk_n        vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ NOR2
 
-* sense window, read phase until done_late
-Xpsw1    window_m1    we           vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ NOR3 series pull-up
-Xpsw2    window_m2    clk_n        window_m1    vdd  sg13_lv_pmos w=1.00u l=0.13u   $ NOR3 series pull-up
-Xpsw3    window       done_late    window_m2    vdd  sg13_lv_pmos w=1.00u l=0.13u   $ NOR3 series pull-up
-Xnsw1    window       we           vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ NOR3
-Xnsw2    window       clk_n        vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ NOR3
-Xnsw3    window       done_late    vss          vss  sg13_lv_nmos w=1.00u l=0.13u   $ ends the pulse
+* local copy of pre_n
+* pre_off is high while precharge is off. Two small stages keep the reset
+* load off pre_n and let precharge start before the isolation reopens.
+Xnpo     pre_on       pre_n        vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ light load on pre_n
+Xppo     pre_on       pre_n        vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ light load on pre_n
+Xnpf     pre_off      pre_on       vss          vss  sg13_lv_nmos w=1.00u l=0.13u   $ drives the reset pull-up
+Xppf     pre_off      pre_on       vdd          vdd  sg13_lv_pmos w=2.00u l=0.13u   $ drives the reset pull-up
 
-* sae = done and window
-* sae follows the done latch, two stages behind rowen, so the data rows are
-* closing as the amplifiers fire.
+* sae = done and window, held until precharge
+* The isolation PMOS and the latch tail share sae, so while sae falls both
+* conduct and the latch pulls the low bitline down. sae therefore stays high
+* until precharge is on, so the tail turns off while precharge holds the
+* bitlines. The pulse then ends nanoseconds after the output latch has set.
 Xnsa1    sae_n        done         sae_m        vss  sg13_lv_nmos w=6.00u l=0.13u   $ fast path at the top
 Xnsa3    sae_m        window       vss          vss  sg13_lv_nmos w=6.00u l=0.13u   $ two-stack
-Xpsa1    sae_n        done         vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ NAND2 pull-up
-Xpsa3    sae_n        window       vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ ends the pulse
+Xnsh1    sae_n        sae          hold_m       vss  sg13_lv_nmos w=0.50u l=0.13u   $ holds sae after done clears
+Xnsh2    hold_m       pre_off      vss          vss  sg13_lv_nmos w=0.50u l=0.13u   $ released by precharge
+Xpsa1    sae_p        done         vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ light load on done
+Xpsa3    sae_p        window       vdd          vdd  sg13_lv_pmos w=4.00u l=0.13u   $ carries the reset
+Xpsh     sae_n        sae          sae_p        vdd  sg13_lv_pmos w=1.00u l=0.13u   $ keeps sae_n high while idle
+Xpsr     sae_n        pre_off      sae_p        vdd  sg13_lv_pmos w=4.00u l=0.13u   $ reset, twice the old pull-up with Xpsa3
 Xnsae    sae          sae_n        vss          vss  sg13_lv_nmos w=4.00u l=0.13u   $ 16 sense amplifiers, about 70 fF
 Xpsae    sae          sae_n        vdd          vdd  sg13_lv_pmos w=12.00u l=0.13u   $ 16 sense amplifiers, about 70 fF
 
@@ -304,13 +282,37 @@ Xpdwl1   dwl_late_n   dwl_on       vdd          vdd  sg13_lv_pmos w=0.50u l=0.13
 Xndwl2   dwl_late     dwl_late_n   vss          vss  sg13_lv_nmos w=0.30u l=0.13u   $ hold-off delay
 Xpdwl2   dwl_late     dwl_late_n   vdd          vdd  sg13_lv_pmos w=0.50u l=0.13u   $ hold-off delay
 
-* pre_n = wle or dwl_on or dwl_late
+* replica precharge, off with wle or dwl_on or dwl_late
+* The replica keeps the release from wle that the sense timing was set on.
+* The detector trips as the replica precharge lets go, because the dummy
+* wordline is already high, so this edge sets when sae fires. Its driver
+* and load are a quarter-scale copy of the column precharge drive that the
+* replica shared before, so that the edge tracks it over corners.
 Xppr1    pre_m1       dwl_late     vdd          vdd  sg13_lv_pmos w=2.00u l=0.13u   $ NOR3 series pull-up
 Xppr2    pre_m2       dwl_on       pre_m1       vdd  sg13_lv_pmos w=2.00u l=0.13u   $ NOR3 series pull-up
-Xppr3    pre          wle          pre_m2       vdd  sg13_lv_pmos w=2.00u l=0.13u   $ NOR3 series pull-up
-Xnpr1    pre          wle          vss          vss  sg13_lv_nmos w=2.00u l=0.13u   $ fast precharge release
-Xnpr2    pre          dwl_on       vss          vss  sg13_lv_nmos w=0.50u l=0.13u   $ NOR3
-Xnpr3    pre          dwl_late     vss          vss  sg13_lv_nmos w=0.50u l=0.13u   $ NOR3
-Xnpre    pre_n        pre          vss          vss  sg13_lv_nmos w=2.00u l=0.13u   $ 16 columns and replica
-Xppre    pre_n        pre          vdd          vdd  sg13_lv_pmos w=4.00u l=0.13u   $ 16 columns and replica, off before the row opens
+Xppr3    replica_pre  wle          pre_m2       vdd  sg13_lv_pmos w=2.00u l=0.13u   $ NOR3 series pull-up
+Xnpr1    replica_pre  wle          vss          vss  sg13_lv_nmos w=2.00u l=0.13u   $ fast precharge release
+Xnpr2    replica_pre  dwl_on       vss          vss  sg13_lv_nmos w=0.50u l=0.13u   $ NOR3
+Xnpr3    replica_pre  dwl_late     vss          vss  sg13_lv_nmos w=0.50u l=0.13u   $ NOR3
+Xnrpl    vss          replica_pre  vss          vss  sg13_lv_nmos w=1.50u l=0.13u   $ rest of the full-size inverter's gate
+Xprpl    vdd          replica_pre  vdd          vdd  sg13_lv_pmos w=3.00u l=0.13u   $ rest of the full-size inverter's gate
+Xnrpr    replica_pre_n replica_pre vss          vss  sg13_lv_nmos w=0.50u l=0.13u   $ quarter of the column driver
+Xprpr    replica_pre_n replica_pre vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u   $ quarter of the column driver
+Xprpg    vdd          replica_pre_n vdd          vdd  sg13_lv_pmos w=7.40u l=0.13u   $ quarter of 16 column gates, less the replica's
+Xnrpw    vss          replica_pre_n vss          vss  sg13_lv_nmos w=0.65u l=0.65u   $ quarter of the 21 fF pre_n wire
+
+* column precharge, pre_n = (clk_dummy and en) or dwl_on or dwl_late
+* Released from clk_dummy, four stages ahead of the rows, so that pre_n is
+* high before any row opens with the columns' load on it. en keeps
+* precharge on through idle cycles.
+Xpcp1    pre_p1       dwl_late     vdd          vdd  sg13_lv_pmos w=2.00u l=0.13u   $ AOI211 series pull-up
+Xpcp2    pre_p2       dwl_on       pre_p1       vdd  sg13_lv_pmos w=2.00u l=0.13u   $ AOI211 series pull-up
+Xpcp3    pre          clk_dummy    pre_p2       vdd  sg13_lv_pmos w=0.50u l=0.13u   $ AOI211 pull-up, light on clk_dummy
+Xpcp4    pre          en           pre_p2       vdd  sg13_lv_pmos w=0.50u l=0.13u   $ AOI211 pull-up
+Xncp1    pre          clk_dummy    pre_m3       vss  sg13_lv_nmos w=1.00u l=0.13u   $ precharge release, light on clk_dummy
+Xncp2    pre_m3       en           vss          vss  sg13_lv_nmos w=1.00u l=0.13u   $ precharge release
+Xncp3    pre          dwl_on       vss          vss  sg13_lv_nmos w=0.50u l=0.13u   $ AOI211
+Xncp4    pre          dwl_late     vss          vss  sg13_lv_nmos w=0.50u l=0.13u   $ AOI211
+Xnpre    pre_n        pre          vss          vss  sg13_lv_nmos w=2.00u l=0.13u   $ 16 columns
+Xppre    pre_n        pre          vdd          vdd  sg13_lv_pmos w=4.00u l=0.13u   $ 16 columns, off before the row opens
 .ends

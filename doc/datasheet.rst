@@ -16,7 +16,7 @@ The main figure of the macro is the critical charge (Qc) of node q. At tt,
 1.2 V and 27 C it is 8.1 fC with q storing 1 and 24.4 fC with q storing 0,
 against 5.2 fC and 15.3 fC in the 6T reference, a ratio of 1.57 in the worse
 state (design run of ``doc/plot_qc.py`` at tt). Over every corner and both
-temperature ends the worse-state ratio is at least 1.48 (section 5).
+temperature ends the worse-state ratio is at least 1.566 (section 5).
 
 The macro runs from 1.08 V to 1.32 V and from 0 C to 70 C with a 100 MHz
 clock. There is no column multiplexer, so every access reads or writes one
@@ -25,8 +25,8 @@ delay is set by the trim pins (section 7). The cell (pitch 5.07 um by
 1.37 um) and the bit column (5.07 um by 37.56 um) are drawn, and every
 simulated figure in this datasheet uses their extracted netlists. The
 decoder, write drivers, self-timing, registers and output latches are
-schematic with estimated wire loads. A figure marked CI 38ad173 comes from the
-CI run of commit 38ad173, and a figure from a design run names the script
+schematic with estimated wire loads. A figure marked CI and a commit comes from
+the CI run of that commit, and a figure from a design run names the script
 that made it. Every simulation uses gear, reltol=1e-3. Against a converged
 run at ss, 1.08 V, 0 C this setting gives splits up to 8.4% low and access
 times up to 4.2% long, so the split and access figures are pessimistic by up
@@ -54,9 +54,9 @@ vdd         supply     1.08 V to 1.32 V
 vss         supply     ground
 ==========  =========  ======================================================
 
-Each dout pin is driven by a kit inverter (sg13g2_inv_1) from the doutb node
-of its output latch, so the latch sets within the sense pulse whatever the
-load on the pin. The macro supply charges the dout load, so the largest load
+Each dout pin is driven by an inverter inside its output latch, sized as the
+kit's sg13g2_inv_1, from the latch's qb node, so the latch sets within the
+sense pulse whatever the load on the pin. The macro supply charges the dout load, so the largest load
 is set by the 3 pJ limit on the energy per read at tt rather than by timing.
 Every macro testbench loads each dout pin with twice the largest load, with
 each D input standing as 2 fF, above the 1.75 fF that the kit's Liberty gives
@@ -83,7 +83,8 @@ The wordline enable then opens the addressed row through the same predriver
 and driver for every row, so the row rises at the same time whatever the
 address before. The replica bitline fires the sense amplifiers as the row
 closes, and the amplifiers set or reset the output latches within the sense
-pulse. dout then holds the word until the next read and is not changed by
+pulse, which holds until precharge is on again. Precharge is released before
+the row opens. dout then holds the word until the next read and is not changed by
 writes.
 
 A write opens the row from the same settle delay, drives the bitlines, and
@@ -97,10 +98,10 @@ The timing figures below were taken at code 3, which the trim search chose.
 =============================  ============  =======  ================  ============================
 Parameter                      Limit         Figure   Condition         Run
 =============================  ============  =======  ================  ============================
-read access, clk rise to dout  at most 4 ns  2.85 ns  ss, 1.08 V, 70 C  CI 38ad173, read_access
-read access, clk rise to dout  at most 4 ns  2.81 ns  ss, 1.08 V, 0 C   CI 38ad173, read_access_cold
-clk high time of a write       none          5 ns     every corner      CI 38ad173, function_corners
-clk high time of a write       none          4 ns     tt                CI 38ad173, write_then_read
+read access, clk rise to dout  at most 4 ns  2.87 ns  ss, 1.08 V, 70 C  CI 5226d7e, read_access
+read access, clk rise to dout  at most 4 ns  2.82 ns  ss, 1.08 V, 0 C   CI 5226d7e, read_access_cold
+clk high time of a write       none          5 ns     every corner      CI 5226d7e, function_corners
+clk high time of a write       none          4 ns     tt                CI 5226d7e, write_then_read
 =============================  ============  =======  ================  ============================
 
 The least clock-high time of a write is 5 ns, the clock-high time of every
@@ -108,12 +109,13 @@ corner run. A write with 4 ns of clock high has passed at tt only.
 
 The macro has no reset pin, and the clock must be held low while the supply
 ramps. The self-timing then settles idle with every wordline low, sense
-enable low and precharge on. The output latches power up with dout high
-(design runs of the supply ramp at the five corners of section 4). The first
+enable low and precharge on. The output latches power up with dout high on
+supply ramps from 2 ns to 1 ms, in 30 mismatch samples at each corner of
+section 4 (row latch_power_up). The first
 read sets them. The testbenches ramp the supply
 from 0 V in 2 ns and keep clk low for 3 ns more before the first rising edge,
 and the rows startup and startup_forced found no fault at any corner
-(CI 38ad173).
+(CI 5226d7e).
 
 4. Operating range
 ==================
@@ -148,8 +150,12 @@ fs      fs       1.08 V  70 C
 ==========
 
 The table below gives the sign-off rows with their current figures. The CI run
-of commit 38ad173 ran ``signoff run`` on ``signoff/brusram.toml``, and on
-``signoff/column.toml`` where the run says column. A figure is the worst over
+of commit 5226d7e ran the benches of ``signoff run`` on
+``signoff/brusram.toml`` (CI 5226d7e). Its offset bench stopped on the supply
+ramp in one sample and was mended, so the offset sigmas come from design runs
+on commit 1f91e77 (design). The drawn-column rows come from the CI run of
+commit 38ad173 on ``signoff/column.toml`` (CI 38ad173, column), since the
+column has not changed. A figure is the worst over
 the corners of its row, and the point where it occurs is given. The macro rows
 simulate the extracted cell and column with the schematic periphery. The
 model rows compare the model, fitted to block runs of the same corner, with
@@ -160,66 +166,70 @@ has changed.
 ===============================  ================  ===========================  ================  ==================  =====================
 Row                              Limit             Figure                       Worst at          Run                 Source
 ===============================  ================  ===========================  ================  ==================  =====================
-qc_ratio, worse state            at least 1.25     1.57                         sf, 1.08 V, 0 C   CI 38ad173          extracted cell
-qc_ratio_stretch                 at least 1.6      1.57, missed (stretch)       sf, 1.08 V, 0 C   CI 38ad173          extracted cell
-qc_ratio_worst_node              reported          1.015 to 1.073                                 CI 38ad173          extracted cell
-write_trip, 3 sigma, 30 samples  at least 120 mV   197 mV                       sf, 1.08 V, 0 C   CI 38ad173          extracted cell
-read_snm, 3 sigma, 30 samples    at least 60 mV    145 mV                       ff, 1.08 V, 70 C  CI 38ad173          extracted cell
-read_access, code 3              at most 4 ns      2.85 ns                      ss, 1.08 V, 70 C  CI 38ad173          extracted column
-read_access_cold, code 3         at most 4 ns      2.81 ns                      ss, 1.08 V, 0 C   CI 38ad173          extracted column
-bitline_split at sae, code 3     at least 120 mV   251 mV                       ss, 1.08 V, 70 C  CI 38ad173          extracted column
-bitline_split_cold, code 3       at least 120 mV   249 mV                       ss, 1.08 V, 0 C   CI 38ad173          extracted column
-sa_offset sigma, 30 samples      at most 15 mV     6.8 mV                       ss                CI 38ad173          extracted column
-sa_offset sigma, 30 samples      at most 15 mV     8.1 mV                       tt                CI 38ad173, column  extracted column
-sa_offset_nominal                -2 mV to 2 mV     -1.68 mV to -1.57 mV         fs                CI 38ad173          extracted column
-energy per read or write         at most 3 pJ      2.87 pJ read, 2.79 pJ write  tt                CI 38ad173          extracted column
-function_typical, March C-       0 bits            0                            tt                CI 38ad173          extracted column
-function_corners, checkerboard   0 bits            0                            every corner      CI 38ad173          extracted column
-startup                          0                 0                            every corner      CI 38ad173          extracted column
-startup_forced                   0                 0                            every corner      CI 38ad173          extracted column
-bitline_swing                    at most 2         1.03                         ff                CI 38ad173          extracted column
-split_table, margin              at least 0 mV     0.04 mV                      ss                CI 38ad173          model
-write_then_read, 40 % and 60 %   0 bits            0                            tt                CI 38ad173          extracted column
-replica_split, codes 0 and 7     at least 0 mV     138 mV and 550 mV            tt                CI 38ad173          extracted column
-replica_read, codes 0 and 7      0 bits            0                            tt                CI 38ad173          extracted column
-wordline_spread_cold, code 3     at most 5 ps      2.8 ps                       ss, 1.08 V, 0 C   CI 38ad173          extracted column
-wordline_split_cold, code 3      at least 120 mV   267 mV                       ss, 1.08 V, 0 C   CI 38ad173          extracted column
-latch_set_cold, code 3           at least 90 %     99.98 %                      ss, 1.08 V, 0 C   CI 38ad173          extracted column
-rows_read_cold, code 3           0 bits            0                            ss, 1.08 V, 0 C   CI 38ad173          extracted column
-standby current                  at most 1 uA      1.49 uA, missed (stretch)    ff, 1.32 V, 70 C  CI 38ad173          extracted column
+qc_ratio, worse state            at least 1.25     1.566                        sf, 1.08 V, 0 C   CI 5226d7e          extracted cell
+qc_ratio_stretch                 at least 1.6      1.566, missed (stretch)      sf, 1.08 V, 0 C   CI 5226d7e          extracted cell
+qc_ratio_worst_node              reported          1.015 to 1.073                                 CI 5226d7e          extracted cell
+write_trip, 3 sigma, 30 samples  at least 120 mV   197 mV                       sf, 1.08 V, 0 C   CI 5226d7e          extracted cell
+read_snm, 3 sigma, 30 samples    at least 60 mV    145 mV                       ff, 1.08 V, 70 C  CI 5226d7e          extracted cell
+read_access, code 3              at most 4 ns      2.87 ns                      ss, 1.08 V, 70 C  CI 5226d7e          extracted column
+read_access_cold, code 3         at most 4 ns      2.82 ns                      ss, 1.08 V, 0 C   CI 5226d7e          extracted column
+bitline_split at sae, code 3     at least 120 mV   258 mV                       ss, 1.08 V, 70 C  CI 5226d7e          extracted column
+bitline_split_cold, code 3       at least 120 mV   247 mV                       ss, 1.08 V, 0 C   CI 5226d7e          extracted column
+sa_offset sigma, 30 samples      at most 15 mV     10.2 mV                      ss                design              extracted column
+sa_offset sigma, 30 samples      at most 15 mV     8.9 mV                       tt                design, column      extracted column
+sa_offset_nominal                -2 mV to 2 mV     -1.01 mV to -0.94 mV         ff                CI 5226d7e          extracted column
+energy per read or write         at most 3 pJ      2.95 pJ read, 2.88 pJ write  tt                CI 5226d7e          extracted column
+function_typical, March C-       0 bits            0                            tt                CI 5226d7e          extracted column
+function_corners, checkerboard   0 bits            0                            every corner      CI 5226d7e          extracted column
+startup                          0                 0                            every corner      CI 5226d7e          extracted column
+startup_forced                   0                 0                            every corner      CI 5226d7e          extracted column
+split_table, margin              at least 0 mV     0.02 mV                      ss                CI 5226d7e          model
+write_then_read, 40 % and 60 %   0 bits            0                            tt                CI 5226d7e          extracted column
+replica_split, codes 0 and 7     at least 0 mV     148 mV and 569 mV            tt                CI 5226d7e          extracted column
+replica_read, codes 0 and 7      0 bits            0                            tt                CI 5226d7e          extracted column
+wordline_spread_cold, code 3     at most 5 ps      2.5 ps                       ss, 1.08 V, 0 C   CI 5226d7e          extracted column
+wordline_split_cold, code 3      at least 120 mV   272 mV                       ss, 1.08 V, 0 C   CI 5226d7e          extracted column
+latch_set_cold, code 3           at least 90 %     99.99 %                      ss, 1.08 V, 0 C   CI 5226d7e          extracted column
+rows_read_cold, code 3           0 bits            0                            ss, 1.08 V, 0 C   CI 5226d7e          extracted column
+wordline_overlap                 at most 10 %      0.111 %                      fs, 1.08 V, 0 C   CI 5226d7e          decoder bench
+precharge_lead                   at least 0 ps     65 ps                        ff, 1.32 V, 0 C   CI 5226d7e          decoder bench
+bitline_swing, until precharge   at most 2         1.061                        ff                CI 5226d7e          block runs
+latch_margin                     at least 100 ps   5014 ps                      sf                CI 5226d7e          block runs
+row_close                        at most 37 ps     5.8 ps                       sf                CI 5226d7e          block runs
+latch_power_up, 3 ramps          every sample      450 of 450                   every corner      CI 5226d7e          output latch
+standby current                  at most 1 uA      1.48 uA, missed (stretch)    ff, 1.32 V, 70 C  CI 5226d7e          extracted column
 bitline_balance                  at most 0.2 fF    0.007 fF                                       CI 38ad173, column  drawn column
 latch_balance                    at most 0.2 fF    0.041 fF                                       CI 38ad173, column  drawn column
 wordline_spread                  at most 5 %       0.50 %                                         CI 38ad173, column  drawn column
 latchup_tie_distance (LU.b)      at most 20 um     11.6 um                                        CI 38ad173, column  drawn column
 latchup and wide-metal faults    0                 0 and 0                                        CI 38ad173, column  drawn column
 DRC and LVS                      0 errors, match   0, match                                       CI 38ad173, column  drawn cell and column
-model_access, 8 codes, 2 rows    at most 10 %      3.2 %                        tt                CI 38ad173          model, extracted
-model_split, the same reads      at most 10 mV     33.4 mV, not met             fs, code 0        CI 38ad173          model, extracted
-ser_relative (stretch)           reported          0.68 to 0.85                 0.85 at ss        CI 38ad173          model, extracted
-read_fail_log10 (stretch)        reported          -144.6 to -75.6              -75.6 at ss       CI 38ad173          model
-logic_bench, logic_reset         0                 0 and 0                                        CI 38ad173          controller RTL
-flow violations and slack        0, at least 0 ns  0, 3.96 ns, 0.098 ns         slow, fast        CI 38ad173          controller flow
+model_access, 8 codes, 2 rows    at most 10 %      3.0 %                        sf                CI 5226d7e          model, extracted
+model_split, the same reads      at most 10 mV     23.4 mV, not met             tt, code 0        CI 5226d7e          model, extracted
+ser_relative (stretch)           reported          0.68 to 0.85                 0.85 at ss        CI 5226d7e          model, extracted
+read_fail_log10 (stretch)        reported          -143.2 to -73.7              -73.7 at ss       CI 5226d7e          model
+logic_bench, logic_reset         0                 0 and 0                                        CI 5226d7e          controller RTL
 ===============================  ================  ===========================  ================  ==================  =====================
 
-Two stretch rows are missed. The hardened-node ratio reaches 1.57 to 1.70
+Two stretch rows are missed. The hardened-node ratio reaches 1.566 to 1.701
 against the stretch of 1.6, and the standby current at ff, 1.32 V, 70 C is
-1.49 uA against 1 uA. The project's own row model_split is not met, and
+1.48 uA against 1 uA. The project's own row model_split is not met, and
 stands in the pending list of the sign-off configuration.
 
-The model's access time lies within 3.2 % of the transistors on every read at
-every corner. Its split lies 18.2 mV to 33.4 mV above the macro's, worst at
-code 0 at fs, against the 10 mV of row model_split. The shipped split table
-is lowered by that error (section 7), so the trim code does not rest on the
+The model's access time lies within 3.0 % of the transistors on every read at
+every corner. Its split lies 5.8 mV to 23.4 mV above the macro's, worst at
+code 0 at tt, against the 10 mV of row model_split. The shipped split table
+is lowered by 33.5 mV, the largest error of earlier design runs and above
+every error of this run (section 7), so the trim code does not rest on the
 model's optimism. The soft-error rate relative to the 6T reference weighs the
 collecting drain areas of the drawn cell, which the extra inverter enlarges on
 node q, against the gain in Qc, with a charge collection slope Qs of 5 fC.
 Qs is an assumption, because the AS8-SRAM paper (section 4, equation 1) gives
 the form of the rate but no value for this process. The read-failure figure
 takes the bitline split of each stored value at code 3, less the offset mean
-that a nominal run of the same corner measures (-1.57 mV to -1.68 mV), over
+that a nominal run of the same corner measures (-1.02 mV to -0.95 mV), over
 the 15 mV bound of the offset sigma, so it is an upper bound. In the same run
-the trim search chose code 3 in 198 cycles at every corner, and all four
-planted faults were caught.
+the trim search chose code 3 in 198 cycles at every corner.
 
 6. Plots
 ========

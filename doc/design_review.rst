@@ -244,7 +244,81 @@ The table below lists these findings.
 |       |                                            |          | um2).                                      |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 
-5. Runs
+5. Review of the column and the revised plan
+============================================
+
+The symmetric column, the revised plan and its work orders were reviewed by
+working cases through the netlists, with an address stress on the extracted
+column at code 2 at ff, 1.32 V, 0 C, at ss and fs at 1.08 V, 0 C, and at tt
+and fs at 70 C. RV-25 to RV-35 are covered below, RV-36 belongs to the drawing
+of the decoder, and every part not built stands in ``signoff/pending``.
+
+The table below lists these findings.
+
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| Item  | Failing case                               | Severity | Fix                                        | Covered by                                   |
++=======+============================================+==========+============================================+==============================================+
+| RV-25 | The old row is released by the predecode   | guard    | None in the circuit. The decoder bench     | Row ``wordline_overlap`` (at most 10% of     |
+|       | cover's delay, not by an order, and no row |          | reads every all-bit and single-bit change  | vdd), worst 0.111% at fs, 0 C in design runs |
+|       | read the overlap at every corner.          |          | from rows 0 and 15 at every corner and     | of the decoder bench on commit 29746d1. The  |
+|       |                                            |          | both temperature ends.                     | least spare, -150 ps at ss, 0 C, stands in   |
+|       |                                            |          |                                            | ``signoff/pending``.                         |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-26 | The sae width was judged as a level at ss, | thin     | sae holds until precharge is on, so the    | Row ``latch_margin`` (at least 100 ps) from  |
+|       | 0 C, and the margin was 115 ps at ff, 0 C. | margin   | pulse no longer races the output latch.    | the table bench at both supply ends and      |
+|       |                                            |          |                                            | temperature ends of every corner, least 4787 |
+|       |                                            |          |                                            | ps at ss in design runs on commit 42d256a.   |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-27 | The kit NOR2 latch powered up low in 72 of | false    | A hand-written latch leaf whose power-up   | Row ``latch_power_up``, 30 samples at every  |
+|       | 150 samples on a 1 ms ramp.                | claim    | state is set by a weak pull-up on q and a  | corner at ramps of 2 ns, 10 us and 1 ms, 450 |
+|       |                                            |          | weak qb feedback device. The model bench   | of 450 high in design runs on commit         |
+|       |                                            |          | reads the power-up word from its own macro | 72bf396.                                     |
+|       |                                            |          | run.                                       |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-28 | The isolation reopened with the tail on as | costs    | sae holds until precharge is on, so the    | Row ``bitline_swing`` (at most 2), read from |
+|       | sae fell, and the latch ran the low        | energy   | latch never pulls a bitline down after     | the row closing to the next precharge in the |
+|       | bitline to 0.42 V to 0.51 V before         |          | sensing. The tail still turns off with the | table bench, 1.046 to 1.055 in design runs   |
+|       | precharge.                                 |          | isolation, which stands in                 | on commit 42d256a. Read energy 2.619 pJ      |
+|       |                                            |          | ``signoff/pending``.                       | before and 2.606 pJ after (rows bench at tt, |
+|       |                                            |          |                                            | 0 C).                                        |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-29 | pre_n reached 90% of vdd 75 ps after the   | costs    | The column precharge is released by an     | Row ``precharge_lead`` (at least 0 ps) from  |
+|       | addressed wordline reached 10% at tt.      | energy   | AOI211 on clk_dummy and en, four stages    | the decoder bench, least +66 ps at ff, 0 C   |
+|       |                                            |          | ahead of the rows. The replica keeps its   | in design runs on commit 29746d1, and +90 ps |
+|       |                                            |          | release from wle through its own quarter-  | to +100 ps in the macro (code bench at tt).  |
+|       |                                            |          | scale driver.                              |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-30 | The offset bench carried a hand copy of    | drift    | The bench instantiates the self-timing and | Rows ``sa_offset`` and ``sa_offset_nominal`` |
+|       | the sae path.                              |          | output latch leaves and fires them from    | on that bench at every corner.               |
+|       |                                            |          | its own clock.                             |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-31 | The datasheet and the crossings table held | stale    | The crossings were run again with the      | ``make crossings`` on the landing commit, in |
+|       | figures of earlier designs.                |          | decoder, table and power-up benches added. | the README.                                  |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-32 | A decoder bench with pre_n unloaded reads  | false    | pre_n, sae and wen carry the sixteen       | Before the repair the bench read -58.9 ps    |
+|       | the precharge lead 70 ps to 90 ps early.   | pass     | columns' gate and wire loads and every     | and the macro's rows bench -59.9 ps on the   |
+|       |                                            |          | wordline the gates and wiring of an        | read of word 10 after word 5 at tt, 0 C.     |
+|       |                                            |          | extracted row.                             |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-33 | A latch bench without the decoder cannot   | false    | The latch margin and the swing are read in | Fault ``tests/cases/faults/wordline_driver_h |
+|       | see the row close.                         | pass     | the table bench's block runs, which hold   | alf.patch``, which closes the row 41 ps to   |
+|       |                                            |          | the decoder. After the swing repair a      | 79 ps after sae, caught by ``row_close``.    |
+|       |                                            |          | half-width wordline driver moves the swing |                                              |
+|       |                                            |          | only to 1.08, so row ``row_close`` bounds  |                                              |
+|       |                                            |          | the time from sae to the row at 10% of vdd |                                              |
+|       |                                            |          | by the design's latest close and spread    |                                              |
+|       |                                            |          | (37 ps).                                   |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-34 | The overlap row tested only all-bit        | thin     | The decoder bench reads every single-bit   | Row ``wordline_overlap`` and the printed     |
+|       | changes.                                   | guard    | change from rows 0 and 15 both ways and    | spare at every corner and both temperature   |
+|       |                                            |          | prints the least spare with its change.    | ends.                                        |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-35 | The offset bench on the leaf would double  | budget   | One transient fires the amplifier once a   | One nominal run at tt, timed before and      |
+|       | each of its 185 runs.                      |          | cycle, and each cycle's split is set from  | after, in the README.                        |
+|       |                                            |          | the last decision, in six probes.          |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+
+6. Runs
 =======
 
 The figures of the runs that cover these findings are kept in the results

@@ -597,3 +597,77 @@ reltol=1e-4) and 1371 ps to 1373 ps (gear at reltol=1e-4), with spreads of
 5.7 ps and 2.3 ps, but those runs have no step limit, so each crossing also
 carries an interpolation error of a few picoseconds. The rows bench keeps its
 10 ps step.
+
+9. Timing repairs and the output latch
+======================================
+
+9.1 A faster sae end before precharge left the swing
+----------------------------------------------------
+
+With a stronger sae pull-up but sae still ending at the clock fall, the
+bitline swing until precharge was 2.06 times the split at tt, 1.32 V, 0 C and
+2.09 at ff, because once the isolation reopened the latch's low node and the
+tail still shared charge with the floating bitline. sae now holds until
+precharge is on, which gives 1.05. A 10 um sae driver NMOS with 8 um pull-ups
+raised the read energy of a block run from 1.504 pJ to 1.564 pJ and lowered the
+split by 9 mV, so the 4 um sizes stayed.
+
+9.2 The swing row could not see a weak wordline driver
+------------------------------------------------------
+
+After the swing repair, every wordline-driver NMOS at half width moved the
+swing ratio only from 1.05 to 1.08, and at a tenth of the width to 1.75,
+because a weaker driver also opens the row sooner and the split at sae grows
+with the swing. The row ``row_close`` now bounds the time from sae to the row
+at 10% of vdd. A bound of two of the self-timing's own stages (69 ps to 156
+ps) would have passed the half-width driver, so the bound is the design's own
+latest close plus its spread over the corners, supplies and temperatures.
+
+9.3 Sharing the early precharge release with the replica
+--------------------------------------------------------
+
+Releasing the replica's precharge with the columns' four stages ahead of the
+rows let the detector trip as soon as the replica precharge let go, because
+the dummy wordline was already high, and cut the wordline-to-sae time from
+221 ps to 172 ps at tt, 0 C. The replica keeps its release from wle through a
+quarter-scale copy of the old driver and its column load. A fast light driver
+(1 um PMOS) cut the time to 200 ps, and a long weak PMOS matched it at tt but
+lowered the code-0 split at ss, 1.08 V, 0 C from 133.6 mV to 111.2 mV. The
+first AOI211 (1.5 um NMOS, 1.0 um PMOS) added 23 ps to clk to wle on
+clk_dummy, and the final 1.0 um and 0.5 um add 13 ps.
+
+9.4 Output latch power-up on the wrong side
+-------------------------------------------
+
+The first leaf made the q-side feedback NMOS weak, expecting q to come up
+high, and it came up low in every sample on ramps of 100 ns and longer. The
+weak device belongs on the qb side. With that alone, 1 of 30 samples at fs
+came up low on a 2 ns ramp, and a longer device flipped every fast ramp low
+through its gate load on q. A weak PMOS from vdd to q, gated by qb, pulls q up
+early, and the qb feedback NMOS stays short (0.15/0.50 um). That PMOS slowed
+the read of 0 by about 12%, which moving outb's width from the PMOS to the
+NMOS recovered, and folding the wide devices in two, as the kit NOR2_2 is,
+brought the load on out and outb below the kit pair's.
+
+9.5 The offset bench on the leaf first read a bogus decision
+------------------------------------------------------------
+
+With a 0.2 ns supply ramp and the first clock edge 1 ns later, the settle and
+cover chains of the self-timing powered up high at ss, the dummy wordline
+discharged the replica bitline, and precharge had not recovered it when the
+clock rose, so sae fired in the first cycle without wle. With a clock-low
+phase of 1.6 ns the same happened from the second cycle on. The bench then
+ramped over 1 ns, waited 2 ns with clk low, and ran 7 ns cycles, because sae
+holds until precharge is on again, 2.75 ns after the clock falls at ss.
+
+9.6 The offset bench stopped on its supply ramp
+-----------------------------------------------
+
+A 150 ps cap on the step made a run at tt as cheap as the old bench's, but
+the solver stopped with "timestep too small" on the clock buffer during the
+1 ns supply ramp in two of 30 mismatch samples at ff, 1.08 V, 70 C. With the
+80 ps cap the CI run of commit 5226d7e still lost one sample at ff the same
+way, and with the bench buffers on a steady supply one sample at tt stopped
+on the leaf's clock input. The bench now ramps over 2 ns with its buffers on a
+steady supply and waits 2 ns more, and every sample at the five corners ran
+in design runs on commit 1f91e77.

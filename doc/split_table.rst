@@ -3,7 +3,7 @@
 brusram split table
 ===================
 
-This file was written by ``make split-table`` on 2026-12-25 from commit 473e7bb.
+This file was written by ``make split-table`` on 2026-12-25 from commit 8ada518.
 
 1 Table
 -------
@@ -15,14 +15,14 @@ The table below gives the lowest prediction at each corner over its four points,
 ====  =====  =====  =====  =====  =====  =====
 Code  tt     ss     ff     sf     fs     Table
 ====  =====  =====  =====  =====  =====  =====
-   0  120.3  131.7  129.6  137.5  102.2   68.6
-   1  168.5  168.1  179.4  178.3  150.8  117.2
-   2  212.7  202.9  224.8  217.8  195.1  161.5
-   3  252.8  236.1  265.7  256.1  235.0  201.4
-   4  289.0  267.7  302.2  293.2  270.6  234.1
-   5  321.1  297.7  334.2  329.0  301.8  264.1
-   6  349.3  326.0  361.7  363.5  328.7  292.5
-   7  373.5  352.8  384.8  395.9  351.2  317.6
+   0  123.1  124.7  122.1  137.5   98.3   64.7
+   1  171.0  167.6  174.1  179.0  152.7  119.1
+   2  214.5  206.2  220.8  218.8  201.4  167.9
+   3  254.1  239.3  262.3  256.4  244.5  205.8
+   4  289.5  269.9  298.7  292.4  282.0  236.3
+   5  320.7  297.8  329.9  327.6  311.1  264.2
+   6  347.7  323.1  355.9  361.2  333.8  289.6
+   7  370.5  345.9  376.7  392.6  351.0  312.3
 ====  =====  =====  =====  =====  =====  =====
 
 The model's split error at each corner, in mV, is given below.

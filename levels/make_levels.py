@@ -21,8 +21,6 @@ PREDECODE_WIRE = "10f"    # each predecode line along the 45 um decoder, Metal2
 WLE_WIRE = "10f"          # self-timing along the 16 NAND3 predrivers, 50 um
 ROWEN_WIRE = "10f"        # self-timing along the 16 NAND3 predrivers, 50 um
 
-OUTPUT_DRIVER = "sg13g2_inv_1"
-
 PREDECODE = [f"pa{j}_n" for j in range(4)] + [f"pb{i}_n" for i in range(4)]
 
 
@@ -100,22 +98,9 @@ def macro_netlist():
     lines.append(f"Xarray {bus('wl', WORDS)} pre_n sae wen {bus('d_q', BITS)} {bus('out', BITS)} "
                  f"{bus('outb', BITS)} vdd_arr vss array")
 
-    lines.append("\n* set-reset output latches")
-    lines.append("* Both amplifier outputs are low until the latch resolves, so the NOR pair holds.")
-    lines.append("* On a supply ramp the NOR2_1 side, latch, rises first at every corner, so every")
-    lines.append("* latch powers up with dout high instead of hanging at its metastable point.")
-    lines.append("* The balance is set by the gate sizes and the driver on doutb, so it must be")
-    lines.append("* checked again whenever either changes.")
+    lines.append("\n* output latches with their dout drivers")
     for bit in range(BITS):
-        lines.append(f"Xset{bit} latch{bit} outb{bit} doutb{bit} vdd_per vss sg13g2_nor2_1")
-        lines.append(f"Xreset{bit} doutb{bit} out{bit} latch{bit} vdd_per vss sg13g2_nor2_2")
-
-    lines.append("\n* dout drivers")
-    lines.append("* An inverter from doutb drives each pin, so the latch nodes see one gate")
-    lines.append("* whatever the load on dout. doutb is the latch's sharper edge, which keeps")
-    lines.append("* the driver's crossover current and the read energy low.")
-    for bit in range(BITS):
-        lines.append(f"Xdout{bit} dout{bit} doutb{bit} vdd_per vss {OUTPUT_DRIVER}")
+        lines.append(f"Xlatch{bit} out{bit} outb{bit} dout{bit} vdd_per vss output_latch")
 
     lines.append("\n* amplifier output wires")
     for bit in range(BITS):

@@ -9,6 +9,8 @@ import sys
 
 import pytest
 
+from benches import flow as flow_bench
+from benches import logic as logic_bench
 from brusram import flow, logic
 from brusram.flow import FlowError
 from brusram.logic import LogicError
@@ -94,7 +96,7 @@ def test_logic_bench_passes(tmp_path):
 
 def test_command_prints_both_figures(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "-m", "brusram.logic"], capture_output=True, text=True,
+    result = subprocess.run([sys.executable, "-m", "benches.logic"], capture_output=True, text=True,
                             cwd=logic.ROOT, env=environment)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["failures = 0", "unknown_outputs = 0"]
@@ -113,7 +115,7 @@ def test_compile_failure_prints_error_and_no_figure(tmp_path, monkeypatch, capsy
     (tmp_path / "broken.sv").write_text("module trim_search(; endmodule\n")
     monkeypatch.setattr(logic, "RTL", tmp_path / "broken.sv")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert logic.main(["logic"]) != 0
+    assert logic_bench.main(["logic"]) != 0
     output = capsys.readouterr()
     assert output.out == ""
     assert output.err.startswith("error:")
@@ -122,7 +124,7 @@ def test_compile_failure_prints_error_and_no_figure(tmp_path, monkeypatch, capsy
 def test_garbled_run_prints_error_and_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(logic, "simulate", lambda image, folder, arguments=(): "checks = 5\nfailures = ?\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert logic.main(["logic"]) != 0
+    assert logic_bench.main(["logic"]) != 0
     output = capsys.readouterr()
     assert "=" not in output.out
     assert output.err.startswith("error:")
@@ -237,10 +239,9 @@ def test_missing_garbled_or_disagreeing_violations_fail(metrics_text, drc_text):
 
 
 def test_flow_without_reports_prints_error_and_no_figure(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(flow, "WORK", tmp_path / "work")
-    monkeypatch.setattr(flow, "run_flow", lambda work, log: (1.0, 1.0))
+    monkeypatch.setattr(flow_bench, "run_flow", lambda work, log: (1.0, 1.0))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert flow.main() != 0
+    assert flow_bench.main() != 0
     output = capsys.readouterr()
     assert "=" not in output.out
     assert output.err.startswith("error: missing report")

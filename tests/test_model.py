@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from brusram import blocks, model, model_bench, stimulus, table
+from brusram import blocks, model, agreement, stimulus, table
 from brusram.blocks import ReadTiming
 from brusram.stimulus import MeasureError
 
@@ -41,7 +41,7 @@ def dr1_edges():
 
 
 def test_dr1_counts_t_sae_once_from_the_wordline():
-    fitted = model.fit_access(model_bench.access_parameters(reads_from(dr1_edges())))
+    fitted = model.fit_access(agreement.access_parameters(reads_from(dr1_edges())))
     assert fitted.t_wl == pytest.approx(0.8 * NS, abs=1e-15)
     assert fitted.t_sae(0) == pytest.approx(0.35 * NS, abs=1e-13)
     # a double count from the clock gives 2.6 ns, a sign error 1.1 ns
@@ -51,14 +51,14 @@ def test_dr1_counts_t_sae_once_from_the_wordline():
 
 
 def test_split_comes_from_the_block_run():
-    fitted = model.fit_access(model_bench.access_parameters(reads_from(dr1_edges())))
+    fitted = model.fit_access(agreement.access_parameters(reads_from(dr1_edges())))
     for code, *_, split in dr1_edges():
         assert fitted.split(code) == pytest.approx(split, abs=1e-6)
     assert fitted.split(0) > 0
 
 
 def test_sense_law_recovers_tau():
-    fitted = model.fit_access(model_bench.access_parameters(reads_from(dr1_edges())))
+    fitted = model.fit_access(agreement.access_parameters(reads_from(dr1_edges())))
     assert fitted.sense_law[1] == pytest.approx(0.03 * NS, rel=1e-6)
 
 
@@ -75,7 +75,7 @@ def test_worst_column_sets_each_figure():
 
 
 def test_bad_parameters_fail():
-    good = model_bench.access_parameters(reads_from(dr1_edges()))
+    good = agreement.access_parameters(reads_from(dr1_edges()))
     with pytest.raises(model.ModelError):
         model.AccessParameters(good.codes, good.t_wl, -good.t_sae, good.t_sense, good.t_out, good.split)
     with pytest.raises(model.ModelError):
@@ -152,7 +152,7 @@ def test_read_failure_takes_the_bitline_split():
         return 0.100 + 0.020 * code + 0.001 * code ** 2 + (0.010 if stored else 0.0)
 
     reads = split_reads(lambda code, stored: 0.5 * bitline(code, stored), bitline)
-    splits, fail = model_bench.read_failure(reads, 3, -0.002)
+    splits, fail = agreement.read_failure(reads, 3, -0.002)
     assert splits[1] == pytest.approx(0.179, abs=1e-9)
     assert splits[0] == pytest.approx(0.169, abs=1e-9)
     assert fail == pytest.approx(model.bit_fail_log10({1: 0.179, 0: 0.169}, -0.002), abs=1e-9)
@@ -160,7 +160,7 @@ def test_read_failure_takes_the_bitline_split():
 
 def test_model_split_takes_the_latch_split():
     reads = split_reads(lambda code, stored: 0.150 + 0.03 * code - 0.01 * stored, lambda code, stored: 0.400)
-    parameters = model_bench.access_parameters(reads)
+    parameters = agreement.access_parameters(reads)
     assert list(parameters.split) == pytest.approx([0.140, 0.200, 0.290, 0.350], abs=1e-12)
 
 
@@ -218,7 +218,7 @@ X7 vss q qb vss sg13_lv_nmos ad=212f pd=1.63u as=83f ps=0.86u w=0.4u l=0.13u
 
 
 def test_collecting_areas_of_a_known_cell():
-    areas = model_bench.collecting_areas(CELL)
+    areas = agreement.collecting_areas(CELL)
     # q high: NMOS junctions on q are X1 ad, X2 as, X5 ad
     assert areas[("q", 1)] == pytest.approx((170 + 260 + 175) * 1e-15)
     # q low: PMOS junctions on q are X3 ad, X4 ad
@@ -229,14 +229,14 @@ def test_collecting_areas_of_a_known_cell():
 
 
 def test_collecting_areas_without_the_extra_inverter():
-    areas = model_bench.collecting_areas(CELL, removed=("X1", "X3"))
+    areas = agreement.collecting_areas(CELL, removed=("X1", "X3"))
     assert areas[("q", 1)] == pytest.approx((260 + 175) * 1e-15)
     assert areas[("q", 0)] == pytest.approx(105 * 1e-15)
 
 
 def test_collecting_areas_need_junction_areas():
     with pytest.raises(MeasureError):
-        model_bench.collecting_areas(CELL.replace("ad=170f ", ""))
+        agreement.collecting_areas(CELL.replace("ad=170f ", ""))
 
 
 # ---------------------------------------------------------------------------
@@ -319,41 +319,51 @@ def test_search_code_takes_the_first_passing_code_plus_one():
 # Nominal offset run and macro reads
 # ---------------------------------------------------------------------------
 
-OFFSET_DECK = "sa_offset\n* comment\n.include cells/write_driver.sp\n.param split = 0\n.end\n"
+OFFSET_DECK = ("sa_offset\n* comment\n.include cells/write_driver.sp\n.include cells/self_timing.sp\n"
+               ".param split = 0\n.end\n")
+BLOCKS = ".subckt write_driver bl blb d wen vdd vss\n.ends\n.subckt self_timing clk vdd vss\n.ends\n"
 
 
-def test_offset_deck_drops_the_driver_copy_and_includes_the_netlist(tmp_path):
+def test_offset_deck_drops_the_cell_copies_and_includes_the_netlist(tmp_path):
     netlist = tmp_path / "n.spice"
-    netlist.write_text(".subckt column\nX9 xsense_sense sae vss vss sg13_lv_nmos\n.ends\n")
+    netlist.write_text(BLOCKS + ".subckt column\nX9 xsense_sense sae vss vss sg13_lv_nmos\n.ends\n")
     deck = OFFSET_DECK + "linearize v(xcolumn.xsense.sense)\n"
-    lines = model_bench.offset_deck(deck, "/h.spice", str(netlist)).splitlines()
+    lines = agreement.offset_deck(deck, "/h.spice", str(netlist)).splitlines()
     assert lines[:3] == ["sa_offset", ".include /h.spice", f".include {netlist}"]
-    assert ".include cells/write_driver.sp" not in lines
+    assert not [line for line in lines if line.startswith(".include cells/")]
     assert "linearize v(xcolumn.xsense_sense)" in lines
-    netlist.write_text(".subckt column\nXsense sense senseb sae vss sense_amp\n.ends\n")
-    assert "linearize v(xcolumn.xsense.sense)" in model_bench.offset_deck(deck, "/h", str(netlist))
+    netlist.write_text(BLOCKS + ".subckt column\nXsense sense senseb sae vss sense_amp\n.ends\n")
+    assert "linearize v(xcolumn.xsense.sense)" in agreement.offset_deck(deck, "/h", str(netlist))
+
+
+def test_offset_deck_fails_without_a_cell_copy_or_with_a_cell_the_netlist_lacks(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(BLOCKS)
     with pytest.raises(MeasureError):
-        model_bench.offset_deck(OFFSET_DECK.replace(".include cells/write_driver.sp\n", ""), "/h", str(netlist))
+        agreement.offset_deck("sa_offset\n.param split = 0\n.end\n", "/h", str(netlist))
+    netlist.write_text(".subckt write_driver bl blb d wen vdd vss\n.ends\n")
+    with pytest.raises(MeasureError, match="self_timing"):
+        agreement.offset_deck(OFFSET_DECK, "/h", str(netlist))
 
 
 def test_parse_offset_keeps_the_sign():
-    assert model_bench.parse_offset("sa_offset: probe 9\noffset_mv = -1.6175\n") == pytest.approx(-1.6175e-3)
-    assert model_bench.parse_offset("offset_mv = 2.25\n") == pytest.approx(2.25e-3)
+    assert agreement.parse_offset("sa_offset: probe 9\noffset_mv = -1.6175\n") == pytest.approx(-1.6175e-3)
+    assert agreement.parse_offset("offset_mv = 2.25\n") == pytest.approx(2.25e-3)
 
 
 @pytest.mark.parametrize("text", ["", "offset_mv = many\n", "offset_mv = 1\noffset_mv = 2\n", "offset_mv = nan\n"])
 def test_parse_offset_fails_without_one_readable_line(text):
     with pytest.raises(MeasureError):
-        model_bench.parse_offset(text)
+        agreement.parse_offset(text)
 
 
 @pytest.mark.parametrize("production", [0, 2, 3, 7])
 def test_macro_reads_every_code_on_the_heaviest_row(production):
-    ops, timed = model_bench.macro_ops(production)
+    ops, timed = agreement.macro_ops(production)
     reads = [op for op in ops if op.kind == "read"]
     expected = stimulus.expected_reads(ops)
-    heavy = [reads[index].trim for index in timed if reads[index].address == model_bench.HEAVIEST_ROW]
-    light = [reads[index].trim for index in timed if reads[index].address == model_bench.LIGHTEST_ROW]
+    heavy = [reads[index].trim for index in timed if reads[index].address == agreement.HEAVIEST_ROW]
+    light = [reads[index].trim for index in timed if reads[index].address == agreement.LIGHTEST_ROW]
     assert sorted(heavy) == list(range(8)) and light == [production]
     for index in timed:
         assert expected[index] ^ expected[index - 1] == 0xFFFF
@@ -363,14 +373,14 @@ def test_macro_reads_every_code_on_the_heaviest_row(production):
 
 
 def test_split_error_takes_the_largest_in_either_order():
-    assert model_bench.split_error([0.15, 0.30], [0.14, 0.32]) == pytest.approx(0.02)
-    assert model_bench.split_error([0.30, 0.15], [0.32, 0.14]) == pytest.approx(0.02)
+    assert agreement.split_error([0.15, 0.30], [0.14, 0.32]) == pytest.approx(0.02)
+    assert agreement.split_error([0.30, 0.15], [0.32, 0.14]) == pytest.approx(0.02)
     with pytest.raises(MeasureError):
-        model_bench.split_error([0.1], [0.1, 0.2])
+        agreement.split_error([0.1], [0.1, 0.2])
 
 
 def test_macro_split_is_taken_at_the_latch_inputs():
-    ops, timed = model_bench.macro_ops(2)
+    ops, timed = agreement.macro_ops(2)
     timing = stimulus.Timing(vdd=1.2)
     expected = stimulus.expected_reads(ops)
     time = np.linspace(0, timing.stop(len(ops)), 20001)
@@ -384,5 +394,28 @@ def test_macro_split_is_taken_at_the_latch_inputs():
             waves[true_node] = np.full_like(time, 1.2)
             waves[comp_node] = np.full_like(time, 1.2 - split)
     # bits 0 and 15 store unlike values, so one of them sees the split against it
-    splits = model_bench.latch_splits(waves, ops, timing, expected, timed)
+    splits = agreement.latch_splits(waves, ops, timing, expected, timed)
     assert list(splits) == pytest.approx([-0.10] * len(timed))
+
+
+def power_up_waves(timing, levels):
+    time = np.linspace(0, timing.first_edge + 1e-9, 101)
+    waves = {"time": time}
+    for bit in range(stimulus.BITS):
+        waves[f"v(dout{bit})"] = np.full_like(time, levels[bit] * timing.vdd)
+    return waves
+
+
+def test_power_up_word_comes_from_the_run():
+    timing = stimulus.Timing(vdd=1.2)
+    levels = [1.0 if bit % 3 else 0.0 for bit in range(stimulus.BITS)]
+    word = agreement.power_up_word(power_up_waves(timing, levels), timing)
+    assert word == sum(1 << bit for bit in range(stimulus.BITS) if bit % 3)
+
+
+def test_power_up_word_needs_every_bit_at_a_rail():
+    timing = stimulus.Timing(vdd=1.2)
+    levels = [1.0] * stimulus.BITS
+    levels[7] = 0.5
+    with pytest.raises(MeasureError):
+        agreement.power_up_word(power_up_waves(timing, levels), timing)

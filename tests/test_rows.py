@@ -112,15 +112,15 @@ def latch_waves(t, ops, high_levels, sae_width=0.5e-9):
     time = np.arange(0, t.stop(len(ops)), 2e-12)
     waves = {"time": time, f"v({MACRO}.sae)": np.zeros_like(time)}
     for bit in stimulus.MEASURED_BITS:
-        waves[f"v({MACRO}.latch{bit})"] = np.zeros_like(time)
-        waves[f"v({MACRO}.doutb{bit})"] = np.zeros_like(time)
+        waves[f"v({MACRO}.xlatch{bit}.q)"] = np.zeros_like(time)
+        waves[f"v({MACRO}.xlatch{bit}.qb)"] = np.zeros_like(time)
     for cycle, want, level in zip(stimulus.read_cycles(ops), stimulus.expected_reads(ops), high_levels):
         start = t.rise(cycle) + 1.5e-9
         waves[f"v({MACRO}.sae)"] += step(time, start) - step(time, start + sae_width)
         window = (time >= start) & (time < t.rise(cycle) + t.period)
         for bit in stimulus.MEASURED_BITS:
-            name = "latch" if (want >> bit) & 1 else "doutb"
-            waves[f"v({MACRO}.{name}{bit})"][window] = level
+            name = "q" if (want >> bit) & 1 else "qb"
+            waves[f"v({MACRO}.xlatch{bit}.{name})"][window] = level
     return waves
 
 
@@ -136,7 +136,7 @@ def test_latch_level_on_the_wrong_node_reads_low():
     t = Timing(vdd=VDD)
     ops = [write(0, 0x0001), read(0)]
     waves = latch_waves(t, ops, [VDD])
-    waves[f"v({MACRO}.latch0)"], waves[f"v({MACRO}.doutb0)"] = waves[f"v({MACRO}.doutb0)"], waves[f"v({MACRO}.latch0)"]
+    waves[f"v({MACRO}.xlatch0.q)"], waves[f"v({MACRO}.xlatch0.qb)"] = waves[f"v({MACRO}.xlatch0.qb)"], waves[f"v({MACRO}.xlatch0.q)"]
     assert min(stimulus.latch_levels(waves, ops, t, [0x0001])) == pytest.approx(0.0)
 
 
@@ -148,7 +148,7 @@ def test_latch_level_is_taken_as_sae_falls():
     fall = t.rise(1) + 1.5e-9 + 0.5e-9 + 10e-12
     # the node reaches vdd only 100 ps after sae has fallen
     for bit in stimulus.MEASURED_BITS:
-        waves[f"v({MACRO}.latch{bit})"] = np.clip((time - (fall - 0.4e-9)) / 0.5e-9, 0, 1) * VDD
+        waves[f"v({MACRO}.xlatch{bit}.q)"] = np.clip((time - (fall - 0.4e-9)) / 0.5e-9, 0, 1) * VDD
     assert stimulus.latch_levels(waves, ops, t, [0xFFFF]) == pytest.approx([0.8, 0.8], abs=0.01)
 
 
@@ -168,7 +168,7 @@ def test_latch_level_with_a_missing_node_fails():
     t = Timing(vdd=VDD)
     ops = [write(0, 1), read(0)]
     waves = latch_waves(t, ops, [VDD])
-    del waves[f"v({MACRO}.doutb15)"]
+    del waves[f"v({MACRO}.xlatch15.qb)"]
     with pytest.raises(MeasureError):
         stimulus.latch_levels(waves, ops, t, [1])
 

@@ -81,16 +81,31 @@ def test_read_before_write_is_an_error():
 # Access time, split, energy
 # ---------------------------------------------------------------------------
 
-def test_access_time_is_clock_to_last_settled_bit():
+def clocked_read():
+    """A write then a read of word 0, with the clock pin rising at the read."""
     t = timing()
     ops = [Op("write", 0, 1), Op("read", 0)]
     waves = flat_waves(t.stop(2))
-    time = waves["time"]
     edge = t.rise(1)
-    waves["v(clk_pin)"] = step(time, edge - 10e-12)
+    waves["v(clk_pin)"] = step(waves["time"], edge - 10e-12)
+    return t, ops, waves, edge
+
+
+def test_access_time_is_clock_to_last_settled_bit():
+    t, ops, waves, edge = clocked_read()
+    time = waves["time"]
     waves["v(dout0)"] = step(time, edge + 1.5e-9 - 10e-12)
     waves["v(dout9)"] = step(time, edge + 2.0e-9 - 10e-12)
     assert stimulus.access_times(waves, ops, t) == pytest.approx([2.0e-9], abs=2e-12)
+
+
+def test_access_time_takes_the_last_crossing_of_a_glitching_bit():
+    t, ops, waves, edge = clocked_read()
+    time = waves["time"]
+    glitch = step(time, edge + 0.5e-9) - step(time, edge + 0.7e-9)
+    waves["v(dout3)"] = glitch + step(time, edge + 1.8e-9 - 10e-12)
+    waves["v(dout12)"] = step(time, edge + 1.2e-9 - 10e-12)
+    assert stimulus.access_times(waves, ops, t) == pytest.approx([1.8e-9], abs=2e-12)
 
 
 def test_split_sign_follows_the_stored_bit_and_worst_is_the_smallest():
@@ -159,6 +174,14 @@ def test_startup_counts_open_rows_and_precharge_off():
     waves[f"v({MACRO}.pre_n)"][:] = VDD
     assert stimulus.startup_faults(waves, t) == 2
 
+
+
+def test_startup_counts_nodes_held_at_half_the_supply():
+    t = timing()
+    waves = flat_waves(t.stop(1))
+    waves[f"v({MACRO}.wl9)"][:] = 0.5 * VDD
+    waves[f"v({MACRO}.sae)"][:] = 0.5 * VDD
+    assert stimulus.startup_faults(waves, t) == 2
 
 def test_overlap_of_precharge_and_open_row():
     t = timing()
@@ -274,20 +297,19 @@ def test_trim_code_out_of_range_fails(code):
 
 
 # ---------------------------------------------------------------------------
-# Bitline swing
+# Bitline split
 # ---------------------------------------------------------------------------
 
 OPEN = 1.0e-9       # wordline open, after the read's rising edge
 SENSE = 1.5e-9      # sae at 50%
 CLOSE = 2.0e-9      # wordline starts to fall, over 1 ns to 0 V
-CLOSE_AT_10 = 2.9e-9
 
 
 def falling_line(time, start, slope):
     return VDD - slope * np.clip(time - start, 0, None)
 
 
-def swing_waves(t, address, slopes, delays=(0.0, 0.0), falling=("blb", "bl")):
+def bitline_waves(t, address, slopes, delays=(0.0, 0.0), falling=("blb", "bl")):
     """One read in cycle 1: a wordline pulse with a slow fall, and one bitline of each column falling."""
     waves = flat_waves(t.stop(2), step=2e-12)
     time = waves["time"]
@@ -302,90 +324,18 @@ def swing_waves(t, address, slopes, delays=(0.0, 0.0), falling=("blb", "bl")):
     return waves
 
 
-def test_swing_is_taken_as_the_addressed_wordline_falls_below_10_percent():
-    t = timing()
-    ops = [write(1, 0x0001), read(1)]
-    waves = swing_waves(t, 1, slopes=(0.1e9, 0.2e9))
-    # a decoy on another row that closes 1 ns earlier
-    time = waves["time"]
-    waves[f"v({MACRO}.wl0)"] = step(time, t.rise(1) + 0.5e-9) - step(time, t.rise(1) + 0.9e-9)
-    assert stimulus.wordline_close(waves, 1, 1, t) == pytest.approx(t.rise(1) + CLOSE_AT_10, abs=3e-12)
-    # bit 0 falls 0.1 V/ns on blb and bit 15 0.2 V/ns on bl, both for 1.9 ns
-    assert stimulus.bitline_swings(waves, ops, t) == pytest.approx([0.19, 0.38], abs=1e-3)
-
-
-def test_largest_swing_does_not_depend_on_column_or_bitline():
-    t = timing()
-    ops = [write(0, 0x8000), read(0)]
-    for slopes, falling in (((0.1e9, 0.2e9), ("blb", "bl")), ((0.2e9, 0.1e9), ("bl", "blb"))):
-        swings = stimulus.bitline_swings(swing_waves(t, 0, slopes, falling=falling), ops, t)
-        assert sorted(swings) == pytest.approx([0.19, 0.38], abs=1e-3)
-        assert max(swings) == pytest.approx(0.38, abs=1e-3)
-
-
-def test_swing_ratio_pairs_each_swing_with_its_own_split():
+def test_split_is_taken_at_sae_in_each_column():
     t = timing()
     ops = [write(0, 0x0001), read(0)]
-    # column 15 starts to fall 0.25 ns late: split 50 mV at sae for both, swings 190 and 330 mV
-    waves = swing_waves(t, 0, slopes=(0.1e9, 0.2e9), delays=(0.0, 0.25e-9))
-    splits_at_sae = stimulus.sense_splits(waves, ops, t, [0x0001], stimulus.BITLINE_PAIR)
-    assert splits_at_sae == pytest.approx([0.05, 0.05], abs=1e-3)
-    ratios = stimulus.swing_ratios(stimulus.bitline_swings(waves, ops, t), splits_at_sae)
-    assert ratios == pytest.approx([3.8, 6.6], rel=0.02)
-
-
-def test_largest_swing_ratio_in_either_order():
-    for swings, splits_at_sae in (([0.30, 0.20], [0.15, 0.20]), ([0.20, 0.30], [0.20, 0.15])):
-        ratios = stimulus.swing_ratios(swings, splits_at_sae)
-        assert max(ratios) == pytest.approx(2.0)
-        assert min(ratios) == pytest.approx(1.0)
-
-
-def test_swing_ratio_needs_a_positive_split_for_every_swing():
-    with pytest.raises(MeasureError):
-        stimulus.swing_ratios([0.3, 0.2], [0.15, -0.01])
-    with pytest.raises(MeasureError):
-        stimulus.swing_ratios([0.3, 0.2], [0.15, 0.0])
-    with pytest.raises(MeasureError):
-        stimulus.swing_ratios([0.3, 0.2], [0.15])
-    with pytest.raises(MeasureError):
-        stimulus.swing_ratios([], [])
-
-
-def test_wordline_that_never_falls_fails():
-    t = timing()
-    ops = [write(0, 1), read(0)]
-    waves = swing_waves(t, 0, slopes=(0.1e9, 0.2e9))
-    waves[f"v({MACRO}.wl0)"] = step(waves["time"], t.rise(1) + OPEN)
-    with pytest.raises(MeasureError, match="never closed"):
-        stimulus.bitline_swings(waves, ops, t)
-
-
-def test_wordline_that_never_opens_fails():
-    t = timing()
-    ops = [write(0, 1), read(0)]
-    waves = swing_waves(t, 0, slopes=(0.1e9, 0.2e9))
-    waves[f"v({MACRO}.wl0)"][:] = 0.0
-    with pytest.raises(MeasureError, match="never opened"):
-        stimulus.bitline_swings(waves, ops, t)
-    # high from the cycle before, falling in this one: no opening either
-    waves[f"v({MACRO}.wl0)"] = VDD - step(waves["time"], t.rise(1) + CLOSE)
-    with pytest.raises(MeasureError, match="never opened"):
-        stimulus.bitline_swings(waves, ops, t)
-
-
-@pytest.mark.parametrize("missing", [f"v({MACRO}.xarray.blb15)", f"v({MACRO}.wl0)"])
-def test_swing_with_a_missing_node_fails(missing):
-    t = timing()
-    waves = swing_waves(t, 0, slopes=(0.1e9, 0.2e9))
-    del waves[missing]
-    with pytest.raises(MeasureError):
-        stimulus.bitline_swings(waves, [write(0, 1), read(0)], t)
+    # column 15 starts to fall 0.25 ns late at twice the slope: 50 mV at sae in both
+    waves = bitline_waves(t, 0, slopes=(0.1e9, 0.2e9), delays=(0.0, 0.25e-9))
+    assert stimulus.sense_splits(waves, ops, t, [0x0001], stimulus.BITLINE_PAIR) == pytest.approx([0.05, 0.05],
+                                                                                                   abs=1e-3)
 
 
 def test_split_with_a_missing_node_fails():
     t = timing()
-    waves = swing_waves(t, 0, slopes=(0.1e9, 0.2e9))
+    waves = bitline_waves(t, 0, slopes=(0.1e9, 0.2e9))
     del waves[f"v({MACRO}.xarray.bl0)"]
     with pytest.raises(MeasureError):
         stimulus.sense_splits(waves, [write(0, 1), read(0)], t, [1], stimulus.BITLINE_PAIR)

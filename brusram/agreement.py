@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# model_bench.py    model against the transistor macro at one corner
+# agreement.py  model against the transistor macro at one corner
 # ---------------------------------------------------------------------------
 """Block runs, a nominal offset run and Qc searches parameterise the model;
 one macro transient reads every code on the heaviest row and the production
@@ -9,14 +9,12 @@ import math
 import os
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from brusram import blocks, model, qc, stimulus
 from brusram.stimulus import MeasureError, read, write
-from brusram.trim import production_code
 
 ROOT = stimulus.ROOT
 ADDRESS_BITS = 0xF
@@ -31,7 +29,7 @@ LIGHTEST_ROW = 15         # 1.3503 fF
 WORD = 0x5555
 
 OFFSET_DECK = ROOT / "benches" / "sa_offset.sp"
-DRIVER_INCLUDE = ".include cells/write_driver.sp"
+CELL_INCLUDE = re.compile(r"^\.include cells/(\w+)\.sp$", re.IGNORECASE)
 SCHEMATIC_LATCH_PATH = "xcolumn.xsense."
 EXTRACTED_LATCH_PATH = "xcolumn.xsense_"
 EXTRACTED_LATCH = "xsense_sense"
@@ -127,16 +125,26 @@ def soft_error_inputs(netlist_path, folder, supply):
 def offset_deck(deck_text, header, netlist):
     """The offset bench's deck with the sign-off header and netlist included.
 
-    The netlist carries the write driver, so the deck's own copy is dropped.
+    The netlist carries every block that the deck includes for the column's
+    own configuration, so the deck's copies are dropped.
     """
-    lines = deck_text.splitlines()
-    copies = [index for index, line in enumerate(lines) if line.strip().lower() == DRIVER_INCLUDE]
-    if len(copies) != 1:
-        raise MeasureError(f"{len(copies)} lines '{DRIVER_INCLUDE}' in the offset deck, expected one")
-    del lines[copies[0]]
+    netlist_text = Path(netlist).read_text()
+    lines, dropped = [], []
+    for line in deck_text.splitlines():
+        found = CELL_INCLUDE.match(line.strip())
+        if found:
+            dropped.append(found.group(1))
+            continue
+        lines.append(line)
+    if not dropped:
+        raise MeasureError("the offset deck includes no cell of its own")
+    missing = [cell for cell in dropped
+               if not re.search(rf"^\.subckt\s+{cell}\s", netlist_text, re.IGNORECASE | re.MULTILINE)]
+    if missing:
+        raise MeasureError(f"the netlist has no {', '.join(missing)} for the offset deck")
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
     # The extracted column flattens the amplifier, so its latch nodes lose a level.
-    if EXTRACTED_LATCH in Path(netlist).read_text():
+    if EXTRACTED_LATCH in netlist_text:
         text = text.replace(SCHEMATIC_LATCH_PATH, EXTRACTED_LATCH_PATH)
     return text
 
@@ -207,6 +215,22 @@ def macro_ops(production):
     return ops, timed
 
 
+def power_up_word(waves, timing):
+    """dout word after the supply ramp, sampled with clk still low as the first edge starts.
+
+    A bit that sits at neither rail has no power-up state to time a read from.
+    """
+    time = waves["time"]
+    word = 0
+    for bit in range(stimulus.BITS):
+        level = stimulus.value_at(time, stimulus.node(waves, f"v(dout{bit})"), timing.first_edge) / timing.vdd
+        if level > 0.9:
+            word |= 1 << bit
+        elif level >= 0.1:
+            raise MeasureError(f"dout{bit} is at {level:.0%} of vdd after the supply ramp, at neither rail")
+    return word
+
+
 def toggle_times(waves, ops, expected, timing, timed):
     """Clock pin 50% to the last 50% crossing of dout, for each timed read.
 
@@ -218,7 +242,7 @@ def toggle_times(waves, ops, expected, timing, timed):
     cycles = stimulus.read_cycles(ops)
     if len(expected) != len(cycles):
         raise MeasureError(f"{len(expected)} expected words for {len(cycles)} reads")
-    previous = ALL_DOUT   # the output latches power up with dout high
+    previous = power_up_word(waves, timing)
     result = []
     for index, (cycle, want) in enumerate(zip(cycles, expected)):
         if index not in timed:
@@ -292,77 +316,3 @@ def read_failure(reads, production, offset_mean):
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
-
-
-def main():
-    try:
-        env = stimulus.environment()
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        folder = env["folder"]
-        header_text = Path(env["header"]).read_text()
-        production = production_code()
-        run = blocks.BlockRun(env["vdd"], temp, "blocks")
-        ops, timed = macro_ops(production)
-        timing = stimulus.Timing(vdd=env["vdd"])
-        with ThreadPoolExecutor(max_workers=3) as pool:
-            block_job = pool.submit(block_and_offset, run, header_text, env)
-            macro_job = pool.submit(stimulus.run, ops, timing, production, "macro")
-            soft_job = pool.submit(soft_error_inputs, env["netlist"], folder / "qc", env["vdd"])
-            offset_mean = block_job.result()
-            result = macro_job.result()
-            areas, reference_areas, cell_qc, reference_qc = soft_job.result()
-
-        fitted = model.fit_access(access_parameters(run.reads))
-        if result.errors:
-            raise MeasureError(f"the macro misread {result.errors} bits, so its access time means nothing")
-        macro_access, macro_split = macro_figures(result, ops, timing, timed)
-        reads = [op for op in ops if op.kind == "read"]
-        rows = np.array([reads[index].address for index in timed])
-        codes = np.array([reads[index].trim for index in timed])
-        predicted_access = fitted.t_access(codes)
-        predicted_split = fitted.split(codes)
-        access_error = model.relative_error(predicted_access, macro_access)
-        worst_split = split_error(predicted_split, macro_split)
-        ser = model.ser_relative(areas, reference_areas, cell_qc, reference_qc)
-        bitline, fail = read_failure(run.reads, production, offset_mean)
-    except (KeyError, ValueError, MeasureError, qc.QcError, model.ModelError) as error:
-        stimulus.fail(str(error))
-
-    print(f"model: block run at {env['vdd']:g} V, {temp:g} C; macro reads row {HEAVIEST_ROW} at every code "
-          f"and row {LIGHTEST_ROW} at code {production}, {len(ops)} cycles; Qs {model.CHARGE_SLOPE * 1e15:g} fC; "
-          f"read failure at code {production} against the offset sigma bound of {model.OFFSET_SIGMA * 1e3:g} mV")
-    print("row  code  model ns  macro ns  error %  model mV  macro mV  error mV")
-    for row, code, model_time, macro_time, model_split, split in zip(rows, codes, predicted_access, macro_access,
-                                                                    predicted_split, macro_split):
-        print(f"{row:3d}  {code:4d}  {model_time * 1e9:8.3f}  {macro_time * 1e9:8.3f}  "
-              f"{(model_time / macro_time - 1) * 100:7.2f}  {model_split * 1e3:8.1f}  {split * 1e3:8.1f}  "
-              f"{(model_split - split) * 1e3:8.1f}")
-        suffix = f"c{code}" if row == HEAVIEST_ROW else f"light_c{code}"
-        if row == HEAVIEST_ROW:
-            stimulus.figure(f"access_model_{suffix}_ns", model_time * 1e9)
-            stimulus.figure(f"split_model_{suffix}_mv", model_split * 1e3)
-        stimulus.figure(f"access_macro_{suffix}_ns", macro_time * 1e9)
-        stimulus.figure(f"split_macro_{suffix}_mv", split * 1e3)
-        stimulus.figure(f"access_error_{suffix}_pct", abs(model_time / macro_time - 1) * 100)
-        stimulus.figure(f"split_error_{suffix}_mv", abs(model_split - split) * 1e3)
-    stimulus.figure("access_error_pct", access_error * 100)
-    stimulus.figure("split_error_mv", worst_split * 1e3)
-    stimulus.figure("t_wl_ns", fitted.t_wl * 1e9)
-    stimulus.figure("t_out_ns", fitted.t_out * 1e9)
-    stimulus.figure("sae_slope_ps", fitted.sae_line[1] * 1e12)
-    stimulus.figure("sense_tau_ps", fitted.sense_law[1] * 1e12)
-    stimulus.figure("ser_relative", ser)
-    stimulus.figure("offset_mean_mv", offset_mean * 1e3)
-    for stored in (1, 0):
-        stimulus.figure(f"bitline_split_stored{stored}_mv", bitline[stored] * 1e3)
-    stimulus.figure("read_fail_log10", fail)
-    for key in sorted(areas):
-        node, state = key
-        stimulus.figure(f"area_{node}_state{state}_um2", areas[key] * 1e12)
-        stimulus.figure(f"qc_{node}_state{state}_fc", cell_qc[key] * 1e15)
-        stimulus.figure(f"qc6t_{node}_state{state}_fc", reference_qc[key] * 1e15)
-    stimulus.figure("cpu_s", stimulus.cpu_seconds())
-
-
-if __name__ == "__main__":
-    main()

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# sweep.py    block runs over the supply range at one corner
+# sweep.py      block runs over the supply range at one corner
 # ---------------------------------------------------------------------------
 """Model access time and split of every code at five supplies, at the
 corner's process and temperature, for the datasheet plots."""
@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from brusram import blocks, model, model_bench, stimulus
+from brusram import blocks, model, agreement, stimulus
 from brusram.stimulus import MeasureError
 
 SUPPLIES = (1.08, 1.14, 1.20, 1.26, 1.32)
@@ -22,7 +22,7 @@ def main():
         header_text = Path(env["header"]).read_text()
         runs = [blocks.BlockRun(vdd, temp, f"v{vdd:.2f}", tuple(range(stimulus.CODES))) for vdd in SUPPLIES]
         blocks.run_all(runs, header_text, env["netlist"], env["folder"])
-        fits = [model.fit_access(model_bench.access_parameters(run.reads)) for run in runs]
+        fits = [model.fit_access(agreement.access_parameters(run.reads)) for run in runs]
     except (KeyError, ValueError, MeasureError, model.ModelError) as error:
         stimulus.fail(str(error))
     codes = np.arange(stimulus.CODES)

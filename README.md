@@ -32,85 +32,80 @@ The datasheet, with the tester procedure of the trim search, is
 
 ## 2 Results
 
-The figures below come from the CI run of `bash .ci/run` on a clean clone of
-commit 38ad173 on 2026-12-25 (`signoff run signoff/brusram.toml`, SIGNOFF
-OPEN with model_split as its one open row, and `signoff run
-signoff/column.toml`, SIGNOFF PASS), unless the row names another run. The
-cell and the column are extracted from the drawn layout in every bench, and
-the decoder, write drivers, self-timing, registers and output latches are
-schematic with estimated wire loads. A figure is the worst over the corners
-that the row names. The model rows compare the model with the transistor
-macro of the same corner. Every run used gear, reltol=1e-3, whose error
-against a converged run at ss, 1.08 V, 0 C is given beside each split and
-access figure (section 2.2).
+The figures below come from the benches of the CI run of `bash .ci/run` on a
+clean clone of commit 5226d7e on 2026-12-25 (`signoff run
+signoff/brusram.toml`), unless the row names another run. That run was
+stopped in its fault phase, because one mismatch sample of the offset bench
+at ff stopped on the supply ramp, so the offset sigmas below come from the mended
+bench on commit 1f91e77 (design runs, and the same figures in the benches
+phase of that commit's CI run), and the CI run of that
+commit is given in section 3. The cell and the column are extracted from the
+drawn layout in every bench, and the decoder, write drivers, self-timing,
+registers and output latches are schematic with estimated wire loads. A
+figure is the worst over the corners that the row names. The model rows
+compare the model with the transistor macro of the same corner. Every run
+used gear, reltol=1e-3, whose error against a converged run at ss, 1.08 V,
+0 C is given beside each split and access figure (section 2.2).
 
 | Row | Limit | Figure | Worst at | Source | State |
 |-----|-------|--------|----------|--------|-------|
-| qc_ratio, hardened node, worse state | at least 1.25 | 1.57 | sf, 0 C | extracted cell | met |
-| qc_ratio_stretch | at least 1.6 | 1.57 to 1.70 | sf, 0 C | extracted cell | stretch, missed |
+| qc_ratio, hardened node, worse state | at least 1.25 | 1.566 | sf, 0 C | extracted cell | met |
+| qc_ratio_stretch | at least 1.6 | 1.566 to 1.701 | sf, 0 C | extracted cell | stretch, missed |
 | qc_ratio_worst_node (reported) | none | 1.015 to 1.073 | | extracted cell | reported |
 | write_trip, mean minus 3 sigma, 30 samples | at least 120 mV | 197 mV | sf, 1.08 V, 0 C | extracted cell | met |
 | read_snm, mean minus 3 sigma, 30 samples | at least 60 mV | 145 mV | ff, 1.08 V, 70 C | extracted cell | met |
-| read_access, searched code 3 | at most 4 ns | 2.85 ns (solver error up to +4.2%) | ss, 1.08 V, 70 C | extracted column | met |
-| read_access_cold | at most 4 ns | 2.81 ns (solver error up to +4.2%) | ss, 1.08 V, 0 C | extracted column | met |
-| bitline_split at sae, code 3 | at least 120 mV | 251 mV (solver error down to -8.4%) | ss | extracted column | met |
-| bitline_split_cold | at least 120 mV | 249 mV (solver error down to -8.4%) | ss, 1.08 V, 0 C | extracted column | met |
-| sa_offset sigma, 30 samples, five corners | at most 15 mV | 6.8 mV (6.3 mV to 6.8 mV) | ss | extracted column | met |
-| sa_offset sigma, 30 samples (`column.toml`) | at most 15 mV | 8.1 mV | tt | extracted column | met |
-| sa_offset_nominal, no mismatch | -2 mV to 2 mV | -1.68 mV to -1.57 mV | fs | extracted column | met |
-| energy per read or write | at most 3 pJ | 2.87 pJ (read), 2.79 pJ (write) | tt | extracted column | met |
-| model_access, eight codes on row 14, code 3 on row 15 | at most 10% | 3.2% (2.2% to 3.2%) | tt | model and extracted column | met |
-| model_split, the same reads | at most 10 mV | 33.4 mV (18.2 mV to 33.4 mV) | fs, code 0 | model and extracted column | not met, pending |
+| read_access, searched code 3 | at most 4 ns | 2.87 ns (solver error up to +4.2%) | ss, 1.08 V, 70 C | extracted column | met |
+| read_access_cold | at most 4 ns | 2.82 ns (solver error up to +4.2%) | ss, 1.08 V, 0 C | extracted column | met |
+| bitline_split at sae, code 3 | at least 120 mV | 258 mV (solver error down to -8.4%) | ss | extracted column | met |
+| bitline_split_cold | at least 120 mV | 247 mV (solver error down to -8.4%) | ss, 1.08 V, 0 C | extracted column | met |
+| sa_offset sigma, 30 samples, five corners | at most 15 mV | 10.2 mV (9.7 mV to 10.2 mV) | ss | extracted column, design runs on 1f91e77 | met |
+| sa_offset sigma, 30 samples (`column.toml`) | at most 15 mV | 8.9 mV | tt | extracted column, design run on 1f91e77 | met |
+| sa_offset_nominal, no mismatch | -2 mV to 2 mV | -1.01 mV to -0.94 mV | ff | extracted column | met |
+| energy per read or write | at most 3 pJ | 2.95 pJ (read), 2.88 pJ (write) | tt | extracted column | met |
+| model_access, eight codes on row 14, code 3 on row 15 | at most 10% | 3.0% (2.3% to 3.0%) | sf | model and extracted column | met |
+| model_split, the same reads | at most 10 mV | 23.4 mV (5.8 mV to 23.4 mV) | tt, code 0 | model and extracted column | not met, pending |
 | ser_relative (reported) | none | 0.68 to 0.85 | 0.85 at ss | model, extracted cell | reported |
-| read_fail_log10 at code 3, bitline split and measured offset mean (reported) | none | -144.6 to -75.6 | -75.6 at ss | model | reported |
-| split_table, model split less its error less table entry | at least 0 mV | 0.04 mV | ss | model | met |
+| read_fail_log10 at code 3, bitline split and measured offset mean (reported) | none | -143.2 to -73.7 | -73.7 at ss | model | reported |
+| split_table, model split less its error less table entry | at least 0 mV | 0.02 mV | ss | model | met |
 | function_typical, March C- | 0 bits | 0 (four segments) | tt | extracted column | met |
 | function_corners, checkerboard and inverse | 0 bits | 0 | every corner | extracted column | met |
 | startup, after the supply ramp | 0 | 0 | every corner | extracted column | met |
 | startup_forced, done latch set at power-up | 0 | 0 | every corner | extracted column | met |
-| bitline_swing, swing at row close over split | at most 2 | 1.03 | ff | extracted column | met |
 | write_then_read, 40% and 60% clock high | 0 bits | 0 | tt | extracted column | met |
-| replica_split, codes 0 and 7 | at least 0 mV | 138 mV (code 0), 550 mV (code 7) | tt | extracted column | met |
+| replica_split, codes 0 and 7 | at least 0 mV | 148 mV (code 0), 569 mV (code 7) | tt | extracted column | met |
 | replica_read, codes 0 and 7 | 0 bits | 0 | tt | extracted column | met |
-| wordline_spread_cold, 50% point over reads that move every address bit | at most 5 ps | 2.8 ps | ss, 1.08 V, 0 C | extracted column | met |
-| wordline_split_cold, lowest split of the same reads | at least 120 mV | 267 mV (solver error down to -8.4%) | ss, 1.08 V, 0 C | extracted column | met |
-| latch_set_cold, output latch as sae falls | at least 90% of vdd | 99.98% | ss, 1.08 V, 0 C | extracted column | met |
+| wordline_spread_cold, 50% point over reads that move every address bit | at most 5 ps | 2.5 ps | ss, 1.08 V, 0 C | extracted column | met |
+| wordline_split_cold, lowest split of the same reads | at least 120 mV | 272 mV (solver error down to -8.4%) | ss, 1.08 V, 0 C | extracted column | met |
+| latch_set_cold, output latch as sae falls | at least 90% of vdd | 99.99% | ss, 1.08 V, 0 C | extracted column | met |
 | rows_read_cold, twice the stated dout load | 0 bits | 0 | ss, 1.08 V, 0 C | extracted column | met |
+| wordline_overlap, highest other wordline (decoder bench) | at most 10% of vdd | 0.111% | fs, 0 C | decoder, self-timing, row loads | met |
+| precharge_lead, pre_n at 90% to the first wordline at 10% (decoder bench) | at least 0 ps | 65 ps (65 ps to 167 ps) | ff, 0 C | decoder, self-timing, row loads | met |
+| bitline_swing, lowest bitline from row close to precharge over split (table bench) | at most 2 | 1.061 | ff | block runs, extracted columns | met |
+| latch_margin, latch node at 90% to sae falling (table bench) | at least 100 ps | 5014 ps | sf | block runs, extracted columns | met |
+| row_close, sae at 50% to the row at 10% (table bench) | at most 37 ps | +5.8 ps (-7.2 ps to +5.8 ps) | sf | block runs, extracted columns | met |
+| latch_power_up, dout high after ramps of 2 ns, 10 us and 1 ms, 30 samples | every sample | 450 of 450 | every corner | output latch | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | controller RTL in Icarus | met |
 | flow_violations, setup and hold slack | 0, at least 0 ns | 0, 3.96 ns, 0.098 ns | slow (setup), fast (hold) | routed controller | met |
-| standby current (stretch) | under 1 uA | 1.49 uA | ff, 1.32 V, 70 C | extracted column | stretch, missed |
-| bitline_balance, bl against blb wiring | at most 0.2 fF | 0.007 fF (8.280 fF and 8.287 fF) | | extracted column | met |
-| latch_balance, sense against senseb wiring | at most 0.2 fF | 0.041 fF (4.102 fF and 4.061 fF) | | extracted column | met |
-| wordline_spread, 16 rows | at most 5% | 0.50% (1.350 fF to 1.357 fF a column) | | extracted column | met |
-| latchup_tie_distance (LU.b, own script) | at most 20 um | 11.6 um | | drawn column | met |
-| latchup_violations, wide_metal_violations | 0 | 0 and 0 | | drawn column | met |
-| DRC, LVS (`column.toml`) | 0 errors, match | 0, match | | drawn cell and column | met |
+| standby current (stretch) | under 1 uA | 1.48 uA | ff, 1.32 V, 70 C | extracted column | stretch, missed |
+| bitline_balance, latch_balance, wordline_spread, latch-up and wide-metal rows, DRC, LVS (`column.toml`) | as in section 8 | met in the CI run of commit 38ad173; the column is unchanged | | drawn cell and column | met |
 
-The trim search chose code 3 in 198 cycles at every corner, because the
-shipped table is now lowered by the model's largest split error (section 4).
-At code 2 in the CI run of commit 23b6745 read access was 2.72 ns. At tt a
-read takes 0.35 pJ of registers, 1.77 pJ of periphery and 0.76 pJ of array
-(2.87 pJ), and a write 1.23 pJ, 0.85 pJ and 0.70 pJ (2.79 pJ). The model's
-access time lies within 3.2% of the macro on every read, but its split lies
-18.2 mV (ff) to 33.4 mV (fs) above the macro's, worst at code 0, against the
-project's 10 mV, and that row stands in `signoff/pending` (design failures,
-sections 7.5 and 7.7). All four planted faults were caught: the predecode
-mask slip by replica_read (8 bits), the hn width slip of the layout script by
-LVS, the clock wire estimate of the level generator mistyped as 300 fF for
-30 fF by model_access (14.6% to 18.5%), and the lost saturation of the
-controller by logic_bench (3 failed checks).
+The trim search chose code 3 in 198 cycles at every corner. At tt a read
+takes 0.35 pJ of registers, 1.82 pJ of periphery and 0.77 pJ of array
+(2.95 pJ), and a write 1.24 pJ, 0.94 pJ and 0.70 pJ (2.88 pJ). The read
+energy rose from 2.87 pJ in the CI run of commit 38ad173, by the output
+latch leaf (about 0.04 pJ on reads that toggle dout) and the replica's own
+precharge driver (about 0.03 pJ), so it stands 1.7% below the specification's
+3 pJ. The model's access time lies within 3.0% of the macro on every read,
+and its split lies 5.8 mV (fs) to 23.4 mV (tt, code 0) above the macro's,
+against the project's 10 mV, so that row stays in `signoff/pending`. The
+shipped table is still lowered by 33.5 mV, the largest error of the design
+runs on commit 5cbb3b7, which is above every error of this run.
 
-The read-failure figure now takes the bitline split of each stored value at
-the production code, less the offset mean that the model bench measures at
-its corner (-1.57 mV to -1.68 mV), over the specification's 15 mV bound on
-sigma, so it is an upper bound. The offset sigmas fell from 9.5 mV to 10.4 mV
-to 6.3 mV to 6.8 mV over the corners. Two changes came together in this run.
-The offset bench now runs at the configured solver setting in place of
-reltol=1e-4, and its stand-ins for the other fifteen columns no longer count
-their gate wiring twice (design failures, section 7.5), which makes the sae
-edge faster. A design run of the offset bench at ss on the same commit with
-reltol=1e-4 gave 6.71 mV against the 6.81 mV of the CI run, so the stand-ins
-and not the solver setting moved the sigma.
+The read-failure figure takes the bitline split of each stored value at the
+production code, less the offset mean that the model bench measures at its
+corner (-1.02 mV to -0.95 mV), over the specification's 15 mV bound on
+sigma, so it is an upper bound. The offset sigma rose from 6.3 mV to 6.8 mV
+to 9.7 mV to 10.2 mV with the offset bench on the leaves (section 2.3).
 
 ### 2.1 The redrawn cell and column
 
@@ -178,67 +173,120 @@ hardened-node Qc ratio did move: at sf, 0 C it is 1.566 in the CI run and
 the signed-off Qc ratios are pessimistic by about 2.4%, and the stretch row's
 figure at that point crosses 1.6 with the setting.
 
+### 2.3 Row timing, sense pulse, output latch and offset bench
+
+The `decoder` bench runs the kit registers and clock gates, the row decoder
+and the self-timing, with every wordline loaded by the gates and wiring of an
+extracted row and pre_n, sae and wen by the sixteen columns' gates and wire,
+but no array. It reads 24 words across every all-bit address change and
+every single-bit change from rows 0 and 15, both ways. Before the precharge
+repair it read a precharge lead of -58.9 ps on the read of word 10 after
+word 5 at tt, 0 C, where the macro's rows bench read -59.9 ps, so its loads
+stand for the array's.
+
+The columns' precharge is now released four stages ahead of the rows, by an
+AOI211 on clk_dummy and en, while the replica keeps its release from wle
+through a quarter-scale copy of the old driver, because an early replica
+release let the detector trip at once. In design runs of the decoder bench at
+every corner and both temperature ends (commit 29746d1) the lead was +66 ps
+to +171 ps and the highest other wordline 0.057% to 0.111% of vdd. The old
+row's select still falls below 10% of vdd up to 150 ps after wle reaches 10%
+on single-bit changes, and clk to wle is 1.35 ns to 1.40 ns at ss against the
+plan's 0.40 ns; both stand in `signoff/pending`.
+
+sae now holds until precharge is on again, through a keeper on its NAND2 that
+a local copy of pre_n releases, and the fourteen-stage width chain is gone. In
+design runs of the table bench (commit 42d256a) the lowest bitline from the
+row closing to the next precharge stayed within 1.046 to 1.055 times the split,
+against 2.43 to 2.53 before, and the output latch node reached 90% of vdd at
+least 4787 ps before sae fell. The tail still turns off with the isolation,
+so the read energy fell only from 2.619 pJ to 2.606 pJ (rows bench at tt,
+0 C). A half-width wordline driver no longer moves the swing (1.08), so the
+row `row_close` bounds the time from sae to the row at 10% of vdd at 37 ps,
+the design's latest close (4.5 ps at sf) plus its spread over the corners,
+supplies and temperatures (31.7 ps), and the half-width copy closes 41 ps to
+79 ps after sae.
+
+The output latch is a hand-written leaf of 11 transistors. A weak PMOS from
+vdd to q, gated by qb, and a weak qb feedback NMOS set its power-up state
+without static current, and its inputs load out and outb less than the kit
+NOR2 pair did. In design runs on commit 72bf396 it powered up with dout high
+in every sample of row `latch_power_up` (30 samples at each corner at ramps of
+2 ns, 10 us and 1 ms) and in 1,000 more samples with other seeds. The model
+bench reads the power-up word from its own macro run.
+
+The offset bench instantiates the self-timing and output latch leaves and
+fires them from its own clock. Each 7 ns cycle fires the amplifier once; the
+run pauses at the end of the cycle, sets the next split from the decision,
+and goes on, so the search is one transient of six probes over a 96 mV
+bracket (1.5 mV final bracket). One nominal run at tt took 11.0 s to 11.5 s of
+CPU against 10.6 s to 10.9 s for the old bench's ten 4.5 ns transients, in
+runs made side by side on commit a17b759 with the 80 ps step cap. The final
+bench ramps its supply over 2 ns, because the 1 ns ramp stopped the solver in
+single mismatch samples, and took 14.5 s and 15.8 s against 13.7 s and 14.1 s
+for the old bench in runs side by side on commit 1f91e77 beside a CI run. The
+bench so costs about 3% to 15% more a run, which stands in
+`signoff/pending`. Its offset
+sigma at tt is 10.0 mV and 9.4 mV over two independent sets of 30 mismatch
+draws (design runs with the instance order changed), against 6.5 mV on the
+old bench. The pass devices (0.5 um against 1.5 um) and the latch (leaf
+against kit gates) changed no sample by more than 0.1 mV, and the sae edge is
+the same (89 ps rise), so the cause is not found. A directed run on the
+nominal amplifier at tt found that it repeats its last decision: after a
+decision of 1 it still decided 1 at a split of -2.11 mV, and after a 0 it
+decided 0 at -1.05 mV, so its threshold moves by about 1.6 mV with the
+previous read. This also stands in `signoff/pending`.
+
 ## 3 CI time
 
-The CI run of commit 38ad173 on a clean clone (`/usr/bin/time -v bash
-.ci/run`, empty HOME, 8 cores, no other simulation beside it) took 4585 s
-(76.4 minutes) of wall time and 419 CPU minutes in all (24979 s user and
-137 s system time of `.ci/run` and every child). `signoff run
-signoff/brusram.toml` spent 3094 s on the benches and 1398 s on the faults,
-and `signoff/column.toml` 62 s on its benches. The landing before it took
-71.4 minutes and 487 CPU minutes. Both figures are over the 45 minutes and
-200 CPU minutes of the budget, which stands in `signoff/pending`
-(ci_budget).
+The CI run of commit 1f91e77 on a clean clone (`/usr/bin/time -v bash
+.ci/run`, empty HOME, 8 cores) is the landing's own run. Its benches phase ended with `signoff run signoff/brusram.toml` spec at 34 of 35 items (model_split, pending) after 3321 s, and its fault phase was still running when this was written, so its wall and CPU time are not given here. The CI
+run of commit 5226d7e before it stopped in its fault phase and gave the CPU of
+each bench below. The landing before, commit 38ad173, took 76.4 minutes and
+419 CPU minutes. Both budgets of the plan, 45 minutes and 200 CPU minutes,
+are missed, which stands in `signoff/pending` (ci_budget).
 
-Every command bench now prints `cpu_s`, the user and system time of its own
+Every command bench prints `cpu_s`, the user and system time of its own
 process and of every process that it started and waited for. The table below
-gives it by bench from the same CI run. The model and table benches printed it
-from commit 01082f7 onward, so their figures come from design runs of one
-corner at tt (model 527 s, table 176 s) times the corners of the run. The deck
-benches print no CPU time, so their figures are the CPU of `signoff sim` on a
-few samples at one point, divided by the runs, times the runs of CI.
+sums it by bench over the CI run of commit 5226d7e. The deck benches print no
+CPU time, so their figures are the CPU of `signoff sim` on one point times the
+runs of CI.
 
 | Bench | ngspice processes | CPU minutes | What runs |
 |-------|-------------------|-------------|-----------|
-| trim | 36 | 151.3 | six runs, two 32-cycle parts and four forced start-up runs each |
-| march | 4 | 75.7 | four segments at tt (48, 48, 48 and 64 cycles) |
-| model | 80 | about 44 | a block run, 13 Qc runs, a nominal offset run and a 21-cycle macro run at each corner |
-| fault rerun of model_access | 80 | about 44 | the model bench at every corner |
-| sa_offset | 185 | about 38 | 10 probes of 4.5 ns each, 30 samples at five corners, the nominal at five, and 30 in `column.toml` |
-| table | 20 | about 15 | four 7-cycle block runs at each corner |
-| rows | 1 | 10.9 | eight cycles with a 10 ps step at ss, 0 C |
+| trim | 36 | 120.0 | six runs, two 32-cycle parts and four forced start-up runs each |
+| march | 4 | 67.4 | four segments at tt (48, 48, 48 and 64 cycles) |
+| model | 80 | 42.2 | block runs, 13 Qc runs, a nominal offset run and a 21-cycle macro run at each corner |
+| fault rerun of model_access | 80 | about 42 | the model bench at every corner |
+| sa_offset | 185 | about 35 | one transient of six probes, 30 samples at five corners, the nominal at five, and 30 in `column.toml` |
+| table | 20 | 18.1 | four 8-cycle block runs at each corner |
+| fault rerun of row_close | 20 | about 18 | the table bench at every corner |
+| decoder | 10 | about 14 | 24 reads at every corner and both temperature ends |
+| rows | 1 | 10.5 | eight cycles with a 10 ps step at ss, 0 C |
 | wtp, rsnm | 1200 | about 9 | 30 samples at each corner, supply end and temperature end |
-| code, duty | 4 | 6.6 | 4-cycle macro runs at tt |
-| fault rerun of replica_read | 2 | 3.4 | the code bench at codes 0 and 7 |
-| qc | 130 | 3.0 | 13 runs at each corner and temperature |
+| code, duty | 4 | 6.4 | 4-cycle macro runs at tt |
+| fault rerun of replica_read | 2 | about 3 | the code bench at codes 0 and 7 |
+| qc | 130 | 1.9 | 13 runs at each corner and temperature |
+| latch_power_up | 450 | about 2 | a supply ramp of the output latch, 30 samples at three ramps at every corner |
 | flow, logic, tests, layout | none | about 5 | the flow in about 100 s on 2 cores, Icarus, pytest, the column script |
 
-The ngspice "analysis time" of the same runs summed to 16721 s for the trim
-bench against its 9077 s of CPU, because it counts time while the process
-waits for a core. The README of the landing before read its per-bench sums
-from that figure.
-
-The cuts of this landing keep every corner, cycle and figure. The kit
-flip-flops of the dout load (twice the datasheet's load on 16 pins) became
-their D-pin capacitance, which removed 1,024 of about 5,100 devices and 18% of
-the CPU time of a macro run (89 s against 108 s of analysis on the 4-cycle
-`code` deck at tt). The offset bench lets the solver step up to 80 ps
-between edges (12 s against 16 s a sample), the write-trip bench up to 50 ps
-on its ramps (0.3 s against 1.2 s a run), and the read SNM sweep takes 5 mV
-steps. Segment 4 of the march runs M4 and M5 as one part, which drops 16
-cycles of background writes. The new model bench takes 527 s of CPU at tt
-against 207 s before its 21-cycle macro run, so with its fault rerun it adds
-about 53 CPU minutes over its ten runs.
+The trim and march benches cost 20% and 11% less than in the run of commit
+38ad173. The self-timing lost its 28-device width chain and the output
+latches changed, but the two were not measured apart. The new parts of this
+landing add about 38 CPU minutes: the decoder bench
+(about 14), the table bench's production-code read and the row-close fault
+that reruns it at every corner (about 21), the power-up bench (about 2), and
+the offset bench, which now costs about 3% to 15% more a run. A decoder run costs
+about 85 s of CPU (about 4,600 timepoints on about 900 devices); a 300 ps
+step cap saved only 3%.
 
 The budget is not reachable with the present netlist. The locked whole-macro
 content (checkerboard and inverse at six points, March C- at tt) is 6.0 us of
 macro time, and at the cheapest setting that keeps the split within 10% of a
 converged run the macro costs about 2 s of CPU a simulated nanosecond, so that
-content alone takes about 200 CPU minutes. Every setting tried that costs less
+content alone takes about 190 CPU minutes. Every setting tried that costs less
 moved the split by 13% or more (design failures, section 8), and a larger
-maximum step saved 5% only. A lower figure needs fewer devices in the macro
-runs, for example the 704 devices of the 22 kit registers, which are part of
-the macro.
+maximum step saved 5% only.
 
 ## 4 Model, split table and trim search
 
@@ -294,33 +342,30 @@ code 7 at least twice code 0.
 The shortest bench of each block was run once, outside CI, at the two
 crossings that the specification's ranges allow beyond the locked corners:
 slow and cold (ss, 1.08 V, 0 C) and fast and hot at low supply (ff, 1.08 V,
-70 C). These are design runs of `signoff sim` with the benches of `make
-crossings`, on 2026-12-24. The table below gives each figure and the netlist
-it ran on. The cell benches at ss, 0 C ran before the cell's layout key was
-added, so they used the schematic cell. The `code` and `standby` runs used
-the final self-timing (commit 14bf38a) and the extracted column.
+70 C). These are design runs of `make crossings` on 2026-12-25 on commit
+036c17b, and of the `table` bench and the offset bench at ff, 1.08 V, 70 C
+again on commit 5226d7e, whose circuits are the same, after the table
+script's missing import and a step cap that stopped two offset samples on the
+supply ramp were mended. Every bench simulated the extracted cell and column.
+The table below gives each figure.
 
 | Bench (block) | Figure | ss, 1.08 V, 0 C | ff, 1.08 V, 70 C | Limit |
 |---|---|---|---|---|
-| qc (cell) | hardened-node Qc ratio | 1.48 (extracted) | 1.59 (extracted) | at least 1.25 |
-| wtp (cell) | write trip, mean minus 3 sigma, 30 samples | 225 mV (schematic) | 331 mV (extracted) | at least 120 mV |
-| rsnm (cell) | read SNM, mean minus 3 sigma, 30 samples | 211 mV (schematic) | 147 mV (extracted) | at least 60 mV |
-| sa_offset (column) | offset sigma, 30 samples | 7.4 mV (extracted) | 7.3 mV (extracted) | at most 15 mV |
-| code (decoder, write driver, self-timing) | split at codes 0 and 7, wrong bits | 66 mV and 390 mV, 0 bits | 117 mV and 476 mV, 0 bits | 0 bits |
-| standby (macro) | idle current | 0.034 uA | 1.17 uA | stretch, 1 uA at ff, 1.32 V, 70 C |
+| qc (cell) | hardened-node Qc ratio | 1.58 | 1.67 | at least 1.25 |
+| wtp (cell) | write trip, mean minus 3 sigma, 30 samples | 205 mV | 315 mV | at least 120 mV |
+| rsnm (cell) | read SNM, mean minus 3 sigma, 30 samples | 214 mV | 145 mV | at least 60 mV |
+| sa_offset (column, self-timing, output latch) | offset sigma, 30 samples | 10.6 mV | 9.5 mV | at most 15 mV |
+| sa_offset, no mismatch | nominal offset | -0.95 mV | -1.07 mV | -2 mV to 2 mV |
+| code (macro) | split at codes 0 and 7, wrong bits | 116 mV and 449 mV, 0 bits | 136 mV and 512 mV, 0 bits | 0 bits |
+| decoder (registers, decoder, self-timing) | highest other wordline, precharge lead | 0.079% of vdd, 167 ps | 0.076% of vdd, 103 ps | at most 10%, at least 0 ps |
+| table (block runs at 1.08 V and 1.32 V, 0 C and 70 C, of that process) | swing over split, latch margin, row close | 1.045, 5028 ps, -1.7 ps | 1.061, 5035 ps, +3.0 ps | at most 2, at least 100 ps, at most 37 ps |
+| table | model split less the shipped entry, lowest | 0.02 mV | 19.4 mV | at least 0 mV |
+| latch_power_up (output latch) | samples with dout high, 30 at each of three ramps | 90 of 90 | 90 of 90 | every sample |
+| standby (macro) | idle current | 0.056 uA | 1.22 uA | stretch, 1 uA at ff, 1.32 V, 70 C |
 
-Every block works at both crossings. The Qc bench first stopped without a
-figure at ss, 1.08 V, 0 C, because one probe left the extracted cell on its
-separatrix at the end of its run. The bench was mended (design failures,
-section 6.1), and that case is the locked row qc_ratio at ss, 0 C, which runs
-in CI. The offset had a mean of +6.5 mV and +9.1 mV at the two crossings on the
-first drawn column, which carried 2.2 fF more wiring on blb than on bl and
-0.7 fF more on senseb than on sense. On the redrawn column the offset bench,
-which now fires the amplifier as the macro does, gives a nominal offset of
--1.24 mV at ss, 1.08 V, 0 C (design run `signoff sim signoff/brusram.toml
-sa_offset --corner ss --at temp=0 --samples 0`).
-The crossing of passives against transistors has nothing to act on, because
-the macro holds no kit resistor or capacitor.
+Every block works at both crossings. The crossing of passives against
+transistors has nothing to act on, because the macro holds no kit resistor or
+capacitor.
 
 ## 6 Ports
 
@@ -347,11 +392,12 @@ branch.
 Address, we and en are registered on the rising edge of clk when en is high,
 and din only when en and we are both high. The predecode is two static NAND2
 groups, and each row select is their NOR2. wle rises after a settle delay
-that outlasts the registers' clock-to-output and six more cover stages, so
-the row selects have settled about 125 ps before wle at ss, 1.08 V, 0 C. Each
+that outlasts the registers' clock-to-output and six more cover stages. Each
 row's predriver is a NAND3 with wle at the top, rowen in the middle and the
 row select at the bottom, so every row rises on wle alone, whatever the
-address before it.
+address before it. On a single rising address bit the old row's select can
+still be falling as wle rises, so the order rests on the NAND3's threshold,
+and the decoder bench reads the highest other wordline at every corner.
 
 A read also starts the dummy wordline, which leaves the cover chain two
 stages before wle and runs through a copy of a row's NAND3 and driver, so it
@@ -362,15 +408,18 @@ closes every row two stages later, and the done latch sets. sae follows the
 done latch, so the amplifiers fire as the rows close and the bitline swing
 ends at about the split that the amplifiers see. The isolation devices cut the
 bitlines from the latches, and the latch outputs set or reset the output
-latch within the 14-stage sae pulse. A kit inverter drives dout from the
-latch, so no load on dout reaches the latch. Precharge returns after the
-dummy wordline has fallen.
+latch. sae holds until precharge is on again, so the latch never pulls a
+bitline down after sensing. The output latch is a hand-written leaf whose
+inverter drives dout, so no load on dout reaches the latch. The columns'
+precharge is released four stages ahead of the rows, from the cover chain,
+and returns after the dummy wordline has fallen. The replica's own precharge
+is released from wle.
 
 A write opens the row from the same wle and enables the write drivers with
 it. It ends while clk is low. Every access needs clk high as a level, so with
 clk held low no wordline, write driver or sense enable can be active,
 whatever state the latches power up in. The output latches power up with dout
-high.
+high over mismatch, on supply ramps from 2 ns to 1 ms.
 
 ## 8 Layout
 
@@ -401,8 +450,12 @@ schematic and LVS source. `levels/array.sp` and `levels/brusram.sp` are typed
 out by `levels/make_levels.py`, and `cells/row_decoder.sp` by
 `cells/make_row_decoder.py`. `cells/self_timing.sp` was first typed out by a
 script that was not kept and has been edited by hand since. The other leaves
-are hand-written. The macro benches share `brusram/stimulus.py`, which writes
-the vectors, runs ngspice and counts wrong bits from dout. `layout/rules.py`
+are hand-written. The benches are in `benches/`: plain decks, and short
+Python scripts for the command benches, which take their measurements from
+the package in `brusram/` (the model in `model.py`, the block runs in
+`blocks.py`, the model's agreement with the macro in `agreement.py`). The
+macro benches share `brusram/stimulus.py`, which writes the vectors, runs
+ngspice and counts wrong bits from dout. `layout/rules.py`
 measures LU.b and the wide-metal spacing on the drawn column. The controller is synthesisable SystemVerilog in `rtl/`, its
 benches are in `benches/logic/`, and its flow setup is in `flow/`.
 
@@ -425,12 +478,28 @@ is signed off. OPEN means that every failure stands in `signoff/pending`.
 
 | Command | Action |
 |---------|--------|
-| `make` | sets up Python and runs the checkerboard on the whole macro at tt |
+| `make` | sets up Python, draws the layout and runs the `trim` bench at tt, 27 C: the trim search, then the checkerboard and its inverse on the whole macro at the chosen code (see below) |
 | `make layout` | draws the cell and the column into `build/layout/` |
 | `make check` | unit tests, the layout, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make levels` | types out the array, macro and row decoder netlists again |
 | `make split-table` | runs the model's block runs at every corner, supply end and temperature end, and writes `brusram/split_table.txt` and `doc/split_table.rst` (about 10 minutes on 8 cores, outside CI) |
 | `make split-range` | runs the split of every code on the whole macro at the same points, and writes `doc/split_range.rst` (about 30 minutes, outside CI) |
-| `make crossings` | runs the shortest bench of each block at the crossings of the ranges (outside CI) |
+| `make crossings` | runs the shortest bench of each block, the decoder and table benches and the power-up bench at the crossings of the ranges (outside CI) |
 | `make solver-error` | runs the `solver` bench at ss, 1.08 V, 0 C, the configured setting against trap and gear at reltol=1e-4 (about 7 minutes on 3 cores, outside CI) |
 | `make plots` | makes the datasheet plots from design runs (about 20 minutes, outside CI) |
+
+On a fresh clone of commit 036c17b with an empty HOME, `make` built the
+virtual environment, drew the layout and ran the `trim` bench at tt in 9.5
+minutes of wall time and 19.3 CPU minutes on 8 cores, and exited 0. It printed
+the bench's figures on one line and then its rows, for example:
+
+```
+trim tt temp=27.0: code=3, search_cycles=198, reads=32, errors=0, access_ns=1.7735, split_mv=312.75, ...
+row read_access, met on the schematic: 1.77346 ns (at most 4) at tt temp=27.0
+row energy, met on the schematic: 2.94922 pJ (at most 3) at tt temp=27.0
+row function_corners, met on the schematic: 0 bits (at most 0) at tt temp=27.0
+```
+
+"On the schematic" means that `signoff sim` ran the extracted cell and column
+with the schematic periphery, as every macro bench does. Only `make check`
+gives a sign-off.
