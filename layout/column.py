@@ -12,22 +12,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-LAYERS = {
-    "activ":   (1, 0),
-    "gatpoly": (5, 0),
-    "cont":    (6, 0),
-    "nwell":   (31, 0),
-    "psd":     (14, 0),
-    "metal1":  (8, 0),
-    "via1":    (19, 0),
-    "metal2":  (10, 0),
-    "via2":    (29, 0),
-    "metal3":  (30, 0),
-}
-PIN_LAYERS = {"metal1": (8, 2, 25), "metal2": (10, 2, 25), "metal3": (30, 2, 25)}
+from rules import CUT, VIA, Drawing, write
 
-CUT = 0.16          # contact
-VIA = 0.19          # via1 and via2
 ROWS = 16
 
 # pull-up widths, drawn from these so that a resize moves the right half
@@ -104,40 +90,6 @@ GATES = [
     (P_CUT_X - 0.15, Q_SPINE + 0.13, 0.11, 0.24),
     (P_CUT_X - 0.15, P_CUT_X + 0.15, 0.11, 0.41),       # q tap
 ]
-
-
-class Drawing:
-    """Rectangles in um on one cell."""
-
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def box(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(kdb.DBox(x1, y1, x2, y2))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def cut(self, x, y):
-        self.square("cont", x, y, CUT)
-
-    def stack(self, x, y):
-        """Poly up to metal3."""
-        self.square("gatpoly", x, y, 0.30)
-        self.cut(x, y)
-        self.square("metal1", x, y, 0.31)
-        self.square("via1", x, y, VIA)
-        self.square("metal2", x, y, 0.38)
-        self.square("via2", x, y, VIA)
-        self.square("metal3", x, y, 0.38)
-
-    def pin(self, metal, name, x1, y1, x2, y2):
-        layer, pin, text = PIN_LAYERS[metal]
-        self.cell.shapes(self.layout.layer(layer, pin)).insert(kdb.DBox(x1, y1, x2, y2))
-        label = kdb.DText(name, kdb.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
-        self.cell.shapes(self.layout.layer(layer, text)).insert(label)
 
 
 # ---------------------------------------------------------------------------
@@ -562,12 +514,6 @@ def draw_sense_amp(d, base):
     # sae, up the centre on metal3
     box("metal3", CENTRE - 0.10, -10.165, CENTRE + 0.10, -0.155)
     d.pin("metal3", "sae", CENTRE - 0.10, base - 5.0, CENTRE + 0.10, base - 4.2)
-
-
-def write(layout, cell, path):
-    options = kdb.SaveLayoutOptions()
-    options.add_cell(cell.cell_index())
-    layout.write(str(path), options)
 
 
 def main(folder):

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# rules.py    latch-up reach and wide-metal spacing figures
+# rules.py    drawing helpers, latch-up reach and wide-metal spacing figures
 # ---------------------------------------------------------------------------
-"""Measure LU.b and the wide-metal spacing rules on a flattened GDS cell.
+"""The kit's layers and cut sizes, the rectangle helpers that the leaf
+scripts draw with, and the measure of LU.b and the wide-metal spacing rules
+on a flattened GDS cell.
 
 Usage: rules.py GDS [TOPCELL]
 
@@ -91,6 +93,69 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 
 class RuleError(Exception):
     pass
+
+
+# ---------------------------------------------------------------------------
+# Drawing: the layers, cut sizes and rectangle helpers that every leaf script
+# under layout/ draws with (column.py and the periphery leaves)
+# ---------------------------------------------------------------------------
+
+LAYERS = {
+    "activ":   (1, 0),
+    "gatpoly": (5, 0),
+    "cont":    (6, 0),
+    "nwell":   (31, 0),
+    "psd":     (14, 0),
+    "metal1":  (8, 0),
+    "via1":    (19, 0),
+    "metal2":  (10, 0),
+    "via2":    (29, 0),
+    "metal3":  (30, 0),
+}
+PIN_LAYERS = {"metal1": (8, 2, 25), "metal2": (10, 2, 25), "metal3": (30, 2, 25)}
+
+CUT = 0.16          # contact
+VIA = 0.19          # via1 and via2
+
+
+class Drawing:
+    """Rectangles in um on one cell."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.DBox(x1, y1, x2, y2))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def cut(self, x, y):
+        self.square("cont", x, y, CUT)
+
+    def stack(self, x, y):
+        """Poly up to metal3."""
+        self.square("gatpoly", x, y, 0.30)
+        self.cut(x, y)
+        self.square("metal1", x, y, 0.31)
+        self.square("via1", x, y, VIA)
+        self.square("metal2", x, y, 0.38)
+        self.square("via2", x, y, VIA)
+        self.square("metal3", x, y, 0.38)
+
+    def pin(self, metal, name, x1, y1, x2, y2):
+        layer, pin, text = PIN_LAYERS[metal]
+        self.cell.shapes(self.layout.layer(layer, pin)).insert(db.DBox(x1, y1, x2, y2))
+        label = db.DText(name, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
+        self.cell.shapes(self.layout.layer(layer, text)).insert(label)
+
+
+def write(layout, cell, path):
+    options = db.SaveLayoutOptions()
+    options.add_cell(cell.cell_index())
+    layout.write(str(path), options)
 
 
 # ---------------------------------------------------------------------------
