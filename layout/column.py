@@ -291,7 +291,7 @@ def draw_precharge(d, base):
         d.box("metal1", x - 0.08, y0 + 0.10, x + 0.08, y1 - 0.10)
         d.square("via1", x, ym, VIA)
         d.box("metal1", x - 0.105, ym - 0.145, x + 0.105, ym + 0.145)
-        d.box("metal2", line - 0.10, base - 0.10, line + 0.10, ym + 0.10)
+        d.box("metal2", line - 0.10, base - 0.10, line + 0.10, base + PRE_TOP)
         d.box("metal2", min(x, line) - 0.10, ym - 0.10, max(x, line) + 0.10, ym + 0.10)
         d.box("metal2", x - 0.10, ym - 0.145, x + 0.10, ym + 0.145)
 
