@@ -12,11 +12,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from rules import VIA, Drawing, write
+from rules import CUT, VIA, Drawing, write
 
 CELL_W = 5.07
 CELL_H = 3.30
 CENTRE = CELL_W / 2
+PITCH  = CUT + 0.18         # contacts in a row, Cnt.b
 
 # Drawn with y = 0 on the column's top edge. The keepers continue the
 # precharge NWell, and bl and blb meet the column's lines at the same x.
@@ -32,7 +33,7 @@ KEEP_TAP = 0.97
 # pull-down row, y
 N_Y     = (1.70, 2.70)      # stacks, w=1.00
 DN_Y    = (1.70, 2.00)      # data inverter nmos, w=0.30
-N_CONTS = (1.86, 2.20, 2.54)
+N_CONTS = (1.86, 1.86 + PITCH, 1.86 + 2 * PITCH)
 TIE_Y   = (2.33, 2.63)
 GAP_Y   = 1.45              # db and d gate taps below the stacks
 WEN_Y   = 2.95              # wen gate taps above the stacks
@@ -190,7 +191,7 @@ def draw_write_driver(layout):
     # substrate tie
     d.box("activ", CENTRE - 0.605, TIE_Y[0], CENTRE + 0.605, TIE_Y[1])
     y_tie = (TIE_Y[0] + TIE_Y[1]) / 2
-    for x in (CENTRE - 0.34, CENTRE, CENTRE + 0.34):
+    for x in (CENTRE - PITCH, CENTRE, CENTRE + PITCH):
         d.cut(x, y_tie)
 
     # vss: stack sources, tie and the inverter source
