@@ -464,6 +464,15 @@ def draw_sense_amp(d, base):
     both("metal1", 1.57, -7.62, 2.27, -7.46)
     both("metal1", 1.57, -8.28, 1.73, -7.46)
     both("metal1", 1.52, -8.28, 1.78, y_row + 0.08)
+    # The metal2 rails and crossings cover the outputs, so each output drops
+    # to metal3 above the vdd rail and runs down to the latch below.
+    both("metal1", 1.505, -6.65, 2.27, -6.49)
+    both("metal1", 1.505, -6.495, 1.795, -6.205)
+    via1(1.65, -6.35)
+    both("metal2", 1.46, -6.45, 1.84, -6.07)
+    for x in (1.65, CELL_W - 1.65):
+        d.square("via2", x, base - 6.35, VIA)
+    both("metal3", 1.55, -SA_H, 1.75, -6.205)
     d.pin("metal1", "out", 1.57, base - 8.28, 1.73, base - 7.90)
     d.pin("metal1", "outb", CELL_W - 1.73, base - 8.28, CELL_W - 1.57, base - 7.90)
 
