@@ -2,6 +2,7 @@
 * latch_delay.sp    amplifier output to dout delay of the output latch
 * ---------------------------------------------------------------------------
 
+* amplifier output edge
 .param t_edge = 50p
 
 * supply ramp, then outb sets dout low before a read of 1 and out sets it

@@ -15,7 +15,6 @@ import klayout.db as kdb
 from rules import CUT, VIA, Drawing, write
 
 WIDTH  = 5.07               # column pitch
-CENTRE = WIDTH / 2
 OUT_X  = 1.65               # the column's out and outb drops on metal3
 OUTB_X = WIDTH - OUT_X
 
@@ -41,7 +40,10 @@ P_IN_TOP  = P_F_Y + 1.12 + 0.54 + 1.12  # top of the input pmos row
 IN_PAD_Y  = P_IN_TOP + 0.25             # out and outb onto the pmos gates
 VDD_Y     = IN_PAD_Y + 0.335            # vdd rail and well tie
 HEIGHT    = round(VDD_Y + RAIL + 0.245, 2)
+BP_Y      = P_F_Y + 1.12 + 0.17         # bp across the qb drain
 WELL_Y    = P_F_Y - 0.52
+Q_PAD_X   = 2.60                        # between the halves, clear of both rows
+QB_PAD_X  = 2.85
 
 
 # ---------------------------------------------------------------------------
@@ -108,7 +110,7 @@ class Strip:
             self.cut_x.append(cx)
             self.cut_y.append((ys[0], ys[-1]))
 
-        for (x1, x2), (length, width) in zip(self.gate_x, gates):
+        for (x1, x2), (_, width) in zip(self.gate_x, gates):
             self.box("activ", x1, x2, width)
             y1, y2 = sorted((self.y_of(-ENDCAP), self.y_of(width + ENDCAP)))
             d.box("gatpoly", x1, y1, x2, y2)
@@ -162,8 +164,9 @@ def draw_latch(layout):
     n_f_l = Strip(d, 1.03, N_F_TOP, "top", [0.37, 0.37], [(0.50, 0.15)])
 
     # q half: nor(outb, qb), with the dout driver at the right
+    # The vdd contact of qpi sits at the far end, clear of the outb pad.
     p_in_r = Strip(d, 2.86, P_IN_TOP, "top", [0.34, 0.665], [(0.13, 0.74)],
-                   contacts={1: OUTB_X + 0.145 + 0.18 + 0.10})
+                   contacts={1: OUTB_X + 0.155 + 0.18 + 0.09})
     p_f_r = Strip(d, 2.86, P_F_Y, "bottom", [0.34, 0.41, 0.41, 0.34],
                   [(0.13, 1.12), (0.13, 0.30), (0.13, 1.12)])
     n_in_r = Strip(d, WIDTH - 2.31, N_IN_Y, "bottom", [0.34, 0.38, 0.34], [(0.13, 0.56)] * 2)
@@ -197,53 +200,44 @@ def draw_latch(layout):
     d.box("metal1", n_in_r.cut_x[2] - 0.08, VSS_Y, n_f_r.cut_x[1] + 0.08, n_in_r.cut_y[2][1] + 0.13)
     d.box("metal1", n_f_r.cut_x[1] - 0.08, VSS_Y, n_f_r.cut_x[1] + 0.08, n_f_r.cut_y[1][1] + 0.13)
 
-    # series nodes bp and qp
-    for top, bottom in ((p_in_l, p_f_l), (p_in_r, p_f_r)):
-        x = top.cut_x[0] if top is p_in_r else top.cut_x[1]
-        d.box("metal1", x - 0.08, bottom.cut_y[0][0], x + 0.08, top.cut_y[0 if top is p_in_r else 1][1])
+    # series nodes: bp joined over the feedback row, qp straight up
+    bp_left, bp_right = p_f_l.cut_x[0], p_f_l.cut_x[2]
+    for x in (bp_left, bp_right):
+        d.box("metal1", x - 0.08, p_f_l.cut_y[0][1], x + 0.08, BP_Y + 0.08)
+    d.box("metal1", bp_left - 0.08, BP_Y - 0.08, bp_right + 0.08, BP_Y + 0.08)
+    d.box("metal1", OUT_X - 0.08, BP_Y - 0.08, OUT_X + 0.08, p_in_l.cut_y[1][0])
+    qp_x = p_f_r.cut_x[0]
+    d.box("metal1", qp_x - 0.08, p_f_r.cut_y[0][0], qp_x + 0.08, p_in_r.cut_y[0][1])
 
-    # qb: pmos ends joined under the row, down to both nmos drains
-    qb_left, qb_right = p_f_l.cut_x[0], p_f_l.cut_x[2]
-    for x in (qb_left, qb_right):
-        d.box("metal1", x - 0.08, QB_Y - 0.145, x + 0.08, p_f_l.cut_y[0][1])
-    d.box("metal1", qb_left - 0.08, QB_Y - 0.145, qb_right + 0.105, QB_Y + 0.145)
-    qb_x = n_f_l.cut_x[0]
-    jog_y = n_in_l.cut_y[1][1] + 0.40
-    d.box("metal1", qb_x - 0.08, jog_y - 0.08, qb_x + 0.08, QB_Y)
-    d.box("metal1", qb_x - 0.08, jog_y - 0.08, n_in_l.cut_x[1] + 0.08, jog_y + 0.08)
-    d.box("metal1", n_in_l.cut_x[1] - 0.08, n_in_l.cut_y[1][0], n_in_l.cut_x[1] + 0.08, jog_y + 0.08)
+    # qb: one line down the qb half, then across to the q half's gates
+    qb_x = p_f_l.cut_x[1]
+    d.box("metal1", qb_x - 0.08, n_in_l.cut_y[1][0], qb_x + 0.08, p_f_l.cut_y[1][1])
+    stub_y = n_f_l.cut_y[0][0]
+    d.box("metal1", n_f_l.cut_x[0] - 0.08, stub_y - 0.08, qb_x, stub_y + 0.08)
+    d.box("metal1", qb_x, QB_Y - 0.08, QB_PAD_X, QB_Y + 0.08)
 
-    # q: one line down the q half from the pmos drain to both nmos drains
+    # q: one line down the q half, then across to the qb half's gates
     q_x = p_f_r.cut_x[1]
-    d.box("metal1", q_x - 0.11, n_in_r.cut_y[1][0] - 0.13, q_x + 0.11, p_f_r.cut_y[1][1] + 0.13)
+    d.box("metal1", q_x - 0.08, n_in_r.cut_y[1][0] - 0.13, q_x + 0.08, p_f_r.cut_y[1][1] + 0.13)
     d.box("metal1", n_in_r.cut_x[1] - 0.08, n_in_r.cut_y[1][0] - 0.13, q_x, n_in_r.cut_y[1][1] + 0.13)
+    d.box("metal1", Q_PAD_X, Q_Y - 0.08, q_x, Q_Y + 0.08)
 
     # gates of the qb half on q
-    g1, g2 = p_f_l.gate_x
-    d.box("gatpoly", g1[0], Q_Y + 0.02, g2[1], Q_Y + 0.15)
+    d.box("gatpoly", p_f_l.gate_x[0][0], Q_Y + 0.02, Q_PAD_X, Q_Y + 0.15)
     for gx1, gx2 in p_f_l.gate_x:
         d.box("gatpoly", gx1, Q_Y + 0.02, gx2, P_F_Y)
     bnf = n_f_l.gate_x[0]
     d.box("gatpoly", bnf[0], N_F_TOP, bnf[1], Q_Y + 0.15)
-    gate_pad(d, OUT_X, Q_Y)
+    gate_pad(d, Q_PAD_X, Q_Y)
 
     # gates of the q half and the driver on qb
     right = p_f_r.gate_x
-    qb_pad_x = p_f_r.cut_x[2]
-    d.box("gatpoly", right[0][0], QB_Y - 0.15, right[2][1], QB_Y + 0.15)
+    d.box("gatpoly", QB_PAD_X, QB_Y - 0.065, right[2][1], QB_Y + 0.065)
     for gx1, gx2 in right:
-        d.box("gatpoly", gx1, QB_Y - 0.15, gx2, P_F_Y)
+        d.box("gatpoly", gx1, QB_Y - 0.065, gx2, P_F_Y)
     for gx1, gx2 in n_f_r.gate_x:
         d.box("gatpoly", gx1, N_F_TOP, gx2, QB_Y)
-    gate_pad(d, qb_pad_x, QB_Y)
-
-    # cross-coupling on metal2, one track each
-    via1(d, qb_right, QB_Y)
-    via1(d, qb_pad_x, QB_Y)
-    d.box("metal2", qb_right - 0.145, QB_Y - 0.10, qb_pad_x + 0.145, QB_Y + 0.10)
-    via1(d, q_x, Q_Y)
-    via1(d, OUT_X, Q_Y)
-    d.box("metal2", OUT_X - 0.145, Q_Y - 0.10, q_x + 0.145, Q_Y + 0.10)
+    gate_pad(d, QB_PAD_X, QB_Y)
 
     # dout, down to metal2 above the vss rail
     dout_x = p_f_r.cut_x[3]
