@@ -68,7 +68,7 @@ plots: venv layout
 	$(PYTHON) doc/plot_butterfly.py
 	$(PYTHON) doc/plot_qc.py
 	$(PYTHON) doc/plot_model.py
-	$(PYTHON) doc/plot_column.py build/layout/column.gds doc/column.png
+	$(PYTHON) doc/plot_layout.py build/layout/column.gds doc/column.png
 
 # configured solver setting against converged runs at ss, 0 C, a design run
 .PHONY: solver-error

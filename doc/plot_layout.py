@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
-# plot_column.py    picture of the drawn bit column
+# plot_layout.py    picture of a drawn leaf
 # ---------------------------------------------------------------------------
-"""Generate doc/column.png from the drawn column in the kit's layer colours.
+"""Generate a PNG of a drawn cell in the kit's layer colours.
 
-Usage: .venv/bin/python doc/plot_column.py build/layout/column.gds doc/column.png
+Usage: .venv/bin/python doc/plot_layout.py GDS PNG [WIDTH]
 """
 
 import os
@@ -15,7 +15,7 @@ WIDTH = 240
 HIDDEN = {(14, 0), (31, 0)}     # implant and well would wash out the devices
 
 
-def main(gds, png):
+def main(gds, png, width=WIDTH):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech",
@@ -26,9 +26,9 @@ def main(gds, png):
         if (layer.source_layer, layer.source_datatype) in HIDDEN:
             layer.visible = False
     box = view.active_cellview().cell.dbbox()
-    height = round(WIDTH * box.height() / box.width())
-    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, False)
+    height = round(width * box.height() / box.width())
+    view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], *(int(value) for value in sys.argv[3:4]))
