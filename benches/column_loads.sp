@@ -1,9 +1,10 @@
 * ---------------------------------------------------------------------------
 * column_loads.sp    column loads of the block runs and decoder bench
 * ---------------------------------------------------------------------------
-* The wire figures are the extracted column's own wiring on each net (2.81 fF
-* on sae, 0.82 fF on pre_n per column) times the column count, plus the
-* 8 fF control-wire estimate of the array level.
+* The wire figures are the extracted leaves' own wiring on each net (3.10 fF
+* on sae and 0.86 fF on pre_n per column, 1.65 fF on wen per write driver)
+* times the column count, plus the 8 fF control-wire estimate of the array
+* level.
 
 * ---------------------------------------------------------------------------
 * wordline
@@ -58,10 +59,10 @@ Xar_off vdd  wl vdd vss sg13_lv_nmos w={columns / 2 * 0.18u} l=0.20u pre_layout=
 Xsae_p  vdd sae   vdd vdd sg13_lv_pmos w={columns * 2.3u} l=0.13u pre_layout=0  $ 2 x 1.0u isolation + 0.3u local inverter
 Xsae_n  vss sae   vss vss sg13_lv_nmos w={columns * 1.4u} l=0.13u pre_layout=0  $ 1.2u tail + 0.2u local inverter
 Xpre_p  vdd pre_n vdd vdd sg13_lv_pmos w={columns * 2.1u} l=0.13u pre_layout=0  $ 2 x 0.8u precharge + 0.5u equalizer
-Xwen_n  vss wen   vss vss sg13_lv_nmos w={columns * 2.0u} l=0.13u               $ 2 x 1.0u write-driver enable
-Csae    sae   vss {columns * 2.81f + 8f}
-Cpre_n  pre_n vss {columns * 0.82f + 8f}
-Cwen    wen   vss 8f                                                           $ write drivers stay schematic
+Xwen_n  vss wen   vss vss sg13_lv_nmos w={columns * 2.0u} l=0.13u pre_layout=0  $ 2 x 1.0u write-driver enable
+Csae    sae   vss {columns * 3.10f + 8f}
+Cpre_n  pre_n vss {columns * 0.86f + 8f}
+Cwen    wen   vss {columns * 1.65f + 8f}
 .ends
 
 * ---------------------------------------------------------------------------

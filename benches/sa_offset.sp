@@ -89,8 +89,6 @@ Xcolumn bl blb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 +       pre_column sae out outb vdd vss column
 Xwrite  bl blb vss vss vdd vss write_driver
 Xlatch  out outb dout vdd vss output_latch
-Cout    out     vss  4f
-Coutb   outb    vss  4f
 
 * dout load of the macro benches
 * Two flip-flop D inputs of about 2 fF each and 10 fF of wire, lumped.

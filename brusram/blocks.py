@@ -141,8 +141,6 @@ def deck(ops, timing, header, netlist):
         lines.append(f"Xcol{c} bl{c} blb{c} {rows} pre_n sae out{c} outb{c} vdd 0 column")
         lines.append(f"Xdriver{c} bl{c} blb{c} d{c} wen vdd 0 write_driver")
         lines.append(f"Xlatch{c} out{c} outb{c} dout{c} vdd 0 {OUTPUT_LATCH}")
-        lines.append(f"Cout{c} out{c} 0 4f")
-        lines.append(f"Coutb{c} outb{c} 0 4f")
 
     lines.append("\n* the other fourteen columns")
     lines.append("Xrow0 wl0 vdd 0 row_load")

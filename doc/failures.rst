@@ -671,3 +671,62 @@ way, and with the bench buffers on a steady supply one sample at tt stopped
 on the leaf's clock input. The bench now ramps over 2 ns with its buffers on a
 steady supply and waits 2 ns more, and every sample at the five corners ran
 in design runs on commit 1f91e77.
+
+10. Drawn periphery
+===================
+
+10.1 Gate boxes given in the wrong argument order
+-------------------------------------------------
+
+The first write driver passed four gate rectangles as (x1, x2, y1, y2) to the
+rectangle helper, which takes (x1, y1, x2, y2). DRC reported Gat.c, pSD.i
+and Cnt.j errors and LVS found every port shorted. The corners are now
+written out in the helper's order.
+
+10.2 Small metal1 landings and a same-net notch
+-----------------------------------------------
+
+Lone via1 landings of 0.29 um by 0.21 um in the write driver fell below the
+0.09 um2 of M1.d, a via landing beside the vss bar left a 0.095 um notch
+(M1.b), and the db wire ran 0.17 um from the vss column. The landings were
+lengthened to 0.43 um or raised to 0.33 um, the via moved onto the vss
+column itself, and the tap row moved.
+
+10.3 The write driver loaded blb more than bl
+---------------------------------------------
+
+The keepers' cross-coupling can't be a mirror image. In the first drawing
+it crossed on metal1 with one tap above the keeper row and one below, and
+blb then ran beside the d and db wiring, 1.81 fF of wiring against 1.52 fF on
+bl. Each keeper gate now rises on metal2 to one of two mirrored metal3 lines,
+and both risers reach the upper line, which leaves 0.04 fF between them at a
+cost of 0.15 um of height and about 2% on the pull time (192.7 ps to
+196.1 ps at tt).
+
+10.4 The amplifier outputs could not reach the column's edge
+------------------------------------------------------------
+
+The column's metal2 rails, the sense and senseb crossings and a metal1 vss
+bar cover out and outb in the sense amplifier, so the output latch had no
+way in. Each output now jogs up on metal1 to a via stack above the vdd rail
+and runs down on metal3 to the bottom edge, mirrored for outb. This raised
+the wiring on each output from 0.46 fF to 1.43 fF, and sae's from 2.81 fF to
+3.10 fF a column, equal on both sides, because the new lines run beside it.
+
+10.5 Unequal latch nodes in the first output latch
+--------------------------------------------------
+
+The first routing joined the two qb drains by a U-shaped bar and crossed on
+metal2, so q carried 1.65 fF and qb 2.09 fF. qb became the shared centre
+drain of the feedback PMOS pair, and each node is one straight metal1 line
+cross-coupled on metal1 without vias, for 1.30 fF and 1.57 fF. The delay at
+ss fell from 0.220 ns to 0.207 ns.
+
+10.6 Narrow gates beside wider diffusion
+----------------------------------------
+
+Where the narrow Xqpx (0.30 um) and Xbnf (0.15 um) met a wider diffusion,
+the poly end faced the wider active (Gat.d). The diffusion now keeps the
+narrow width for 0.07 um before it widens, and the contacts sit 0.14 um from
+that gate. The first draft of the strip helper also drew no active under the
+gates, so LVS saw no devices.

@@ -16,7 +16,6 @@ LEVELS = Path(__file__).resolve().parent
 CLOCK_WIRE = "30f"        # clk_i along the register row to the self-timing, 150 um
 CONTROL_WIRE = "8f"       # pre_n, sae and wen from the self-timing to the array
 DATA_WIRE = "4f"          # din register to write driver, 20 um
-OUTPUT_WIRE = "4f"        # amplifier outputs to the output latch
 PREDECODE_WIRE = "10f"    # each predecode line along the 45 um decoder, Metal2
 WLE_WIRE = "10f"          # self-timing along the 16 NAND3 predrivers, 50 um
 ROWEN_WIRE = "10f"        # self-timing along the 16 NAND3 predrivers, 50 um
@@ -102,10 +101,6 @@ def macro_netlist():
     for bit in range(BITS):
         lines.append(f"Xlatch{bit} out{bit} outb{bit} dout{bit} vdd_per vss output_latch")
 
-    lines.append("\n* amplifier output wires")
-    for bit in range(BITS):
-        lines.append(f"Cout{bit} out{bit} vss {OUTPUT_WIRE}")
-        lines.append(f"Coutb{bit} outb{bit} vss {OUTPUT_WIRE}")
     lines.append(".ends brusram_core\n")
 
     macro_ports = (f"clk en we {bus('addr', 4)} {bus('din', BITS)} {bus('trim', 3)} {bus('dout', BITS)} vdd vss")
