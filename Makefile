@@ -26,6 +26,7 @@ check: test layout
 
 layout: venv
 	$(PYTHON) layout/column.py build/layout
+	$(PYTHON) layout/row_decoder.py build/layout
 
 levels: levels/array.sp levels/brusram.sp cells/row_decoder.sp
 
