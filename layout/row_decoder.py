@@ -368,12 +368,13 @@ def draw_decoder(layout, row, predecode):
     d.box("metal1", PRE_VDD[0] - 0.145, TIE_PRE - RAIL, PRE_WELLS[0][0] + 0.30, TIE_PRE + RAIL)
     d.box("metal1", PRE_WELLS[2][1] - 0.30, TIE_PRE - RAIL, PRE_VDD[2] + 0.145, TIE_PRE + RAIL)
 
-    # supply straps on metal3
+    # Supply straps on metal3. The vss straps have the width and height of
+    # the column's own vss lines, which they meet at the right edge.
     for y in (TIE_LOW, TIE_HIGH):
-        d.box("metal3", 0.20, y - 0.15, WIDTH, y + 0.15)
+        d.box("metal3", 0.20, y - 0.10, WIDTH, y + 0.10)
     for y in (VDD_LOW, VDD_HIGH):
         d.box("metal3", 0.20, y - 0.15, WIDTH - 0.60, y + 0.15)
-    d.pin("metal3", "vss", 0.20, TIE_HIGH - 0.15, 1.20, TIE_HIGH + 0.15)
+    d.pin("metal3", "vss", 0.20, TIE_HIGH - 0.10, 1.20, TIE_HIGH + 0.10)
     d.pin("metal3", "vdd", 0.20, VDD_HIGH - 0.15, 1.20, VDD_HIGH + 0.15)
 
     # supply lines of the rows
