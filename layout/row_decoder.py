@@ -59,8 +59,8 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
-def line_of(x, y1, y2, half=LINE):
-    return (x - half, y1, x + half, y2)
+def line_of(x, y1, y2):
+    return (x - LINE, y1, x + LINE, y2)
 
 
 # ---------------------------------------------------------------------------
@@ -109,7 +109,7 @@ class Strip:
     def tap(self, x):
         """Gate onto the metal2 line at x."""
         d, c = self.d, self.c
-        d.square("gatpoly", x, c, 0.30)
+        d.square("gatpoly", x, c, CUT + 0.14)
         d.cut(x, c)
         d.box("metal1", x - 0.145, c - 0.16, x + 0.145, c + 0.16)
         d.square("via1", x, c, VIA)
