@@ -16,7 +16,6 @@ from rules import CUT, VIA, Drawing, write
 ROWS  = 16
 PITCH = 1.37
 ROW_Y = 12.47               # bottom of row 0, the column's first cell
-WIDTH = 28.60
 
 # Every device is one active island with its gate along x, so the width
 # runs along the row. Contact rows sit above and below the gate, and
@@ -30,19 +29,7 @@ LINE    = 0.10              # half width of a metal2 line
 BAR     = 0.16              # half width of a metal2 via bar
 M1_LONG = 0.58              # shortest strip, for M1.d
 
-# metal2 lines crossing the rows, x
-PB_LINES   = (2.10, 2.55, 3.00, 3.45)
-PA_LINES   = (8.05, 8.50, 8.95, 9.40)
-ROWEN_LINE = 16.60
-WLE_LINE   = 20.40
-ROW_VSS    = (0.40, 10.90, 18.50, 28.00)
-ROW_VDD    = (5.75, 13.90, 21.50)
-
-# predecoder, x
-ADDRESS = {"a3": 11.75, "a3_n": 12.20, "a2": 16.80, "a2_n": 17.25,
-           "a1": 20.25, "a1_n": 20.70, "a0": 25.30, "a0_n": 25.75}
-PRE_VSS = (14.50, 23.00)
-PRE_VDD = (10.15, 18.75, 27.35)
+# predecoder, y
 PRE_TOP = 10.00             # centre of the first predecode strip
 STRIPS  = 5                 # four predecode strips and the address complements
 
@@ -59,8 +46,87 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
+def end(island):
+    return snap(island[0] + island[1])
+
+
+def centre(island):
+    return snap(island[0] + island[1] / 2)
+
+
 def line_of(x, y1, y2):
     return (x - LINE, y1, x + LINE, y2)
+
+
+def lines(first, pitch):
+    return tuple(snap(first + k * pitch) for k in range(4))
+
+
+# ---------------------------------------------------------------------------
+# Floor plan, x
+# ---------------------------------------------------------------------------
+
+# Each row reads left to right: NOR2 row select, NAND3 predriver, wordline
+# driver. An N and a P island share each gate across a gap, where the gate
+# is tapped, and islands of one kind sit in pairs around a supply line.
+# The predecode lines are spaced wider than metal2 allows, because the line
+# that deselects and the one that selects are often neighbours and switch
+# against each other.
+BUS     = 0.75              # predecode line pitch
+ADDRESS_PITCH = 0.45        # a and a_n lines of one bit
+
+# islands        x                          width
+NR_A       = (0.90,                        0.80)    # nr_a, gate pb
+PB_LINES   = lines(end(NR_A) + 0.40, BUS)
+PR_B       = (PB_LINES[-1] + 0.40,         1.60)    # pr_b, gate pb
+PR_A       = (end(PR_B) + 0.60,            1.60)    # pr_a, gate pa
+PA_LINES   = lines(end(PR_A) + 0.40, BUS)
+NR_B       = (PA_LINES[-1] + 0.40,         0.80)    # nr_b, gate pa
+NI         = (end(NR_B) + 0.60,            1.20)    # ni, gate row
+ROW_GATE_X = snap(end(NI) + 0.36)                   # row select onto its track
+PI         = (end(NI) + 0.80,              0.40)    # pi, gate row
+PK         = (end(PI) + 0.60,              2.00)    # pk, gate rowen
+ROWEN_LINE = snap(end(PK) + 0.40)
+NK         = (ROWEN_LINE + 0.40,           1.20)    # nk, gate rowen
+NW         = (end(NK) + 0.60,              1.20)    # nw, gate wle
+WLE_LINE   = snap(end(NW) + 0.40)
+PW         = (WLE_LINE + 0.40,             0.40)    # pw, gate wle
+PD         = (end(PW) + 0.60,              3.00)    # pd, gate wl_n
+WLN_GATE_X = snap(end(PD) + 0.36)                   # wl_n onto its track
+ND         = (end(PD) + 0.80,              2.00)    # nd, gate wl_n
+WIDTH      = snap(end(ND) + 1.00)
+
+ROW_VSS   = (0.40, snap(end(NR_B) + 0.30), snap(end(NK) + 0.30), snap(end(ND) + 0.40))
+ROW_VDD   = (snap(end(PR_B) + 0.30), snap(end(PI) + 0.30), snap(end(PW) + 0.30))
+ROW_N     = [(0.15, end(NR_A)), (NR_B[0], end(NI)), (NK[0], end(NW)), (ND[0], end(ND) + 0.60)]
+ROW_P     = [(PR_B[0], end(PR_A)), (PI[0], end(PK)), (PW[0], end(PD))]
+ROW_WELLS = [(x1 - 0.31, x2 + 0.31) for x1, x2 in ROW_P]
+
+# predecoder, from the last pa line: pb NAND2 then pa NAND2, each P N N P
+PRE_VDD0 = snap(PA_LINES[-1] + 0.75)
+PA_B     = (PRE_VDD0 + 0.40,           0.80)        # pb: pmos on x
+A3       = snap(end(PA_B) + 0.40)
+NA_B     = (A3 + ADDRESS_PITCH + 0.40, 1.60)        # pb: nmos on x, at the output
+NB_B     = (end(NA_B) + 0.60,          1.60)        # pb: nmos on y, at vss
+A2       = snap(end(NB_B) + 0.40)
+PB_B     = (A2 + ADDRESS_PITCH + 0.40, 0.80)        # pb: pmos on y
+PA_A     = (end(PB_B) + 0.60,          0.80)        # pa: pmos on x
+A1       = snap(end(PA_A) + 0.40)
+NA_A     = (A1 + ADDRESS_PITCH + 0.40, 1.60)        # pa: nmos on x, at the output
+NB_A     = (end(NA_A) + 0.60,          1.60)        # pa: nmos on y, at vss
+A0       = snap(end(NB_A) + 0.40)
+PB_A     = (A0 + ADDRESS_PITCH + 0.40, 0.80)        # pa: pmos on y
+
+ADDRESS = {}
+for name, x in (("a3", A3), ("a2", A2), ("a1", A1), ("a0", A0)):
+    ADDRESS[name] = x
+    ADDRESS[name + "_n"] = snap(x + ADDRESS_PITCH)
+PRE_VSS   = (snap(end(NA_B) + 0.30), snap(end(NA_A) + 0.30))
+PRE_VDD   = (PRE_VDD0, snap(end(PB_B) + 0.30), snap(end(PB_A) + 0.40))
+PRE_N     = [(NA_B[0], end(NB_B)), (NA_A[0], end(NB_A))]
+PRE_P     = [(PRE_VDD0 - 0.20, end(PA_B)), (PB_B[0], end(PA_A)), (PB_A[0], PRE_VDD[2] + 0.20)]
+PRE_WELLS = [(PA_B[0] - 0.31, end(PA_B) + 0.31), (PB_B[0] - 0.31, end(PA_A) + 0.31),
+             (PB_A[0] - 0.31, end(PB_A) + 0.31)]
 
 
 # ---------------------------------------------------------------------------
@@ -168,36 +234,6 @@ def ties(d, y, substrate, well):
 # Row: NOR2 row select, NAND3 predriver and wordline driver
 # ---------------------------------------------------------------------------
 
-# islands        x       width
-NR_A = (0.90,  0.80)        # nr_a, gate pb
-PR_B = (3.85,  1.60)        # pr_b, gate pb
-PR_A = (6.05,  1.60)        # pr_a, gate pa
-NR_B = (9.80,  0.80)        # nr_b, gate pa
-NI   = (11.20, 1.20)        # ni, gate row
-PI   = (13.20, 0.40)        # pi, gate row
-PK   = (14.20, 2.00)        # pk, gate rowen
-NK   = (17.00, 1.20)        # nk, gate rowen
-NW   = (18.80, 1.20)        # nw, gate wle
-PW   = (20.80, 0.40)        # pw, gate wle
-PD   = (21.80, 3.00)        # pd, gate wl_n
-ND   = (25.60, 2.00)        # nd, gate wl_n
-
-ROW_N = [(0.15, 1.70), (9.80, 12.40), (17.00, 20.00), (25.60, 28.20)]
-ROW_P = [(3.85, 7.65), (13.20, 16.20), (20.80, 24.80)]
-ROW_WELLS = [(x1 - 0.31, x2 + 0.31) for x1, x2 in ROW_P]
-
-ROW_GATE_X = 12.76          # row select onto its track
-WLN_GATE_X = 25.16          # wl_n onto its track
-
-
-def end(island):
-    return island[0] + island[1]
-
-
-def centre(island):
-    return snap(island[0] + island[1] / 2)
-
-
 def draw_row(layout):
     """One row from its lower boundary, without its predecode taps."""
     cell = layout.create_cell("decoder_row")
@@ -255,21 +291,6 @@ def draw_row(layout):
 # Predecoder: a NAND2 for pb and one for pa in every strip
 # ---------------------------------------------------------------------------
 
-# islands        x       width
-PA_B = (10.55, 0.80)        # pb: pmos on x
-NA_B = (12.60, 1.60)        # pb: nmos on x, at the output
-NB_B = (14.80, 1.60)        # pb: nmos on y, at vss
-PB_B = (17.65, 0.80)        # pb: pmos on y
-PA_A = (19.05, 0.80)        # pa: pmos on x
-NA_A = (21.10, 1.60)        # pa: nmos on x, at the output
-NB_A = (23.30, 1.60)        # pa: nmos on y, at vss
-PB_A = (26.15, 0.80)        # pa: pmos on y
-
-PRE_N = [(12.60, 16.40), (21.10, 24.90)]
-PRE_P = [(9.95, 11.35), (17.65, 19.85), (26.15, 27.55)]
-PRE_WELLS = [(10.24, 11.66), (17.34, 20.16), (25.84, 27.26)]
-
-
 def draw_predecode(layout):
     """Both NAND2 of one strip from its centre, without taps and output tracks."""
     cell = layout.create_cell("predecode_pair")
@@ -294,10 +315,10 @@ def draw_predecode(layout):
 def draw_complements(d, c):
     """The four address inverters, each across the gap of its two lines."""
     s = Strip(d, c)
-    inverters = (((10.55, 0.80), (12.60, 0.40), "a3", 1),
-                 ((17.65, 0.80), (16.00, 0.40), "a2", -1),
-                 ((19.05, 0.80), (21.10, 0.40), "a1", 1),
-                 ((26.15, 0.80), (24.50, 0.40), "a0", -1))
+    inverters = ((PA_B, (NA_B[0], 0.40), "a3", 1),
+                 (PB_B, (end(NB_B) - 0.40, 0.40), "a2", -1),
+                 (PA_A, (NA_A[0], 0.40), "a1", 1),
+                 (PB_A, (end(NB_A) - 0.40, 0.40), "a0", -1))
     for pmos, nmos, name, grow in inverters:
         s.island(*pmos, supply="bottom")
         s.island(*nmos, supply="bottom", grow=grow)
