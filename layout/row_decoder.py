@@ -69,7 +69,7 @@ def lines(first, pitch):
 # Each row reads left to right: NOR2 row select, NAND3 predriver, wordline
 # driver. An N and a P island share each gate across a gap, where the gate
 # is tapped, and islands of one kind sit in pairs around a supply line.
-# The predecode lines are spaced wider than metal2 allows, because the line
+# The predecode lines are spaced wider than metal2 needs, because the line
 # that deselects and the one that selects are often neighbours and switch
 # against each other.
 BUS     = 0.75              # predecode line pitch
