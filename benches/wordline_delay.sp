@@ -13,14 +13,14 @@ Vdd vdd 0 {vdd}
 * Reads of word 0 and then word 15, at both ends of the array and across
 * every address bit, 5 ns apart. The address changes at the start of each
 * cycle, wle rises 1 ns later, and rowen closes the row 1.5 ns after that.
-* The 80 ps ramps are those of the self-timing's wle inverter into its 16
-* rows.
+* The 225 ps ramps give the 180 ps rise (10% to 90%) that wle has at ss in
+* the decoder bench on the extracted decoder, and are kept at every corner.
 Va0 a0 0 PWL(0 0 6n 0 6.05n {vdd})
 Va1 a1 0 PWL(0 0 6n 0 6.05n {vdd})
 Va2 a2 0 PWL(0 0 6n 0 6.05n {vdd})
 Va3 a3 0 PWL(0 0 6n 0 6.05n {vdd})
-Vwle   wle   0 PULSE(0 {vdd} 2n 80p 80p 1.92n 5n)
-Vrowen rowen 0 PULSE({vdd} 0 3.5n 80p 80p 0.92n 5n)
+Vwle   wle   0 PULSE(0 {vdd} 2n 225p 225p 1.775n 5n)
+Vrowen rowen 0 PULSE({vdd} 0 3.5n 225p 225p 0.775n 5n)
 
 * ---------------------------------------------------------------------------
 * decoder and rows
