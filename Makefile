@@ -28,6 +28,8 @@ layout: venv
 	$(PYTHON) layout/column.py build/layout
 	$(PYTHON) layout/write_driver.py build/layout
 	$(PYTHON) layout/output_latch.py build/layout
+	$(PYTHON) layout/row_decoder.py build/layout
+	$(PYTHON) layout/core.py build/layout
 
 levels: levels/array.sp levels/brusram.sp cells/row_decoder.sp
 
