@@ -81,17 +81,10 @@ Xgate_din gclk2 clk vss vdd vss sg13g2_lgcp_1
 * ---------------------------------------------------------------------------
 * decode wires
 * ---------------------------------------------------------------------------
-* The macro level's estimates: wle and rowen 50 um and each predecode
-* line 45 um of Metal2.
-.subckt decode_wires wle rowen pa0_n pa1_n pa2_n pa3_n pb0_n pb1_n pb2_n pb3_n vss
+* The macro level's estimates of wle and rowen from the self-timing to the
+* decoder's top pins, 50 um each. The predecode lines and the runs of wle and
+* rowen along the rows are in the drawn decoder's extraction.
+.subckt decode_wires wle rowen vss
 Cwle    wle    vss 10f
 Crowen  rowen  vss 10f
-Cpa0_n  pa0_n  vss 10f
-Cpa1_n  pa1_n  vss 10f
-Cpa2_n  pa2_n  vss 10f
-Cpa3_n  pa3_n  vss 10f
-Cpb0_n  pb0_n  vss 10f
-Cpb1_n  pb1_n  vss 10f
-Cpb2_n  pb2_n  vss 10f
-Cpb3_n  pb3_n  vss 10f
 .ends

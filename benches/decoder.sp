@@ -74,7 +74,7 @@ Xaddr_reg3 a_q3      gclk_addr a3_pin vdd vdd 0 sg13g2_dfrbpq_1
 Xtiming clk_i en_q we_q trim0 trim1 trim2 wle rowen pre_n sae wen vdd 0 self_timing
 Xdecoder a_q0 a_q1 a_q2 a_q3 wle rowen pa0_n pa1_n pa2_n pa3_n pb0_n pb1_n pb2_n pb3_n
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
-Xdecode_wires wle rowen pa0_n pa1_n pa2_n pa3_n pb0_n pb1_n pb2_n pb3_n 0 decode_wires
+Xdecode_wires wle rowen 0 decode_wires
 
 * ---------------------------------------------------------------------------
 * sixteen columns as loads

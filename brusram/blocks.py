@@ -136,7 +136,7 @@ def deck(ops, timing, header, netlist):
     rows = " ".join(f"wl{row}" for row in range(stimulus.WORDS))
     predecode = " ".join([f"pa{j}_n" for j in range(4)] + [f"pb{i}_n" for i in range(4)])
     lines.append(f"Xdecoder a0 0 0 0 wle rowen {predecode} {rows} vdd 0 row_decoder")
-    lines.append(f"Xdecode_wires wle rowen {predecode} 0 decode_wires")
+    lines.append("Xdecode_wires wle rowen 0 decode_wires")
     for c in COLUMNS:
         lines.append(f"Xcol{c} bl{c} blb{c} {rows} pre_n sae out{c} outb{c} vdd 0 column")
         lines.append(f"Xdriver{c} bl{c} blb{c} d{c} wen vdd 0 write_driver")

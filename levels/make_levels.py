@@ -16,9 +16,8 @@ LEVELS = Path(__file__).resolve().parent
 CLOCK_WIRE = "30f"        # clk_i along the register row to the self-timing, 150 um
 CONTROL_WIRE = "8f"       # pre_n, sae and wen from the self-timing to the array
 DATA_WIRE = "4f"          # din register to write driver, 20 um
-PREDECODE_WIRE = "10f"    # each predecode line along the 45 um decoder, Metal2
-WLE_WIRE = "10f"          # self-timing along the 16 NAND3 predrivers, 50 um
-ROWEN_WIRE = "10f"        # self-timing along the 16 NAND3 predrivers, 50 um
+WLE_WIRE = "10f"          # self-timing to the decoder's top pin, 50 um
+ROWEN_WIRE = "10f"        # self-timing to the decoder's top pin, 50 um
 
 PREDECODE = [f"pa{j}_n" for j in range(4)] + [f"pb{i}_n" for i in range(4)]
 
@@ -90,8 +89,6 @@ def macro_netlist():
     lines.append("\n* decode wires")
     lines.append(f"Cwle wle vss {WLE_WIRE}")
     lines.append(f"Crowen rowen vss {ROWEN_WIRE}")
-    for net in PREDECODE:
-        lines.append(f"C{net} {net} vss {PREDECODE_WIRE}")
 
     lines.append("\n* array")
     lines.append(f"Xarray {bus('wl', WORDS)} pre_n sae wen {bus('d_q', BITS)} {bus('out', BITS)} "
