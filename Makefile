@@ -70,7 +70,9 @@ plots: venv layout
 	$(PYTHON) doc/plot_butterfly.py
 	$(PYTHON) doc/plot_qc.py
 	$(PYTHON) doc/plot_model.py
-	$(PYTHON) doc/plot_layout.py build/layout/column.gds doc/column.png
+	for cell in column row_decoder write_driver output_latch; do \
+	  $(PYTHON) doc/plot_layout.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
+	$(PYTHON) doc/plot_layout.py build/layout/core.gds doc/core.png 480
 
 # configured solver setting against converged runs at ss, 0 C, a design run
 .PHONY: solver-error

@@ -435,12 +435,56 @@ the array, and mirrored rows share their rail contacts. The precharge and
 equalizer sit above the cells and the sense amplifier below, with the latch
 drawn point-symmetric and sae up its centre on Metal3.
 
-The decoder, write drivers, self-timing, registers and output latches stay
-schematic, with estimated wire loads in `levels/`. Every macro bench and the
-offset bench simulate the extracted cell and column, and the Qc bench takes
-its 6T reference from the extracted cell.
+The row decoder, the write driver and the output latch are drawn by their
+own scripts beside it (`layout/row_decoder.py`, `layout/write_driver.py`,
+`layout/output_latch.py`), which share the layers, cut sizes and rectangle
+helpers of `layout/rules.py`. Each is its own leaf with a configuration of
+kind analog (`signoff/row_decoder.toml`, `signoff/write_driver.toml`,
+`signoff/output_latch.toml`): DRC, LVS against the schematic in `cells/`,
+the rule script's rows and one timing row on the block alone. The leaves
+abut the array at its pitch, as the table below gives.
+
+| Leaf | Size | Area | Abuts | Placement |
+|------|------|------|-------|-----------|
+| column | 5.07 um x 37.56 um | 190.4 um2 | the next column | sixteen columns side by side |
+| row_decoder | 30.25 um x 36.20 um | 1095 um2 | the columns' left edge | wl0 to wl15 leave on Metal3 at the 1.37 um row pitch, level with the column's wordlines |
+| write_driver | 5.07 um x 3.30 um | 16.7 um2 | the column's top edge | bl and blb on Metal2 at x = 0.63 um and 4.44 um |
+| output_latch | 5.07 um x 7.49 um | 38.0 um2 | the column's bottom edge | out and outb drop on Metal3 from the sense amplifier |
+
+Every row of the decoder is one drawn cell placed sixteen times, each with
+its two predecode taps, and the predecoders and address complements sit
+below row 0. The predecode lines run up across the rows on Metal2 at a
+0.75 um pitch, because at 0.45 um their coupling, 5 fF to 6 fF between lines
+that switch against each other, delayed the old row's release by 70 ps at
+ss. The write driver's two halves mirror each other about the column's
+centre, and its keepers cross on two mirrored Metal3 lines, so bl and blb
+carry 2.24 fF and 2.27 fF of its wiring. The output latch's q and qb are
+each one straight Metal1 line (1.30 fF and 1.57 fF of wiring).
+
+`layout/core.py` places the leaves by abutment into `build/layout/core.gds`:
+the decoder, sixteen columns, and a write driver above and an output latch
+below each column, 111.37 um by 48.35 um (5385 um2, 21.0 um2 a bit). The
+IHP 256x16 single-port macro of the kit (RM_IHPSG13_1P_256x16) is
+236.8 um by 118.78 um for 4096 bits, 6.9 um2 a bit, and the column alone is
+11.9 um2 a bit. The core is a picture and an area, and no configuration judges
+it: the drawn column does not abut itself at 5.07 um yet, because its
+wordline via stacks at x = 0.20 um and its Metal2 rails 0.015 um from the edge
+break Gat.b, M2.b, M3.b, V1.b and V2.b across the seam (`signoff/pending`,
+array_abutment), and the self-timing, registers and top-level wiring are not
+drawn.
+
+Every macro bench, the block runs and the offset bench simulate the extracted
+cell, column, decoder, write drivers and output latches, and the Qc bench
+takes its 6T reference from the extracted cell. The self-timing and the kit
+registers stay schematic, and these estimated wire loads remain in
+`levels/make_levels.py`: clk_i along the register row (30 fF), pre_n, sae
+and wen from the self-timing to the array (8 fF each), din from its register
+to the write driver (4 fF a bit), and wle and rowen from the self-timing to
+the decoder's top pins (10 fF each).
 
 ![Drawn column](doc/column.png)
+
+![Drawn core: decoder, columns, write drivers and output latches](doc/core.png)
 
 ## 9 Design flow and tools
 
