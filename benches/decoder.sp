@@ -9,7 +9,7 @@
 * ---------------------------------------------------------------------------
 
 Vdd    vdd    0 PWL(0 0 2n {vdd})
-Vbench vbench 0 PWL(0 0 2n {vdd})
+Vbench vbench 0 {vdd}
 
 * clock, 100 MHz, high half the cycle, first rise 3 ns after the ramp
 Vclk clk_src 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)

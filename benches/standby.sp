@@ -9,7 +9,7 @@
 Vreg   vdd_reg 0 PWL(0 0 2n {vdd})
 Vper   vdd_per 0 PWL(0 0 2n {vdd})
 Varr   vdd_arr 0 PWL(0 0 2n {vdd})
-Vbench vbench  0 PWL(0 0 2n {vdd})
+Vbench vbench  0 {vdd}
 
 * inputs through kit buffers, clock low, trim at code 3
 Xlow  low_pin  0      vbench 0 sg13g2_buf_1

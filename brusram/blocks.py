@@ -118,7 +118,7 @@ def deck(ops, timing, header, netlist):
 
     lines.append("\n* supplies")
     lines.append(f"Vdd vdd 0 {timing.supply()}")
-    lines.append(f"Vbench vbench 0 {timing.supply()}")
+    lines.append(f"Vbench vbench 0 {timing.vdd}")   # tester supply, up before the macro
 
     lines.append("\n* inputs through kit buffers")
     lines.append(f"Vclk clk_src 0 {stimulus.pwl(stimulus.clock_wave(len(ops), timing), timing.edge)}")

@@ -199,11 +199,13 @@ def deck(ops, timing, trim, header, netlist, extra="", probes=(), max_step=None)
     lines = ["* brusram macro run", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
 
+    # The bench buffers stand for a tester that is powered before the macro.
+    # Ramped with the macro, the clock buffer stopped the solver at tt, 0 C.
     lines.append("\n* supplies: macro branches and bench")
     lines.append(f"Vreg vdd_reg 0 {ramp}")
     lines.append(f"Vper vdd_per 0 {ramp}")
     lines.append(f"Varr vdd_arr 0 {ramp}")
-    lines.append(f"Vbench vbench 0 {ramp}")
+    lines.append(f"Vbench vbench 0 {timing.vdd}")
 
     lines.append("\n* inputs through kit buffers")
     lines.append(f"Vclk clk_src 0 {pwl(clock_wave(cycles, timing), timing.edge)}")

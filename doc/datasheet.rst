@@ -22,10 +22,11 @@ The macro runs from 1.08 V to 1.32 V and from 0 C to 70 C with a 100 MHz
 clock. There is no column multiplexer, so every access reads or writes one
 whole row. Replica-bitline self-timing fires the sense amplifiers, and its
 delay is set by the trim pins (section 7). The cell (pitch 5.07 um by
-1.37 um) and the bit column (5.07 um by 37.56 um) are drawn, and every
-simulated figure in this datasheet uses their extracted netlists. The
-decoder, write drivers, self-timing, registers and output latches are
-schematic with estimated wire loads. A figure marked CI and a commit comes from
+1.37 um), the bit column (5.07 um by 37.56 um), the row decoder, the write
+drivers and the output latches are drawn, and every simulated figure in this
+datasheet that names a run on commit 1aee86b or later uses their extracted
+netlists. The self-timing and the registers are schematic, with estimated
+wire loads for the top-level wiring. A figure marked CI and a commit comes from
 the CI run of that commit, and a figure from a design run names the script
 that made it. Every simulation uses gear, reltol=1e-3. Against a converged
 run at ss, 1.08 V, 0 C this setting gives splits up to 8.4% low and access
@@ -238,14 +239,53 @@ The plots were made before this release's model bench, solver setting and
 lowered split table, from the design runs that each caption names, and were
 not made again. The figures of section 5 supersede them.
 
-6.1 Drawn column
+6.1 Drawn leaves
 ----------------
+
+The leaves are drawn at the array's pitch, and each abuts the column. Their
+sizes are given below.
+
+============  ===================  =========  ===========================
+Leaf          Size                 Area       Abuts
+============  ===================  =========  ===========================
+column        5.07 um x 37.56 um   190.4 um2  the next column
+row_decoder   30.25 um x 36.20 um  1095 um2   the columns' left edge
+write_driver  5.07 um x 3.30 um    16.7 um2   the column's top edge
+output_latch  5.07 um x 7.49 um    38.0 um2   the column's bottom edge
+============  ===================  =========  ===========================
+
+Placed by abutment, the decoder, sixteen columns, write drivers and output
+latches take 111.37 um by 48.35 um, 21.0 um2 a bit, against 6.9 um2 a bit
+for the kit's 4096-bit RM_IHPSG13_1P_256x16 macro. The self-timing,
+registers and top-level wiring are not drawn, and the column does not yet
+abut itself without DRC errors at its seam, so this area is not final.
 
 .. figure:: column.png
 
    The drawn bit column, 16 AS8 cells with the precharge and equalizer above
-   and the sense amplifier below (picture made by ``doc/plot_column.py`` from
-   the layout of ``make layout``).
+   and the sense amplifier below.
+
+.. figure:: row_decoder.png
+
+   The drawn row decoder, one row cell placed sixteen times with its
+   predecode taps, and the predecoders and address complements below row 0.
+
+.. figure:: write_driver.png
+
+   The drawn write driver, its two pull-down stacks mirrored about the
+   column's centre and its keepers at the bottom.
+
+.. figure:: output_latch.png
+
+   The drawn output latch with its dout driver at the right.
+
+.. figure:: core.png
+
+   The decoder, sixteen columns, write drivers and output latches placed by
+   abutment (``layout/core.py``).
+
+Each picture is made by ``doc/plot_layout.py`` from the layout of
+``make layout``.
 
 6.2 Read SNM butterfly
 ----------------------

@@ -730,3 +730,14 @@ the poly end faced the wider active (Gat.d). The diffusion now keeps the
 narrow width for 0.07 um before it widens, and the contacts sit 0.14 um from
 that gate. The first draft of the strip helper also drew no active under the
 gates, so LVS saw no devices.
+
+10.7 A bench clock buffer stopped the solver on the supply ramp
+---------------------------------------------------------------
+
+With the decoder, write drivers and output latches extracted, the trim
+bench's checkerboard at tt, 0 C stopped with "timestep too small" at 1.7 ns,
+on an inner node of the kit buffer that drives clk, while that buffer's
+supply ramped with the macro's. The same deck with the buffer supply steady
+ran through. The bench buffers stand for a tester that is powered before the
+macro, so every bench now holds their supply at vdd from the start, as the
+offset bench already did (section 9.6).
