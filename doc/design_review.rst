@@ -250,8 +250,8 @@ The table below lists these findings.
 The symmetric column, the revised plan and its work orders were reviewed by
 working cases through the netlists, with an address stress on the extracted
 column at code 2 at ff, 1.32 V, 0 C, at ss and fs at 1.08 V, 0 C, and at tt
-and fs at 70 C. RV-25 to RV-35 are covered below, RV-36 belongs to the drawing
-of the decoder, and every part not built stands in ``signoff/pending``.
+and fs at 70 C. RV-25 to RV-36 are covered below, and every part not built stands in
+``signoff/pending``.
 
 The table below lists these findings.
 
@@ -316,6 +316,14 @@ The table below lists these findings.
 | RV-35 | The offset bench on the leaf would double  | budget   | One transient fires the amplifier once a   | One nominal run at tt, timed before and      |
 |       | each of its 185 runs.                      |          | cycle, and each cycle's split is set from  | after, in the README.                        |
 |       |                                            |          | the last decision, in six probes.          |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-36 | Drawing the decoder disarmed the           | blocks   | The circuit fault moved into the self-     | Faults ``cover_tap`` (caught by              |
+|       | predecode-mask fault, which patched the    | CI       | timing, which stays schematic: the cover's | ``wordline_overlap``, 93% of vdd at tt, 0 C  |
+|       | decoder's generator, because every bench   |          | last stage takes its gate from cover1      | in a design run on the drawn decoder),       |
+|       | now simulates the decoder's extraction.    |          | instead of cover5. The decoder's layout    | ``wordline_driver_half`` (caught by          |
+|       |                                            |          | slips go to its LVS, and the half-width    | ``row_close``, 62 ps at tt) and              |
+|       |                                            |          | wordline driver is planted in its layout   | ``predecode_tap`` (caught by the decoder's   |
+|       |                                            |          | script.                                    | LVS).                                        |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 
 6. Runs
