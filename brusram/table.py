@@ -26,14 +26,16 @@ TEMPERATURES = (0, 70)
 # (split_error_mv, row model_split). Every entry is lowered by the largest, so
 # that an entry stands for the transistors and not for the model. A corner
 # without a figure stops both the table bench and the writer.
-# The figures are those of design runs of the model bench on commit 5cbb3b7,
-# 2026-12-25, one corner each.
+# The figures are those of design runs of the model bench on commit 7679b84,
+# 2026-12-25, on the drawn decoder, write drivers and output latches, with
+# the production code 4 of the table that the block runs of that commit gave
+# when lowered by the 33.5 mV of the schematic periphery.
 MODEL_SPLIT_ERRORS_MV = {
-    "tt": 25.6,
-    "ss": 19.0,
-    "ff": 15.9,
-    "sf": 20.2,
-    "fs": 33.5,
+    "tt": 15.0,
+    "ss": 11.6,
+    "ff": 11.1,
+    "sf": 7.3,
+    "fs": 17.5,
 }
 
 

@@ -3,7 +3,7 @@
 brusram split table
 ===================
 
-This file was written by ``make split-table`` on 2026-12-25 from commit 8ada518.
+This file was written by ``make split-table`` on 2026-12-25 from commit 7679b84 with uncommitted changes.
 
 1 Table
 -------
@@ -15,14 +15,14 @@ The table below gives the lowest prediction at each corner over its four points,
 ====  =====  =====  =====  =====  =====  =====
 Code  tt     ss     ff     sf     fs     Table
 ====  =====  =====  =====  =====  =====  =====
-   0  123.1  124.7  122.1  137.5   98.3   64.7
-   1  171.0  167.6  174.1  179.0  152.7  119.1
-   2  214.5  206.2  220.8  218.8  201.4  167.9
-   3  254.1  239.3  262.3  256.4  244.5  205.8
-   4  289.5  269.9  298.7  292.4  282.0  236.3
-   5  320.7  297.8  329.9  327.6  311.1  264.2
-   6  347.7  323.1  355.9  361.2  333.8  289.6
-   7  370.5  345.9  376.7  392.6  351.0  312.3
+   0   58.4   65.4   56.7   79.0   39.5    6.0
+   1  111.8  111.4  114.8  124.7   94.4   60.9
+   2  160.4  153.8  167.2  168.0  144.6  111.1
+   3  204.1  191.5  213.5  208.8  190.1  156.6
+   4  242.9  225.8  253.2  247.0  230.9  192.3
+   5  276.9  256.5  288.0  282.7  266.4  223.0
+   6  306.0  283.8  317.9  315.9  294.2  250.2
+   7  330.3  307.5  342.9  346.6  316.7  273.9
 ====  =====  =====  =====  =====  =====  =====
 
 The model's split error at each corner, in mV, is given below.
@@ -37,4 +37,4 @@ Corner  Error
     fs   33.5
 ======  =====
 
-The first entry of at least 120 mV is that of code 2, so a die that reads every code correctly is given code 3.
+The first entry of at least 120 mV is that of code 3, so a die that reads every code correctly is given code 4.

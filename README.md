@@ -237,6 +237,53 @@ decision of 1 it still decided 1 at a split of -2.11 mV, and after a 0 it
 decided 0 at -1.05 mV, so its threshold moves by about 1.6 mV with the
 previous read. This also stands in `signoff/pending`.
 
+### 2.4 The macro on the drawn periphery
+
+The row decoder, the write drivers and the output latches are drawn
+(section 8), and every bench now simulates their extraction. Each leaf's own
+configuration judges it alone against a limit taken from the plan's budget
+or the write timing, as the table below gives (`signoff run` of each leaf
+configuration in the CI run of section 3).
+
+| Row | Configuration | Limit | tt | ss | ff |
+|-----|---------------|-------|----|----|----|
+| wordline_delay, wle at 50% to a row loaded as sixteen columns at 50% | `row_decoder.toml` | at most 0.45 ns | 0.174 ns | 0.255 ns | 0.127 ns |
+| write_pull, wen at 50% to the pulled bitline at 10% of vdd, on the extracted column | `write_driver.toml` | at most 500 ps | 196 ps | 306 ps | 140 ps |
+| latch_delay, amplifier output at 50% to dout at 50%, twice the stated load | `output_latch.toml` | at most 0.35 ns | 0.134 ns | 0.207 ns | 0.093 ns |
+
+The write pull's limit is an eighth of the 4.38 ns for which wen is high at
+ss with 5 ns of clock high, which leaves the cell more than 3.8 ns with its
+bitline low.
+
+The drawing moved the macro's figures at tt, 27 C and code 3 as the next
+table gives. The figures on the schematic periphery come from the trim bench
+of the CI run of commit 5226d7e and from a design run of the code bench on
+commit 7ca41ca, which holds the same circuit. Those on the drawn periphery
+come from design runs of the trim bench on commit ce56f97 and of the code
+bench on commit 14c4d7f.
+
+| Figure at tt, code 3 | Schematic periphery | Drawn periphery |
+|----------------------|---------------------|-----------------|
+| read access, trim bench | 1.774 ns | 1.725 ns |
+| split at sae, code bench | 321 mV | 251 mV |
+| energy per read, trim bench | 2.95 pJ | 2.86 pJ |
+| energy per write, trim bench | 2.88 pJ | 2.98 pJ |
+| CPU of the 45.1 ns code run | 90.2 s | 92.9 s |
+
+The split fell by 10% with the write driver's own wiring on each bitline
+(2.24 fF and 2.27 fF), and by 13% more with the drawn decoder, whose row
+rises about 11 ps later after wle than the schematic's with its estimates.
+The access time fell by 49 ps, and each amplifier output now carries about
+2.9 fF of drawn wiring in the column and the latch, against 4.5 fF of the
+column's wiring and the estimate before. The write energy rose by the write
+driver's wiring, which every write swings to ground on one bitline of each
+column, and the energy row now stands 0.8% below the specification's 3 pJ at
+tt, with the write as the larger. The cost a simulated nanosecond rose from
+2.00 s to 2.06 s of CPU, so the extraction of the three leaves adds about 3%
+to every macro run. The release spare of the old row fell from -150 ps to
+-180 ps at ss, 0 C, and the highest other wordline rose to 0.20% of vdd
+(decoder bench at every corner and both temperature ends, commit ce56f97).
+
 ## 3 CI time
 
 The CI run of commit 1f91e77 on a clean clone (`/usr/bin/time -v bash
