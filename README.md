@@ -25,7 +25,7 @@ The datasheet, with the tester procedure of the trim search, is
         |                 |   16 x as8_cell         |              |
         |                 |   sense_amp (isolation) |              |
         |                 +---+---------------------+              |
-        |                     | NOR2 latch, dout inverter x16      |
+        |                     | output_latch x16 (dout driver)     |
         +---------------------v------------------------------------+
                            dout[15:0]
 ```
@@ -547,7 +547,8 @@ the package in `brusram/` (the model in `model.py`, the block runs in
 `blocks.py`, the model's agreement with the macro in `agreement.py`). The
 macro benches share `brusram/stimulus.py`, which writes the vectors, runs
 ngspice and counts wrong bits from dout. `layout/rules.py`
-measures LU.b and the wide-metal spacing on the drawn column. The controller is synthesisable SystemVerilog in `rtl/`, its
+holds the layers and rectangle helpers that every layout script draws with,
+and measures LU.b and the wide-metal spacing on each drawn leaf. The controller is synthesisable SystemVerilog in `rtl/`, its
 benches are in `benches/logic/`, and its flow setup is in `flow/`.
 
 The project needs these tools on the machine:
@@ -570,7 +571,7 @@ is signed off. OPEN means that every failure stands in `signoff/pending`.
 | Command | Action |
 |---------|--------|
 | `make` | sets up Python, draws the layout and runs the `trim` bench at tt, 27 C: the trim search, then the checkerboard and its inverse on the whole macro at the chosen code (see below) |
-| `make layout` | draws the cell and the column into `build/layout/` |
+| `make layout` | draws the cell, the column, the row decoder, the write driver and the output latch into `build/layout/`, and places them by abutment into `build/layout/core.gds` |
 | `make check` | unit tests, the layout, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make levels` | types out the array, macro and row decoder netlists again |
 | `make split-table` | runs the model's block runs at every corner, supply end and temperature end, and writes `brusram/split_table.txt` and `doc/split_table.rst` (about 10 minutes on 8 cores, outside CI) |
