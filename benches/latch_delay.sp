@@ -36,8 +36,16 @@ if before_zero < 0.9 * supply
   quit 1
 end
 
+* A failed measure keeps its start value of -1, and the run then ends with
+* an error so that no figure is printed.
+let one = -1
+let zero = -1
 meas tran one TRIG v(out) VAL=$&supply/2 TD=6n RISE=1 TARG v(dout) VAL=$&supply/2 TD=6n RISE=1
 meas tran zero TRIG v(outb) VAL=$&supply/2 TD=10n RISE=1 TARG v(dout) VAL=$&supply/2 TD=10n FALL=1
+if (one lt 0) | (zero lt 0)
+  echo "latch_delay: an edge of out, outb or dout is missing"
+  quit 1
+end
 let one_ns = one * 1e9
 let zero_ns = zero * 1e9
 let delay_ns = max(one_ns, zero_ns)

@@ -396,13 +396,13 @@ code must not be used.
 
 The split table holds, for each code, the lowest split at the latch inputs
 that the model predicts over the five process corners at 1.08 V and 1.32 V
-and at 0 C and 70 C, lowered by 33.5 mV. That is the largest amount by which
-the model's split exceeded the transistor macro's at any corner (fs, code 0,
-design runs of the model bench on commit 5cbb3b7), so an entry stands for the
-transistors rather than for the model. Every good die therefore gets the same
-code, the first whose lowered entry reaches 120 mV, plus one. With the current
-table (written by ``make split-table`` from commit 473e7bb) code 1 holds
-117.2 mV and code 2 161.5 mV, so the code is 3. The search gives a higher code
+and at 0 C and 70 C, lowered by 17.5 mV. That is the largest amount by which
+the model's split exceeded the transistor macro's at any corner on the drawn
+periphery (fs, code 0, design runs of the model bench on commit 7679b84), so
+an entry stands for the transistors rather than for the model. Every good die
+therefore gets the same code, the first whose lowered entry reaches 120 mV,
+plus one. With the current table (written by ``make split-table`` from
+commit d49cb03) code 1 holds 76.9 mV and code 2 127.1 mV, so the code is 3. The search gives a higher code
 only on a die that misreads at that code, for example through a large sense
 offset. A fast die is trimmed as slowly as a slow one. This costs access time on fast dies and is
 accepted, because a tester cannot know the corner, supply or temperature that

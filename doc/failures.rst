@@ -741,3 +741,16 @@ supply ramped with the macro's. The same deck with the buffer supply steady
 ran through. The bench buffers stand for a tester that is powered before the
 macro, so every bench now holds their supply at vdd from the start, as the
 offset bench already did (section 9.6).
+
+10.8 The drawn periphery moved the production code to 4
+-------------------------------------------------------
+
+The block runs on the drawn decoder, write drivers and output latches
+predicted splits 40 mV to 65 mV lower than on the schematic periphery, with
+code 2 at 144.6 mV at fs. Lowered by the 33.5 mV model error of the schematic
+periphery, code 2 fell below 120 mV, so the table gave code 4, and the trim
+bench at tt read 2.99 pJ a write at code 4 against 2.97 pJ at code 3. The
+model bench at every corner on the drawn periphery then measured the model's
+split error at 7.3 mV to 17.5 mV, because the block runs and the macro now
+share the same extracted leaves. The table lowered by 17.5 mV holds 127.1 mV
+at code 2, and the production code is 3 again.

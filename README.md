@@ -348,7 +348,8 @@ over the 6T reference comes from the collecting drain areas of the drawn cell
 and the Qc of both nodes in both states. Qs is 5 fC, an assumption, because
 the AS8-SRAM paper (section 4, equation 1) gives the form but no value for
 this process. The parameters come from block runs (`brusram/blocks.py`) of
-the self-timing, the decoder and two extracted columns, with the other
+the self-timing, the extracted decoder and two extracted columns with their
+write drivers and output latches, with the other
 fourteen columns as their gate and wire loads (`benches/column_loads.sp`).
 The block runs read codes 0, 2, 5 and 7 on rows that carry the load of row
 14, the heaviest extracted row, and never include the level files.
@@ -366,18 +367,21 @@ split error on every read, and rows `model_access` (locked, at most 10%) and
 The shipped split table (`brusram/split_table.txt`, with
 `doc/split_table.rst`) is written by `make split-table` from the block runs of
 every corner at both supply ends and both temperature ends. Every entry is
-then lowered by the largest model_split error over the five corners (33.5 mV
-at fs, code 0, in design runs of the model bench on commit 5cbb3b7), which
-`brusram/table.py` holds. The `table` bench checks at every corner that no
+then lowered by the largest model_split error over the five corners (17.5 mV
+at fs, code 0, in design runs of the model bench on the drawn periphery on
+commit 7679b84), which `brusram/table.py` holds. The `table` bench checks at every corner that no
 entry lies above the model's prediction there less that error (row
 `split_table`).
 
 The trim search is the controller `rtl/trim_search.sv`, benched in Icarus
 around a behavioural macro (`benches/logic/`). The `trim` bench runs it once
 with split_ok from the table and then runs the macro at the chosen code at
-every corner. With the lowered table, code 1 holds 117.2 mV and code 2
-161.5 mV, so every good die gets code 3. Before the lowering the entries were
-117.0 mV and 167.2 mV and the code was 2. `flow/` runs the kit's
+every corner. With the lowered table of the drawn periphery (written on
+commit d49cb03), code 1 holds 76.9 mV and code 2 127.1 mV, so every good die
+gets code 3. On the schematic periphery the entries were 119.1 mV and
+167.9 mV, lowered by 33.5 mV, and the code was also 3. The drawn periphery
+lowered every prediction by 40 mV to 65 mV (section 2.4), and its smaller
+model error gave 16 mV of that back. `flow/` runs the kit's
 stock OpenROAD flow on the controller at 100 MHz with slow and fast corners
 and a 5% derate. The earlier split table from whole-macro transients is kept
 as `doc/split_range.rst` (`make split-range`), and holds the range rules of
@@ -410,7 +414,9 @@ The table below gives each figure.
 | latch_power_up (output latch) | samples with dout high, 30 at each of three ramps | 90 of 90 | 90 of 90 | every sample |
 | standby (macro) | idle current | 0.056 uA | 1.22 uA | stretch, 1 uA at ff, 1.32 V, 70 C |
 
-Every block works at both crossings. The crossing of passives against
+Every block works at both crossings. These runs were made on the schematic
+decoder, write drivers and output latches and were not made again on the
+drawn ones. The crossing of passives against
 transistors has nothing to act on, because the macro holds no kit resistor or
 capacitor.
 
