@@ -26,16 +26,15 @@ TEMPERATURES = (0, 70)
 # (split_error_mv, row model_split). Every entry is lowered by the largest, so
 # that an entry stands for the transistors and not for the model. A corner
 # without a figure stops both the table bench and the writer.
-# The figures are those of design runs of the model bench on commit 7679b84,
-# 2026-12-25, on the drawn decoder, write drivers and output latches, with
-# the production code 4 of the table that the block runs of that commit gave
-# when lowered by the 33.5 mV of the schematic periphery.
+# The figures are those of the model bench in the CI run of commit 0882062,
+# 2026-12-25, on the drawn decoder, write drivers and output latches, each
+# rounded up to 0.1 mV.
 MODEL_SPLIT_ERRORS_MV = {
-    "tt": 15.0,
-    "ss": 11.6,
-    "ff": 11.1,
-    "sf": 7.3,
-    "fs": 17.5,
+    "tt": 12.7,
+    "ss": 6.1,
+    "ff": 11.0,
+    "sf": 7.2,
+    "fs": 17.7,
 }
 
 

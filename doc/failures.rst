@@ -754,3 +754,13 @@ model bench at every corner on the drawn periphery then measured the model's
 split error at 7.3 mV to 17.5 mV, because the block runs and the macro now
 share the same extracted leaves. The table lowered by 17.5 mV holds 127.1 mV
 at code 2, and the production code is 3 again.
+
+10.9 The power-up row ran at tt alone
+-------------------------------------
+
+A row with mismatch samples runs at the typical corner unless it lists its
+corners, so row ``latch_power_up`` had judged 90 samples at tt in every CI
+run, although the results table read 450 of 450 at every corner from design
+runs. The row now lists the five corners, and on the drawn latch all 450
+samples powered up with dout high (design run of the bench at every corner
+on commit 5788198).
