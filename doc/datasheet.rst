@@ -99,10 +99,10 @@ The timing figures below were taken at code 3, which the trim search chose.
 =============================  ============  =======  ================  ============================
 Parameter                      Limit         Figure   Condition         Run
 =============================  ============  =======  ================  ============================
-read access, clk rise to dout  at most 4 ns  2.87 ns  ss, 1.08 V, 70 C  CI 5226d7e, read_access
-read access, clk rise to dout  at most 4 ns  2.82 ns  ss, 1.08 V, 0 C   CI 5226d7e, read_access_cold
-clk high time of a write       none          5 ns     every corner      CI 5226d7e, function_corners
-clk high time of a write       none          4 ns     tt                CI 5226d7e, write_then_read
+read access, clk rise to dout  at most 4 ns  2.79 ns  ss, 1.08 V, 70 C  CI 0882062, read_access
+read access, clk rise to dout  at most 4 ns  2.74 ns  ss, 1.08 V, 0 C   CI 0882062, read_access_cold
+clk high time of a write       none          5 ns     every corner      CI 0882062, function_corners
+clk high time of a write       none          4 ns     tt                CI 0882062, write_then_read
 =============================  ============  =======  ================  ============================
 
 The least clock-high time of a write is 5 ns, the clock-high time of every
@@ -112,11 +112,11 @@ The macro has no reset pin, and the clock must be held low while the supply
 ramps. The self-timing then settles idle with every wordline low, sense
 enable low and precharge on. The output latches power up with dout high on
 supply ramps from 2 ns to 1 ms, in 30 mismatch samples at each corner of
-section 4 (row latch_power_up). The first
-read sets them. The testbenches ramp the supply
-from 0 V in 2 ns and keep clk low for 3 ns more before the first rising edge,
-and the rows startup and startup_forced found no fault at any corner
-(CI 5226d7e).
+section 4 (row latch_power_up, design run on commit 5788198 on the drawn
+latch). The first read sets them. The testbenches ramp the supply from 0 V
+in 2 ns, with the bench's input buffers already powered, and keep clk low for
+3 ns more before the first rising edge, and the rows startup and
+startup_forced found no fault at any corner (CI 0882062).
 
 4. Operating range
 ==================
@@ -150,87 +150,90 @@ fs      fs       1.08 V  70 C
 5. Results
 ==========
 
-The table below gives the sign-off rows with their current figures. The CI run
-of commit 5226d7e ran the benches of ``signoff run`` on
-``signoff/brusram.toml`` (CI 5226d7e). Its offset bench stopped on the supply
-ramp in one sample and was mended, so the offset sigmas come from design runs
-on commit 1f91e77 (design). The drawn-column rows come from the CI run of
-commit 38ad173 on ``signoff/column.toml`` (CI 38ad173, column), since the
-column has not changed. A figure is the worst over
-the corners of its row, and the point where it occurs is given. The macro rows
-simulate the extracted cell and column with the schematic periphery. The
-model rows compare the model, fitted to block runs of the same corner, with
-one transistor macro run that reads every code on row 14, the heaviest
+The table below gives the sign-off rows with their current figures, from
+the CI run of commit 0882062 (CI 0882062), which ran ``signoff run`` on
+``signoff/brusram.toml``, ``signoff/column.toml`` (column) and the three
+leaf configurations (decoder, driver, latch, or leaves for all of them). A
+figure is the worst over the corners of its row, and the point where it
+occurs is given. The macro rows simulate the extracted cell, column,
+decoder, write drivers and output latches, with the self-timing and the
+registers schematic. The power-up row of that run judged tt alone, and the
+figure given comes from a design run of the same row at the five corners.
+The model rows compare the model, fitted to block runs of the same corner,
+with one transistor macro run that reads every code on row 14, the heaviest
 extracted row, and code 3 on row 15, the lightest, after every address bit
 has changed.
 
-===============================  ================  ===========================  ================  ==================  =====================
-Row                              Limit             Figure                       Worst at          Run                 Source
-===============================  ================  ===========================  ================  ==================  =====================
-qc_ratio, worse state            at least 1.25     1.566                        sf, 1.08 V, 0 C   CI 5226d7e          extracted cell
-qc_ratio_stretch                 at least 1.6      1.566, missed (stretch)      sf, 1.08 V, 0 C   CI 5226d7e          extracted cell
-qc_ratio_worst_node              reported          1.015 to 1.073                                 CI 5226d7e          extracted cell
-write_trip, 3 sigma, 30 samples  at least 120 mV   197 mV                       sf, 1.08 V, 0 C   CI 5226d7e          extracted cell
-read_snm, 3 sigma, 30 samples    at least 60 mV    145 mV                       ff, 1.08 V, 70 C  CI 5226d7e          extracted cell
-read_access, code 3              at most 4 ns      2.87 ns                      ss, 1.08 V, 70 C  CI 5226d7e          extracted column
-read_access_cold, code 3         at most 4 ns      2.82 ns                      ss, 1.08 V, 0 C   CI 5226d7e          extracted column
-bitline_split at sae, code 3     at least 120 mV   258 mV                       ss, 1.08 V, 70 C  CI 5226d7e          extracted column
-bitline_split_cold, code 3       at least 120 mV   247 mV                       ss, 1.08 V, 0 C   CI 5226d7e          extracted column
-sa_offset sigma, 30 samples      at most 15 mV     10.2 mV                      ss                design              extracted column
-sa_offset sigma, 30 samples      at most 15 mV     8.9 mV                       tt                design, column      extracted column
-sa_offset_nominal                -2 mV to 2 mV     -1.01 mV to -0.94 mV         ff                CI 5226d7e          extracted column
-energy per read or write         at most 3 pJ      2.95 pJ read, 2.88 pJ write  tt                CI 5226d7e          extracted column
-function_typical, March C-       0 bits            0                            tt                CI 5226d7e          extracted column
-function_corners, checkerboard   0 bits            0                            every corner      CI 5226d7e          extracted column
-startup                          0                 0                            every corner      CI 5226d7e          extracted column
-startup_forced                   0                 0                            every corner      CI 5226d7e          extracted column
-split_table, margin              at least 0 mV     0.02 mV                      ss                CI 5226d7e          model
-write_then_read, 40 % and 60 %   0 bits            0                            tt                CI 5226d7e          extracted column
-replica_split, codes 0 and 7     at least 0 mV     148 mV and 569 mV            tt                CI 5226d7e          extracted column
-replica_read, codes 0 and 7      0 bits            0                            tt                CI 5226d7e          extracted column
-wordline_spread_cold, code 3     at most 5 ps      2.5 ps                       ss, 1.08 V, 0 C   CI 5226d7e          extracted column
-wordline_split_cold, code 3      at least 120 mV   272 mV                       ss, 1.08 V, 0 C   CI 5226d7e          extracted column
-latch_set_cold, code 3           at least 90 %     99.99 %                      ss, 1.08 V, 0 C   CI 5226d7e          extracted column
-rows_read_cold, code 3           0 bits            0                            ss, 1.08 V, 0 C   CI 5226d7e          extracted column
-wordline_overlap                 at most 10 %      0.111 %                      fs, 1.08 V, 0 C   CI 5226d7e          decoder bench
-precharge_lead                   at least 0 ps     65 ps                        ff, 1.32 V, 0 C   CI 5226d7e          decoder bench
-bitline_swing, until precharge   at most 2         1.061                        ff                CI 5226d7e          block runs
-latch_margin                     at least 100 ps   5014 ps                      sf                CI 5226d7e          block runs
-row_close                        at most 37 ps     5.8 ps                       sf                CI 5226d7e          block runs
-latch_power_up, 3 ramps          every sample      450 of 450                   every corner      CI 5226d7e          output latch
-standby current                  at most 1 uA      1.48 uA, missed (stretch)    ff, 1.32 V, 70 C  CI 5226d7e          extracted column
-bitline_balance                  at most 0.2 fF    0.007 fF                                       CI 38ad173, column  drawn column
-latch_balance                    at most 0.2 fF    0.041 fF                                       CI 38ad173, column  drawn column
-wordline_spread                  at most 5 %       0.50 %                                         CI 38ad173, column  drawn column
-latchup_tie_distance (LU.b)      at most 20 um     11.6 um                                        CI 38ad173, column  drawn column
-latchup and wide-metal faults    0                 0 and 0                                        CI 38ad173, column  drawn column
-DRC and LVS                      0 errors, match   0, match                                       CI 38ad173, column  drawn cell and column
-model_access, 8 codes, 2 rows    at most 10 %      3.0 %                        sf                CI 5226d7e          model, extracted
-model_split, the same reads      at most 10 mV     23.4 mV, not met             tt, code 0        CI 5226d7e          model, extracted
-ser_relative (stretch)           reported          0.68 to 0.85                 0.85 at ss        CI 5226d7e          model, extracted
-read_fail_log10 (stretch)        reported          -143.2 to -73.7              -73.7 at ss       CI 5226d7e          model
-logic_bench, logic_reset         0                 0 and 0                                        CI 5226d7e          controller RTL
-===============================  ================  ===========================  ================  ==================  =====================
+===============================  ===============  ===========================  ================  ===================  ==================
+Row                              Limit            Figure                       Worst at          Run                  Source
+===============================  ===============  ===========================  ================  ===================  ==================
+qc_ratio, worse state            at least 1.25    1.566                        sf, 1.08 V, 0 C   CI 0882062           extracted cell
+qc_ratio_stretch                 at least 1.6     1.566, missed (stretch)      sf, 1.08 V, 0 C   CI 0882062           extracted cell
+qc_ratio_worst_node              reported         1.015 to 1.073                                 CI 0882062           extracted cell
+write_trip, 3 sigma, 30 samples  at least 120 mV  197 mV                       sf, 1.08 V, 0 C   CI 0882062           extracted cell
+read_snm, 3 sigma, 30 samples    at least 60 mV   145 mV                       ff, 1.08 V, 70 C  CI 0882062           extracted cell
+read_access, code 3              at most 4 ns     2.79 ns                      ss, 1.08 V, 70 C  CI 0882062           extracted macro
+read_access_cold, code 3         at most 4 ns     2.74 ns                      ss, 1.08 V, 0 C   CI 0882062           extracted macro
+bitline_split at sae, code 3     at least 120 mV  206 mV                       ss, 1.08 V, 70 C  CI 0882062           extracted macro
+bitline_split_cold, code 3       at least 120 mV  198 mV                       ss, 1.08 V, 0 C   CI 0882062           extracted macro
+sa_offset sigma, 30 samples      at most 15 mV    10.1 mV                      ss                CI 0882062           extracted column
+sa_offset sigma, 30 samples      at most 15 mV    8.9 mV                       tt                CI 0882062, column   extracted column
+sa_offset_nominal                -2 mV to 2 mV    -0.82 mV to -0.77 mV         ff                CI 0882062           extracted column
+energy per read or write         at most 3 pJ     2.86 pJ read, 2.97 pJ write  tt                CI 0882062           extracted macro
+function_typical, March C-       0 bits           0                            tt                CI 0882062           extracted macro
+function_corners, checkerboard   0 bits           0                            every corner      CI 0882062           extracted macro
+startup                          0                0                            every corner      CI 0882062           extracted macro
+startup_forced                   0                0                            every corner      CI 0882062           extracted macro
+split_table, margin              at least 0 mV    0.002 mV                     fs                CI 0882062           model
+write_then_read, 40 % and 60 %   0 bits           0                            tt                CI 0882062           extracted macro
+replica_split, codes 0 and 7     at least 0 mV    77 mV and 461 mV             tt                CI 0882062           extracted macro
+replica_read, codes 0 and 7      0 bits           0                            tt                CI 0882062           extracted macro
+wordline_spread_cold, code 3     at most 5 ps     4.0 ps                       ss, 1.08 V, 0 C   CI 0882062           extracted macro
+wordline_split_cold, code 3      at least 120 mV  210 mV                       ss, 1.08 V, 0 C   CI 0882062           extracted macro
+latch_set_cold, code 3           at least 90 %    99.98 %                      ss, 1.08 V, 0 C   CI 0882062           extracted macro
+rows_read_cold, code 3           0 bits           0                            ss, 1.08 V, 0 C   CI 0882062           extracted macro
+wordline_overlap                 at most 10 %     0.195 %                      fs, 1.08 V, 70 C  CI 0882062           decoder bench
+precharge_lead                   at least 0 ps    67 ps                        ff, 1.32 V, 0 C   CI 0882062           decoder bench
+bitline_swing, until precharge   at most 2        1.049                        ff                CI 0882062           block runs
+latch_margin                     at least 100 ps  5062 ps                      sf                CI 0882062           block runs
+row_close                        at most 37 ps    0.5 ps                       sf                CI 0882062           block runs
+latch_power_up, 3 ramps          every sample     450 of 450                   every corner      design 5788198       drawn output latch
+standby current                  at most 1 uA     1.47 uA, missed (stretch)    ff, 1.32 V, 70 C  CI 0882062           extracted macro
+wordline_delay                   at most 0.45 ns  0.255 ns                     ss                CI 0882062, decoder  drawn decoder
+write_pull                       at most 500 ps   306 ps                       ss                CI 0882062, driver   drawn write driver
+latch_delay                      at most 0.35 ns  0.207 ns                     ss                CI 0882062, latch    drawn output latch
+bitline_balance                  at most 0.2 fF   0.0066 fF                                      CI 0882062, column   drawn column
+latch_balance                    at most 0.2 fF   0.040 fF                                       CI 0882062, column   drawn column
+wordline_spread                  at most 5 %      0.50 %                                         CI 0882062, column   drawn column
+latchup_tie_distance (LU.b)      at most 20 um    11.6 um                      column            CI 0882062, leaves   drawn leaves
+latchup and wide-metal faults    0                0 and 0                      every leaf        CI 0882062, leaves   drawn leaves
+DRC and LVS                      0 errors, match  0, match                     every leaf        CI 0882062, leaves   drawn leaves
+model_access, 8 codes, 2 rows    at most 10 %     2.6 %                        fs                CI 0882062           model, extracted
+model_split, the same reads      at most 10 mV    17.7 mV, not met             fs, code 0        CI 0882062           model, extracted
+ser_relative (stretch)           reported         0.68 to 0.85                 0.85 at ss        CI 0882062           model, extracted
+read_fail_log10 (stretch)        reported         -88.0 to -43.5               -43.5 at fs       CI 0882062           model
+logic_bench, logic_reset         0                0 and 0                                        CI 0882062           controller RTL
+===============================  ===============  ===========================  ================  ===================  ==================
 
 Two stretch rows are missed. The hardened-node ratio reaches 1.566 to 1.701
 against the stretch of 1.6, and the standby current at ff, 1.32 V, 70 C is
-1.48 uA against 1 uA. The project's own row model_split is not met, and
+1.47 uA against 1 uA. The project's own row model_split is not met, and
 stands in the pending list of the sign-off configuration.
 
-The model's access time lies within 3.0 % of the transistors on every read at
-every corner. Its split lies 5.8 mV to 23.4 mV above the macro's, worst at
-code 0 at tt, against the 10 mV of row model_split. The shipped split table
-is lowered by 33.5 mV, the largest error of earlier design runs and above
-every error of this run (section 7), so the trim code does not rest on the
-model's optimism. The soft-error rate relative to the 6T reference weighs the
-collecting drain areas of the drawn cell, which the extra inverter enlarges on
-node q, against the gain in Qc, with a charge collection slope Qs of 5 fC.
-Qs is an assumption, because the AS8-SRAM paper (section 4, equation 1) gives
-the form of the rate but no value for this process. The read-failure figure
-takes the bitline split of each stored value at code 3, less the offset mean
-that a nominal run of the same corner measures (-1.02 mV to -0.95 mV), over
-the 15 mV bound of the offset sigma, so it is an upper bound. In the same run
-the trim search chose code 3 in 198 cycles at every corner.
+The model's access time lies within 2.6 % of the transistors on every read at
+every corner. Its split lies 6.1 mV to 17.7 mV above the macro's, worst at
+code 0 at fs, against the 10 mV of row model_split. The shipped split table
+is lowered by 17.7 mV, the largest error of this run (section 7), so the trim
+code does not rest on the model's optimism. The soft-error rate relative to
+the 6T reference weighs the collecting drain areas of the drawn cell, which
+the extra inverter enlarges on node q, against the gain in Qc, with a charge
+collection slope Qs of 5 fC. Qs is an assumption, because the AS8-SRAM paper
+(section 4, equation 1) gives the form of the rate but no value for this
+process. The read-failure figure takes the bitline split of each stored
+value at code 3, less the offset mean that a nominal run of the same corner
+measures (-0.83 mV to -0.77 mV), over the 15 mV bound of the offset sigma,
+so it is an upper bound. In the same run the trim search chose code 3 in
+198 cycles at every corner.
 
 6. Plots
 ========
@@ -396,13 +399,13 @@ code must not be used.
 
 The split table holds, for each code, the lowest split at the latch inputs
 that the model predicts over the five process corners at 1.08 V and 1.32 V
-and at 0 C and 70 C, lowered by 17.5 mV. That is the largest amount by which
+and at 0 C and 70 C, lowered by 17.7 mV. That is the largest amount by which
 the model's split exceeded the transistor macro's at any corner on the drawn
-periphery (fs, code 0, design runs of the model bench on commit 7679b84), so
-an entry stands for the transistors rather than for the model. Every good die
-therefore gets the same code, the first whose lowered entry reaches 120 mV,
-plus one. With the current table (written by ``make split-table`` from
-commit d49cb03) code 1 holds 76.9 mV and code 2 127.1 mV, so the code is 3. The search gives a higher code
+periphery (fs, code 0, CI run of commit 0882062), so an entry stands for the
+transistors rather than for the model. Every good die therefore gets the same
+code, the first whose lowered entry reaches 120 mV, plus one. With the
+current table (written by ``make split-table`` from commit 8ca59a4) code 1
+holds 76.7 mV and code 2 126.9 mV, so the code is 3. The search gives a higher code
 only on a die that misreads at that code, for example through a large sense
 offset. A fast die is trimmed as slowly as a slow one. This costs access time on fast dies and is
 accepted, because a tester cannot know the corner, supply or temperature that

@@ -250,8 +250,8 @@ The table below lists these findings.
 The symmetric column, the revised plan and its work orders were reviewed by
 working cases through the netlists, with an address stress on the extracted
 column at code 2 at ff, 1.32 V, 0 C, at ss and fs at 1.08 V, 0 C, and at tt
-and fs at 70 C. RV-25 to RV-36 are covered below, and every part not built stands in
-``signoff/pending``.
+and fs at 70 C. RV-25 to RV-36 are covered below, and every part not built
+stands in ``signoff/pending``.
 
 The table below lists these findings.
 
@@ -259,9 +259,10 @@ The table below lists these findings.
 | Item  | Failing case                               | Severity | Fix                                        | Covered by                                   |
 +=======+============================================+==========+============================================+==============================================+
 | RV-25 | The old row is released by the predecode   | guard    | None in the circuit. The decoder bench     | Row ``wordline_overlap`` (at most 10% of     |
-|       | cover's delay, not by an order, and no row |          | reads every all-bit and single-bit change  | vdd), worst 0.111% at fs, 0 C in design runs |
-|       | read the overlap at every corner.          |          | from rows 0 and 15 at every corner and     | of the decoder bench on commit 29746d1. The  |
-|       |                                            |          | both temperature ends.                     | least spare, -150 ps at ss, 0 C, stands in   |
+|       | cover's delay, not by an order, and no row |          | reads every all-bit and single-bit change  | vdd), worst 0.195% at fs, 70 C on the drawn  |
+|       | read the overlap at every corner.          |          | from rows 0 and 15 at every corner and     | decoder in the CI run of commit 0882062      |
+|       |                                            |          | both temperature ends.                     | (0.111% on the schematic decoder). The least |
+|       |                                            |          |                                            | spare, -180 ps at ss, 0 C, stands in         |
 |       |                                            |          |                                            | ``signoff/pending``.                         |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | RV-26 | The sae width was judged as a level at ss, | thin     | sae holds until precharge is on, so the    | Row ``latch_margin`` (at least 100 ps) from  |
@@ -269,11 +270,13 @@ The table below lists these findings.
 |       |                                            |          |                                            | temperature ends of every corner, least 4787 |
 |       |                                            |          |                                            | ps at ss in design runs on commit 42d256a.   |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| RV-27 | The kit NOR2 latch powered up low in 72 of | false    | A hand-written latch leaf whose power-up   | Row ``latch_power_up``, 30 samples at every  |
-|       | 150 samples on a 1 ms ramp.                | claim    | state is set by a weak pull-up on q and a  | corner at ramps of 2 ns, 10 us and 1 ms, 450 |
-|       |                                            |          | weak qb feedback device. The model bench   | of 450 high in design runs on commit         |
-|       |                                            |          | reads the power-up word from its own macro | 72bf396.                                     |
-|       |                                            |          | run.                                       |                                              |
+| RV-27 | The kit NOR2 latch powered up low in 72 of | false    | A hand-written latch leaf whose power-up   | Row ``latch_power_up``, 30 samples at ramps  |
+|       | 150 samples on a 1 ms ramp.                | claim    | state is set by a weak pull-up on q and a  | of 2 ns, 10 us and 1 ms. The row judged tt   |
+|       |                                            |          | weak qb feedback device. The model bench   | alone until it listed the five corners       |
+|       |                                            |          | reads the power-up word from its own macro | (design failures, section 10.9), and on the  |
+|       |                                            |          | run.                                       | drawn latch all 450 samples at the five      |
+|       |                                            |          |                                            | corners powered up high in a design run on   |
+|       |                                            |          |                                            | commit 5788198.                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | RV-28 | The isolation reopened with the tail on as | costs    | sae holds until precharge is on, so the    | Row ``bitline_swing`` (at most 2), read from |
 |       | sae fell, and the latch ran the low        | energy   | latch never pulls a bitline down after     | the row closing to the next precharge in the |
@@ -318,12 +321,12 @@ The table below lists these findings.
 |       |                                            |          | the last decision, in six probes.          |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | RV-36 | Drawing the decoder disarmed the           | blocks   | The circuit fault moved into the self-     | Faults ``cover_tap`` (caught by              |
-|       | predecode-mask fault, which patched the    | CI       | timing, which stays schematic: the cover's | ``wordline_overlap``, 93% of vdd at tt, 0 C  |
-|       | decoder's generator, because every bench   |          | last stage takes its gate from cover1      | in a design run on the drawn decoder),       |
-|       | now simulates the decoder's extraction.    |          | instead of cover5. The decoder's layout    | ``wordline_driver_half`` (caught by          |
-|       |                                            |          | slips go to its LVS, and the half-width    | ``row_close``, 62 ps at tt) and              |
-|       |                                            |          | wordline driver is planted in its layout   | ``predecode_tap`` (caught by the decoder's   |
-|       |                                            |          | script.                                    | LVS).                                        |
+|       | predecode-mask fault, which patched the    | CI       | timing, which stays schematic: the cover's | ``wordline_overlap``, 101% of vdd at fs, 0   |
+|       | decoder's generator, because every bench   |          | last stage takes its gate from cover1      | C), ``wordline_driver_half`` (caught by      |
+|       | now simulates the decoder's extraction.    |          | instead of cover5. The decoder's layout    | ``row_close``, 42 ps to 81 ps) and           |
+|       |                                            |          | slips go to its LVS, and the half-width    | ``predecode_tap`` (caught by the decoder's   |
+|       |                                            |          | wordline driver is planted in its layout   | LVS), in the CI run of commit 0882062.       |
+|       |                                            |          | script.                                    |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 
 6. Runs

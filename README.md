@@ -33,15 +33,11 @@ The datasheet, with the tester procedure of the trim search, is
 ## 2 Results
 
 The figures below come from the benches of the CI run of `bash .ci/run` on a
-clean clone of commit 5226d7e on 2026-12-25 (`signoff run
-signoff/brusram.toml`), unless the row names another run. That run was
-stopped in its fault phase, because one mismatch sample of the offset bench
-at ff stopped on the supply ramp, so the offset sigmas below come from the mended
-bench on commit 1f91e77 (design runs, and the same figures in the benches
-phase of that commit's CI run), and the CI run of that
-commit is given in section 3. The cell and the column are extracted from the
-drawn layout in every bench, and the decoder, write drivers, self-timing,
-registers and output latches are schematic with estimated wire loads. A
+clean clone of commit 0882062 on 2026-12-25 (`signoff run` on every
+configuration), unless the row names another run. The cell, the column, the
+row decoder, the write drivers and the output latches are extracted from the
+drawn layout in every bench, and the self-timing and the kit registers are
+schematic with estimated wire loads for the top-level wiring (section 8). A
 figure is the worst over the corners that the row names. The model rows
 compare the model with the transistor macro of the same corner. Every run
 used gear, reltol=1e-3, whose error against a converged run at ss, 1.08 V,
@@ -54,58 +50,62 @@ used gear, reltol=1e-3, whose error against a converged run at ss, 1.08 V,
 | qc_ratio_worst_node (reported) | none | 1.015 to 1.073 | | extracted cell | reported |
 | write_trip, mean minus 3 sigma, 30 samples | at least 120 mV | 197 mV | sf, 1.08 V, 0 C | extracted cell | met |
 | read_snm, mean minus 3 sigma, 30 samples | at least 60 mV | 145 mV | ff, 1.08 V, 70 C | extracted cell | met |
-| read_access, searched code 3 | at most 4 ns | 2.87 ns (solver error up to +4.2%) | ss, 1.08 V, 70 C | extracted column | met |
-| read_access_cold | at most 4 ns | 2.82 ns (solver error up to +4.2%) | ss, 1.08 V, 0 C | extracted column | met |
-| bitline_split at sae, code 3 | at least 120 mV | 258 mV (solver error down to -8.4%) | ss | extracted column | met |
-| bitline_split_cold | at least 120 mV | 247 mV (solver error down to -8.4%) | ss, 1.08 V, 0 C | extracted column | met |
-| sa_offset sigma, 30 samples, five corners | at most 15 mV | 10.2 mV (9.7 mV to 10.2 mV) | ss | extracted column, design runs on 1f91e77 | met |
-| sa_offset sigma, 30 samples (`column.toml`) | at most 15 mV | 8.9 mV | tt | extracted column, design run on 1f91e77 | met |
-| sa_offset_nominal, no mismatch | -2 mV to 2 mV | -1.01 mV to -0.94 mV | ff | extracted column | met |
-| energy per read or write | at most 3 pJ | 2.95 pJ (read), 2.88 pJ (write) | tt | extracted column | met |
-| model_access, eight codes on row 14, code 3 on row 15 | at most 10% | 3.0% (2.3% to 3.0%) | sf | model and extracted column | met |
-| model_split, the same reads | at most 10 mV | 23.4 mV (5.8 mV to 23.4 mV) | tt, code 0 | model and extracted column | not met, pending |
+| read_access, searched code 3 | at most 4 ns | 2.79 ns (solver error up to +4.2%) | ss, 1.08 V, 70 C | extracted macro | met |
+| read_access_cold | at most 4 ns | 2.74 ns (solver error up to +4.2%) | ss, 1.08 V, 0 C | extracted macro | met |
+| bitline_split at sae, code 3 | at least 120 mV | 206 mV (solver error down to -8.4%) | ss | extracted macro | met |
+| bitline_split_cold | at least 120 mV | 198 mV (solver error down to -8.4%) | ss, 1.08 V, 0 C | extracted macro | met |
+| sa_offset sigma, 30 samples, five corners | at most 15 mV | 10.1 mV (9.8 mV to 10.1 mV) | ss | extracted column | met |
+| sa_offset sigma, 30 samples (`column.toml`) | at most 15 mV | 8.9 mV | tt | extracted column | met |
+| sa_offset_nominal, no mismatch | -2 mV to 2 mV | -0.82 mV to -0.77 mV | ff | extracted column | met |
+| energy per read or write | at most 3 pJ | 2.86 pJ (read), 2.97 pJ (write) | tt | extracted macro | met |
+| model_access, eight codes on row 14, code 3 on row 15 | at most 10% | 2.6% (1.4% to 2.6%) | fs | model and extracted macro | met |
+| model_split, the same reads | at most 10 mV | 17.7 mV (6.1 mV to 17.7 mV) | fs, code 0 | model and extracted macro | not met, pending |
 | ser_relative (reported) | none | 0.68 to 0.85 | 0.85 at ss | model, extracted cell | reported |
-| read_fail_log10 at code 3, bitline split and measured offset mean (reported) | none | -143.2 to -73.7 | -73.7 at ss | model | reported |
-| split_table, model split less its error less table entry | at least 0 mV | 0.02 mV | ss | model | met |
-| function_typical, March C- | 0 bits | 0 (four segments) | tt | extracted column | met |
-| function_corners, checkerboard and inverse | 0 bits | 0 | every corner | extracted column | met |
-| startup, after the supply ramp | 0 | 0 | every corner | extracted column | met |
-| startup_forced, done latch set at power-up | 0 | 0 | every corner | extracted column | met |
-| write_then_read, 40% and 60% clock high | 0 bits | 0 | tt | extracted column | met |
-| replica_split, codes 0 and 7 | at least 0 mV | 148 mV (code 0), 569 mV (code 7) | tt | extracted column | met |
-| replica_read, codes 0 and 7 | 0 bits | 0 | tt | extracted column | met |
-| wordline_spread_cold, 50% point over reads that move every address bit | at most 5 ps | 2.5 ps | ss, 1.08 V, 0 C | extracted column | met |
-| wordline_split_cold, lowest split of the same reads | at least 120 mV | 272 mV (solver error down to -8.4%) | ss, 1.08 V, 0 C | extracted column | met |
-| latch_set_cold, output latch as sae falls | at least 90% of vdd | 99.99% | ss, 1.08 V, 0 C | extracted column | met |
-| rows_read_cold, twice the stated dout load | 0 bits | 0 | ss, 1.08 V, 0 C | extracted column | met |
-| wordline_overlap, highest other wordline (decoder bench) | at most 10% of vdd | 0.111% | fs, 0 C | decoder, self-timing, row loads | met |
-| precharge_lead, pre_n at 90% to the first wordline at 10% (decoder bench) | at least 0 ps | 65 ps (65 ps to 167 ps) | ff, 0 C | decoder, self-timing, row loads | met |
-| bitline_swing, lowest bitline from row close to precharge over split (table bench) | at most 2 | 1.061 | ff | block runs, extracted columns | met |
-| latch_margin, latch node at 90% to sae falling (table bench) | at least 100 ps | 5014 ps | sf | block runs, extracted columns | met |
-| row_close, sae at 50% to the row at 10% (table bench) | at most 37 ps | +5.8 ps (-7.2 ps to +5.8 ps) | sf | block runs, extracted columns | met |
-| latch_power_up, dout high after ramps of 2 ns, 10 us and 1 ms, 30 samples | every sample | 450 of 450 | every corner | output latch | met |
+| read_fail_log10 at code 3, bitline split and measured offset mean (reported) | none | -88.0 to -43.5 | -43.5 at fs | model | reported |
+| split_table, model split less its error less table entry | at least 0 mV | 0.002 mV | fs | model | met |
+| function_typical, March C- | 0 bits | 0 (four segments) | tt | extracted macro | met |
+| function_corners, checkerboard and inverse | 0 bits | 0 | every corner | extracted macro | met |
+| startup, after the supply ramp | 0 | 0 | every corner | extracted macro | met |
+| startup_forced, done latch set at power-up | 0 | 0 | every corner | extracted macro | met |
+| write_then_read, 40% and 60% clock high | 0 bits | 0 | tt | extracted macro | met |
+| replica_split, codes 0 and 7 | at least 0 mV | 77 mV (code 0), 461 mV (code 7) | tt | extracted macro | met |
+| replica_read, codes 0 and 7 | 0 bits | 0 | tt | extracted macro | met |
+| wordline_spread_cold, 50% point over reads that move every address bit | at most 5 ps | 4.0 ps | ss, 1.08 V, 0 C | extracted macro | met |
+| wordline_split_cold, lowest split of the same reads | at least 120 mV | 210 mV (solver error down to -8.4%) | ss, 1.08 V, 0 C | extracted macro | met |
+| latch_set_cold, output latch as sae falls | at least 90% of vdd | 99.98% | ss, 1.08 V, 0 C | extracted macro | met |
+| rows_read_cold, twice the stated dout load | 0 bits | 0 | ss, 1.08 V, 0 C | extracted macro | met |
+| wordline_overlap, highest other wordline (decoder bench) | at most 10% of vdd | 0.195% (0.120% to 0.195%) | fs, 70 C | registers, extracted decoder, self-timing, row loads | met |
+| precharge_lead, pre_n at 90% to the first wordline at 10% (decoder bench) | at least 0 ps | 67 ps (67 ps to 179 ps) | ff, 0 C | registers, extracted decoder, self-timing, row loads | met |
+| bitline_swing, lowest bitline from row close to precharge over split (table bench) | at most 2 | 1.049 | ff | block runs, extracted leaves | met |
+| latch_margin, latch node at 90% to sae falling (table bench) | at least 100 ps | 5062 ps | sf | block runs, extracted leaves | met |
+| row_close, sae at 50% to the row at 10% (table bench) | at most 37 ps | +0.5 ps (-13.7 ps to +0.5 ps) | sf | block runs, extracted leaves | met |
+| latch_power_up, dout high after ramps of 2 ns, 10 us and 1 ms, 30 samples | every sample | 90 of 90 at tt; 450 of 450 at the five corners in a design run on commit 5788198 | every corner | extracted output latch | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | controller RTL in Icarus | met |
 | flow_violations, setup and hold slack | 0, at least 0 ns | 0, 3.96 ns, 0.098 ns | slow (setup), fast (hold) | routed controller | met |
-| standby current (stretch) | under 1 uA | 1.48 uA | ff, 1.32 V, 70 C | extracted column | stretch, missed |
-| bitline_balance, latch_balance, wordline_spread, latch-up and wide-metal rows, DRC, LVS (`column.toml`) | as in section 8 | met in the CI run of commit 38ad173; the column is unchanged | | drawn cell and column | met |
+| standby current (stretch) | under 1 uA | 1.47 uA | ff, 1.32 V, 70 C | extracted macro | stretch, missed |
+| bitline_balance, latch_balance, wordline_spread (`column.toml`) | at most 0.2 fF, 0.2 fF, 5% | 0.0066 fF, 0.040 fF, 0.50% | | extracted column | met |
+| latch-up and wide-metal rows, DRC, LVS, and each leaf's row (`column.toml` and the three leaf configurations, section 2.4) | as in section 8 | met | | drawn leaves | met |
 
 The trim search chose code 3 in 198 cycles at every corner. At tt a read
-takes 0.35 pJ of registers, 1.82 pJ of periphery and 0.77 pJ of array
-(2.95 pJ), and a write 1.24 pJ, 0.94 pJ and 0.70 pJ (2.88 pJ). The read
-energy rose from 2.87 pJ in the CI run of commit 38ad173, by the output
-latch leaf (about 0.04 pJ on reads that toggle dout) and the replica's own
-precharge driver (about 0.03 pJ), so it stands 1.7% below the specification's
-3 pJ. The model's access time lies within 3.0% of the macro on every read,
-and its split lies 5.8 mV (fs) to 23.4 mV (tt, code 0) above the macro's,
-against the project's 10 mV, so that row stays in `signoff/pending`. The
-shipped table is still lowered by 33.5 mV, the largest error of the design
-runs on commit 5cbb3b7, which is above every error of this run.
+takes 0.35 pJ of registers, 1.79 pJ of periphery and 0.72 pJ of array
+(2.86 pJ), and a write 1.25 pJ, 0.98 pJ and 0.74 pJ (2.97 pJ), 0.8% below
+the specification's 3 pJ (section 2.4). The model's access time lies within
+2.6% of the macro on every read, and its split lies 6.1 mV (ss) to 17.7 mV
+(fs, code 0) above the macro's, against the project's 10 mV, so that row
+stays in `signoff/pending`. The CI run judged the split table lowered by
+17.5 mV, from design runs of the model bench, and the table was written again
+after it, lowered by the 17.7 mV of this run, which leaves the production
+code at 3 (section 4). Every one of the four planted faults was caught:
+`cover_tap` by `wordline_overlap` (101% of vdd at fs, 0 C), the half-width
+wordline driver by `row_close` (42 ps to 81 ps), the clock-wire estimate by
+`model_access` (12.9% to 19.9%) and the controller's code wrap by
+`logic_bench`, and each drawn leaf's layout slip by its LVS.
 
 The read-failure figure takes the bitline split of each stored value at the
 production code, less the offset mean that the model bench measures at its
-corner (-1.02 mV to -0.95 mV), over the specification's 15 mV bound on
-sigma, so it is an upper bound. The offset sigma rose from 6.3 mV to 6.8 mV
-to 9.7 mV to 10.2 mV with the offset bench on the leaves (section 2.3).
+corner (-0.83 mV to -0.77 mV), over the specification's 15 mV bound on
+sigma, so it is an upper bound. It rose from -73.7 to -43.5 at its worst
+with the lower split of the drawn periphery (section 2.4).
 
 ### 2.1 The redrawn cell and column
 
@@ -286,52 +286,56 @@ to every macro run. The release spare of the old row fell from -150 ps to
 
 ## 3 CI time
 
-The CI run of commit 1f91e77 on a clean clone (`/usr/bin/time -v bash
-.ci/run`, empty HOME, 8 cores) is the landing's own run. Its benches phase ended with `signoff run signoff/brusram.toml` spec at 34 of 35 items (model_split, pending) after 3321 s, and its fault phase was still running when this was written, so its wall and CPU time are not given here. The CI
-run of commit 5226d7e before it stopped in its fault phase and gave the CPU of
-each bench below. The landing before, commit 38ad173, took 76.4 minutes and
-419 CPU minutes. Both budgets of the plan, 45 minutes and 200 CPU minutes,
-are missed, which stands in `signoff/pending` (ci_budget).
+The CI run of commit 0882062 on a clean clone (`/usr/bin/time -v bash
+.ci/run`, empty HOME, 8 cores, nothing else running) took 4530 s (75.5
+minutes) of wall time and 427 CPU minutes (25494 s user and 139 s system
+time of `.ci/run` and every child), and exited 0. `signoff run
+signoff/brusram.toml` spent 3035 s on its benches and 1378 s on its four
+faults, `signoff/column.toml` 61 s on its benches, and the three leaf
+configurations about 10 s each. The landing before, commit 38ad173, took
+76.4 minutes and 419 CPU minutes. This run carries the short benches of the
+timing repairs and the drawn periphery as well. Both budgets of the plan,
+45 minutes and 200 CPU minutes, are missed, which stands in
+`signoff/pending` (ci_budget).
 
 Every command bench prints `cpu_s`, the user and system time of its own
 process and of every process that it started and waited for. The table below
-sums it by bench over the CI run of commit 5226d7e. The deck benches print no
-CPU time, so their figures are the CPU of `signoff sim` on one point times the
-runs of CI.
+sums it by bench over the same run. The deck benches print no CPU time, so
+their figures are the CPU of `signoff sim` on one point times the runs of CI,
+and the fault reruns are taken as the bench they rerun.
 
 | Bench | ngspice processes | CPU minutes | What runs |
 |-------|-------------------|-------------|-----------|
-| trim | 36 | 120.0 | six runs, two 32-cycle parts and four forced start-up runs each |
-| march | 4 | 67.4 | four segments at tt (48, 48, 48 and 64 cycles) |
-| model | 80 | 42.2 | block runs, 13 Qc runs, a nominal offset run and a 21-cycle macro run at each corner |
-| fault rerun of model_access | 80 | about 42 | the model bench at every corner |
-| sa_offset | 185 | about 35 | one transient of six probes, 30 samples at five corners, the nominal at five, and 30 in `column.toml` |
-| table | 20 | 18.1 | four 8-cycle block runs at each corner |
-| fault rerun of row_close | 20 | about 18 | the table bench at every corner |
-| decoder | 10 | about 14 | 24 reads at every corner and both temperature ends |
-| rows | 1 | 10.5 | eight cycles with a 10 ps step at ss, 0 C |
+| trim | 36 | 132.7 | six runs, the search, two 32-cycle parts and four forced start-up runs each |
+| march | 4 | 66.0 | four segments at tt (48, 48, 48 and 64 cycles) |
+| model | 80 | 40.7 | block runs, 13 Qc runs, a nominal offset run and a 21-cycle macro run at each corner |
+| fault rerun of model_access | 80 | about 41 | the model bench at every corner |
+| sa_offset | 185 | about 40 | one transient of six probes, 30 samples at five corners, the nominal at five, and 30 in `column.toml` |
+| table | 20 | 17.2 | four 8-cycle block runs at each corner |
+| fault rerun of row_close | 20 | about 17 | the table bench at every corner |
+| decoder | 10 | about 15 | 24 reads at every corner and both temperature ends |
+| fault rerun of wordline_overlap | 10 | about 15 | the decoder bench at every corner and both temperature ends |
+| rows | 1 | 11.1 | eight cycles with a 10 ps step at ss, 0 C |
 | wtp, rsnm | 1200 | about 9 | 30 samples at each corner, supply end and temperature end |
-| code, duty | 4 | 6.4 | 4-cycle macro runs at tt |
-| fault rerun of replica_read | 2 | about 3 | the code bench at codes 0 and 7 |
-| qc | 130 | 1.9 | 13 runs at each corner and temperature |
-| latch_power_up | 450 | about 2 | a supply ramp of the output latch, 30 samples at three ramps at every corner |
-| flow, logic, tests, layout | none | about 5 | the flow in about 100 s on 2 cores, Icarus, pytest, the column script |
+| code, duty | 4 | 6.1 | 4-cycle macro runs at tt |
+| qc | 130 | 2.1 | 13 runs at each corner and temperature |
+| latch_power_up | 90 | about 1 | a supply ramp of the output latch, 30 samples at three ramps at tt (450 at the five corners from this landing on, about 3.5) |
+| leaf configurations | 9 | under 1 | DRC, LVS, extraction and one deck at three corners for each drawn leaf |
+| flow, logic, tests, layout | none | about 5 | the flow in about 100 s on 2 cores, Icarus, pytest, the layout scripts |
 
-The trim and march benches cost 20% and 11% less than in the run of commit
-38ad173. The self-timing lost its 28-device width chain and the output
-latches changed, but the two were not measured apart. The new parts of this
-landing add about 38 CPU minutes: the decoder bench
-(about 14), the table bench's production-code read and the row-close fault
-that reruns it at every corner (about 21), the power-up bench (about 2), and
-the offset bench, which now costs about 3% to 15% more a run. A decoder run costs
-about 85 s of CPU (about 4,600 timepoints on about 900 devices); a 300 ps
-step cap saved only 3%.
+The drawn periphery costs little in the macro runs: the 4-cycle `code` run
+at tt took 92.9 s of CPU on it against 90.2 s on the schematic periphery
+(section 2.4). The trim bench costs 10% more than in the run of commit
+5226d7e, with the drawn leaves and the bench buffers' steady supply, which
+were not measured apart, the decoder's circuit fault now reruns the decoder bench at every
+point (about 15 CPU minutes against about 3 for the predecode-mask fault on
+the code bench), and the power-up row at every corner adds about 2.5 more.
 
 The budget is not reachable with the present netlist. The locked whole-macro
 content (checkerboard and inverse at six points, March C- at tt) is 6.0 us of
 macro time, and at the cheapest setting that keeps the split within 10% of a
 converged run the macro costs about 2 s of CPU a simulated nanosecond, so that
-content alone takes about 190 CPU minutes. Every setting tried that costs less
+content alone takes about 200 CPU minutes. Every setting tried that costs less
 moved the split by 13% or more (design failures, section 8), and a larger
 maximum step saved 5% only.
 
@@ -367,9 +371,9 @@ split error on every read, and rows `model_access` (locked, at most 10%) and
 The shipped split table (`brusram/split_table.txt`, with
 `doc/split_table.rst`) is written by `make split-table` from the block runs of
 every corner at both supply ends and both temperature ends. Every entry is
-then lowered by the largest model_split error over the five corners (17.5 mV
-at fs, code 0, in design runs of the model bench on the drawn periphery on
-commit 7679b84), which `brusram/table.py` holds. The `table` bench checks at every corner that no
+then lowered by the largest model_split error over the five corners (17.7 mV
+at fs, code 0, in the CI run of commit 0882062 on the drawn periphery), which
+`brusram/table.py` holds. The `table` bench checks at every corner that no
 entry lies above the model's prediction there less that error (row
 `split_table`).
 
@@ -377,7 +381,7 @@ The trim search is the controller `rtl/trim_search.sv`, benched in Icarus
 around a behavioural macro (`benches/logic/`). The `trim` bench runs it once
 with split_ok from the table and then runs the macro at the chosen code at
 every corner. With the lowered table of the drawn periphery (written on
-commit d49cb03), code 1 holds 76.9 mV and code 2 127.1 mV, so every good die
+commit 8ca59a4), code 1 holds 76.7 mV and code 2 126.9 mV, so every good die
 gets code 3. On the schematic periphery the entries were 119.1 mV and
 167.9 mV, lowered by 33.5 mV, and the code was also 3. The drawn periphery
 lowered every prediction by 40 mV to 65 mV (section 2.4), and its smaller
