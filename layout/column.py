@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from rules import CUT, VIA, Drawing, write
+from rules import CUT, VIA, Drawing, new_layout, write
 
 ROWS = 16
 
@@ -527,9 +527,7 @@ def draw_sense_amp(d, base):
 
 def main(folder):
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = kdb.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     bit = draw_bit(layout)
     ties = draw_ties(layout)
     cell = draw_cell(layout, bit, ties)

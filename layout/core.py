@@ -17,7 +17,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from rules import write
+from rules import new_layout, write
 
 COLUMNS = 16
 LEAVES = ("column", "write_driver", "output_latch", "row_decoder")
@@ -40,8 +40,7 @@ def place(core, cell, x, y):
 
 def main(folder):
     folder = Path(folder)
-    layout = kdb.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     cells = {name: load(layout, folder, name) for name in LEAVES}
     column = cells["column"].dbbox()
     core = layout.create_cell("core")

@@ -10,9 +10,7 @@ Usage: .venv/bin/python layout/output_latch.py build/layout
 import sys
 from pathlib import Path
 
-import klayout.db as kdb
-
-from rules import CUT, VIA, Drawing, write
+from rules import CUT, VIA, Drawing, new_layout, write
 
 WIDTH  = 5.07               # column pitch
 OUT_X  = 1.65               # the column's out and outb drops on metal3
@@ -257,9 +255,7 @@ def draw_latch(layout):
 
 def main(folder):
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = kdb.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     cell = draw_latch(layout)
     write(layout, cell, folder / "output_latch.gds")
 

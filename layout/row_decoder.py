@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from rules import CUT, VIA, Drawing, write
+from rules import CUT, VIA, Drawing, new_layout, write
 
 ROWS  = 16
 PITCH = 1.37
@@ -451,9 +451,7 @@ def draw_decoder(layout, row, predecode):
 
 def main(folder):
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = kdb.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     row = draw_row(layout)
     predecode = draw_predecode(layout)
     decoder = draw_decoder(layout, row, predecode)

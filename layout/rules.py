@@ -152,7 +152,15 @@ class Drawing:
         self.cell.shapes(self.layout.layer(layer, text)).insert(label)
 
 
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
 def write(layout, cell, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.add_cell(cell.cell_index())
     layout.write(str(path), options)

@@ -10,9 +10,7 @@ Usage: .venv/bin/python layout/write_driver.py build/layout
 import sys
 from pathlib import Path
 
-import klayout.db as kdb
-
-from rules import CUT, VIA, Drawing, write
+from rules import CUT, VIA, Drawing, new_layout, write
 
 CELL_W = 5.07
 CELL_H = 3.30
@@ -213,9 +211,7 @@ def draw_write_driver(layout):
 
 def main(folder):
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = kdb.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     cell = draw_write_driver(layout)
     write(layout, cell, folder / "write_driver.gds")
 
