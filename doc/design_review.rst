@@ -234,8 +234,8 @@ The table below lists these findings.
 | RV-23 | The clock-wire fault added a capacitor to  | weak     | clk_i carries a 30 fF wire estimate in the | Fault                                        |
 |       | a generated file with no clock wire        | fault    | level generator and in the block runs'     | ``tests/cases/faults/clock_wire.patch``,     |
 |       | estimate.                                  |          | clock load, and the fault mistypes it as   | caught by ``model_access`` (17.2% at tt on a |
-|       |                                            |          | 300 fF in the generator, which builds the  | copy).                                       |
-|       |                                            |          | level.                                     |                                              |
+|       |                                            |          | 300 fF in the generator, which builds the  | copy when planted, 12.9% to 19.9% over the   |
+|       |                                            |          | level.                                     | corners in the CI run of commit 0882062).    |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | RV-24 | The cell pitch was 4.65 um by 2.84 um      | cost     | Substrate and well ties in rows at both    | The areas that ``signoff run                 |
 |       | (13.2 um2), with ties and rails in every   |          | ends of the array (every 16 cells), and    | signoff/column.toml`` prints, in the README  |
