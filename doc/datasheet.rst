@@ -158,7 +158,8 @@ figure is the worst over the corners of its row, and the point where it
 occurs is given. The macro rows simulate the extracted cell, column,
 decoder, write drivers and output latches, with the self-timing and the
 registers schematic. The power-up row of that run judged tt alone, and the
-figure given comes from a design run of the same row at the five corners.
+figure given comes from the CI run of commit 2e05476, which judged it at the
+five corners and gave every other figure unchanged.
 The model rows compare the model, fitted to block runs of the same corner,
 with one transistor macro run that reads every code on row 14, the heaviest
 extracted row, and code 3 on row 15, the lightest, after every address bit
@@ -197,7 +198,7 @@ precharge_lead                   at least 0 ps    67 ps                        f
 bitline_swing, until precharge   at most 2        1.049                        ff                CI 0882062           block runs
 latch_margin                     at least 100 ps  5062 ps                      sf                CI 0882062           block runs
 row_close                        at most 37 ps    0.5 ps                       sf                CI 0882062           block runs
-latch_power_up, 3 ramps          every sample     450 of 450                   every corner      design 5788198       drawn output latch
+latch_power_up, 3 ramps          every sample     450 of 450                   every corner      CI 2e05476           drawn output latch
 standby current                  at most 1 uA     1.47 uA, missed (stretch)    ff, 1.32 V, 70 C  CI 0882062           extracted macro
 wordline_delay                   at most 0.45 ns  0.255 ns                     ss                CI 0882062, decoder  drawn decoder
 write_pull                       at most 500 ps   306 ps                       ss                CI 0882062, driver   drawn write driver

@@ -79,7 +79,7 @@ used gear, reltol=1e-3, whose error against a converged run at ss, 1.08 V,
 | bitline_swing, lowest bitline from row close to precharge over split (table bench) | at most 2 | 1.049 | ff | block runs, extracted leaves | met |
 | latch_margin, latch node at 90% to sae falling (table bench) | at least 100 ps | 5062 ps | sf | block runs, extracted leaves | met |
 | row_close, sae at 50% to the row at 10% (table bench) | at most 37 ps | +0.5 ps (-13.7 ps to +0.5 ps) | sf | block runs, extracted leaves | met |
-| latch_power_up, dout high after ramps of 2 ns, 10 us and 1 ms, 30 samples | every sample | 90 of 90 at tt; 450 of 450 at the five corners in a design run on commit 5788198 | every corner | extracted output latch | met |
+| latch_power_up, dout high after ramps of 2 ns, 10 us and 1 ms, 30 samples | every sample | 90 of 90 at tt; 450 of 450 at the five corners in the CI run of commit 2e05476 | every corner | extracted output latch | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | controller RTL in Icarus | met |
 | flow_violations, setup and hold slack | 0, at least 0 ns | 0, 3.96 ns, 0.098 ns | slow (setup), fast (hold) | routed controller | met |
 | standby current (stretch) | under 1 uA | 1.47 uA | ff, 1.32 V, 70 C | extracted macro | stretch, missed |
@@ -292,7 +292,13 @@ minutes) of wall time and 427 CPU minutes (25494 s user and 139 s system
 time of `.ci/run` and every child), and exited 0. `signoff run
 signoff/brusram.toml` spent 3035 s on its benches and 1378 s on its four
 faults, `signoff/column.toml` 61 s on its benches, and the three leaf
-configurations about 10 s each. The landing before, commit 38ad173, took
+configurations about 10 s each. A second run on the final commit 2e05476,
+after the split table was lowered by this run's model error and the power-up
+row was given its five corners, gave the same figures and 450 of 450 power-up
+samples, and exited 0 in 81.1 minutes and 472 CPU minutes. The same benches
+took 12% to 27% more CPU there (trim 148 against 133 minutes, march 79
+against 66, model 52 against 41), so the CPU time of one machine varies by
+that much between runs. The landing before, commit 38ad173, took
 76.4 minutes and 419 CPU minutes. This run carries the short benches of the
 timing repairs and the drawn periphery as well. Both budgets of the plan,
 45 minutes and 200 CPU minutes, are missed, which stands in
