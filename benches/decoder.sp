@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .include benches/column_loads.sp
+.include levels/brusram.sp
 
 * ---------------------------------------------------------------------------
 * supplies and inputs
@@ -53,22 +54,10 @@ Xbuf_t2  trim2   0       vbench 0 sg13g2_buf_1
 * registers, decoder and self-timing as the macro level
 * ---------------------------------------------------------------------------
 
-* clock and enables
 * The din registers are left out, because they are clocked on writes only
 * and load nothing but the din clock gate's output.
-Xclkbuf    clk_i     clk_pin vdd 0 sg13g2_buf_2
-Cclk_i     clk_i     0       30f
-Xen_reg    en_q      clk_i   en_pin vdd vdd 0 sg13g2_dfrbpq_1
-Xgate_addr gclk_addr clk_i   en_pin vdd 0 sg13g2_lgcp_1
-Xwrite_and en_we     en_pin  we_pin vdd 0 sg13g2_and2_1
-Xgate_din  gclk_din  clk_i   en_we  vdd 0 sg13g2_lgcp_1
-
-* address and write registers
-Xwe_reg    we_q      gclk_addr we_pin vdd vdd 0 sg13g2_dfrbpq_1
-Xaddr_reg0 a_q0      gclk_addr a0_pin vdd vdd 0 sg13g2_dfrbpq_1
-Xaddr_reg1 a_q1      gclk_addr a1_pin vdd vdd 0 sg13g2_dfrbpq_1
-Xaddr_reg2 a_q2      gclk_addr a2_pin vdd vdd 0 sg13g2_dfrbpq_1
-Xaddr_reg3 a_q3      gclk_addr a3_pin vdd vdd 0 sg13g2_dfrbpq_1
+Xcontrol clk_pin en_pin we_pin a0_pin a1_pin a2_pin a3_pin clk_i gclk_din en_q we_q a_q0 a_q1 a_q2 a_q3
++ vdd 0 control_registers
 
 * timing and decode
 Xtiming clk_i en_q we_q trim0 trim1 trim2 wle rowen pre_n sae wen vdd 0 self_timing

@@ -7,7 +7,7 @@ import sys
 
 from brusram import stimulus
 from brusram.trim import production_code
-from brusram.directed import ROW_PROBES, ROW_STEP, code_ops, duty_ops, rows_figures, rows_ops
+from brusram.directed import ROW_PROBES, ROW_STEP, code_ops, duty_ops, hold_ops, rows_figures, rows_ops
 
 
 def main(kind):
@@ -23,6 +23,16 @@ def main(kind):
             ops = code_ops()
             timing = stimulus.Timing(vdd=env["vdd"])
             name = f"code{code}"
+        elif kind == "hold":
+            hold = float(os.environ["SIGNOFF_HOLD"]) * 1e-9
+            ops, code = hold_ops(), production_code()
+            timing = stimulus.Timing(vdd=env["vdd"], hold=hold)
+            result = stimulus.run(ops, timing, code, f"hold{hold * 1e12:.0f}ps")
+            for word, want in zip(result.words, result.expected):
+                print(f"read 0x{word:04X}, wanted 0x{want:04X}")
+            stimulus.figure("errors", result.errors)
+            stimulus.figure("cpu_s", stimulus.cpu_seconds())
+            return
         elif kind == "rows":
             ops, code = rows_ops(), production_code()
             timing = stimulus.Timing(vdd=env["vdd"])

@@ -6,6 +6,9 @@
 duty: a write to word 15 straight before a read of word 0, with the clock
 high for 40% or 60% of the cycle. The read must not see the write's data.
 code: a read at a given trim code, which must sense with a positive split.
+hold: writes and reads with the inputs changing a given time after the rising
+edge that registers them, so that a read straight before a write and a write
+straight before a read test the hold time at the pins.
 rows: reads that move every address bit both ways, at the production code.
 Every row must rise on wle alone, at the same time whatever the address
 before, and each read must set its output latch within the sae pulse.
@@ -34,6 +37,10 @@ def duty_ops():
 
 def code_ops():
     return [write(0, 0x5555), write(1, 0xAAAA), read(0), read(1)]
+
+
+def hold_ops():
+    return [write(5, 0x5555), write(10, 0xAAAA), read(5), read(10), write(5, 0xAAAA), read(5), read(10)]
 
 
 def rows_ops():

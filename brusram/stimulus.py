@@ -84,6 +84,7 @@ class Timing:
     ramp: float = 2e-9          # supply ramp from 0 V
     settle: float = 3e-9        # idle with clk low after the ramp
     edge: float = 50e-12        # source edges ahead of the kit buffers
+    hold: float | None = None   # inputs change this long after the rising edge, else 1 ns after the fall
 
     @property
     def first_edge(self):
@@ -97,9 +98,12 @@ class Timing:
         return self.rise(cycle) + self.period - 0.2e-9
 
     def input_change(self, cycle):
-        """Inputs for a cycle change 1 ns after the previous falling edge."""
+        """Inputs for a cycle change 1 ns after the previous falling edge, or
+        the hold time after the previous rising edge when one is given."""
         if cycle == 0:
             return 0.0
+        if self.hold is not None:
+            return self.rise(cycle - 1) + self.hold
         return self.rise(cycle - 1) + self.duty * self.period + 1e-9
 
     def stop(self, cycles):

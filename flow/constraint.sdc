@@ -47,6 +47,16 @@ set_input_delay {*}$outside -min 0.5 [get_ports {dout[*]}]
 set_input_delay {*}$outside -max 2.0 [get_ports {start split_ok rst_n}]
 set_input_delay {*}$outside -min 0.0 [get_ports {start split_ok rst_n}]
 
-# macro input registers and tester capture
-set_output_delay {*}$outside -max 2.0 [all_outputs]
-set_output_delay {*}$outside -min 0.0 [all_outputs]
+# The macro registers en, we, addr and din through its own clock buffer and
+# clock gates, so its pins need a hold time after its clock edge: at most
+# 0.65 ns at ss, 0 C over the five corners (bench pin_hold). The controller
+# holds them 0.75 ns, 0.1 ns above that. trim is static through an access
+# and is held alike.
+set macro_inputs [get_ports {en we addr[*] din[*] trim[*]}]
+set_output_delay {*}$outside -max 2.0 $macro_inputs
+set_output_delay {*}$outside -min -0.75 $macro_inputs
+
+# tester capture
+set tester [get_ports {code[*] done fail}]
+set_output_delay {*}$outside -max 2.0 $tester
+set_output_delay {*}$outside -min 0.0 $tester

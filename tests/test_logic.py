@@ -240,6 +240,7 @@ def test_missing_garbled_or_disagreeing_violations_fail(metrics_text, drc_text):
 
 def test_flow_without_reports_prints_error_and_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(flow_bench, "run_flow", lambda work, log: (1.0, 1.0))
+    monkeypatch.setattr(flow_bench, "WORK", tmp_path / "flow")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert flow_bench.main() != 0
     output = capsys.readouterr()
