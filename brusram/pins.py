@@ -9,7 +9,7 @@ gates and flip-flops) through kit buffers, as the macro runs drive the macro,
 with the self-timing on clk_i, en_q and we_q as in the macro. Five cycles
 register a write, a read, a write, an idle cycle and a read, so that en, we,
 every address bit and every din bit change both ways next to a registering
-edge, every pin at once. The cycle is 4 ns, shorter than the macro's,
+edge, every pin at once. The cycle is 3 ns, shorter than the macro's,
 because only the registers' capture is judged and it ends within 1.5 ns of
 the edge.
 
@@ -51,8 +51,8 @@ STEPS = 6        # 2 ns / 2^6, about 31 ps
 
 
 def timing(vdd):
-    """A 4 ns cycle after a 1 ns ramp and 1 ns of idle with clk low."""
-    return stimulus.Timing(vdd=vdd, period=4e-9, ramp=1e-9, settle=1e-9)
+    """A 3 ns cycle after a 0.5 ns ramp and 0.5 ns of idle with clk low."""
+    return stimulus.Timing(vdd=vdd, period=3e-9, ramp=0.5e-9, settle=0.5e-9)
 
 # After an edge a register output must have settled by this time, and must
 # not cross 50% of vdd more than once within it.

@@ -764,3 +764,31 @@ run, although the results table read 450 of 450 at every corner from design
 runs. The row now lists the five corners, and on the drawn latch all 450
 samples powered up with dout high (design run of the bench at every corner
 on commit 5788198).
+
+11. Pin timing
+==============
+
+11.1 The controller was constrained against no hold time at the macro
+---------------------------------------------------------------------
+
+The macro registers en, we, addr and din through its own clock buffer, the
+30 fF clock wire and the clock gates, while each pin goes straight to its
+register or gate, so a pin must hold for the clock's insertion delay. The
+controller's constraint file set a least output delay of 0 ns on every
+output, and every macro bench changed its inputs 6 ns after the edge, so no
+run moved an input near it. With the inputs changing 0.1 ns after the edge,
+the whole macro read 16 wrong bits at ff, 1.32 V, 0 C and at ss, 1.08 V,
+70 C: the read of word 5 returned 0xAAAA, the data of the write after it,
+because the next cycle's we reached the din clock gate before the clock did
+(design runs of the hold bench on the circuit of commit 76d98b4). The pins
+bench then measured the hold time at the pins at 0.27 ns (ff) to 0.64 ns
+(ss, 0 C).
+
+The constraint file now gives the macro's inputs a least output delay of
+-0.75 ns, 0.1 ns above the largest hold time, and the controller's flow
+meets it with 52 hold buffers. Rows pin_hold and pin_hold_cold judge the
+file's hold time less the measured one at every corner, and the whole macro
+read no wrong bit with the inputs changing 0.75 ns after the edge at ff and
+at ss (design runs on commit 5791856). Changing the macro's input path so
+that its pins need no hold would have put a delay of about 0.7 ns at ss on
+every input, which costs energy on every din and address change.
