@@ -90,9 +90,19 @@ writes.
 
 A write opens the row from the same settle delay, drives the bitlines, and
 ends when clk falls, so clk must stay high long enough for the hardened node
-to flip. No setup or hold time is characterised. In every testbench the
-inputs change 1 ns after the falling edge of clk and dout is sampled 0.2 ns
-before the next rising edge.
+to flip.
+
+en, we, addr and din must be stable from the setup time before the rising
+edge of clk to the hold time after it, both taken at the pins at 50% of vdd.
+The pins go straight to the registers and clock gates, while clk reaches
+them through the macro's clock buffer, clock wire and clock gates, so the
+hold time is that insertion delay and the setup time is close to zero. The
+trim-search controller's constraint file holds its outputs 0.75 ns after the
+edge. trim[2:0] sets the replica load during the access, so it changes only
+after an edge that registers en low, as the controller does, and is set up
+like the other inputs before the next edge. The macro benches change the
+inputs 1 ns after the falling edge of clk and sample dout 0.2 ns before the
+next rising edge.
 
 The timing figures below were taken at code 3, which the trim search chose.
 
@@ -103,10 +113,23 @@ read access, clk rise to dout  at most 4 ns  2.79 ns  ss, 1.08 V, 70 C  CI 08820
 read access, clk rise to dout  at most 4 ns  2.74 ns  ss, 1.08 V, 0 C   CI 0882062, read_access_cold
 clk high time of a write       none          5 ns     every corner      CI 0882062, function_corners
 clk high time of a write       none          4 ns     tt                CI 0882062, write_then_read
+input setup time before clk    none          0.03 ns  every corner      design b4f9fbc, pin_setup
+input hold time after clk      at most       0.66 ns  ss, 1.08 V, 0 C   design b4f9fbc, pin_hold
+                               0.75 ns                and 70 C
 =============================  ============  =======  ================  ============================
 
 The least clock-high time of a write is 5 ns, the clock-high time of every
 corner run. A write with 4 ns of clock high has passed at tt only.
+
+Setup and hold are searched by bisection on block runs of the macro level's
+input registers with the self-timing, driven through kit buffers as in the
+macro runs, with every input changing at once; each figure is the passing
+end of a 31 ps step. The hold time is 0.28 ns at ff, 0.41 ns at tt, 0.50 ns
+at sf and 0.53 ns at fs. Its limit is the 0.75 ns that the controller's
+constraint file gives (rows pin_hold and pin_hold_cold). With the inputs
+changing 0.1 ns after the edge the whole macro took a read as the write
+after it at ff and at ss, and with 0.75 ns it read every word right at both
+(design runs of the hold bench on commit 5791856).
 
 The macro has no reset pin, and the clock must be held low while the supply
 ramps. The self-timing then settles idle with every wordline low, sense

@@ -328,6 +328,11 @@ The table below lists these findings.
 |       |                                            |          | wordline driver is planted in its layout   | LVS), in the CI run of commit 0882062.       |
 |       |                                            |          | script.                                    |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-37 | The controller's constraints gave the      | blocks   | The constraint file holds the macro's      | Rows ``pin_hold`` and ``pin_hold_cold``.     |
+|       | macro's inputs no hold time; inputs        | function | inputs 0.75 ns, above the largest hold     |                                              |
+|       | changing 0.1 ns after clk turned a read    |          | time, 0.66 ns at ss.                       |                                              |
+|       | into a write at ff and ss.                 |          |                                            |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 
 6. Runs
 =======

@@ -81,7 +81,8 @@ used gear, reltol=1e-3, whose error against a converged run at ss, 1.08 V,
 | row_close, sae at 50% to the row at 10% (table bench) | at most 37 ps | +0.5 ps (-13.7 ps to +0.5 ps) | sf | block runs, extracted leaves | met |
 | latch_power_up, dout high after ramps of 2 ns, 10 us and 1 ms, 30 samples | every sample | 90 of 90 at tt; 450 of 450 at the five corners in the CI run of commit 2e05476 | every corner | extracted output latch | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | controller RTL in Icarus | met |
-| flow_violations, setup and hold slack | 0, at least 0 ns | 0, 3.96 ns, 0.098 ns | slow (setup), fast (hold) | routed controller | met |
+| flow_violations, setup and hold slack | 0, at least 0 ns | 0, 3.98 ns, 0.096 ns (design run of the flow on commit 5791856) | slow (setup), fast (hold) | routed controller | met |
+| pin_hold, pin_hold_cold: the constraint file's 0.75 ns less the hold time at the pins | at least 0 ps | 94 ps (hold 0.66 ns; 0.28 ns at ff) in design runs on commit b4f9fbc | ss, 0 C and 70 C | input registers and self-timing | met |
 | standby current (stretch) | under 1 uA | 1.47 uA | ff, 1.32 V, 70 C | extracted macro | stretch, missed |
 | bitline_balance, latch_balance, wordline_spread (`column.toml`) | at most 0.2 fF, 0.2 fF, 5% | 0.0066 fF, 0.040 fF, 0.50% | | extracted column | met |
 | latch-up and wide-metal rows, DRC, LVS, and each leaf's row (`column.toml` and the three leaf configurations, section 2.4) | as in section 8 | met | | drawn leaves | met |
@@ -320,6 +321,7 @@ and the fault reruns are taken as the bench they rerun.
 | table | 20 | 17.2 | four 8-cycle block runs at each corner |
 | fault rerun of row_close | 20 | about 17 | the table bench at every corner |
 | decoder | 10 | about 15 | 24 reads at every corner and both temperature ends |
+| pin_hold | 36 | about 14 (design runs) | six bisection runs of the input registers and self-timing, 16.5 ns each, at every corner and ss, 0 C |
 | fault rerun of wordline_overlap | 10 | about 15 | the decoder bench at every corner and both temperature ends |
 | rows | 1 | 11.1 | eight cycles with a 10 ps step at ss, 0 C |
 | wtp, rsnm | 1200 | about 9 | 30 samples at each corner, supply end and temperature end |
@@ -393,7 +395,10 @@ gets code 3. On the schematic periphery the entries were 119.1 mV and
 lowered every prediction by 40 mV to 65 mV (section 2.4), and its smaller
 model error gave 16 mV of that back. `flow/` runs the kit's
 stock OpenROAD flow on the controller at 100 MHz with slow and fast corners
-and a 5% derate. The earlier split table from whole-macro transients is kept
+and a 5% derate. Its constraint file holds the macro's inputs 0.75 ns after
+the clock edge, above the macro's largest hold time of 0.66 ns at ss (rows
+pin_hold and pin_hold_cold, bench `pin_hold`), and the flow meets that with
+52 hold buffers. The earlier split table from whole-macro transients is kept
 as `doc/split_range.rst` (`make split-range`), and holds the range rules of
 the trim: code 0 below 120 mV at 80 mV worst, code 6 above it everywhere, and
 code 7 at least twice code 0.
@@ -484,6 +489,11 @@ clk held low no wordline, write driver or sense enable can be active,
 whatever state the latches power up in. The output latches power up with dout
 high over mismatch, on supply ramps from 2 ns to 1 ms.
 
+en, we, addr and din go straight to their registers and clock gates, while
+clk reaches those through the clock buffer, the clock wire and a clock gate,
+so the pins must hold for that insertion delay after the edge: 0.66 ns at
+ss, and a setup time of 0.03 ns (datasheet section 3).
+
 ## 8 Layout
 
 The AS8 cell (pitch 5.07 um by 1.37 um) and the bit column (5.07 um by
@@ -554,7 +564,10 @@ the decoder's top pins (10 fF each).
 The circuits are ngspice subcircuits, one block a file in `cells/`, with the
 reason for each size beside the device. `cells/column.sp` is the column's
 schematic and LVS source. `levels/array.sp` and `levels/brusram.sp` are typed
-out by `levels/make_levels.py`, and `cells/row_decoder.sp` by
+out by `levels/make_levels.py`; the macro level's input registers are its
+subcircuits `control_registers` (clock buffer, clock wire, clock gates, en,
+we and address registers) and `data_registers` (din), which the decoder and
+pin timing benches instantiate. `cells/row_decoder.sp` is typed out by
 `cells/make_row_decoder.py`. `cells/self_timing.sp` was first typed out by a
 script that was not kept and has been edited by hand since. The other leaves
 are hand-written. The benches are in `benches/`: plain decks, and short
