@@ -9,6 +9,8 @@ code: a read at a given trim code, which must sense with a positive split.
 hold: writes and reads with the inputs changing a given time after the rising
 edge that registers them, so that a read straight before a write and a write
 straight before a read test the hold time at the pins.
+energy: writes and reads that each flip every cell, din bit or dout bit they
+can, for the largest energy of a write and of a read.
 rows: reads that move every address bit both ways, at the production code.
 Every row must rise on wle alone, at the same time whatever the address
 before, and each read must set its output latch within the sae pulse.
@@ -41,6 +43,43 @@ def code_ops():
 
 def hold_ops():
     return [write(5, 0x5555), write(10, 0xAAAA), read(5), read(10), write(5, 0xAAAA), read(5), read(10)]
+
+
+# Words 7, 8 and 15 are first written, then written in turn with the
+# complement of their content, so every write flips all 16 cells and all 16
+# din bits, and the write to word 8 after word 7 flips all four address bits
+# as well. Reads of words 7 and 8 in turn then flip every address bit and
+# every dout bit, the first from the output latches' power-up state, with
+# every din bit flipping as well.
+ENERGY_SETUP = 3
+
+
+def energy_ops():
+    ops = [write(7, 0x0000), write(8, 0xFFFF), write(15, 0x0000)]
+    ops += [write(7, 0xFFFF), write(8, 0x0000), write(15, 0xFFFF), write(7, 0x0000), write(8, 0xFFFF)]
+    ops += [read(7, din=0x0000), read(8, din=0xFFFF), read(7, din=0x0000), read(8, din=0xFFFF)]
+    return ops
+
+
+def energy_figures(result, ops, timing):
+    """Largest energy of a write and of a read over the cycles after the first writes."""
+    largest = {}
+    for cycle, op in enumerate(ops):
+        if cycle < ENERGY_SETUP or op.kind == "idle":
+            continue
+        parts = {branch: stimulus.cycle_energy(result.waves, timing, cycle, source)
+                 for branch, source in stimulus.BRANCHES.items()}
+        total = sum(parts.values())
+        print(f"cycle {cycle:2d} {op.kind:5s} word {op.address:2d}: {total * 1e12:.3f} pJ ("
+              + ", ".join(f"{branch} {value * 1e12:.3f}" for branch, value in parts.items()) + ")")
+        if total > largest.get(op.kind, (0.0, None))[0]:
+            largest[op.kind] = (total, parts)
+    if set(largest) != {"read", "write"}:
+        raise stimulus.MeasureError("the energy run holds no timed read or no timed write")
+    for kind, (total, parts) in largest.items():
+        stimulus.figure(f"{kind}_max_pj", total * 1e12)
+        for branch, value in parts.items():
+            stimulus.figure(f"{kind}_max_{branch}_pj", value * 1e12)
 
 
 def rows_ops():

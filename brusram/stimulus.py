@@ -24,6 +24,10 @@ LOAD_FLOPS = 2              # sg13g2_dfrbpq_1 D inputs
 LOAD_PIN = 2e-15            # farads a D input, above the kit Liberty's 1.75 fF
 LOAD_WIRE = 10e-15          # farads
 
+# the datasheet's largest dout load itself, at which energy is stated
+STATED_FLOPS = 1
+STATED_WIRE = 5e-15
+
 # ---------------------------------------------------------------------------
 # Vectors
 # ---------------------------------------------------------------------------
@@ -35,14 +39,15 @@ class Op:
     address: int = 0
     data: int = 0
     trim: int | None = None   # None keeps the part's code
+    din: int | None = None    # din pins of a read or idle cycle; None keeps the last write's data
 
 
 def write(address, data, trim=None):
     return Op("write", address, data, trim)
 
 
-def read(address, trim=None):
-    return Op("read", address, trim=trim)
+def read(address, trim=None, din=None):
+    return Op("read", address, trim=trim, din=din)
 
 
 def idle(trim=None):
@@ -150,6 +155,8 @@ def pin_waves(ops, timing, trim):
             waves[f"addr{i}"].append((t, vdd if (op.address >> i) & 1 else 0.0))
         if op.kind == "write":
             last_din = op.data
+        elif op.din is not None:
+            last_din = op.din
         for i in range(BITS):
             waves[f"din{i}"].append((t, vdd if (last_din >> i) & 1 else 0.0))
         code = cycle_code(op, trim)
@@ -185,18 +192,19 @@ def probe_names():
     return names
 
 
-def dout_load(pin, name, ground):
-    """Twice the datasheet's largest dout load, on one pin.
+def dout_load(pin, name, ground, stated=False):
+    """Twice the datasheet's largest dout load on one pin, or the stated load itself.
 
     The flip-flops stand as their D-pin capacitance. The inverter that drives
     dout keeps them off the latch, and as 32 kit flip-flops they were a fifth
     of the devices of a macro run.
     """
-    return [f"Cpins{name} {pin} {ground} {LOAD_FLOPS * LOAD_PIN * 1e15:.4g}f",
-            f"Cload{name} {pin} {ground} {LOAD_WIRE * 1e15:.4g}f"]
+    flops, wire = (STATED_FLOPS, STATED_WIRE) if stated else (LOAD_FLOPS, LOAD_WIRE)
+    return [f"Cpins{name} {pin} {ground} {flops * LOAD_PIN * 1e15:.4g}f",
+            f"Cload{name} {pin} {ground} {wire * 1e15:.4g}f"]
 
 
-def deck(ops, timing, trim, header, netlist, extra="", probes=(), max_step=None):
+def deck(ops, timing, trim, header, netlist, extra="", probes=(), max_step=None, stated_load=False):
     cycles = len(ops)
     saved = probe_names() + list(probes)
     ramp = timing.supply()
@@ -228,7 +236,7 @@ def deck(ops, timing, trim, header, netlist, extra="", probes=(), max_step=None)
 
     lines.append("\n* dout loads")
     for i in range(BITS):
-        lines += dout_load(f"dout{i}", f"{i}", "0")
+        lines += dout_load(f"dout{i}", f"{i}", "0", stated_load)
 
     if extra:
         lines.append(extra)
@@ -532,6 +540,7 @@ class Part:
     extra: str = ""
     probes: tuple = ()
     max_step: float | None = None
+    stated_load: bool = False     # the datasheet's dout load rather than twice it
 
 
 def forced_start(timing, trim, name, nodes):
@@ -558,7 +567,7 @@ def run_parts(parts):
         folder = env["folder"] / part.name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(deck(part.ops, part.timing, part.trim, env["header"], env["netlist"],
-                                            part.extra, part.probes, part.max_step))
+                                            part.extra, part.probes, part.max_step, part.stated_load))
         wave_file = folder / "waves.txt"
         if wave_file.exists():
             wave_file.unlink()
@@ -590,9 +599,9 @@ def run_parts(parts):
     return results
 
 
-def run(ops, timing, trim, name, extra="", probes=(), max_step=None):
+def run(ops, timing, trim, name, extra="", probes=(), max_step=None, stated_load=False):
     """Write the deck, run ngspice and check every read against the behavioural memory."""
-    return run_parts([Part(ops, timing, trim, name, extra, probes, max_step)])[0]
+    return run_parts([Part(ops, timing, trim, name, extra, probes, max_step, stated_load)])[0]
 
 
 def figure(name, value):

@@ -26,7 +26,9 @@ delay is set by the trim pins (section 7). The cell (pitch 5.07 um by
 drivers and the output latches are drawn, and every simulated figure in this
 datasheet that names a run on commit 1aee86b or later uses their extracted
 netlists. The self-timing and the registers are schematic, with estimated
-wire loads for the top-level wiring. A figure marked CI and a commit comes from
+wire loads for the top-level wiring. The din, address and we registers are
+a hand-written static register bit on one clock pair for each register row,
+and the en register, the clock buffer and the clock gates are kit cells. A figure marked CI and a commit comes from
 the CI run of that commit, and a figure from a design run names the script
 that made it. Every simulation uses gear, reltol=1e-3. Against a converged
 run at ss, 1.08 V, 0 C this setting gives splits up to 8.4% low and access
@@ -59,15 +61,17 @@ Each dout pin is driven by an inverter inside its output latch, sized as the
 kit's sg13g2_inv_1, from the latch's qb node, so the latch sets within the
 sense pulse whatever the load on the pin. The macro supply charges the dout load, so the largest load
 is set by the 3 pJ limit on the energy per read at tt rather than by timing.
-Every macro testbench loads each dout pin with twice the largest load, with
-each D input standing as 2 fF, above the 1.75 fF that the kit's Liberty gives
-at most. The loads are given below.
+Every macro testbench loads each dout pin with twice the largest load, except
+the energy bench, which loads it with the largest load itself, at which the
+energy is stated. A D input stands as 2 fF, above the 1.75 fF that the kit's
+Liberty gives at most. The loads are given below.
 
 ==========================  ====================================================
 Load on each dout pin       Value
 ==========================  ====================================================
 largest                     one sg13g2_dfrbpq_1 D input and 5 fF of wire
-in every macro testbench    4 fF for two sg13g2_dfrbpq_1 D inputs and 10 fF
+in the energy bench         2 fF for one sg13g2_dfrbpq_1 D input and 5 fF
+in every other testbench    4 fF for two sg13g2_dfrbpq_1 D inputs and 10 fF
 ==========================  ====================================================
 
 3. Timing
@@ -238,6 +242,18 @@ ser_relative (stretch)           reported         0.68 to 0.85                 0
 read_fail_log10 (stretch)        reported         -88.0 to -43.5               -43.5 at fs       CI 0882062           model
 logic_bench, logic_reset         0                0 and 0                                        CI 0882062           controller RTL
 ===============================  ===============  ===========================  ================  ===================  ==================
+
+The energy row of the specification takes the mean read and the mean write
+of the checkerboard and inverse passes at twice the stated dout load. Rows
+energy_write_largest and energy_read_largest take the largest single access
+instead, from all three supply branches over its clock cycle at the stated
+dout load: the largest write is the largest of writes that each flip all 16
+cells and all 16 din bits, with all four address bits flipping before one
+of them (words 7, 8 and 15 written in turn with the complement of their
+content); the largest read is the largest of reads that each flip every
+address bit, every dout bit and every din bit (words 7 and 8 holding
+complementary words, read in turn). In a design run at tt on the present
+circuit the largest write took 2.52 pJ and the largest read 2.86 pJ.
 
 Two stretch rows are missed. The hardened-node ratio reaches 1.566 to 1.701
 against the stretch of 1.6, and the standby current at ff, 1.32 V, 70 C is

@@ -333,6 +333,10 @@ The table below lists these findings.
 |       | changing 0.1 ns after clk turned a read    |          | time, 0.66 ns at ss.                       |                                              |
 |       | into a write at ff and ss.                 |          |                                            |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
+| RV-38 | The energy row took the mean write; a      | blocks   | din, address and we registers became a     | Rows ``energy_write_largest`` and            |
+|       | write flipping every cell, din and address | energy   | hand-written static bit on a shared clock  | ``energy_read_largest``.                     |
+|       | bit took 3.31 pJ at tt.                    |          | pair, 9 fJ against 48 fJ a flip-flop.      |                                              |
++-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 
 6. Runs
 =======

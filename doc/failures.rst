@@ -792,3 +792,34 @@ read no wrong bit with the inputs changing 0.75 ns after the edge at ff and
 at ss (design runs on commit 5791856). Changing the macro's input path so
 that its pins need no hold would have put a delay of about 0.7 ns at ss on
 every input, which costs energy on every din and address change.
+
+12. Energy
+==========
+
+12.1 The energy row took the mean write, and the largest write was over
+------------------------------------------------------------------------
+
+The energy row takes the mean read and the mean write of the trim bench's
+checkerboard and inverse passes, each of which writes every word once over
+the data left before it, so no write put a word over its complement and the
+largest write was never judged. The mean write stood at 2.97 pJ at tt. The
+energy bench, which writes words 7, 8 and 15 in turn with the complement of
+their content, so that every write flips all 16 cells and all 16 din bits and
+one write in three flips every address bit, measured up to 3.31 pJ a write,
+and reads of words 7 and 8 in turn at twice the stated dout load 3.13 pJ
+(design run of the energy bench at tt on the circuit of commit 3b62229).
+With each supply branch of the registers, self-timing, decoder, output
+latches and write drivers split apart in a copy of the level, the 16 din
+registers took 0.72 pJ to 0.91 pJ of a write, about 48 fJ each, most of it
+in the two clock inverters and the reset gating inside each kit flip-flop,
+and the self-timing 0.80 pJ.
+
+The din, address and we registers are now the hand-written
+``data_register`` bit, a static master-slave register without reset whose
+clock pair comes from one kit inverter pair for each register row, at about
+9 fJ a bit. The largest write fell to 2.50 pJ and the largest read to
+2.97 pJ at twice the stated dout load (design run on the new registers).
+The energy rows now load dout with the datasheet's largest load, at which
+the energy of a read is stated, and flip every din bit on the reads as well.
+The clock gates now drive one inverter each instead of five and sixteen
+register clock pins, and the hold time at the pins fell to 0.53 ns at ss.

@@ -49,9 +49,8 @@ set_input_delay {*}$outside -min 0.0 [get_ports {start split_ok rst_n}]
 
 # The macro registers en, we, addr and din through its own clock buffer and
 # clock gates, so its pins need a hold time after its clock edge: at most
-# 0.65 ns at ss, 0 C over the five corners (bench pin_hold). The controller
-# holds them 0.75 ns, 0.1 ns above that. trim is static through an access
-# and is held alike.
+# 0.53 ns, at ss, over the five corners (bench pin_hold). The controller
+# holds them 0.75 ns. trim is static through an access and is held alike.
 set macro_inputs [get_ports {en we addr[*] din[*] trim[*]}]
 set_output_delay {*}$outside -max 2.0 $macro_inputs
 set_output_delay {*}$outside -min -0.75 $macro_inputs

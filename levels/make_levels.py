@@ -68,16 +68,20 @@ def registers_netlist():
     lines.append("Xwrite_and en_we en we vdd vss sg13g2_and2_1")
     lines.append("Xgate_din gclk_din clk_i en_we vdd vss sg13g2_lgcp_1")
 
-    lines.append("\n* address and write registers")
-    lines.append("Xwe_reg we_q gclk_addr we vdd vdd vss sg13g2_dfrbpq_1")
+    lines.append("\n* address and write registers on one clock pair")
+    lines.append("Xck_addr_b ckb_addr gclk_addr vdd vss sg13g2_inv_1")
+    lines.append("Xck_addr ck_addr ckb_addr vdd vss sg13g2_inv_1")
+    lines.append("Xwe_reg ck_addr ckb_addr we we_q vdd vss data_register")
     for i in range(4):
-        lines.append(f"Xaddr_reg{i} a_q{i} gclk_addr addr{i} vdd vdd vss sg13g2_dfrbpq_1")
+        lines.append(f"Xaddr_reg{i} ck_addr ckb_addr addr{i} a_q{i} vdd vss data_register")
     lines.append(".ends control_registers\n")
 
     lines.append(f".subckt data_registers gclk_din {bus('din', BITS)} {bus('d_q', BITS)} vdd vss")
-    lines.append("* clocked on writes only")
+    lines.append("* clocked on writes only, on one clock pair")
+    lines.append("Xck_din_b ckb_din gclk_din vdd vss sg13g2_inv_1")
+    lines.append("Xck_din ck_din ckb_din vdd vss sg13g2_inv_1")
     for bit in range(BITS):
-        lines.append(f"Xdin_reg{bit} d_q{bit} gclk_din din{bit} vdd vdd vss sg13g2_dfrbpq_1")
+        lines.append(f"Xdin_reg{bit} ck_din ckb_din din{bit} d_q{bit} vdd vss data_register")
     lines.append(".ends data_registers\n")
     return "\n".join(lines)
 

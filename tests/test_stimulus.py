@@ -290,6 +290,20 @@ def test_ops_without_a_code_keep_the_parts_code():
     assert pin_levels(waves, "trim2") == [1, 1]
 
 
+def test_reads_keep_the_last_written_din_unless_given_their_own():
+    ops = [write(0, 0x0001), read(0), read(0, din=0xFFFE), read(0), write(1, 0x0002)]
+    waves = stimulus.pin_waves(ops, timing(), 3)
+    assert pin_levels(waves, "din0") == [1, 1, 0, 0, 0]
+    assert pin_levels(waves, "din1") == [0, 0, 1, 1, 1]
+
+
+def test_the_stated_dout_load_is_half_the_bench_load():
+    bench = stimulus.deck([write(0, 1), read(0)], timing(), 3, "h", "n")
+    stated = stimulus.deck([write(0, 1), read(0)], timing(), 3, "h", "n", stated_load=True)
+    assert "Cpins0 dout0 0 4f" in bench and "Cload0 dout0 0 10f" in bench
+    assert "Cpins0 dout0 0 2f" in stated and "Cload0 dout0 0 5f" in stated
+
+
 @pytest.mark.parametrize("code", [-1, 8, 2.0])
 def test_trim_code_out_of_range_fails(code):
     with pytest.raises(ValueError):

@@ -285,6 +285,50 @@ to every macro run. The release spare of the old row fell from -150 ps to
 -180 ps at ss, 0 C, and the highest other wordline rose to 0.20% of vdd
 (decoder bench at every corner and both temperature ends, commit ce56f97).
 
+### 2.5 Input registers: hold time and energy
+
+en, we, addr and din go straight from the pins to their registers and clock
+gates, while clk reaches those through the clock buffer, the 30 fF clock
+wire, a clock gate and the registers' clock pair, so the pins must hold for
+that insertion delay. The `pin_hold` bench searches the hold time by
+bisection on block runs of the level's registers and the self-timing, and
+rows pin_hold and pin_hold_cold hold it under the 0.75 ns that the
+controller's constraint file gives the macro's inputs. Before the constraint
+file gave them that, inputs changing 0.1 ns after the edge turned a read
+into the write after it at ff and at ss (design failures, section 11.1).
+
+The largest write took 3.31 pJ at tt with the kit flip-flops, above the
+specification's 3 pJ, because the energy row takes the mean write of the
+trim bench, which never writes a word over its complement (design failures,
+section 12.1). The `energy` bench now writes words 7, 8 and 15 in turn with
+the complement of their content and reads words 7 and 8 in turn, flipping
+every din bit, at the datasheet's largest dout load, and rows
+energy_write_largest and energy_read_largest judge the largest of each. The
+din, address and we registers are now the hand-written `data_register` bit
+(`cells/data_register.sp`), a static master-slave register without reset on
+one kit inverter pair for each register row, instead of the kit
+sg13g2_dfrbpq_1; the en register stays a kit flip-flop on clk_i. The table
+gives the effect at tt, 1.2 V, 27 C and code 3 (design runs of the energy
+bench, and of the pin_hold bench at every corner, on commit 3b62229 and on
+the new registers).
+
+| Figure | Kit flip-flops | data_register |
+|--------|----------------|---------------|
+| largest write, every cell and din bit flipping | 3.31 pJ | 2.52 pJ |
+| of it, the register branch (clock, clock gates, every register) | 1.41 pJ, 0.91 pJ of it in the din registers | 0.60 pJ |
+| largest read, every address, dout and din bit flipping, stated dout load | not run | 2.86 pJ |
+| largest read at twice the stated dout load, din steady | 3.13 pJ | 2.97 pJ |
+| hold time at the pins, ss (0 C and 70 C) | 0.66 ns | 0.53 ns |
+| hold time at the pins, ff | 0.28 ns | 0.25 ns |
+
+A read is dominated by the periphery: of the 2.97 pJ at twice the stated
+load, the self-timing takes 1.17 pJ (0.30 pJ of it the sense enable and
+0.26 pJ the detector, done latch and rowen), the output latches and their
+dout loads 0.58 pJ, the decoder 0.25 pJ and the columns 0.73 pJ. The
+decoder bench on the new registers gives the highest other wordline at
+0.19% of vdd and the precharge lead at 67.9 ps (every corner and both
+temperature ends), and the old row's release spare at -187 ps at ss, 0 C.
+
 ## 3 CI time
 
 The CI run of commit 0882062 on a clean clone (`/usr/bin/time -v bash
