@@ -117,8 +117,8 @@ read access, clk rise to dout  at most 4 ns  2.79 ns  ss, 1.08 V, 70 C  CI 08820
 read access, clk rise to dout  at most 4 ns  2.74 ns  ss, 1.08 V, 0 C   CI 0882062, read_access_cold
 clk high time of a write       none          5 ns     every corner      CI 0882062, function_corners
 clk high time of a write       none          4 ns     tt                CI 0882062, write_then_read
-input setup time before clk    none          0.03 ns  every corner      design b4f9fbc, pin_setup
-input hold time after clk      at most       0.66 ns  ss, 1.08 V, 0 C   design b4f9fbc, pin_hold
+input setup time before clk    none          0.03 ns  every corner      design c185711, pin_setup
+input hold time after clk      at most       0.53 ns  ss, 1.08 V, 0 C   design c185711, pin_hold
                                0.75 ns                and 70 C
 =============================  ============  =======  ================  ============================
 
@@ -128,12 +128,11 @@ corner run. A write with 4 ns of clock high has passed at tt only.
 Setup and hold are searched by bisection on block runs of the macro level's
 input registers with the self-timing, driven through kit buffers as in the
 macro runs, with every input changing at once; each figure is the passing
-end of a 31 ps step. The hold time is 0.28 ns at ff, 0.41 ns at tt, 0.50 ns
-at sf and 0.53 ns at fs. Its limit is the 0.75 ns that the controller's
+end of a 31 ps step. The hold time is 0.25 ns at ff, 0.34 ns at tt and
+0.44 ns at sf and fs. Its limit is the 0.75 ns that the controller's
 constraint file gives (rows pin_hold and pin_hold_cold). With the inputs
-changing 0.1 ns after the edge the whole macro took a read as the write
-after it at ff and at ss, and with 0.75 ns it read every word right at both
-(design runs of the hold bench on commit 5791856).
+changing 0.75 ns after the edge the whole macro read every word right at ff
+and at ss (design runs of the hold bench on commit c185711).
 
 The macro has no reset pin, and the clock must be held low while the supply
 ramps. The self-timing then settles idle with every wordline low, sense

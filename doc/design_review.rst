@@ -330,7 +330,7 @@ The table below lists these findings.
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | RV-37 | The controller's constraints gave the      | blocks   | The constraint file holds the macro's      | Rows ``pin_hold`` and ``pin_hold_cold``.     |
 |       | macro's inputs no hold time; inputs        | function | inputs 0.75 ns, above the largest hold     |                                              |
-|       | changing 0.1 ns after clk turned a read    |          | time, 0.66 ns at ss.                       |                                              |
+|       | changing 0.1 ns after clk turned a read    |          | time, 0.53 ns at ss.                       |                                              |
 |       | into a write at ff and ss.                 |          |                                            |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 | RV-38 | The energy row took the mean write; a      | blocks   | din, address and we registers became a     | Rows ``energy_write_largest`` and            |

@@ -82,7 +82,7 @@ used gear, reltol=1e-3, whose error against a converged run at ss, 1.08 V,
 | latch_power_up, dout high after ramps of 2 ns, 10 us and 1 ms, 30 samples | every sample | 90 of 90 at tt; 450 of 450 at the five corners in the CI run of commit 2e05476 | every corner | extracted output latch | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | controller RTL in Icarus | met |
 | flow_violations, setup and hold slack | 0, at least 0 ns | 0, 3.98 ns, 0.096 ns (design run of the flow on commit 5791856) | slow (setup), fast (hold) | routed controller | met |
-| pin_hold, pin_hold_cold: the constraint file's 0.75 ns less the hold time at the pins | at least 0 ps | 94 ps (hold 0.66 ns; 0.28 ns at ff) in design runs on commit b4f9fbc | ss, 0 C and 70 C | input registers and self-timing | met |
+| pin_hold, pin_hold_cold: the constraint file's 0.75 ns less the hold time at the pins | at least 0 ps | 219 ps (hold 0.53 ns; 0.25 ns at ff) in design runs on commit c185711 | ss, 0 C and 70 C | input registers and self-timing | met |
 | standby current (stretch) | under 1 uA | 1.47 uA | ff, 1.32 V, 70 C | extracted macro | stretch, missed |
 | bitline_balance, latch_balance, wordline_spread (`column.toml`) | at most 0.2 fF, 0.2 fF, 5% | 0.0066 fF, 0.040 fF, 0.50% | | extracted column | met |
 | latch-up and wide-metal rows, DRC, LVS, and each leaf's row (`column.toml` and the three leaf configurations, section 2.4) | as in section 8 | met | | drawn leaves | met |
@@ -440,7 +440,7 @@ lowered every prediction by 40 mV to 65 mV (section 2.4), and its smaller
 model error gave 16 mV of that back. `flow/` runs the kit's
 stock OpenROAD flow on the controller at 100 MHz with slow and fast corners
 and a 5% derate. Its constraint file holds the macro's inputs 0.75 ns after
-the clock edge, above the macro's largest hold time of 0.66 ns at ss (rows
+the clock edge, above the macro's largest hold time of 0.53 ns at ss (rows
 pin_hold and pin_hold_cold, bench `pin_hold`), and the flow meets that with
 52 hold buffers. The earlier split table from whole-macro transients is kept
 as `doc/split_range.rst` (`make split-range`), and holds the range rules of
@@ -535,7 +535,7 @@ high over mismatch, on supply ramps from 2 ns to 1 ms.
 
 en, we, addr and din go straight to their registers and clock gates, while
 clk reaches those through the clock buffer, the clock wire and a clock gate,
-so the pins must hold for that insertion delay after the edge: 0.66 ns at
+so the pins must hold for that insertion delay after the edge: 0.53 ns at
 ss, and a setup time of 0.03 ns (datasheet section 3).
 
 ## 8 Layout
