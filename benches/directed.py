@@ -7,8 +7,8 @@ import sys
 
 from brusram import stimulus
 from brusram.trim import production_code
-from brusram.directed import (ROW_PROBES, ROW_STEP, code_ops, duty_ops, energy_figures, energy_ops, hold_ops,
-                              rows_figures, rows_ops)
+from brusram.directed import (ROW_PROBES, ROW_STEP, code_ops, duty_ops, energy_figures, energy_ops, hold_figures,
+                              hold_ops, rows_figures, rows_ops)
 
 
 def main(kind):
@@ -28,19 +28,12 @@ def main(kind):
             hold = float(os.environ["SIGNOFF_HOLD"]) * 1e-9
             ops, code = hold_ops(), production_code()
             timing = stimulus.Timing(vdd=env["vdd"], hold=hold)
-            result = stimulus.run(ops, timing, code, f"hold{hold * 1e12:.0f}ps")
-            for word, want in zip(result.words, result.expected):
-                print(f"read 0x{word:04X}, wanted 0x{want:04X}")
-            stimulus.figure("errors", result.errors)
-            stimulus.figure("cpu_s", stimulus.cpu_seconds())
+            hold_figures(stimulus.run(ops, timing, code, f"hold{hold * 1e12:.0f}ps"))
             return
         elif kind == "energy":
             ops, code = energy_ops(), production_code()
             timing = stimulus.Timing(vdd=env["vdd"])
-            result = stimulus.run(ops, timing, code, "energy", stated_load=True)
-            energy_figures(result, ops, timing)
-            stimulus.figure("errors", result.errors)
-            stimulus.figure("cpu_s", stimulus.cpu_seconds())
+            energy_figures(stimulus.run(ops, timing, code, "energy", stated_load=True), ops, timing)
             return
         elif kind == "rows":
             ops, code = rows_ops(), production_code()

@@ -151,16 +151,7 @@ def deck(ops, timing, header, netlist):
     for c in COLUMNS:
         lines += stimulus.dout_load(f"dout{c}", f"{c}", "0")
 
-    lines.append("\n.control")
-    lines.append("save " + " ".join(PROBES))
-    lines.append(f"tran 100p {timing.stop(len(ops)):.5e}")
-    lines.append("set wr_singlescale")
-    lines.append("set wr_vecnames")
-    lines.append("wrdata waves.txt " + " ".join(PROBES))
-    lines.append("rusage time")
-    lines.append("quit 0")
-    lines.append(".endc")
-    lines.append(".end")
+    lines += stimulus.control(PROBES, timing.stop(len(ops)))
     return "\n".join(lines) + "\n"
 
 

@@ -61,6 +61,14 @@ def energy_ops():
     return ops
 
 
+def hold_figures(result):
+    """Each read's word against the behavioural memory, and the wrong bits."""
+    for word, want in zip(result.words, result.expected):
+        print(f"read 0x{word:04X}, wanted 0x{want:04X}")
+    stimulus.figure("errors", result.errors)
+    stimulus.figure("cpu_s", stimulus.cpu_seconds())
+
+
 def energy_figures(result, ops, timing):
     """Largest energy of a write and of a read over the cycles after the first writes."""
     largest = {}
@@ -80,6 +88,8 @@ def energy_figures(result, ops, timing):
         stimulus.figure(f"{kind}_max_pj", total * 1e12)
         for branch, value in parts.items():
             stimulus.figure(f"{kind}_max_{branch}_pj", value * 1e12)
+    stimulus.figure("errors", result.errors)
+    stimulus.figure("cpu_s", stimulus.cpu_seconds())
 
 
 def rows_ops():

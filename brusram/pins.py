@@ -153,16 +153,7 @@ def deck(ops, timing, times, header, netlist, trim):
     lines.append("Xtiming clk_i en_q we_q trim0 trim1 trim2 wle rowen pre_n sae wen vdd 0 self_timing")
 
     saved = ["v(clk_pin)"] + [f"v({net})" for net in REGISTER_NETS + GATE_NETS]
-    lines.append("\n.control")
-    lines.append("save " + " ".join(saved))
-    lines.append(f"tran 100p {timing.stop(len(ops)):.5e}")
-    lines.append("set wr_singlescale")
-    lines.append("set wr_vecnames")
-    lines.append("wrdata waves.txt " + " ".join(saved))
-    lines.append("rusage time")
-    lines.append("quit 0")
-    lines.append(".endc")
-    lines.append(".end")
+    lines += stimulus.control(saved, timing.stop(len(ops)))
     return "\n".join(lines) + "\n"
 
 

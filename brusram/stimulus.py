@@ -241,18 +241,15 @@ def deck(ops, timing, trim, header, netlist, extra="", probes=(), max_step=None,
     if extra:
         lines.append(extra)
 
-    lines.append("\n.control")
-    lines.append("save " + " ".join(saved))
-    limit = f" 0 {max_step:.3e}" if max_step else ""
-    lines.append(f"tran 100p {timing.stop(cycles):.5e}{limit}")
-    lines.append("set wr_singlescale")
-    lines.append("set wr_vecnames")
-    lines.append("wrdata waves.txt " + " ".join(saved))
-    lines.append("rusage time")
-    lines.append("quit 0")
-    lines.append(".endc")
-    lines.append(".end")
+    lines += control(saved, timing.stop(cycles), max_step)
     return "\n".join(lines) + "\n"
+
+
+def control(saved, stop, max_step=None):
+    """The deck's closing lines: one transient, and the saved nodes written to waves.txt."""
+    limit = f" 0 {max_step:.3e}" if max_step else ""
+    return ["\n.control", "save " + " ".join(saved), f"tran 100p {stop:.5e}{limit}", "set wr_singlescale",
+            "set wr_vecnames", "wrdata waves.txt " + " ".join(saved), "rusage time", "quit 0", ".endc", ".end"]
 
 
 # ---------------------------------------------------------------------------
