@@ -609,9 +609,10 @@ The circuits are ngspice subcircuits, one block a file in `cells/`, with the
 reason for each size beside the device. `cells/column.sp` is the column's
 schematic and LVS source. `levels/array.sp` and `levels/brusram.sp` are typed
 out by `levels/make_levels.py`; the macro level's input registers are its
-subcircuits `control_registers` (clock buffer, clock wire, clock gates, en,
-we and address registers) and `data_registers` (din), which the decoder and
-pin timing benches instantiate. `cells/row_decoder.sp` is typed out by
+subcircuits `control_registers` (clock buffer, clock wire, clock gates, the
+kit en flip-flop, and the we and address bits of `cells/data_register.sp` on
+one kit inverter pair) and `data_registers` (the din bits on their own
+pair), which the decoder and pin timing benches instantiate. `cells/row_decoder.sp` is typed out by
 `cells/make_row_decoder.py`. `cells/self_timing.sp` was first typed out by a
 script that was not kept and has been edited by hand since. The other leaves
 are hand-written. The benches are in `benches/`: plain decks, and short
