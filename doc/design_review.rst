@@ -328,14 +328,13 @@ The table below lists these findings.
 |       |                                            |          | wordline driver is planted in its layout   | LVS), in the CI run of commit 0882062.       |
 |       |                                            |          | script.                                    |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| RV-37 | The controller's constraints gave the      | blocks   | The constraint file holds the macro's      | Rows ``pin_hold`` and ``pin_hold_cold``.     |
-|       | macro's inputs no hold time; inputs        | function | inputs 0.75 ns, above the largest hold     |                                              |
-|       | changing 0.1 ns after clk turned a read    |          | time, 0.53 ns at ss.                       |                                              |
-|       | into a write at ff and ss.                 |          |                                            |                                              |
+| RV-37 | The controller's constraints gave the      | blocks   | The constraint file holds the inputs       | Rows ``pin_hold`` and ``pin_hold_cold``.     |
+|       | inputs no hold; inputs changing 0.1 ns     | function | 0.75 ns, above the largest hold time,      |                                              |
+|       | after clk made a read a write.             |          | 0.53 ns.                                   |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
-| RV-38 | The energy row took the mean write; a      | blocks   | din, address and we registers became a     | Rows ``energy_write_largest`` and            |
-|       | write flipping every cell, din and address | energy   | hand-written static bit on a shared clock  | ``energy_read_largest``.                     |
-|       | bit took 3.31 pJ at tt.                    |          | pair, 9 fJ against 48 fJ a flip-flop.      |                                              |
+| RV-38 | The energy row took the mean write; a      | blocks   | Hand-written static din, address and we    | Rows ``energy_write_largest`` and            |
+|       | write flipping every cell, din and address | energy   | register bits on a shared clock pair.      | ``energy_read_largest``.                     |
+|       | bit took 3.31 pJ.                          |          |                                            |                                              |
 +-------+--------------------------------------------+----------+--------------------------------------------+----------------------------------------------+
 
 6. Runs

@@ -15,7 +15,7 @@ The datasheet, with the tester procedure of the trim search, is
              clk en we addr[3:0] din[15:0] trim[2:0]
                |   |  |     |        |         |
         +------v---v--v-----v--------v---------v-------------------+
-        | kit registers, clock gates              self_timing      |
+        | input registers, clock gates            self_timing      |
         |      |addr          |din            (settle delay,       |
         |  row_decoder    write_driver x16     dummy decode path,  |
         |  NAND-NOR-NAND3     |                replica column,     |
@@ -36,7 +36,7 @@ The figures below come from the benches of the CI run of `bash .ci/run` on a
 clean clone of commit 0882062 on 2026-12-25 (`signoff run` on every
 configuration), unless the row names another run. The cell, the column, the
 row decoder, the write drivers and the output latches are extracted from the
-drawn layout in every bench, and the self-timing and the kit registers are
+drawn layout in every bench, and the self-timing and the input registers are
 schematic with estimated wire loads for the top-level wiring (section 8). A
 figure is the worst over the corners that the row names. The model rows
 compare the model with the transistor macro of the same corner. Every run
@@ -176,7 +176,7 @@ figure at that point crosses 1.6 with the setting.
 
 ### 2.3 Row timing, sense pulse, output latch and offset bench
 
-The `decoder` bench runs the kit registers and clock gates, the row decoder
+The `decoder` bench runs the level's control registers and clock gates, the row decoder
 and the self-timing, with every wordline loaded by the gates and wiring of an
 extracted row and pre_n, sae and wen by the sixteen columns' gates and wire,
 but no array. It reads 24 words across every all-bit address change and
