@@ -5,7 +5,8 @@
 registers.
 
 Each run drives the macro level's registers (clock buffer, clock wire, clock
-gates and flip-flops) through kit buffers, as the macro runs drive the macro,
+gates, the en flip-flop and the register bits with their clock pairs)
+through kit buffers, as the macro runs drive the macro,
 with the self-timing on clk_i, en_q and we_q as in the macro. Five cycles
 register a write, a read, a write, an idle cycle and a read, so that en, we,
 every address bit and every din bit change both ways next to a registering
@@ -53,6 +54,7 @@ STEPS = 6        # 2 ns / 2^6, about 31 ps
 def timing(vdd):
     """A 3 ns cycle after a 0.5 ns ramp and 0.5 ns of idle with clk low."""
     return stimulus.Timing(vdd=vdd, period=3e-9, ramp=0.5e-9, settle=0.5e-9)
+
 
 # After an edge a register output must have settled by this time, and must
 # not cross 50% of vdd more than once within it.

@@ -155,6 +155,26 @@ def test_energy_of_a_known_current_and_its_sign():
     assert energy["write_per"] == pytest.approx(0.0, abs=1e-18)
 
 
+def test_largest_energy_skips_the_first_writes_and_takes_the_largest_cycle(capsys):
+    from brusram import directed
+    t = timing()
+    ops = directed.energy_ops()
+    waves = flat_waves(t.stop(len(ops)), step=10e-12)
+    time = waves["time"]
+    # 1 mA through the first writes, then 0.2 mA, with 0.3 mA more in cycle 4
+    # (a write) and in cycle 9 (a read)
+    current = np.where(time < t.rise(directed.ENERGY_SETUP), 1e-3, 0.2e-3)
+    for cycle in (4, 9):
+        current = current + np.where((time >= t.rise(cycle)) & (time < t.rise(cycle + 1)), 0.3e-3, 0.0)
+    waves["i(vper)"][:] = -current
+    result = stimulus.Result(errors=0, reads=4, waves=waves)
+    directed.energy_figures(result, ops, t)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["write_max_pj"]) == pytest.approx(VDD * 0.5e-3 * 10e-9 * 1e12, rel=2e-3)
+    assert float(printed["read_max_pj"]) == pytest.approx(VDD * 0.5e-3 * 10e-9 * 1e12, rel=2e-3)
+    assert float(printed["write_max_reg_pj"]) == pytest.approx(0.0, abs=1e-6)
+
+
 def test_energy_outside_the_run_fails():
     t = timing()
     waves = flat_waves(t.stop(1))
