@@ -113,10 +113,10 @@ The timing figures below were taken at code 3, which the trim search chose.
 =============================  ============  =======  ================  ============================
 Parameter                      Limit         Figure   Condition         Run
 =============================  ============  =======  ================  ============================
-read access, clk rise to dout  at most 4 ns  2.79 ns  ss, 1.08 V, 70 C  CI 0882062, read_access
-read access, clk rise to dout  at most 4 ns  2.74 ns  ss, 1.08 V, 0 C   CI 0882062, read_access_cold
-clk high time of a write       none          5 ns     every corner      CI 0882062, function_corners
-clk high time of a write       none          4 ns     tt                CI 0882062, write_then_read
+read access, clk rise to dout  at most 4 ns  2.77 ns  ss, 1.08 V, 70 C  CI 8bbd13b, read_access
+read access, clk rise to dout  at most 4 ns  2.74 ns  ss, 1.08 V, 0 C   CI 8bbd13b, read_access_cold
+clk high time of a write       none          5 ns     every corner      CI 8bbd13b, function_corners
+clk high time of a write       none          4 ns     tt                CI 8bbd13b, write_then_read
 input setup time before clk    none          0.03 ns  every corner      design c185711, pin_setup
 input hold time after clk      at most       0.53 ns  ss, 1.08 V, 0 C   design c185711, pin_hold
                                0.75 ns                and 70 C
@@ -142,7 +142,7 @@ section 4 (row latch_power_up, design run on commit 5788198 on the drawn
 latch). The first read sets them. The testbenches ramp the supply from 0 V
 in 2 ns, with the bench's input buffers already powered, and keep clk low for
 3 ns more before the first rising edge, and the rows startup and
-startup_forced found no fault at any corner (CI 0882062).
+startup_forced found no fault at any corner (CI 8bbd13b).
 
 4. Operating range
 ==================
@@ -177,15 +177,13 @@ fs      fs       1.08 V  70 C
 ==========
 
 The table below gives the sign-off rows with their current figures, from
-the CI run of commit 0882062 (CI 0882062), which ran ``signoff run`` on
+the CI run of commit 8bbd13b (CI 8bbd13b), which ran ``signoff run`` on
 ``signoff/brusram.toml``, ``signoff/column.toml`` (column) and the three
 leaf configurations (decoder, driver, latch, or leaves for all of them). A
 figure is the worst over the corners of its row, and the point where it
 occurs is given. The macro rows simulate the extracted cell, column,
 decoder, write drivers and output latches, with the self-timing and the
-registers schematic. The power-up row of that run judged tt alone, and the
-figure given comes from the CI run of commit 2e05476, which judged it at the
-five corners and gave every other figure unchanged.
+registers schematic.
 The model rows compare the model, fitted to block runs of the same corner,
 with one transistor macro run that reads every code on row 14, the heaviest
 extracted row, and code 3 on row 15, the lightest, after every address bit
@@ -194,52 +192,55 @@ has changed.
 ===============================  ===============  ===========================  ================  ===================  ==================
 Row                              Limit            Figure                       Worst at          Run                  Source
 ===============================  ===============  ===========================  ================  ===================  ==================
-qc_ratio, worse state            at least 1.25    1.566                        sf, 1.08 V, 0 C   CI 0882062           extracted cell
-qc_ratio_stretch                 at least 1.6     1.566, missed (stretch)      sf, 1.08 V, 0 C   CI 0882062           extracted cell
-qc_ratio_worst_node              reported         1.015 to 1.073                                 CI 0882062           extracted cell
-write_trip, 3 sigma, 30 samples  at least 120 mV  197 mV                       sf, 1.08 V, 0 C   CI 0882062           extracted cell
-read_snm, 3 sigma, 30 samples    at least 60 mV   145 mV                       ff, 1.08 V, 70 C  CI 0882062           extracted cell
-read_access, code 3              at most 4 ns     2.79 ns                      ss, 1.08 V, 70 C  CI 0882062           extracted macro
-read_access_cold, code 3         at most 4 ns     2.74 ns                      ss, 1.08 V, 0 C   CI 0882062           extracted macro
-bitline_split at sae, code 3     at least 120 mV  206 mV                       ss, 1.08 V, 70 C  CI 0882062           extracted macro
-bitline_split_cold, code 3       at least 120 mV  198 mV                       ss, 1.08 V, 0 C   CI 0882062           extracted macro
-sa_offset sigma, 30 samples      at most 15 mV    10.1 mV                      ss                CI 0882062           extracted column
-sa_offset sigma, 30 samples      at most 15 mV    8.9 mV                       tt                CI 0882062, column   extracted column
-sa_offset_nominal                -2 mV to 2 mV    -0.82 mV to -0.77 mV         ff                CI 0882062           extracted column
-energy per read or write         at most 3 pJ     2.86 pJ read, 2.97 pJ write  tt                CI 0882062           extracted macro
-function_typical, March C-       0 bits           0                            tt                CI 0882062           extracted macro
-function_corners, checkerboard   0 bits           0                            every corner      CI 0882062           extracted macro
-startup                          0                0                            every corner      CI 0882062           extracted macro
-startup_forced                   0                0                            every corner      CI 0882062           extracted macro
-split_table, margin              at least 0 mV    0.002 mV                     fs                CI 0882062           model
-write_then_read, 40 % and 60 %   0 bits           0                            tt                CI 0882062           extracted macro
-replica_split, codes 0 and 7     at least 0 mV    77 mV and 461 mV             tt                CI 0882062           extracted macro
-replica_read, codes 0 and 7      0 bits           0                            tt                CI 0882062           extracted macro
-wordline_spread_cold, code 3     at most 5 ps     4.0 ps                       ss, 1.08 V, 0 C   CI 0882062           extracted macro
-wordline_split_cold, code 3      at least 120 mV  210 mV                       ss, 1.08 V, 0 C   CI 0882062           extracted macro
-latch_set_cold, code 3           at least 90 %    99.98 %                      ss, 1.08 V, 0 C   CI 0882062           extracted macro
-rows_read_cold, code 3           0 bits           0                            ss, 1.08 V, 0 C   CI 0882062           extracted macro
-wordline_overlap                 at most 10 %     0.195 %                      fs, 1.08 V, 70 C  CI 0882062           decoder bench
-precharge_lead                   at least 0 ps    67 ps                        ff, 1.32 V, 0 C   CI 0882062           decoder bench
-bitline_swing, until precharge   at most 2        1.049                        ff                CI 0882062           block runs
-latch_margin                     at least 100 ps  5062 ps                      sf                CI 0882062           block runs
-row_close                        at most 37 ps    0.5 ps                       sf                CI 0882062           block runs
-latch_power_up, 3 ramps          every sample     450 of 450                   every corner      CI 2e05476           drawn output latch
-standby current                  at most 1 uA     1.47 uA, missed (stretch)    ff, 1.32 V, 70 C  CI 0882062           extracted macro
-wordline_delay                   at most 0.45 ns  0.255 ns                     ss                CI 0882062, decoder  drawn decoder
-write_pull                       at most 500 ps   306 ps                       ss                CI 0882062, driver   drawn write driver
-latch_delay                      at most 0.35 ns  0.207 ns                     ss                CI 0882062, latch    drawn output latch
-bitline_balance                  at most 0.2 fF   0.0066 fF                                      CI 0882062, column   drawn column
-latch_balance                    at most 0.2 fF   0.040 fF                                       CI 0882062, column   drawn column
-wordline_spread                  at most 5 %      0.50 %                                         CI 0882062, column   drawn column
-latchup_tie_distance (LU.b)      at most 20 um    11.6 um                      column            CI 0882062, leaves   drawn leaves
-latchup and wide-metal faults    0                0 and 0                      every leaf        CI 0882062, leaves   drawn leaves
-DRC and LVS                      0 errors, match  0, match                     every leaf        CI 0882062, leaves   drawn leaves
-model_access, 8 codes, 2 rows    at most 10 %     2.6 %                        fs                CI 0882062           model, extracted
-model_split, the same reads      at most 10 mV    17.7 mV, not met             fs, code 0        CI 0882062           model, extracted
-ser_relative (stretch)           reported         0.68 to 0.85                 0.85 at ss        CI 0882062           model, extracted
-read_fail_log10 (stretch)        reported         -88.0 to -43.5               -43.5 at fs       CI 0882062           model
-logic_bench, logic_reset         0                0 and 0                                        CI 0882062           controller RTL
+qc_ratio, worse state            at least 1.25    1.566                        sf, 1.08 V, 0 C   CI 8bbd13b           extracted cell
+qc_ratio_stretch                 at least 1.6     1.566, missed (stretch)      sf, 1.08 V, 0 C   CI 8bbd13b           extracted cell
+qc_ratio_worst_node              reported         1.015 to 1.073                                 CI 8bbd13b           extracted cell
+write_trip, 3 sigma, 30 samples  at least 120 mV  197 mV                       sf, 1.08 V, 0 C   CI 8bbd13b           extracted cell
+read_snm, 3 sigma, 30 samples    at least 60 mV   145 mV                       ff, 1.08 V, 70 C  CI 8bbd13b           extracted cell
+read_access, code 3              at most 4 ns     2.77 ns                      ss, 1.08 V, 70 C  CI 8bbd13b           extracted macro
+read_access_cold, code 3         at most 4 ns     2.74 ns                      ss, 1.08 V, 0 C   CI 8bbd13b           extracted macro
+bitline_split at sae, code 3     at least 120 mV  215 mV                       ss, 1.08 V, 70 C  CI 8bbd13b           extracted macro
+bitline_split_cold, code 3       at least 120 mV  204 mV                       ss, 1.08 V, 0 C   CI 8bbd13b           extracted macro
+sa_offset sigma, 30 samples      at most 15 mV    10.1 mV                      ss                CI 8bbd13b           extracted column
+sa_offset sigma, 30 samples      at most 15 mV    8.9 mV                       tt                CI 8bbd13b, column   extracted column
+sa_offset_nominal                -2 mV to 2 mV    -0.82 mV to -0.77 mV         ff                CI 8bbd13b           extracted column
+energy per read or write, mean   at most 3 pJ     2.73 pJ read, 2.17 pJ write  tt                CI 8bbd13b           extracted macro
+energy_write_largest             at most 3 pJ     2.52 pJ                      tt                CI 8bbd13b           extracted macro
+energy_read_largest              at most 3 pJ     2.86 pJ                      tt                CI 8bbd13b           extracted macro
+function_typical, March C-       0 bits           0                            tt                CI 8bbd13b           extracted macro
+function_corners, checkerboard   0 bits           0                            every corner      CI 8bbd13b           extracted macro
+startup                          0                0                            every corner      CI 8bbd13b           extracted macro
+startup_forced                   0                0                            every corner      CI 8bbd13b           extracted macro
+split_table, margin              at least 0 mV    0.002 mV                     fs                CI 8bbd13b           model
+write_then_read, 40 % and 60 %   0 bits           0                            tt                CI 8bbd13b           extracted macro
+replica_split, codes 0 and 7     at least 0 mV    87 mV and 462 mV             tt                CI 8bbd13b           extracted macro
+replica_read, codes 0 and 7      0 bits           0                            tt                CI 8bbd13b           extracted macro
+wordline_spread_cold, code 3     at most 5 ps     3.9 ps                       ss, 1.08 V, 0 C   CI 8bbd13b           extracted macro
+wordline_split_cold, code 3      at least 120 mV  210 mV                       ss, 1.08 V, 0 C   CI 8bbd13b           extracted macro
+latch_set_cold, code 3           at least 90 %    99.98 %                      ss, 1.08 V, 0 C   CI 8bbd13b           extracted macro
+rows_read_cold, code 3           0 bits           0                            ss, 1.08 V, 0 C   CI 8bbd13b           extracted macro
+wordline_overlap                 at most 10 %     0.192 %                      fs, 1.08 V, 70 C  CI 8bbd13b           decoder bench
+precharge_lead                   at least 0 ps    68 ps                        ff, 1.32 V, 0 C   CI 8bbd13b           decoder bench
+bitline_swing, until precharge   at most 2        1.049                        ff                CI 8bbd13b           block runs
+latch_margin                     at least 100 ps  5062 ps                      sf                CI 8bbd13b           block runs
+row_close                        at most 37 ps    0.5 ps                       sf                CI 8bbd13b           block runs
+latch_power_up, 3 ramps          every sample     450 of 450                   every corner      CI 8bbd13b           drawn output latch
+standby current                  at most 1 uA     1.23 uA, missed (stretch)    ff, 1.32 V, 70 C  CI 8bbd13b           extracted macro
+wordline_delay                   at most 0.45 ns  0.255 ns                     ss                CI 8bbd13b, decoder  drawn decoder
+write_pull                       at most 500 ps   306 ps                       ss                CI 8bbd13b, driver   drawn write driver
+latch_delay                      at most 0.35 ns  0.207 ns                     ss                CI 8bbd13b, latch    drawn output latch
+bitline_balance                  at most 0.2 fF   0.0066 fF                                      CI 8bbd13b, column   drawn column
+latch_balance                    at most 0.2 fF   0.040 fF                                       CI 8bbd13b, column   drawn column
+wordline_spread                  at most 5 %      0.50 %                                         CI 8bbd13b, column   drawn column
+latchup_tie_distance (LU.b)      at most 20 um    11.6 um                      column            CI 8bbd13b, leaves   drawn leaves
+latchup and wide-metal faults    0                0 and 0                      every leaf        CI 8bbd13b, leaves   drawn leaves
+DRC and LVS                      0 errors, match  0, match                     every leaf        CI 8bbd13b, leaves   drawn leaves
+model_access, 8 codes, 2 rows    at most 10 %     2.4 %                        sf                CI 8bbd13b           model, extracted
+model_split, the same reads      at most 10 mV    15.2 mV, not met             sf, code 1        CI 8bbd13b           model, extracted
+ser_relative (stretch)           reported         0.68 to 0.85                 0.85 at ss        CI 8bbd13b           model, extracted
+read_fail_log10 (stretch)        reported         -88.0 to -43.5               -43.5 at fs       CI 8bbd13b           model
+logic_bench, logic_reset         0                0 and 0                                        CI 8bbd13b           controller RTL
+pin_hold, hold margin            at least 0 ps    219 ps                       ss, 0 C and 70 C  CI 8bbd13b           input registers
 ===============================  ===============  ===========================  ================  ===================  ==================
 
 The energy row of the specification takes the mean read and the mean write
@@ -251,19 +252,20 @@ cells and all 16 din bits, with all four address bits flipping before one
 of them (words 7, 8 and 15 written in turn with the complement of their
 content); the largest read is the largest of reads that each flip every
 address bit, every dout bit and every din bit (words 7 and 8 holding
-complementary words, read in turn). In a design run at tt on the present
-circuit the largest write took 2.52 pJ and the largest read 2.86 pJ.
+complementary words, read in turn). The largest write took 2.52 pJ and the
+largest read 2.86 pJ (CI 8bbd13b).
 
 Two stretch rows are missed. The hardened-node ratio reaches 1.566 to 1.701
 against the stretch of 1.6, and the standby current at ff, 1.32 V, 70 C is
-1.47 uA against 1 uA. The project's own row model_split is not met, and
+1.23 uA against 1 uA. The project's own row model_split is not met, and
 stands in the pending list of the sign-off configuration.
 
-The model's access time lies within 2.6 % of the transistors on every read at
-every corner. Its split lies 6.1 mV to 17.7 mV above the macro's, worst at
-code 0 at fs, against the 10 mV of row model_split. The shipped split table
-is lowered by 17.7 mV, the largest error of this run (section 7), so the trim
-code does not rest on the model's optimism. The soft-error rate relative to
+The model's access time lies within 2.4 % of the transistors on every read at
+every corner. Its split lies 9.8 mV to 15.2 mV above the macro's, worst at
+code 1 at sf, against the 10 mV of row model_split. The shipped split table
+is lowered by 17.7 mV, the largest error of the CI run of commit 0882062 on
+the kit flip-flops and above this run's (section 7), so the trim code does
+not rest on the model's optimism. The soft-error rate relative to
 the 6T reference weighs the collecting drain areas of the drawn cell, which
 the extra inverter enlarges on node q, against the gain in Qc, with a charge
 collection slope Qs of 5 fC. Qs is an assumption, because the AS8-SRAM paper

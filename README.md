@@ -33,7 +33,7 @@ The datasheet, with the tester procedure of the trim search, is
 ## 2 Results
 
 The figures below come from the benches of the CI run of `bash .ci/run` on a
-clean clone of commit 0882062 on 2026-12-25 (`signoff run` on every
+clean clone of commit 8bbd13b on 2026-12-26 (`signoff run` on every
 configuration), unless the row names another run. The cell, the column, the
 row decoder, the write drivers and the output latches are extracted from the
 drawn layout in every bench, and the self-timing and the input registers are
@@ -50,16 +50,18 @@ used gear, reltol=1e-3, whose error against a converged run at ss, 1.08 V,
 | qc_ratio_worst_node (reported) | none | 1.015 to 1.073 | | extracted cell | reported |
 | write_trip, mean minus 3 sigma, 30 samples | at least 120 mV | 197 mV | sf, 1.08 V, 0 C | extracted cell | met |
 | read_snm, mean minus 3 sigma, 30 samples | at least 60 mV | 145 mV | ff, 1.08 V, 70 C | extracted cell | met |
-| read_access, searched code 3 | at most 4 ns | 2.79 ns (solver error up to +4.2%) | ss, 1.08 V, 70 C | extracted macro | met |
+| read_access, searched code 3 | at most 4 ns | 2.77 ns (solver error up to +4.2%) | ss, 1.08 V, 70 C | extracted macro | met |
 | read_access_cold | at most 4 ns | 2.74 ns (solver error up to +4.2%) | ss, 1.08 V, 0 C | extracted macro | met |
-| bitline_split at sae, code 3 | at least 120 mV | 206 mV (solver error down to -8.4%) | ss | extracted macro | met |
-| bitline_split_cold | at least 120 mV | 198 mV (solver error down to -8.4%) | ss, 1.08 V, 0 C | extracted macro | met |
+| bitline_split at sae, code 3 | at least 120 mV | 215 mV (solver error down to -8.4%) | ss | extracted macro | met |
+| bitline_split_cold | at least 120 mV | 204 mV (solver error down to -8.4%) | ss, 1.08 V, 0 C | extracted macro | met |
 | sa_offset sigma, 30 samples, five corners | at most 15 mV | 10.1 mV (9.8 mV to 10.1 mV) | ss | extracted column | met |
 | sa_offset sigma, 30 samples (`column.toml`) | at most 15 mV | 8.9 mV | tt | extracted column | met |
 | sa_offset_nominal, no mismatch | -2 mV to 2 mV | -0.82 mV to -0.77 mV | ff | extracted column | met |
-| energy per read or write | at most 3 pJ | 2.86 pJ (read), 2.97 pJ (write) | tt | extracted macro | met |
-| model_access, eight codes on row 14, code 3 on row 15 | at most 10% | 2.6% (1.4% to 2.6%) | fs | model and extracted macro | met |
-| model_split, the same reads | at most 10 mV | 17.7 mV (6.1 mV to 17.7 mV) | fs, code 0 | model and extracted macro | not met, pending |
+| energy per read or write, mean of the checkerboard passes | at most 3 pJ | 2.73 pJ (read), 2.17 pJ (write) | tt | extracted macro | met |
+| energy_write_largest, writes flipping every cell and din bit, stated dout load | at most 3 pJ | 2.52 pJ | tt | extracted macro | met |
+| energy_read_largest, reads flipping every address, dout and din bit, stated dout load | at most 3 pJ | 2.86 pJ | tt | extracted macro | met |
+| model_access, eight codes on row 14, code 3 on row 15 | at most 10% | 2.4% (1.9% to 2.4%) | sf | model and extracted macro | met |
+| model_split, the same reads | at most 10 mV | 15.2 mV (9.8 mV to 15.2 mV) | sf, code 1 | model and extracted macro | not met, pending |
 | ser_relative (reported) | none | 0.68 to 0.85 | 0.85 at ss | model, extracted cell | reported |
 | read_fail_log10 at code 3, bitline split and measured offset mean (reported) | none | -88.0 to -43.5 | -43.5 at fs | model | reported |
 | split_table, model split less its error less table entry | at least 0 mV | 0.002 mV | fs | model | met |
@@ -68,39 +70,41 @@ used gear, reltol=1e-3, whose error against a converged run at ss, 1.08 V,
 | startup, after the supply ramp | 0 | 0 | every corner | extracted macro | met |
 | startup_forced, done latch set at power-up | 0 | 0 | every corner | extracted macro | met |
 | write_then_read, 40% and 60% clock high | 0 bits | 0 | tt | extracted macro | met |
-| replica_split, codes 0 and 7 | at least 0 mV | 77 mV (code 0), 461 mV (code 7) | tt | extracted macro | met |
+| replica_split, codes 0 and 7 | at least 0 mV | 87 mV (code 0), 462 mV (code 7) | tt | extracted macro | met |
 | replica_read, codes 0 and 7 | 0 bits | 0 | tt | extracted macro | met |
-| wordline_spread_cold, 50% point over reads that move every address bit | at most 5 ps | 4.0 ps | ss, 1.08 V, 0 C | extracted macro | met |
+| wordline_spread_cold, 50% point over reads that move every address bit | at most 5 ps | 3.9 ps | ss, 1.08 V, 0 C | extracted macro | met |
 | wordline_split_cold, lowest split of the same reads | at least 120 mV | 210 mV (solver error down to -8.4%) | ss, 1.08 V, 0 C | extracted macro | met |
 | latch_set_cold, output latch as sae falls | at least 90% of vdd | 99.98% | ss, 1.08 V, 0 C | extracted macro | met |
 | rows_read_cold, twice the stated dout load | 0 bits | 0 | ss, 1.08 V, 0 C | extracted macro | met |
-| wordline_overlap, highest other wordline (decoder bench) | at most 10% of vdd | 0.195% (0.120% to 0.195%) | fs, 70 C | registers, extracted decoder, self-timing, row loads | met |
-| precharge_lead, pre_n at 90% to the first wordline at 10% (decoder bench) | at least 0 ps | 67 ps (67 ps to 179 ps) | ff, 0 C | registers, extracted decoder, self-timing, row loads | met |
+| wordline_overlap, highest other wordline (decoder bench) | at most 10% of vdd | 0.192% (0.120% to 0.192%) | fs, 70 C | registers, extracted decoder, self-timing, row loads | met |
+| precharge_lead, pre_n at 90% to the first wordline at 10% (decoder bench) | at least 0 ps | 68 ps (68 ps to 179 ps) | ff, 0 C | registers, extracted decoder, self-timing, row loads | met |
 | bitline_swing, lowest bitline from row close to precharge over split (table bench) | at most 2 | 1.049 | ff | block runs, extracted leaves | met |
 | latch_margin, latch node at 90% to sae falling (table bench) | at least 100 ps | 5062 ps | sf | block runs, extracted leaves | met |
 | row_close, sae at 50% to the row at 10% (table bench) | at most 37 ps | +0.5 ps (-13.7 ps to +0.5 ps) | sf | block runs, extracted leaves | met |
-| latch_power_up, dout high after ramps of 2 ns, 10 us and 1 ms, 30 samples | every sample | 90 of 90 at tt; 450 of 450 at the five corners in the CI run of commit 2e05476 | every corner | extracted output latch | met |
+| latch_power_up, dout high after ramps of 2 ns, 10 us and 1 ms, 30 samples | every sample | 450 of 450 | every corner | extracted output latch | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | controller RTL in Icarus | met |
-| flow_violations, setup and hold slack | 0, at least 0 ns | 0, 3.98 ns, 0.096 ns (design run of the flow on commit 5791856) | slow (setup), fast (hold) | routed controller | met |
-| pin_hold, pin_hold_cold: the constraint file's 0.75 ns less the hold time at the pins | at least 0 ps | 219 ps (hold 0.53 ns; 0.25 ns at ff) in design runs on commit c185711 | ss, 0 C and 70 C | input registers and self-timing | met |
-| standby current (stretch) | under 1 uA | 1.47 uA | ff, 1.32 V, 70 C | extracted macro | stretch, missed |
+| flow_violations, setup and hold slack | 0, at least 0 ns | 0, 3.98 ns, 0.096 ns | slow (setup), fast (hold) | routed controller | met |
+| pin_hold, pin_hold_cold: the constraint file's 0.75 ns less the hold time at the pins | at least 0 ps | 219 ps (hold 0.53 ns; 0.25 ns at ff) | ss, 0 C and 70 C | input registers and self-timing | met |
+| standby current (stretch) | under 1 uA | 1.23 uA | ff, 1.32 V, 70 C | extracted macro | stretch, missed |
 | bitline_balance, latch_balance, wordline_spread (`column.toml`) | at most 0.2 fF, 0.2 fF, 5% | 0.0066 fF, 0.040 fF, 0.50% | | extracted column | met |
 | latch-up and wide-metal rows, DRC, LVS, and each leaf's row (`column.toml` and the three leaf configurations, section 2.4) | as in section 8 | met | | drawn leaves | met |
 
-The trim search chose code 3 in 198 cycles at every corner. At tt a read
-takes 0.35 pJ of registers, 1.79 pJ of periphery and 0.72 pJ of array
-(2.86 pJ), and a write 1.25 pJ, 0.98 pJ and 0.74 pJ (2.97 pJ), 0.8% below
-the specification's 3 pJ (section 2.4). The model's access time lies within
-2.6% of the macro on every read, and its split lies 6.1 mV (ss) to 17.7 mV
-(fs, code 0) above the macro's, against the project's 10 mV, so that row
-stays in `signoff/pending`. The CI run judged the split table lowered by
-17.5 mV, from design runs of the model bench, and the table was written again
-after it, lowered by the 17.7 mV of this run, which leaves the production
-code at 3 (section 4). Every one of the four planted faults was caught:
-`cover_tap` by `wordline_overlap` (101% of vdd at fs, 0 C), the half-width
-wordline driver by `row_close` (42 ps to 81 ps), the clock-wire estimate by
-`model_access` (12.9% to 19.9%) and the controller's code wrap by
-`logic_bench`, and each drawn leaf's layout slip by its LVS.
+The trim search chose code 3 in 198 cycles at every corner. At tt the mean
+read of the checkerboard passes takes 0.21 pJ of registers, 1.80 pJ of
+periphery and 0.72 pJ of array (2.73 pJ), and the mean write 0.45 pJ, 0.97 pJ
+and 0.75 pJ (2.17 pJ). The largest write and the largest read of the energy
+bench take 2.52 pJ and 2.86 pJ at the stated dout load (section 2.5). The
+model's access time lies within 2.4% of the macro on every read, and its
+split lies 9.8 mV (tt) to 15.2 mV (sf, code 1) above the macro's, against the
+project's 10 mV, so that row stays in `signoff/pending`. The shipped split
+table is lowered by the 17.7 mV of the CI run of commit 0882062, more than
+this run's largest error, and gives code 3 (section 4). Every one of the six
+planted faults was caught: `cover_tap` by `wordline_overlap` (101% of vdd at
+ss, 0 C), the half-width wordline driver by `row_close` (42 ps to 81 ps), the
+clock-wire estimate by `model_access` (14.6% to 19.8%), the controller's code
+wrap by `logic_bench`, the zero hold constraint by `pin_hold` (-531 ps at
+ss) and the kit din flip-flops by `energy_write_largest` (3.17 pJ), and each
+drawn leaf's layout slip by its LVS.
 
 The read-failure figure takes the bitline split of each stored value at the
 production code, less the offset mean that the model bench measures at its
@@ -278,8 +282,8 @@ The access time fell by 49 ps, and each amplifier output now carries about
 2.9 fF of drawn wiring in the column and the latch, against 4.5 fF of the
 column's wiring and the estimate before. The write energy rose by the write
 driver's wiring, which every write swings to ground on one bitline of each
-column, and the energy row now stands 0.8% below the specification's 3 pJ at
-tt, with the write as the larger. The cost a simulated nanosecond rose from
+column, which left the mean write 0.8% below the specification's 3 pJ at tt
+until the hand-written registers (section 2.5). The cost a simulated nanosecond rose from
 2.00 s to 2.06 s of CPU, so the extraction of the three leaves adds about 3%
 to every macro run. The release spare of the old row fell from -150 ps to
 -180 ps at ss, 0 C, and the highest other wordline rose to 0.20% of vdd
@@ -328,25 +332,34 @@ dout loads 0.58 pJ, the decoder 0.25 pJ and the columns 0.73 pJ. The
 decoder bench on the new registers gives the highest other wordline at
 0.19% of vdd and the precharge lead at 67.9 ps (every corner and both
 temperature ends), and the old row's release spare at -187 ps at ss, 0 C.
+The CI run of commit 8bbd13b gave the same energy, hold and decoder figures.
+Against the CI run of commit 0882062 on the kit flip-flops, the split at sae
+rose from 206 mV to 215 mV at ss and the read access fell from 2.79 ns to
+2.77 ns, and the model's largest split error fell from 17.7 mV to 15.2 mV;
+the block runs of the model hold no registers, so the change is the macro's,
+and its cause was not isolated.
 
 ## 3 CI time
 
-The CI run of commit 0882062 on a clean clone (`/usr/bin/time -v bash
-.ci/run`, empty HOME, 8 cores, nothing else running) took 4530 s (75.5
-minutes) of wall time and 427 CPU minutes (25494 s user and 139 s system
+The CI run of commit 8bbd13b on a clean clone (`/usr/bin/time -v bash
+.ci/run`, empty HOME, 8 cores, nothing else running) took 6448 s (107.5
+minutes) of wall time and 539 CPU minutes (32145 s user and 211 s system
 time of `.ci/run` and every child), and exited 0. `signoff run
-signoff/brusram.toml` spent 3035 s on its benches and 1378 s on its four
-faults, `signoff/column.toml` 61 s on its benches, and the three leaf
-configurations about 10 s each. A second run on the final commit 2e05476,
-after the split table was lowered by this run's model error and the power-up
-row was given its five corners, gave the same figures and 450 of 450 power-up
-samples, and exited 0 in 81.1 minutes and 472 CPU minutes. The same benches
-took 12% to 27% more CPU there (trim 148 against 133 minutes, march 79
-against 66, model 52 against 41), so the CPU time of one machine varies by
-that much between runs. The landing before, commit 38ad173, took
-76.4 minutes and 419 CPU minutes. This run carries the short benches of the
-timing repairs and the drawn periphery as well. Both budgets of the plan,
-45 minutes and 200 CPU minutes, are missed, which stands in
+signoff/brusram.toml` spent 3605 s on its benches and 2662 s on its six
+faults, and the column and three leaf configurations about 2 minutes
+together. The landing before, commit 76d98b4 (CI of its code, commit
+2e05476), took 81.1 minutes and 472 CPU minutes, and the run of commit
+0882062 75.5 minutes and 427. This run adds the pin hold bench, the energy
+bench and their two faults (about 33 CPU minutes together), while the
+hand-written registers make every macro run cheaper (section 2.5); yet the
+benches that this work did not touch took more CPU than in the run of
+0882062 (table 23.9 against 17.2 minutes, qc 3.1 against 2.1), so the machine
+ran slower in this run, as it varied by 12% to 27% between the two runs
+before. The longest chain is the fault stage's rerun of the model bench at
+the five corners one after another (44 minutes, each corner's 21-cycle macro
+run about 8 minutes), after the benches' stage (60 minutes). Both budgets of
+the plan, 45 minutes and 200 CPU minutes, are missed, and the run stands
+12.5 minutes inside the 120-minute limit of a landing, which stands in
 `signoff/pending` (ci_budget).
 
 Every command bench prints `cpu_s`, the user and system time of its own
@@ -357,31 +370,31 @@ and the fault reruns are taken as the bench they rerun.
 
 | Bench | ngspice processes | CPU minutes | What runs |
 |-------|-------------------|-------------|-----------|
-| trim | 36 | 132.7 | six runs, the search, two 32-cycle parts and four forced start-up runs each |
-| march | 4 | 66.0 | four segments at tt (48, 48, 48 and 64 cycles) |
-| model | 80 | 40.7 | block runs, 13 Qc runs, a nominal offset run and a 21-cycle macro run at each corner |
-| fault rerun of model_access | 80 | about 41 | the model bench at every corner |
+| trim | 36 | 149.3 | six runs, the search, two 32-cycle parts and four forced start-up runs each |
+| march | 4 | 71.7 | four segments at tt (48, 48, 48 and 64 cycles) |
+| model | 80 | 43.9 | block runs, 13 Qc runs, a nominal offset run and a 21-cycle macro run at each corner |
+| fault rerun of model_access | 80 | 52.3 | the model bench at every corner |
 | sa_offset | 185 | about 40 | one transient of six probes, 30 samples at five corners, the nominal at five, and 30 in `column.toml` |
-| table | 20 | 17.2 | four 8-cycle block runs at each corner |
-| fault rerun of row_close | 20 | about 17 | the table bench at every corner |
+| table | 20 | 23.9 | four 8-cycle block runs at each corner |
+| fault rerun of row_close | 20 | 26.0 | the table bench at every corner |
 | decoder | 10 | about 15 | 24 reads at every corner and both temperature ends |
-| pin_hold | 36 | about 14 (design runs) | six bisection runs of the input registers and self-timing, 16.5 ns each, at every corner and ss, 0 C |
 | fault rerun of wordline_overlap | 10 | about 15 | the decoder bench at every corner and both temperature ends |
-| rows | 1 | 11.1 | eight cycles with a 10 ps step at ss, 0 C |
+| pin_hold | 36 | 12.3 | six bisection runs of the input registers and self-timing, 16.5 ns each, at every corner and ss, 0 C |
+| fault rerun of pin_hold | 36 | 10.6 | the pin_hold bench at every point |
+| rows | 1 | 12.3 | eight cycles with a 10 ps step at ss, 0 C |
 | wtp, rsnm | 1200 | about 9 | 30 samples at each corner, supply end and temperature end |
-| code, duty | 4 | 6.1 | 4-cycle macro runs at tt |
-| qc | 130 | 2.1 | 13 runs at each corner and temperature |
-| latch_power_up | 90 | about 1 | a supply ramp of the output latch, 30 samples at three ramps at tt (450 at the five corners from this landing on, about 3.5) |
+| code, duty | 4 | 7.0 | 4-cycle macro runs at tt |
+| energy | 1 | 4.8 | a 12-cycle macro run at tt |
+| fault rerun of energy_write_largest | 1 | 5.5 | the energy bench with the kit din flip-flops |
+| qc | 130 | 3.1 | 13 runs at each corner and temperature |
+| latch_power_up | 450 | about 3.5 | a supply ramp of the output latch, 30 samples at three ramps at each corner |
 | leaf configurations | 9 | under 1 | DRC, LVS, extraction and one deck at three corners for each drawn leaf |
 | flow, logic, tests, layout | none | about 5 | the flow in about 100 s on 2 cores, Icarus, pytest, the layout scripts |
 
-The drawn periphery costs little in the macro runs: the 4-cycle `code` run
-at tt took 92.9 s of CPU on it against 90.2 s on the schematic periphery
-(section 2.4). The trim bench costs 10% more than in the run of commit
-5226d7e, with the drawn leaves and the bench buffers' steady supply, which
-were not measured apart, the decoder's circuit fault now reruns the decoder bench at every
-point (about 15 CPU minutes against about 3 for the predecode-mask fault on
-the code bench), and the power-up row at every corner adds about 2.5 more.
+The hand-written registers make every macro run cheaper: side by side on a
+quiet machine, the 4-cycle `code` run at tt took 95.8 s of CPU on them
+against 120.5 s on the kit flip-flops, and the model bench at tt 602 s
+against 640 s (design runs on commits b5f106a and 76d98b4).
 
 The budget is not reachable with the present netlist. The locked whole-macro
 content (checkerboard and inverse at six points, March C- at tt) is 6.0 us of
