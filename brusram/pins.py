@@ -19,10 +19,9 @@ clk at its pin. A run passes when every register takes the value of its own
 cycle, with no second crossing, and every clock gate pulses once on exactly
 the cycles that enable it. The hold time is the least passing t, found by
 bisection over a range whose low end is taken to fail and whose high end to
-pass, and given as the passing end of the last interval. Neither end is run:
-were the low end to pass, the figure would be the first step above it, above
-the true hold time; were the high end to fail, no run would pass and the
-bench stops with an error.
+pass, and given as the passing end of the last interval. Neither end is run,
+so the bench stops with an error unless some run passed and some run failed:
+a search that never flipped has judged nothing.
 
 setup: the inputs for a cycle change a time s before its rising edge, and
 the setup time is the least passing s, found the same way.
@@ -247,15 +246,18 @@ def search(bench, kind, log):
         return not found
 
     low, high = SEARCH
-    passed = False
+    passed = failed = False
     for _ in range(STEPS):
         middle = (low + high) / 2
         if runs(middle):
             high, passed = middle, True
         else:
-            low = middle
+            low, failed = middle, True
     if not passed:
         raise MeasureError(f"{kind}: no run passed; every change from {low * 1e9:+.3f} ns of the edge failed")
+    if not failed:
+        raise MeasureError(f"{kind}: no run failed, down to a change {high * 1e9:+.3f} ns from the edge, "
+                           "so the search never found the edge of the window")
     return high
 
 

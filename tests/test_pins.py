@@ -107,6 +107,11 @@ def test_search_with_no_passing_run_fails():
         pins.search(Threshold(5e-9), "hold", [])
 
 
+def test_search_with_no_failing_run_fails():
+    with pytest.raises(MeasureError):
+        pins.search(Threshold(-5e-9), "hold", [])
+
+
 def test_inputs_change_the_hold_time_after_the_edge():
     timing = Timing(vdd=VDD, hold=0.1e-9)
     assert timing.input_change(2) == pytest.approx(timing.rise(1) + 0.1e-9)

@@ -313,8 +313,9 @@ din, address and we registers are now the hand-written `data_register` bit
 one kit inverter pair for each register row, instead of the kit
 sg13g2_dfrbpq_1; the en register stays a kit flip-flop on clk_i. The table
 gives the effect at tt, 1.2 V, 27 C and code 3 (design runs of the energy
-bench, and of the pin_hold bench at every corner, on commit 3b62229 and on
-the new registers).
+bench, and of the pin_hold bench at every corner, on the circuit of commit
+3b62229 with the kit flip-flops and on commit c185711 with the new
+registers).
 
 | Figure | Kit flip-flops | data_register |
 |--------|----------------|---------------|
@@ -325,10 +326,12 @@ the new registers).
 | hold time at the pins, ss (0 C and 70 C) | 0.66 ns | 0.53 ns |
 | hold time at the pins, ff | 0.28 ns | 0.25 ns |
 
-A read is dominated by the periphery: of the 2.97 pJ at twice the stated
-load, the self-timing takes 1.17 pJ (0.30 pJ of it the sense enable and
-0.26 pJ the detector, done latch and rowen), the output latches and their
-dout loads 0.58 pJ, the decoder 0.25 pJ and the columns 0.73 pJ. The
+A read is dominated by the periphery. In a copy of the level with each
+block on its own supply (design run on the circuit of commit 3b62229), a
+read at twice the stated load took 1.17 pJ in the self-timing (0.30 pJ of
+it the sense enable and 0.26 pJ the detector, done latch and rowen),
+0.58 pJ in the output latches and their dout loads, 0.25 pJ in the decoder
+and 0.73 pJ in the columns, none of which the registers change. The
 decoder bench on the new registers gives the highest other wordline at
 0.19% of vdd and the precharge lead at 67.9 ps (every corner and both
 temperature ends), and the old row's release spare at -187 ps at ss, 0 C.
