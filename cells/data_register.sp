@@ -2,9 +2,11 @@
 * data_register.sp    static master-slave register bit on a shared clock pair
 * ---------------------------------------------------------------------------
 * One bit of the input registers. ck and ckb come from one kit inverter pair
-* for the whole register row, so the bit has no clock inverters of its own:
-* the kit sg13g2_dfrbpq_1 took about 48 fJ a write with its data flipping at
-* tt, and this bit about 9 fJ with the same 6 fF on q. Both latches keep
+* for the whole register row, so the bit has no clock inverters of its own.
+* In a design run at tt of one bit beside one kit sg13g2_dfrbpq_1, each
+* clocked every cycle with d flipping and 6 fF on q (a deck that was not
+* kept), the flip-flop took about 48 fJ a cycle and the bit about 9 fJ,
+* its clock pair not counted. Both latches keep
 * their level through a clocked keeper, so q holds for any time between
 * writes, and no keeper fights a write because its gate is open only while
 * its own input gate is closed. The master takes d while ck is low, and the
